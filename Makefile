@@ -27,7 +27,7 @@ cells: $(CELLS)
 build/cells/%.spice: cells/%.sch | $(HOME)/.xschem
 	@mkdir -p build/cells
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/cells -N $*.raw.spice $<
-	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' build/cells/$*.raw.spice > $@
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e 's/^\*+ /+ /' build/cells/$*.raw.spice > $@
 	rm -f build/cells/$*.raw.spice
 
 rtl:

@@ -1,0 +1,176 @@
+decimator: every eighth decision kept and restarted from the word clock
+.param vdd=1.8
+.include $ROOT/benches/common/edges.spice
+
+vsupply vdd 0 {vdd}
+vbenchsupply vbench 0 1.8
+
+* The sampler clock rises at clock_delay in every nanosecond. It is held
+* low for 13 ns from 91.7 ns + clock_delay, which drops 13 rising edges as
+* a phase step would, so the count before the second restart is five
+* cycles off.
+.param clock_delay=0.9n
+vclk_raw clk_raw 0 pulse(0 1.8 {clock_delay} 30p 30p 470p 1n)
+bclk clk_src 0 v = (time > 91.7n + clock_delay && time < 104.7n + clock_delay) ? 0 : v(clk_raw)
+xclk clk_src clk_s vbench 0 bench_clock
+
+* word clock rises at 4 ns in every word
+vword word_src 0 pulse(0 1.8 4n 30p 30p 3.97n 8n)
+xword word_src clk_word vbench 0 bench_clock
+
+* Restart is high for one word as a word-clock flop would drive it: from
+* the start to the edge at 12 ns, and again from 116 ns to 124 ns.
+vrestart restart_src 0 pwl(0 1.8 12.3n 1.8 12.33n 0 116.3n 0 116.33n 1.8 124.3n 1.8 124.33n 0)
+xrestart restart_src restart vbench 0 bench_edge
+
+* Decisions are a fixed pseudo-random sequence, one a cycle, changing
+* about 0.2 ns after each rising edge of the sampler clock as a StrongARM
+* latch output would.
+.func fraction(x) {x - floor(x)}
+.func decision(n) {floor(2*fraction(n*n*0.618034 + n*0.137))}
+bd d_src 0 v = 1.8*decision(floor((time - clock_delay - 0.2n)/1n))
+xd d_src d vbench 0 bench_edge
+
+xdut d clk_s clk_word restart q vdd 0 decimator
+
+* scan controller flop on q
+xcapture clk_word q 0 0 vdd vdd q_word sky130_fd_sc_hd__dfxtp_1
+
+.control
+set num_threads=1
+save clk_s clk_word restart d q vdd
+tran 2p 252n
+linearize v(clk_s) v(clk_word) v(restart) v(d) v(q) v(vdd)
+let supply = v(vdd)[0]
+let mid_level = 0.5*supply
+let sclk = v(clk_s)
+let wclk = v(clk_word)
+let vrestart = v(restart)
+let vd = v(d)
+let vq = v(q)
+let t = time
+let npoints = length(t)
+let tstep = t[1] - t[0]
+
+* crossings of the bench clocks and restart at the block
+let clock_rises = vector(400)*0
+let clock_falls = vector(400)*0
+let word_rises = vector(64)*0
+let releases = vector(8)*0
+let nclock = 0
+let nfall = 0
+let nword = 0
+let nrelease = 0
+let i = 1
+while i < npoints
+  if sclk[i-1] < mid_level
+    if sclk[i] >= mid_level
+      let clock_rises[nclock] = t[i]
+      let nclock = nclock + 1
+    end
+  end
+  if sclk[i-1] >= mid_level
+    if sclk[i] < mid_level
+      let clock_falls[nfall] = t[i]
+      let nfall = nfall + 1
+    end
+  end
+  if wclk[i-1] < mid_level
+    if wclk[i] >= mid_level
+      let word_rises[nword] = t[i]
+      let nword = nword + 1
+    end
+  end
+  if vrestart[i-1] >= mid_level
+    if vrestart[i] < mid_level
+      let releases[nrelease] = t[i]
+      let nrelease = nrelease + 1
+    end
+  end
+  let i = i + 1
+end
+if nrelease < 2
+  echo "restart was not seen twice"
+  quit 1
+end
+
+* Each word edge should hand over the decision taken at the fourth
+* rising edge after the latest restart, or 8, 16 ... edges later. The
+* decision is read from d at the falling edge that follows that rise.
+let words = 0
+let words_after_restart = 0
+let errors_after_restart = 0
+let kept_errors = 0
+let nearest_edge = 8n
+let shift = 1
+let shift_errors = vector(9)*0
+while shift < 9
+  let m = 0
+  while m < nword
+    let edge = word_rises[m]
+    let restart_index = -1
+    if edge > releases[0] + 16n
+      let restart_index = 0
+    end
+    if edge > releases[1] + 16n
+      let restart_index = 1
+    end
+    if edge > releases[1] - 8n
+      if edge < releases[1] + 16n
+        let restart_index = -1
+      end
+    end
+    if restart_index >= 0
+      let first = 0
+      while clock_rises[first] < releases[restart_index]
+        let first = first + 1
+      end
+      let kept = first + shift - 1
+      let latest = -1
+      while kept < nclock
+        if clock_falls[kept] < edge
+          let latest = kept
+        end
+        let kept = kept + 8
+      end
+      let expected = -1
+      if latest >= 0
+        let expected = vd[floor(clock_falls[latest]/tstep + 0.5)] gt mid_level
+      end
+      let seen = vq[floor((edge + 4n)/tstep + 0.5)] gt mid_level
+      if expected ne seen
+        let shift_errors[shift] = shift_errors[shift] + 1
+      end
+      if shift = 4
+        let words = words + 1
+        if restart_index = 1
+          let words_after_restart = words_after_restart + 1
+          if expected ne seen
+            let errors_after_restart = errors_after_restart + 1
+          end
+          let distance = edge - clock_falls[latest]
+          if distance < nearest_edge
+            let nearest_edge = distance
+          end
+          if 8n - distance < nearest_edge
+            let nearest_edge = 8n - distance
+          end
+        end
+      end
+    end
+    let m = m + 1
+  end
+  let shift = shift + 1
+end
+let kept_errors = shift_errors[4]
+let other_errors = shift_errors[1] + shift_errors[2] + shift_errors[3] + shift_errors[5] + shift_errors[6] + shift_errors[7] + shift_errors[8]
+echo "words = $&words"
+echo "kept_errors = $&kept_errors"
+echo "words_after_restart = $&words_after_restart"
+echo "errors_after_restart = $&errors_after_restart"
+echo "errors_at_other_shifts = $&other_errors"
+let nearest_edge_ns = nearest_edge/1n
+echo "kept_to_word_edge_ns = $&nearest_edge_ns"
+print shift_errors
+.endc
+.end

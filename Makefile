@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := $(patsubst cells/%.sch,build/cells/%.spice,$(wildcard cells/*.sch))
 export HOME := $(if $(wildcard $(HOME)),$(HOME),/tmp)
 
-.PHONY: all setup venv cells rtl lane test signoff clean
+.PHONY: all setup venv cells rtl lane budget test clean
 
 all: cells rtl
 
@@ -35,6 +35,9 @@ rtl:
 
 lane: setup cells rtl
 	$(PYTHON) benches/lane.py --corner tt --plot doc/eye_typical.png
+
+budget: setup
+	$(PYTHON) scripts/budget.py
 
 test: setup cells rtl
 	$(PYTHON) -m pytest -q tests

@@ -3,24 +3,24 @@ decimator: every eighth decision kept and restarted from the word clock
 .include $ROOT/benches/common/edges.spice
 
 vsupply vdd 0 {vdd}
-vbenchsupply vbench 0 1.8
+vbenchsupply vbench 0 {vdd}
 
 * The sampler clock rises at clock_delay in every nanosecond. It is held
 * low for 13 ns from 91.7 ns + clock_delay, which drops 13 rising edges as
 * a phase step would, so the count before the second restart is five
 * cycles off.
 .param clock_delay=0.9n
-vclk_raw clk_raw 0 pulse(0 1.8 {clock_delay} 30p 30p 470p 1n)
+vclk_raw clk_raw 0 pulse(0 {vdd} {clock_delay} 30p 30p 470p 1n)
 bclk clk_src 0 v = (time > 91.7n + clock_delay && time < 104.7n + clock_delay) ? 0 : v(clk_raw)
 xclk clk_src clk_s vbench 0 bench_clock
 
 * word clock rises at 4 ns in every word
-vword word_src 0 pulse(0 1.8 4n 30p 30p 3.97n 8n)
+vword word_src 0 pulse(0 {vdd} 4n 30p 30p 3.97n 8n)
 xword word_src clk_word vbench 0 bench_clock
 
 * Restart is high for one word as a word-clock flop would drive it: from
 * the start to the edge at 12 ns, and again from 116 ns to 124 ns.
-vrestart restart_src 0 pwl(0 1.8 12.3n 1.8 12.33n 0 116.3n 0 116.33n 1.8 124.3n 1.8 124.33n 0)
+vrestart restart_src 0 pwl(0 {vdd} 12.3n {vdd} 12.33n 0 116.3n 0 116.33n {vdd} 124.3n {vdd} 124.33n 0)
 xrestart restart_src restart vbench 0 bench_edge
 
 * Decisions are a fixed pseudo-random sequence, one a cycle, changing
@@ -28,7 +28,7 @@ xrestart restart_src restart vbench 0 bench_edge
 * latch output would.
 .func fraction(x) {x - floor(x)}
 .func decision(n) {floor(2*fraction(n*n*0.618034 + n*0.137))}
-bd d_src 0 v = 1.8*decision(floor((time - clock_delay - 0.2n)/1n))
+bd d_src 0 v = vdd*decision(floor((time - clock_delay - 0.2n)/1n))
 xd d_src d vbench 0 bench_edge
 
 xdut d clk_s clk_word restart q vdd 0 decimator

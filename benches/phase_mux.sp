@@ -6,47 +6,47 @@ vsupply vdd 0 {vdd}
 vbenchsupply vbench 0 1.8
 
 * Sixteen bench phases of 1 GHz, 62.5 ps apart, first edge of ph[0] at 1 ns.
-vph0 src0 0 pulse(0 1.8 1n 30p 30p 470p 1n)
-vph1 src1 0 pulse(0 1.8 1.0625n 30p 30p 470p 1n)
-vph2 src2 0 pulse(0 1.8 1.125n 30p 30p 470p 1n)
-vph3 src3 0 pulse(0 1.8 1.1875n 30p 30p 470p 1n)
-vph4 src4 0 pulse(0 1.8 1.25n 30p 30p 470p 1n)
-vph5 src5 0 pulse(0 1.8 1.3125n 30p 30p 470p 1n)
-vph6 src6 0 pulse(0 1.8 1.375n 30p 30p 470p 1n)
-vph7 src7 0 pulse(0 1.8 1.4375n 30p 30p 470p 1n)
-vph8 src8 0 pulse(0 1.8 1.5n 30p 30p 470p 1n)
-vph9 src9 0 pulse(0 1.8 1.5625n 30p 30p 470p 1n)
-vph10 src10 0 pulse(0 1.8 1.625n 30p 30p 470p 1n)
-vph11 src11 0 pulse(0 1.8 1.6875n 30p 30p 470p 1n)
-vph12 src12 0 pulse(0 1.8 1.75n 30p 30p 470p 1n)
-vph13 src13 0 pulse(0 1.8 1.8125n 30p 30p 470p 1n)
-vph14 src14 0 pulse(0 1.8 1.875n 30p 30p 470p 1n)
-vph15 src15 0 pulse(0 1.8 1.9375n 30p 30p 470p 1n)
-xph0 src0 ph0 vbench 0 bench_clock
-xph1 src1 ph1 vbench 0 bench_clock
-xph2 src2 ph2 vbench 0 bench_clock
-xph3 src3 ph3 vbench 0 bench_clock
-xph4 src4 ph4 vbench 0 bench_clock
-xph5 src5 ph5 vbench 0 bench_clock
-xph6 src6 ph6 vbench 0 bench_clock
-xph7 src7 ph7 vbench 0 bench_clock
-xph8 src8 ph8 vbench 0 bench_clock
-xph9 src9 ph9 vbench 0 bench_clock
-xph10 src10 ph10 vbench 0 bench_clock
-xph11 src11 ph11 vbench 0 bench_clock
-xph12 src12 ph12 vbench 0 bench_clock
-xph13 src13 ph13 vbench 0 bench_clock
-xph14 src14 ph14 vbench 0 bench_clock
-xph15 src15 ph15 vbench 0 bench_clock
+vph0 src0 0 pulse(0 {vdd} 1n 30p 30p 470p 1n)
+vph1 src1 0 pulse(0 {vdd} 1.0625n 30p 30p 470p 1n)
+vph2 src2 0 pulse(0 {vdd} 1.125n 30p 30p 470p 1n)
+vph3 src3 0 pulse(0 {vdd} 1.1875n 30p 30p 470p 1n)
+vph4 src4 0 pulse(0 {vdd} 1.25n 30p 30p 470p 1n)
+vph5 src5 0 pulse(0 {vdd} 1.3125n 30p 30p 470p 1n)
+vph6 src6 0 pulse(0 {vdd} 1.375n 30p 30p 470p 1n)
+vph7 src7 0 pulse(0 {vdd} 1.4375n 30p 30p 470p 1n)
+vph8 src8 0 pulse(0 {vdd} 1.5n 30p 30p 470p 1n)
+vph9 src9 0 pulse(0 {vdd} 1.5625n 30p 30p 470p 1n)
+vph10 src10 0 pulse(0 {vdd} 1.625n 30p 30p 470p 1n)
+vph11 src11 0 pulse(0 {vdd} 1.6875n 30p 30p 470p 1n)
+vph12 src12 0 pulse(0 {vdd} 1.75n 30p 30p 470p 1n)
+vph13 src13 0 pulse(0 {vdd} 1.8125n 30p 30p 470p 1n)
+vph14 src14 0 pulse(0 {vdd} 1.875n 30p 30p 470p 1n)
+vph15 src15 0 pulse(0 {vdd} 1.9375n 30p 30p 470p 1n)
+xph0 src0 ph0 vbench 0 bench_edge
+xph1 src1 ph1 vbench 0 bench_edge
+xph2 src2 ph2 vbench 0 bench_edge
+xph3 src3 ph3 vbench 0 bench_edge
+xph4 src4 ph4 vbench 0 bench_edge
+xph5 src5 ph5 vbench 0 bench_edge
+xph6 src6 ph6 vbench 0 bench_edge
+xph7 src7 ph7 vbench 0 bench_edge
+xph8 src8 ph8 vbench 0 bench_edge
+xph9 src9 ph9 vbench 0 bench_edge
+xph10 src10 ph10 vbench 0 bench_edge
+xph11 src11 ph11 vbench 0 bench_edge
+xph12 src12 ph12 vbench 0 bench_edge
+xph13 src13 ph13 vbench 0 bench_edge
+xph14 src14 ph14 vbench 0 bench_edge
+xph15 src15 ph15 vbench 0 bench_edge
 
 * Each code gets a 12 ns window: gate low from its start, select stepped
 * at 3 ns, gate high from 4 ns. The select bits are a binary count, so
 * the steps 7 to 8 and 15 to 0 change every bit at once.
-vgate gate_src 0 pulse(0 1.8 4n 100p 100p 7.9n 12n)
-vsel0 sel_src0 0 pulse(0 1.8 15n 100p 100p 11.9n 24n)
-vsel1 sel_src1 0 pulse(0 1.8 27n 100p 100p 23.9n 48n)
-vsel2 sel_src2 0 pulse(0 1.8 51n 100p 100p 47.9n 96n)
-vsel3 sel_src3 0 pulse(0 1.8 99n 100p 100p 95.9n 192n)
+vgate gate_src 0 pulse(0 {vdd} 4n 100p 100p 7.9n 12n)
+vsel0 sel_src0 0 pulse(0 {vdd} 15n 100p 100p 11.9n 24n)
+vsel1 sel_src1 0 pulse(0 {vdd} 27n 100p 100p 23.9n 48n)
+vsel2 sel_src2 0 pulse(0 {vdd} 51n 100p 100p 47.9n 96n)
+vsel3 sel_src3 0 pulse(0 {vdd} 99n 100p 100p 95.9n 192n)
 xgate gate_src gate vbench 0 bench_edge
 xsel0 sel_src0 sel0 vbench 0 bench_edge
 xsel1 sel_src1 sel1 vbench 0 bench_edge
@@ -60,7 +60,7 @@ xdut ph15 ph14 ph13 ph12 ph11 ph10 ph9 ph8 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0
 vpad pad 0 0.92
 vmid mid 0 0.9
 xsampler pad mid mid mid clk_s decision decision_b vdd 0 strongarm
-vword_src word_src 0 pulse(0 1.8 4.3n 30p 30p 3.97n 8n)
+vword_src word_src 0 pulse(0 {vdd} 4.3n 30p 30p 3.97n 8n)
 xword word_src clk_word vbench 0 bench_clock
 vrestart restart_src 0 0
 xrestart restart_src restart vbench 0 bench_edge

@@ -1,85 +1,30 @@
-* Calibration replica, each unit sixteen leg devices in series
+* Calibration replica, each unit one sixteenth of a leg
 
 * pull-up unit
-* The sixteen switches sit together at the top of the stack, each in its own
-* n-well tied to its source, so each sees nearly the leg's gate drive and no
-* body effect. Spreading them along the poly would starve the lower ones.
+* One sixteenth of the leg's 12 um PMOS, and the leg's resistor lengthened to
+* sixteen times its resistance with one pair of contact heads. A stack of
+* sixteen leg devices tracks a little better, but costs 32 devices a unit and
+* made the whole lane too slow to simulate. The array-to-replica ratio is
+* measured at every corner by the calibration bench.
 .subckt replica_pull_up gate out vdd vss
-xswitch1 switch1 gate vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.024 nrs=0.024 sa=0 sb=0 sd=0 mult=1 m=1
-xswitch2 switch2 gate switch1 switch1 sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.024 nrs=0.024 sa=0 sb=0 sd=0 mult=1 m=1
-xswitch3 switch3 gate switch2 switch2 sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.024 nrs=0.024 sa=0 sb=0 sd=0 mult=1 m=1
-xswitch4 switch4 gate switch3 switch3 sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.024 nrs=0.024 sa=0 sb=0 sd=0 mult=1 m=1
-xswitch5 switch5 gate switch4 switch4 sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.024 nrs=0.024 sa=0 sb=0 sd=0 mult=1 m=1
-xswitch6 switch6 gate switch5 switch5 sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.024 nrs=0.024 sa=0 sb=0 sd=0 mult=1 m=1
-xswitch7 switch7 gate switch6 switch6 sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.024 nrs=0.024 sa=0 sb=0 sd=0 mult=1 m=1
-xswitch8 switch8 gate switch7 switch7 sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.024 nrs=0.024 sa=0 sb=0 sd=0 mult=1 m=1
-xswitch9 switch9 gate switch8 switch8 sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.024 nrs=0.024 sa=0 sb=0 sd=0 mult=1 m=1
-xswitch10 switch10 gate switch9 switch9 sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.024 nrs=0.024 sa=0 sb=0 sd=0 mult=1 m=1
-xswitch11 switch11 gate switch10 switch10 sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.024 nrs=0.024 sa=0 sb=0 sd=0 mult=1 m=1
-xswitch12 switch12 gate switch11 switch11 sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.024 nrs=0.024 sa=0 sb=0 sd=0 mult=1 m=1
-xswitch13 switch13 gate switch12 switch12 sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.024 nrs=0.024 sa=0 sb=0 sd=0 mult=1 m=1
-xswitch14 switch14 gate switch13 switch13 sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.024 nrs=0.024 sa=0 sb=0 sd=0 mult=1 m=1
-xswitch15 switch15 gate switch14 switch14 sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.024 nrs=0.024 sa=0 sb=0 sd=0 mult=1 m=1
-xswitch16 poly0 gate switch15 switch15 sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.024 nrs=0.024 sa=0 sb=0 sd=0 mult=1 m=1
-xpoly1 poly0 poly1 vss sky130_fd_pr__res_high_po_1p41 L=8.0 mult=1 m=1
-xpoly2 poly1 poly2 vss sky130_fd_pr__res_high_po_1p41 L=8.0 mult=1 m=1
-xpoly3 poly2 poly3 vss sky130_fd_pr__res_high_po_1p41 L=8.0 mult=1 m=1
-xpoly4 poly3 poly4 vss sky130_fd_pr__res_high_po_1p41 L=8.0 mult=1 m=1
-xpoly5 poly4 poly5 vss sky130_fd_pr__res_high_po_1p41 L=8.0 mult=1 m=1
-xpoly6 poly5 poly6 vss sky130_fd_pr__res_high_po_1p41 L=8.0 mult=1 m=1
-xpoly7 poly6 poly7 vss sky130_fd_pr__res_high_po_1p41 L=8.0 mult=1 m=1
-xpoly8 poly7 poly8 vss sky130_fd_pr__res_high_po_1p41 L=8.0 mult=1 m=1
-xpoly9 poly8 poly9 vss sky130_fd_pr__res_high_po_1p41 L=8.0 mult=1 m=1
-xpoly10 poly9 poly10 vss sky130_fd_pr__res_high_po_1p41 L=8.0 mult=1 m=1
-xpoly11 poly10 poly11 vss sky130_fd_pr__res_high_po_1p41 L=8.0 mult=1 m=1
-xpoly12 poly11 poly12 vss sky130_fd_pr__res_high_po_1p41 L=8.0 mult=1 m=1
-xpoly13 poly12 poly13 vss sky130_fd_pr__res_high_po_1p41 L=8.0 mult=1 m=1
-xpoly14 poly13 poly14 vss sky130_fd_pr__res_high_po_1p41 L=8.0 mult=1 m=1
-xpoly15 poly14 poly15 vss sky130_fd_pr__res_high_po_1p41 L=8.0 mult=1 m=1
-xpoly16 poly15 out vss sky130_fd_pr__res_high_po_1p41 L=8.0 mult=1 m=1
+xswitch poly gate vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0.387 nrs=0.387 sa=0 sb=0 sd=0 mult=1 m=1
+* 146.1 um gives 16.00 times the leg resistor at typical, heads included
+xpoly poly out vss sky130_fd_pr__res_high_po_1p41 L=146.1 mult=1 m=1
 .ends replica_pull_up
 
 * pull-down unit
+* The leg's 3.5 um NMOS at sixteen times the resistance would be 0.22 um wide,
+* under the minimum, so the unit is 0.42 um at 0.29 um length.
 .subckt replica_pull_down gate out vss
-xpoly1 out poly1 vss sky130_fd_pr__res_high_po_1p41 L=8.0 mult=1 m=1
-xpoly2 poly1 poly2 vss sky130_fd_pr__res_high_po_1p41 L=8.0 mult=1 m=1
-xpoly3 poly2 poly3 vss sky130_fd_pr__res_high_po_1p41 L=8.0 mult=1 m=1
-xpoly4 poly3 poly4 vss sky130_fd_pr__res_high_po_1p41 L=8.0 mult=1 m=1
-xpoly5 poly4 poly5 vss sky130_fd_pr__res_high_po_1p41 L=8.0 mult=1 m=1
-xpoly6 poly5 poly6 vss sky130_fd_pr__res_high_po_1p41 L=8.0 mult=1 m=1
-xpoly7 poly6 poly7 vss sky130_fd_pr__res_high_po_1p41 L=8.0 mult=1 m=1
-xpoly8 poly7 poly8 vss sky130_fd_pr__res_high_po_1p41 L=8.0 mult=1 m=1
-xpoly9 poly8 poly9 vss sky130_fd_pr__res_high_po_1p41 L=8.0 mult=1 m=1
-xpoly10 poly9 poly10 vss sky130_fd_pr__res_high_po_1p41 L=8.0 mult=1 m=1
-xpoly11 poly10 poly11 vss sky130_fd_pr__res_high_po_1p41 L=8.0 mult=1 m=1
-xpoly12 poly11 poly12 vss sky130_fd_pr__res_high_po_1p41 L=8.0 mult=1 m=1
-xpoly13 poly12 poly13 vss sky130_fd_pr__res_high_po_1p41 L=8.0 mult=1 m=1
-xpoly14 poly13 poly14 vss sky130_fd_pr__res_high_po_1p41 L=8.0 mult=1 m=1
-xpoly15 poly14 poly15 vss sky130_fd_pr__res_high_po_1p41 L=8.0 mult=1 m=1
-xpoly16 poly15 poly16 vss sky130_fd_pr__res_high_po_1p41 L=8.0 mult=1 m=1
-xswitch16 poly16 gate switch15 vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.083 nrs=0.083 sa=0 sb=0 sd=0 mult=1 m=1
-xswitch15 switch15 gate switch14 vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.083 nrs=0.083 sa=0 sb=0 sd=0 mult=1 m=1
-xswitch14 switch14 gate switch13 vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.083 nrs=0.083 sa=0 sb=0 sd=0 mult=1 m=1
-xswitch13 switch13 gate switch12 vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.083 nrs=0.083 sa=0 sb=0 sd=0 mult=1 m=1
-xswitch12 switch12 gate switch11 vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.083 nrs=0.083 sa=0 sb=0 sd=0 mult=1 m=1
-xswitch11 switch11 gate switch10 vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.083 nrs=0.083 sa=0 sb=0 sd=0 mult=1 m=1
-xswitch10 switch10 gate switch9 vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.083 nrs=0.083 sa=0 sb=0 sd=0 mult=1 m=1
-xswitch9 switch9 gate switch8 vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.083 nrs=0.083 sa=0 sb=0 sd=0 mult=1 m=1
-xswitch8 switch8 gate switch7 vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.083 nrs=0.083 sa=0 sb=0 sd=0 mult=1 m=1
-xswitch7 switch7 gate switch6 vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.083 nrs=0.083 sa=0 sb=0 sd=0 mult=1 m=1
-xswitch6 switch6 gate switch5 vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.083 nrs=0.083 sa=0 sb=0 sd=0 mult=1 m=1
-xswitch5 switch5 gate switch4 vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.083 nrs=0.083 sa=0 sb=0 sd=0 mult=1 m=1
-xswitch4 switch4 gate switch3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.083 nrs=0.083 sa=0 sb=0 sd=0 mult=1 m=1
-xswitch3 switch3 gate switch2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.083 nrs=0.083 sa=0 sb=0 sd=0 mult=1 m=1
-xswitch2 switch2 gate switch1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.083 nrs=0.083 sa=0 sb=0 sd=0 mult=1 m=1
-xswitch1 switch1 gate vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.083 nrs=0.083 sa=0 sb=0 sd=0 mult=1 m=1
+xpoly out poly vss sky130_fd_pr__res_high_po_1p41 L=146.1 mult=1 m=1
+xswitch poly gate vss vss sky130_fd_pr__nfet_01v8 L=0.29 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
 .ends replica_pull_down
 
 * unit gates
 * gate_a enables the pull-up held against rzq (sel = 0), gate_b and
 * gate_down the pull-up and pull-down pair (sel = 1), so only the branch under
-* comparison draws current. The NAND pair is 2 um so sixteen 12 um switch
-* gates settle within a few ns of a code or sel change.
+* comparison draws current. The NAND pair is 2 um, so a code or sel change
+* settles within a few ns.
 .subckt replica_gates up down sel sel_b gate_a gate_b gate_down vdd vss
 * gate_a, NAND of up and sel_b
 xa_p1 gate_a up vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1

@@ -1,0 +1,36 @@
+# Design failures
+
+Each entry is a failure met while building the slice, with its cause and the fix.
+
+## Icarus comparisons in the co-simulation deck wrote a file
+
+The first co-simulation deck compared vectors with `>` in its control section, which ngspice's command language takes as output redirection. The run wrote an empty file and reported no errors, so its count meant nothing. The deck now compares with `gt` and `lt` only.
+
+## Sampler kickback charged the ladder's hold capacitors
+
+With the hold capacitors straight on `ref_p`, `ref_n` and `mid`, the StrongARM's kickback charged them by different amounts, because the reference pair and the signal pair see different source impedances. A scan offset of −47.5 mV trimmed only to −13.5 mV. Each capacitor now sits behind an always-on switch of the same size as the sense mux's pad switch, so all three sampler inputs see matched impedances, and the residual after trim is −1.6 mV at typical (ladder and sense mux benches, no mismatch).
+
+## Scan threshold is compressed away from code 0 (open)
+
+The signal pair of the sampler balances at a common mode half a threshold away from the reference pair's, so the two pairs' transconductances differ. The measured flip point is 0.81 of the ladder threshold at 100 mV and 0.71 at 200 mV (StrongARM bench, typical). A wider tail or shorter input devices moved this by a few percent only. The fix is still open: either the reference pair follows the signal pair's common mode (one tap held at the middle, the other moving), which halves the span, or the model carries the measured curve. The lane's scan figure is taken at code 0, where the compression does not act.
+
+## A supply node named vdd lost its supply on long instance lines
+
+The driver side and the replica have instance lines of over a hundred nodes. On such a line ngspice read the node `vdd` as the parameter `vdd`, so every leg was left unpowered. The lane and the benches connect the slice supply through a node of another name (`supply`), and both subcircuit files carry a warning.
+
+## First serializer stage raced the byte launch
+
+With the 8:4 stage on the rising edge of clk250, the latch of the late input closed while the logic was launching the next byte, giving 7 errors with the clock 82 ps late and 35 with it 68 ps early. The 8:4 stage now runs on the inverted clk250, so the late bits are taken at the falling edge, half a cycle from the launch.
+
+## Mux edges depended on the bit sent two bits earlier
+
+With the clock transistor next to the output in the mux2_latch stacks, the charge left on the inner node moved edges by about 10 ps with the earlier data. The data transistor now sits next to the output and the clock transistor at the rail, and the crossing spread fell from 18 ps to 6 ps at typical.
+
+## The first transistor lane ran at a quarter of a nanosecond a minute
+
+The first whole lane would have taken hours for 130 ns. Five causes were found by running cut-down copies of the deck for a few nanoseconds each:
+- ngspice kept every node of the lane at every step, which took 7 GB and pushed parallel runs out of memory. The deck now saves only the vectors that are measured.
+- The sparse solver was in use. The deck asks for KLU.
+- ngspice cuts trtol from 7 to 1 once a deck holds XSPICE devices, which cut the time step through the whole analog lane. The lane's start-up file sets it back, since the bridges only carry the logic's clock and bytes.
+- The replica's units were stacks of sixteen leg devices, nearly 4,000 transistors and 3,000 resistors that sit still in a run but are evaluated at every step. Each unit is now one scaled transistor and one lengthened resistor, and the deck turns on device bypass. The code search on the replica went from 9 CPU minutes to 26 s.
+- The operating point of the lane with all its latches did not converge by gmin or source stepping. The run now starts from zero with the supplies ramping over 1 ns.

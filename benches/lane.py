@@ -26,8 +26,14 @@ START = 2e-9                 # first rising edge of every bench clock
 RESET_RELEASE = START + 2e-9  # between clk250 edges
 PREAMBLE_WORDS = 3
 COMPARED_WORDS = 8
-STEP_WORD = PREAMBLE_WORDS + 4
 STOP = START + (PREAMBLE_WORDS + COMPARED_WORDS + 1) * WORD
+
+# bits of the sequence not compared, so the preamble's zero bytes stay out
+SKIPPED = 8
+
+# The code step falls on a word boundary at the pad: word 4 of the sequence starts
+# 54.47 ns after the bench clocks, as the typical lane places it.
+STEP_TIME = 54.47e-9 - 80e-12
 
 # de-emphasis: post fraction in 64ths, from the numpy budget at the slow corner
 DEEMPHASIS_K64 = 17
@@ -37,7 +43,8 @@ LEG_DELAY = 80e-12
 
 # eye monitor settings for the scan figure
 LADDER_MIDDLE = 36
-SCAN_PHASE = 8
+# puts the rising edge of clk_s near the middle of a pad bit at typical
+SCAN_PHASE = 4
 
 
 def corner_settings(args):
@@ -89,7 +96,7 @@ def static_bits(name, value, width):
 
 def deck(folder, header, netlist, codes):
     up, down = codes
-    step_time = START + STEP_WORD * WORD
+    step_time = START + STEP_TIME
     post_legs = round(DEEMPHASIS_K64 * min(up, down) / 64)
     kit_cells = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     lines = [
@@ -241,70 +248,68 @@ def spice_init(folder):
     return folder
 
 
+def sequence_start(t, wave, t_from):
+    """Middle of the open window of PRBS7 bit 0 on a waveform, from every phase that finds the sequence's head."""
+    head = lanemeas.prbs7(64)
+    found = []
+    for phase in np.arange(0, 1, 1 / 16):
+        bits = lanemeas.sample_bits(t, wave, UI, phase, t0=t_from)
+        for place in range(bits.size - head.size):
+            if np.array_equal(bits[place:place + head.size], head):
+                found.append(t_from + (place + phase) * UI)
+                break
+    if not found:
+        raise lanemeas.MeasurementError("the waveform never carries the head of the PRBS7 sequence")
+    return float(np.mean(found))
+
+
 def measure(folder, vdd, codes, plot=None):
     names = ["far", "pad", "supply", "scan_p", "clk_s", "scan_word", "clk125", "cal_p"]
     t, wave = lanemeas.read_wrdata(folder / "lane.dat", names)
-    first = START + PREAMBLE_WORDS * WORD
     compared = COMPARED_WORDS * 16
-    # PRBS7 repeats every 127 bits, so a reference of 127 + n bits holds every n-bit window of it
-    reference = lanemeas.prbs7(127 + compared)
+    sent = lanemeas.prbs7(SKIPPED + compared)
 
-    # far-end bits at the best phase, matched to the window of the sequence that was sent
-    best = None
-    for phase in np.arange(0, 1, 1 / 16):
-        received = lanemeas.sample_bits(t, wave["far"], UI, phase, t0=first)[:compared]
-        match = lanemeas.align_and_compare(reference, received, 126, compared)
-        if best is None or match.errors < best[1].errors:
-            best = (phase, match)
-    phase, match = best
-    sent = reference[match.latency:match.latency + compared]
-    start = first + (phase - 0.5) * UI
-    eye = lanemeas.eye_opening(t, wave["far"], UI, start, sent)
+    # The logic sends zero bytes after reset and then PRBS7 from the start of a word.
+    # Bit 0 of the sequence frames the words at the pad and the bits at the far end.
+    pad_zero = sequence_start(t, wave["pad"], START + 2e-9)
+    far_zero = sequence_start(t, wave["far"], pad_zero)
 
+    # far-end bits at the middle of the eye, against the bits sent
+    first = far_zero + SKIPPED * UI
+    received = lanemeas.sample_bits(t, wave["far"], UI, 0, t0=first)[:compared]
+    if received.size < compared:
+        raise lanemeas.MeasurementError(f"only {received.size} far-end bits after the preamble, {compared} wanted")
+    errors = int(np.count_nonzero(received != sent[SKIPPED:]))
+    eye = lanemeas.eye_opening(t, wave["far"], UI, first - UI / 2, sent[SKIPPED:])
     energy = lanemeas.energy_per_bit(t, wave["supply"], vdd, first, first + compared * UI, compared, sign=-1)
 
-    # scan sampler: one decision every 2 UI, matched to the sequence at its own offset
+    # scan sampler on pad_p: each decision against the bit at the pad when its clock rose
     edges = lanemeas.crossings(t, wave["clk_s"], vdd / 2)
-    edges = edges[(edges > first) & (edges < t[-1] - 1e-9)]
+    edges = edges[(edges > pad_zero + SKIPPED * UI) & (edges < t[-1] - 1e-9)]
     # the SR latch holds each decision until the next one resolves, so read it late in the cycle
     decisions = lanemeas.read_decisions(t, wave["scan_p"], edges, 0.9e-9, vdd / 2)
-    periodic = lanemeas.prbs7(3 * 127 + 2 * decisions.size)
-    scan = min((int(np.count_nonzero(decisions != periodic[offset:offset + 2 * decisions.size:2])), offset)
-               for offset in range(127))
+    index = np.rint((edges - pad_zero) / UI).astype(int)
+    expected = lanemeas.prbs7(int(index.max()) + 1)[index]
+    scan_errors = int(np.count_nonzero(decisions != expected))
 
-    step_bit = word_position(t, wave["pad"], START + STEP_WORD * WORD + LEG_DELAY)
+    # position of the code step in its word, at the pad (0 is the first bit of a word)
+    step = START + STEP_TIME + LEG_DELAY
+    step_bit = int(np.floor((step - pad_zero) / UI + 0.5)) % 16
 
     print(f"code_up = {codes[0]}")
     print(f"code_down = {codes[1]}")
-    print(f"prbs7_errors = {match.errors}")
-    print(f"prbs7_bits = {match.bits}")
+    print(f"prbs7_errors = {errors}")
+    print(f"prbs7_bits = {compared}")
     print(f"eye_height_mv = {eye.height_mv:.2f}")
     print(f"eye_width_ui = {eye.width_ui:.4f}")
     print(f"energy_pj_per_bit = {energy:.3f}")
-    print(f"scan_errors = {scan[0]}")
+    print(f"scan_errors = {scan_errors}")
     print(f"scan_decisions = {decisions.size}")
     print(f"code_step_bit = {step_bit}")
+    print(f"channel_delay_ns = {(far_zero - pad_zero) * 1e9:.3f}")
 
     if plot:
-        draw_eye(t, wave["far"], start, compared, plot)
-
-
-def word_position(t, pad, moment):
-    """Bit of its word (0 to 15) that the pad sends at a moment, counted from the first PRBS7 bit.
-
-    The logic sends zero bytes after reset and then PRBS7 from the start of a word,
-    so the place where the pad's bits first match the sequence frames the words.
-    """
-    start = START + 2e-9
-    head = lanemeas.prbs7(64)
-    for phase in np.arange(0, 1, 1 / 16):
-        bits = lanemeas.sample_bits(t, pad, UI, phase, t0=start)
-        for place in range(bits.size - head.size):
-            if np.array_equal(bits[place:place + head.size], head):
-                # bit j spans t0 + (j + phase -+ 0.5) UI
-                index = int(np.floor((moment - start) / UI - phase + 0.5)) - place
-                return index % 16
-    raise lanemeas.MeasurementError("the pad never carries the start of the PRBS7 sequence")
+        draw_eye(t, wave["far"], first - UI / 2, compared, plot)
 
 
 def draw_eye(t, far, start, bits, path):

@@ -17,7 +17,7 @@ C {iopin.sym} -400 400 0 0 {name=p9 lab=vss}
 T {precharge} 0 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=M9
 L=0.15
-W=1
+W=0.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -33,10 +33,10 @@ C {lab_pin.sym} 20 -270 0 0 {name=l10 lab=oa}
 C {lab_pin.sym} -20 -300 0 0 {name=l11 lab=clk}
 C {lab_pin.sym} 20 -330 0 0 {name=l12 lab=vdd}
 C {lab_pin.sym} 20 -300 0 0 {name=l13 lab=vdd}
-T {Resets within half a 1 GHz cycle} -40 -255 0 0 0.2 0.2 {}
+T {Resets within half a 1 GHz cycle at ss, kept small for kickback} -40 -255 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=M10
 L=0.15
-W=1
+W=0.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -94,7 +94,7 @@ T {as M11} 860 -255 0 0 0.2 0.2 {}
 T {regeneration} 0 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=M7
 L=0.15
-W=2
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -113,7 +113,7 @@ C {lab_pin.sym} 20 -100 0 0 {name=l29 lab=vdd}
 T {Regeneration, sized with the NMOS pair} -40 -55 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -100 0 0 {name=M8
 L=0.15
-W=2
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -132,7 +132,7 @@ C {lab_pin.sym} 320 -100 0 0 {name=l33 lab=vdd}
 T {as M7} 260 -55 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M5
 L=0.15
-W=2
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -148,10 +148,10 @@ C {lab_pin.sym} 20 70 0 0 {name=l34 lab=oa}
 C {lab_pin.sym} -20 100 0 0 {name=l35 lab=ob}
 C {lab_pin.sym} 20 130 0 0 {name=l36 lab=pa}
 C {lab_pin.sym} 20 100 0 0 {name=l37 lab=vss}
-T {Regeneration, minimum length for speed} -40 145 0 0 0.2 0.2 {}
+T {Regeneration, minimum length. Kept at 1 um because at 2 um the pair mostly loads its own nodes and a 2 mV decision settles too late at ss.} -40 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=M6
 L=0.15
-W=2
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

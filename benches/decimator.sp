@@ -24,12 +24,13 @@ vrestart restart_src 0 pwl(0 {vdd} 12.3n {vdd} 12.33n 0 116.3n 0 116.33n {vdd} 1
 xrestart restart_src restart vbench 0 bench_edge
 
 * Decisions are a fixed pseudo-random sequence, one a cycle, changing
-* about 0.2 ns after each rising edge of the sampler clock as a StrongARM
-* latch output would.
+* 0.6 ns after each rising edge of the sampler clock, where a StrongARM
+* latch output resolves at the slow corner. d goes through the same shaper
+* as clk_s, so the 0.6 ns holds at the block at every corner.
 .func fraction(x) {x - floor(x)}
 .func decision(n) {floor(2*fraction(n*n*0.618034 + n*0.137))}
-bd d_src 0 v = vdd*decision(floor((time - clock_delay - 0.2n)/1n))
-xd d_src d vbench 0 bench_edge
+bd d_src 0 v = vdd*decision(floor((time - clock_delay - 0.6n)/1n))
+xd d_src d vbench 0 bench_clock
 
 xdut d clk_s clk_word restart q vdd 0 decimator
 
@@ -54,11 +55,9 @@ let tstep = t[1] - t[0]
 
 * crossings of the bench clocks and restart at the block
 let clock_rises = vector(400)*0
-let clock_falls = vector(400)*0
 let word_rises = vector(64)*0
 let releases = vector(8)*0
 let nclock = 0
-let nfall = 0
 let nword = 0
 let nrelease = 0
 let i = 1
@@ -67,12 +66,6 @@ while i < npoints
     if sclk[i] >= mid_level
       let clock_rises[nclock] = t[i]
       let nclock = nclock + 1
-    end
-  end
-  if sclk[i-1] >= mid_level
-    if sclk[i] < mid_level
-      let clock_falls[nfall] = t[i]
-      let nfall = nfall + 1
     end
   end
   if wclk[i-1] < mid_level
@@ -96,7 +89,8 @@ end
 
 * Each word edge should hand over the decision taken at the fourth
 * rising edge after the latest restart, or 8, 16 ... edges later. The
-* decision is read from d at the falling edge that follows that rise.
+* decision is read from d at the next rising edge, where the hold register
+* takes it.
 let words = 0
 let words_after_restart = 0
 let errors_after_restart = 0
@@ -127,15 +121,15 @@ while shift < 9
       end
       let kept = first + shift - 1
       let latest = -1
-      while kept < nclock
-        if clock_falls[kept] < edge
+      while kept < nclock - 1
+        if clock_rises[kept + 1] < edge
           let latest = kept
         end
         let kept = kept + 8
       end
       let expected = -1
       if latest >= 0
-        let expected = vd[floor(clock_falls[latest]/tstep + 0.5)] gt mid_level
+        let expected = vd[floor(clock_rises[latest + 1]/tstep + 0.5)] gt mid_level
       end
       let seen = vq[floor((edge + 4n)/tstep + 0.5)] gt mid_level
       if expected ne seen
@@ -148,7 +142,7 @@ while shift < 9
           if expected ne seen
             let errors_after_restart = errors_after_restart + 1
           end
-          let distance = edge - clock_falls[latest]
+          let distance = edge - clock_rises[latest + 1]
           if distance < nearest_edge
             let nearest_edge = distance
           end

@@ -263,7 +263,7 @@ def sequence_start(t, wave, t_from):
     return float(np.mean(found))
 
 
-def measure(folder, vdd, codes, plot=None):
+def measure(folder, vdd, corner, codes, plot=None):
     names = ["far", "pad", "supply", "scan_p", "clk_s", "scan_word", "clk125", "cal_p"]
     t, wave = lanemeas.read_wrdata(folder / "lane.dat", names)
     compared = COMPARED_WORDS * 16
@@ -308,11 +308,11 @@ def measure(folder, vdd, codes, plot=None):
     print(f"code_step_bit = {step_bit}")
     print(f"channel_delay_ns = {(far_zero - pad_zero) * 1e9:.3f}")
 
-    if plot:
-        draw_eye(t, wave["far"], first - UI / 2, compared, plot)
+    title = f"far end at {corner}, {compared} PRBS7 bits, schematic"
+    draw_eye(t, wave["far"], first - UI / 2, compared, plot or folder / "eye.png", title)
 
 
-def draw_eye(t, far, start, bits, path):
+def draw_eye(t, far, start, bits, path, title):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -325,6 +325,7 @@ def draw_eye(t, far, start, bits, path):
     axes.set_xlabel("time (UI)")
     axes.set_ylabel("far-end differential (mV)")
     axes.set_xlim(-0.5, 1.5)
+    axes.set_title(title, fontsize=9)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(path)
@@ -343,7 +344,7 @@ def main():
     folder, header, netlist, vdd, corner = corner_settings(args)
     if args.measure_only:
         codes = tuple(int(word) for word in (args.codes or "0,0").split(","))
-        measure(folder, vdd, codes, args.plot)
+        measure(folder, vdd, corner, codes, args.plot)
         return
     if args.codes:
         codes = tuple(int(word) for word in args.codes.split(","))
@@ -352,7 +353,7 @@ def main():
         codes = (found["code_up"], found["code_down"])
     path = deck(folder, header, netlist, codes)
     simulate(folder, path)
-    measure(folder, vdd, codes, args.plot)
+    measure(folder, vdd, corner, codes, args.plot)
 
 
 if __name__ == "__main__":

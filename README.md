@@ -20,7 +20,31 @@ Corsift is a 2 Gb/s NRZ transmitter slice for SKY130 at 1.8 V, designed at trans
 
 Every figure below is from a schematic simulation (no block is drawn yet) in ngspice with the kit's models. The run that made each figure is named beside it. The sign-off is `signoff run signoff/lane.toml`, and only its verdict SIGNOFF PASS is signed off. Today the verdict is SIGNOFF OPEN, with the rows that are not met yet listed in `signoff/pending`.
 
-RESULTS_TABLE
+The figures come from one run of `signoff run signoff/lane.toml` on a clean clone of this tree (the CI script, 2026-12-20), at the three locked corners: tt (1.8 V, 25 C), ss (1.71 V, 125 C, high resistance and capacitance) and ff (1.89 V, -40 C, low resistance and capacitance). The lane compares 128 PRBS7 bits at each corner. A short transient proves no low error rate, and ngspice adds no device noise in a transient.
+
+| Figure | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| Far-end PRBS7 errors, lane | 0 in at least 127 bits | 0 in 128 | 0 in 128 | 0 in 128 | met |
+| Far-end eye height, lane (mVppd) | at least 150 | 323.3 | 295.1 | 315.5 | met |
+| Far-end eye width at 0 V, lane (UI) | at least 0.6 | 0.691 | 0.624 | 0.655 | met |
+| Energy of the slice supply, lane (pJ/bit) | at most 30 at tt | 22.6 | 21.8 | 23.9 | met |
+| Scan sampler errors on pad_p, code 0, lane | 0 | 32 of 69 | 31 of 68 | 32 of 69 | open |
+| Calibration codes from the replica, up and down | | 50, 48 | 60, 60 | 42, 39 | |
+| Channel loss at 1 GHz (dB) | 14 to 14.5 | 14.25 | | | met |
+| Channel pulse against inverse FFT of S21 (%) | at most 5 | 0.14 | | | met |
+| Serializer bit errors (160 bits) | 0 | 0 | 0 | 0 | met |
+| Last-stage clock duty cycle (%) | 49.5 to 50.5 | 49.996 | 50.001 | 49.997 | met |
+| StrongARM errors at 125 MHz and 1 GHz (24 decisions each) | 0 | 0, 0 | 0, 0 | 0, 0 | met |
+| Ladder threshold step (mV) | at most 12.5 | 11.84 | 11.25 | 12.43 | met |
+| Ladder span (mV) | at least 400 | 426 | 405 | 448 | met |
+| Sense mux bandwidth (GHz) | at least 2 | 2.54 | 2.38 | 3.00 | met |
+| Phase mux runt pulses over 16 codes | 0 | 0 | 0 | 0 | met |
+| Decimator errors (24 words) | 0 | 0 | 0 | 0 | met |
+| Legs for 50 ohm, up and down, driver bench | 40 to 60 | 48.8, 48.0 | 57.9, 58.4 | 41.2, 39.9 | open at ff |
+
+The lane's eye at typical, from the same run, is in `doc/eye_typical.png`, and the channel's loss in `doc/channel_loss.png`. The rows of the specification that have no bench yet (de-emphasis range and step, calibrated impedance, sampler offset, the model's rows, the logic's bench, reset test and flow) stand in `signoff/pending` with their reasons, as do the figures of the plan that are not met yet.
+
+The scan sampler works in its own benches but its output stays high in the lane, and the cause is not found yet (see `doc/failures.md`).
 
 ## Blocks
 

@@ -34,3 +34,23 @@ The first whole lane would have taken hours for 130 ns. Five causes were found b
 - ngspice cuts trtol from 7 to 1 once a deck holds XSPICE devices, which cut the time step through the whole analog lane. The lane's start-up file sets it back, since the bridges only carry the logic's clock and bytes.
 - The replica's units were stacks of sixteen leg devices, nearly 4,000 transistors and 3,000 resistors that sit still in a run but are evaluated at every step. Each unit is now one scaled transistor and one lengthened resistor, and the deck turns on device bypass. The code search on the replica went from 9 CPU minutes to 26 s.
 - The operating point of the lane with all its latches did not converge by gmin or source stepping. The run now starts from zero with the supplies ramping over 1 ns.
+
+## The decimator lost every kept 1 at the slow corner
+
+At the slow corner the decode that picks every eighth decision settles 0.44 ns after the rising edge of `clk_s`, and the hold register's master latch closed on the falling edge, about 0.67 ns after it. A 1 reached only 0.86 V at a 1.71 V supply before the latch closed and was pulled back to 0, so the held bit stuck at 0 and 11 of 24 kept decisions were wrong (decimator bench, ss). The hold register is now a rising-edge flop that takes the decision at the next rising edge, which the StrongARM allows since its SR latch holds each decision until the next one resolves. The bench's decisions now change 0.6 ns after each edge, as the sampler's do at the slow corner.
+
+## The StrongARM missed decisions at 1 GHz at the slow corner
+
+After a small input changed sign, the output latch had not reached full swing when the bench read it, and 3 of 24 decisions at 1 GHz were wrong at the slow corner. The regeneration pair at 2 um mostly loaded its own nodes. At 1 um, with the precharge devices at 0.6 um, the worst time to half swing fell from 775 to 690 ps after the clock edge and all decisions were right at every corner (StrongARM bench). The margin at the slow corner is about 25 ps at the bench's read time, which is thin.
+
+## The lane's first far-end comparison included preamble bits
+
+The first transistor lane compared 128 far-end bits from a fixed time, and at typical three zero bits of the preamble fell inside that window, so the count was 3 and the eye read as closed. The lane bench now finds the start of the PRBS7 sequence on the pad and on the far-end waveforms, skips its first eight bits and compares the next 128, so the window follows the lane's latency at every corner.
+
+## The scan sampler fired on the pad's transitions
+
+With phase code 8 the sampler's clock rose 0.45 UI from the middle of a pad bit at typical, and 39 of 69 decisions were wrong. Code 4 puts the edge within 0.2 UI of the middle at all three corners, found from the pad waveforms of the first runs. Finding the code is the scan controller's work once the logic lands.
+
+## The scan sampler's output stays high in the lane (open)
+
+In the lane, at all three corners, the scan sampler on `pad_p` answered 1 at every decision after the start-up, so about half of its decisions disagree with the bits sent (32 of 69 at typical in the clean-clone sign-off run). The sense mux, ladder and StrongARM alone, with a ±250 mV PRBS7 source of 25 ohm on the pad and a bench clock at 1 GHz, decided all 34 decisions right at typical (a scan path deck run by hand, not kept). The lane adds the phase mux as the sampler's clock, the decimator on its output, and a start from zero with the supplies ramping. The cause is not found yet. The far-end figures do not depend on it.

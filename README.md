@@ -44,7 +44,7 @@ The figures come from one run of `signoff run signoff/lane.toml` on a clean clon
 
 The lane's eye at typical, from the same run, is in `doc/eye_typical.png`, and the channel's loss in `doc/channel_loss.png`. The rows of the specification that have no bench yet (de-emphasis range and step, calibrated impedance, sampler offset, the model's rows, the logic's bench, reset test and flow) stand in `signoff/pending` with their reasons, as do the figures of the plan that are not met yet.
 
-The scan sampler works in its own benches but its output stays high in the lane, and the cause is not found yet (see `doc/failures.md`).
+The scan sampler works in its own benches, but in the lane its reference ladder has not settled from the zero start within the 98 ns run, so it answers 1 throughout (see `doc/failures.md`). The lane's start is to be fixed next.
 
 ## Blocks
 

@@ -53,4 +53,4 @@ With phase code 8 the sampler's clock rose 0.45 UI from the middle of a pad bit 
 
 ## The scan sampler's output stays high in the lane (open)
 
-In the lane, at all three corners, the scan sampler on `pad_p` answered 1 at every decision, so about half of its decisions disagree with the bits sent (32 of 69 at typical in the clean-clone sign-off run). The sense mux, ladder and StrongARM alone, with a ±250 mV PRBS7 source on the pad and the ladder started from its operating point, decided all 34 decisions right at typical. A 22 ns cut of the typical lane with the eye-monitor nodes saved showed the cause. The lane starts from zero with its supplies ramping (it finds no operating point), and the ladder's 1 pF hold capacitors charge through the string's 23 kohm with about 200 ns of settling. In the 98 ns run the ladder middle and both taps sit at 0.2 to 0.3 V, below every level of `pad_p` (0.3 to 1.2 V). On a chip the ladder settles long before bring-up reaches the sampler trim and the scan. The fix is to start the ladder's hold nodes at their settled levels in the lane, and it is not made yet.
+In the lane, at all three corners, the scan sampler on `pad_p` answered 1 at every decision, so about half of its decisions disagree with the bits sent (32 of 69 at typical in the clean-clone sign-off run). The sense mux, ladder and StrongARM alone, with a ±250 mV PRBS7 source on the pad and the ladder started from its operating point, decided all 34 decisions right at typical. A 22 ns cut of the typical lane with the eye-monitor nodes saved showed the cause. The lane starts from zero with its supplies ramping (it finds no operating point), and the ladder's 1 pF hold capacitors charge through the string's 23 kohm with about 200 ns of settling. In the 98 ns run the ladder middle and both taps sit at 0.1 to 0.3 V, below every level of `pad_p` (0.3 to 1.2 V). On a chip the ladder settles long before bring-up reaches the sampler trim and the scan. The fix is to start the ladder's hold nodes at their settled levels in the lane, and it is not made yet.

@@ -43,7 +43,7 @@ Severity says what the fault would have done if left in: *blocks* means a row of
      - A 1:16 replica cannot be built from the leg's device, and a stacked one mistracks by 4 to 8%.
      - blocks ``zout_calibrated``, ``drift_zout``
      - The poly resistor carries at least 80% of each leg. The replica is stacked or lengthened with S of 8 to 16, and the error stack is budgeted at ±6.7%. Our replica has S = 16, each unit one narrow transistor and the leg's resistor lengthened to sixteen times its resistance, because a stack of sixteen made the lane too slow to simulate.
-     - Replica code search against the driver bench at typical: the replica finds 50 pull-up and 48 pull-down units, where the driver bench needs 48.8 and 48.0 legs for 50 ohm. The array-to-replica ratio at every corner and temperature comes with the calibration bench.
+     - Replica code search against the driver bench at typical, both in the clean-clone sign-off run: the replica finds 50 pull-up and 48 pull-down units, where the driver bench needs 48.8 and 48.0 legs for 50 ohm. The array-to-replica ratio at every corner and temperature comes with the calibration bench.
    * - R7
      - Background calibration had no guard against a failure in traffic. An open precision resistor walks the pull-up to nothing in 12 µs while STATUS still says done.
      - degrades to a dead link

@@ -12,7 +12,7 @@ With the hold capacitors straight on `ref_p`, `ref_n` and `mid`, the StrongARM's
 
 ## Scan threshold is compressed away from code 0 (open)
 
-The signal pair of the sampler balances at a common mode half a threshold away from the reference pair's, so the two pairs' transconductances differ. The measured flip point is 0.81 of the ladder threshold at 100 mV and 0.71 at 200 mV (StrongARM bench, typical). A wider tail or shorter input devices moved this by a few percent only. The fix is still open: either the reference pair follows the signal pair's common mode (one tap held at the middle, the other moving), which halves the span, or the model carries the measured curve. The lane's scan figure is taken at code 0, where the compression does not act.
+The signal pair of the sampler balances at a common mode half a threshold away from the reference pair's, so the two pairs' transconductances differ. The measured flip point is 0.81 of the ladder threshold at 100 mV and 0.70 at 200 mV (StrongARM bench at typical, clean-clone sign-off run, after the regeneration pair was resized). A wider tail or shorter input devices moved this by a few percent only. The fix is still open: either the reference pair follows the signal pair's common mode (one tap held at the middle, the other moving), which halves the span, or the model carries the measured curve. The lane's scan figure is taken at code 0, where the compression does not act.
 
 ## A supply node named vdd lost its supply on long instance lines
 
@@ -20,11 +20,11 @@ The driver side and the replica have instance lines of over a hundred nodes. On 
 
 ## First serializer stage raced the byte launch
 
-With the 8:4 stage on the rising edge of clk250, the latch of the late input closed while the logic was launching the next byte, giving 7 errors with the clock 82 ps late and 35 with it 68 ps early. The 8:4 stage now runs on the inverted clk250, so the late bits are taken at the falling edge, half a cycle from the launch.
+With the 8:4 stage on the rising edge of clk250, the latch of the late input closed while the logic was launching the next byte, giving 7 errors with the clock 82 ps late and 35 with it 68 ps early (serializer bench at typical, run by hand). The 8:4 stage now runs on the inverted clk250, so the late bits are taken at the falling edge, half a cycle from the launch.
 
 ## Mux edges depended on the bit sent two bits earlier
 
-With the clock transistor next to the output in the mux2_latch stacks, the charge left on the inner node moved edges by about 10 ps with the earlier data. The data transistor now sits next to the output and the clock transistor at the rail, and the crossing spread fell from 18 ps to 6 ps at typical.
+With the clock transistor next to the output in the mux2_latch stacks, the charge left on the inner node moved edges by about 10 ps with the earlier data. The data transistor now sits next to the output and the clock transistor at the rail, and the crossing spread fell from 18 ps to 6 ps (serializer bench at typical, run by hand).
 
 ## The first transistor lane ran at a quarter of a nanosecond a minute
 

@@ -31,15 +31,15 @@ STOP = START + (PREAMBLE_WORDS + COMPARED_WORDS + 1) * WORD
 # bits of the sequence not compared, so the preamble's zero bytes stay out
 SKIPPED = 8
 
+# from the code source to the legs' enables, through the bench edge shaper
+LEG_DELAY = 80e-12
+
 # The code step falls on a word boundary at the pad: word 4 of the sequence starts
 # 54.47 ns after the bench clocks, as the typical lane places it.
-STEP_TIME = 54.47e-9 - 80e-12
+STEP_TIME = 54.47e-9 - LEG_DELAY
 
 # de-emphasis: post fraction in 64ths, from the numpy budget at the slow corner
 DEEMPHASIS_K64 = 17
-
-# from the code source to the legs' enables, through the bench edge shaper
-LEG_DELAY = 80e-12
 
 # eye monitor settings for the scan figure
 LADDER_MIDDLE = 36

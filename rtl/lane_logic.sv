@@ -19,6 +19,7 @@ module lane_logic
   logic       rst;
   logic [1:0] rst_sync;
   logic       rst_local;
+  logic       phase;
   logic       load;
   logic [15:0] word;
   logic [7:0] main;
@@ -36,6 +37,15 @@ module lane_logic
       rst_sync <= {rst_sync[0], 1'b0};
   end
   assign rst_local = rst_sync[1];
+
+  // word every other cycle
+  always_ff @(posedge clk250 or posedge rst_local) begin
+    if (rst_local)
+      phase <= 1'b0;
+    else
+      phase <= ~phase;
+  end
+  assign load = ~phase;
 
   prbs_gen generator (
     .clk        (clk250),

@@ -5,9 +5,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := $(patsubst cells/%.sch,build/cells/%.spice,$(wildcard cells/*.sch))
 export HOME := $(if $(wildcard $(HOME)),$(HOME),/tmp)
 
-.PHONY: all setup venv cells rtl lane budget test clean
+.PHONY: all setup venv cells rtl model trace lane budget test clean
 
-all: cells rtl
+all: cells rtl model
 
 setup: venv $(HOME)/.xschem
 
@@ -33,15 +33,23 @@ build/cells/%.spice: cells/%.sch | $(HOME)/.xschem
 rtl:
 	$(MAKE) -C rtl
 
+# slice model in Verilator, on its own and in the drift bench with the logic
+model:
+	$(MAKE) -C model
+
+# training trace of the typical drift ramp, for the documents
+trace: setup cells model
+	$(PYTHON) benches/model.py --corner tt --plot doc/training_trace.png
+
 lane: setup cells rtl
 	$(PYTHON) benches/lane.py --corner tt --plot doc/eye_typical.png
 
 budget: setup
 	$(PYTHON) scripts/budget.py
 
-test: setup cells rtl
+test: setup cells rtl model
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/lane.toml
 
 clean:
-	rm -rf build/cells build/rtl build/run build/signoff
+	rm -rf build/cells build/rtl build/model build/run build/signoff

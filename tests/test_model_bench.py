@@ -1,0 +1,234 @@
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+TEMPERATURES = bench.TEMPERATURES
+SUPPLIES = bench.SUPPLIES
+
+
+def product_table(base=4e-4, t1=-5e-4, t2=2e-6, s1=0.3, s2=-0.5):
+    fit = {"base": base, "t1": t1, "t2": t2, "s1": s1, "s2": s2}
+    return {(t, v): bench.drift(fit, t, v) for t in TEMPERATURES for v in SUPPLIES}
+
+
+# temperature and supply fit
+def test_quadratic_coefficients_known():
+    points = [(t, 2.0 * (1 + 0.01 * (t - 25) + 2e-4 * (t - 25) ** 2)) for t in (125, -40, 25)]
+    a1, a2 = bench.quadratic_coefficients(points, 25)
+    assert a1 == pytest.approx(0.01, rel=1e-9)
+    assert a2 == pytest.approx(2e-4, rel=1e-9)
+
+
+def test_quadratic_coefficients_need_the_reference():
+    with pytest.raises(bench.MeasurementError):
+        bench.quadratic_coefficients([(-40, 1.0), (0, 1.1), (125, 1.2)], 25)
+    with pytest.raises(bench.MeasurementError):
+        bench.quadratic_coefficients([(25, 1.0), (25, 1.1), (125, 1.2)], 25)
+
+
+def test_fit_drift_recovers_a_product():
+    fit, error = bench.fit_drift(product_table())
+    assert fit["base"] == pytest.approx(4e-4)
+    assert fit["t1"] == pytest.approx(-5e-4, rel=1e-6)
+    assert fit["t2"] == pytest.approx(2e-6, rel=1e-6)
+    assert fit["s1"] == pytest.approx(0.3, rel=1e-6)
+    assert fit["s2"] == pytest.approx(-0.5, rel=1e-6)
+    assert error < 1e-9
+
+
+@pytest.mark.parametrize("first, second", [((125.0, 1.71), (-40.0, 1.89)), ((-40.0, 1.89), (125.0, 1.71))])
+def test_fit_drift_reports_the_worst_cross_term(first, second):
+    table = product_table()
+    table[first] *= 1.02
+    table[second] *= 0.995
+    _, error = bench.fit_drift(table)
+    assert error == pytest.approx(100 * (1 - 1 / 1.02), rel=1e-6)
+
+
+@pytest.mark.parametrize("change", ["drop", "negative"])
+def test_fit_drift_rejects_bad_tables(change):
+    table = product_table()
+    if change == "drop":
+        del table[(-40.0, 1.89)]
+    else:
+        table[(-40.0, 1.89)] = -1e-4
+    with pytest.raises(bench.MeasurementError):
+        bench.fit_drift(table)
+
+
+# DC points
+def test_parse_points_reads_nine():
+    rows = bench.parse_points((CASES / "model_points.txt").read_text())
+    assert len(rows) == 9
+    assert rows[(-40.0, 1.71)] == pytest.approx([0.000416653, 0.000434538, 2.53532e-05, 2.75027e-05])
+    assert rows[(125.0, 1.89)][3] == pytest.approx(2.51e-05)
+
+
+@pytest.mark.parametrize("name", ["model_points_garbled.txt", "model_points_short.txt"])
+def test_parse_points_rejects(name):
+    with pytest.raises(bench.MeasurementError):
+        bench.parse_points((CASES / name).read_text())
+
+
+def test_parse_points_rejects_a_repeat():
+    text = (CASES / "model_points.txt").read_text()
+    first = next(line for line in text.splitlines() if line.startswith("point"))
+    with pytest.raises(bench.MeasurementError):
+        bench.parse_points(text + first + "\n")
+
+
+# line levels, by hand: 40 legs of 4e-4 S up (62.5 ohm), 50 legs of 5e-4 S down (40 ohm)
+def test_side_levels_by_hand():
+    high = bench.side_levels(40, 50, 4e-4, 5e-4, 1, 1.8, 20)
+    low = bench.side_levels(40, 50, 4e-4, 5e-4, 0, 1.8, 20)
+    current = 1.8 / (62.5 + 40 + 20 + 100)
+    assert high["far"] == pytest.approx(100 * current)
+    assert high["pad_p"] == pytest.approx(1.8 - 62.5 * current)
+    assert high["pad_n"] == pytest.approx(40 * current)
+    assert low["far"] == pytest.approx(-100 * current)
+    assert low["pad_p"] == pytest.approx(40 * current)
+    assert low["pad_n"] == pytest.approx(1.8 - 62.5 * current)
+
+
+def test_channel_resistance_round_trip():
+    low = bench.side_levels(48, 46, 4.1e-4, 4.3e-4, 0, 1.8, 12.3)
+    assert bench.channel_resistance(low["far"], 48, 46, 4.1e-4, 4.3e-4, 1.8) == pytest.approx(12.3)
+    with pytest.raises(bench.MeasurementError):
+        bench.channel_resistance(-low["far"], 48, 46, 4.1e-4, 4.3e-4, 1.8)
+
+
+# pulse sampling and tail
+def test_sample_pulse_interpolates_and_checks_the_span():
+    time = np.array([0.0, 1e-9, 2e-9])
+    wave = np.array([0.0, 1.0, 3.0])
+    assert bench.sample_pulse(time, wave, 0.5e-9, 3, 0.5e-9) == pytest.approx([0.5, 1.0, 2.0])
+    with pytest.raises(bench.MeasurementError):
+        bench.sample_pulse(time, wave, 0.5e-9, 5, 0.5e-9)
+
+
+def test_extend_tail_keeps_unit_gain():
+    # 0.6 in the first UI, then a tail falling by 0.8 a UI over 7 UI
+    per_ui = [0.6] + [0.1 * 0.8 ** k for k in range(7)]
+    pulse = np.repeat(per_ui, bench.SAMPLES_PER_UI)
+    whole, share, constant = bench.extend_tail(pulse, 40)
+    assert share == pytest.approx(sum(per_ui))
+    assert whole.size == 40 * bench.SAMPLES_PER_UI
+    assert whole.sum() / bench.SAMPLES_PER_UI == pytest.approx(1.0)
+    missing = 1 - share
+    start = per_ui[-1]
+    assert constant == pytest.approx(-1 / math.log(missing / (start + missing)), rel=1e-9)
+    # the window itself is kept, up to the last scaling of the truncated tail
+    assert whole[0] == pytest.approx(0.6, rel=0.02)
+
+
+def test_extend_tail_negative_tail():
+    per_ui = [1.2, -0.02, -0.02, -0.02]
+    pulse = np.repeat(per_ui, bench.SAMPLES_PER_UI)
+    whole, share, _ = bench.extend_tail(pulse, 200)
+    assert share == pytest.approx(1.14)
+    tail = whole[4 * bench.SAMPLES_PER_UI:]
+    assert np.all(tail <= 0)
+    assert whole.sum() / bench.SAMPLES_PER_UI == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("size", [40, 3 * 16])
+def test_extend_tail_rejects_short_or_ragged(size):
+    with pytest.raises(bench.MeasurementError):
+        bench.extend_tail(np.ones(size) / 16, 40)
+
+
+# jitter
+def sine_ties(frequency, amplitude_ps, bits=400000):
+    edges = np.arange(0, bits, 2)
+    return edges, amplitude_ps * np.sin(2 * np.pi * frequency * edges * bench.UI)
+
+
+def test_high_pass_passes_fast_jitter():
+    edges, errors = sine_ties(40e6, 5.0)
+    filtered = bench.high_pass(edges, errors, 1.2e6)
+    settled = filtered[edges > 100000]
+    assert settled.max() - settled.min() == pytest.approx(10.0, rel=0.02)
+
+
+def test_high_pass_rejects_slow_wander():
+    edges, errors = sine_ties(120e3, 5.0, bits=4000000)
+    filtered = bench.high_pass(edges, errors, 1.2e6)
+    settled = filtered[edges > 1000000]
+    # first order: |H| = f / sqrt(f^2 + fc^2) at a tenth of the corner
+    assert settled.max() - settled.min() == pytest.approx(10.0 * 0.1 / math.sqrt(1.01), rel=0.03)
+
+
+def test_high_pass_step_decays_with_the_corner():
+    edges = np.arange(0, 20000)
+    errors = np.where(edges >= 1000, 1.0, 0.0)
+    filtered = bench.high_pass(edges, errors, 1.2e6)
+    tau_ui = 1 / (2 * math.pi * 1.2e6) / bench.UI
+    after = int(round(tau_ui))
+    assert filtered[1000] == pytest.approx(1.0, rel=0.01)
+    assert filtered[1000 + after] == pytest.approx(math.exp(-1), rel=0.02)
+
+
+def test_high_pass_rejects_disorder():
+    with pytest.raises(bench.MeasurementError):
+        bench.high_pass([0, 4, 2], [0.0, 1.0, 2.0], 1.2e6)
+    with pytest.raises(bench.MeasurementError):
+        bench.high_pass([0], [1.0], 1.2e6)
+
+
+def test_q_factor_at_1e_12():
+    assert bench.q_factor(1e-12) == pytest.approx(7.034, abs=2e-3)
+
+
+def test_total_jitter_of_the_budget():
+    # 28.1 ps of random jitter, 10 of ripple, 5 of duty cycle, 5 of serializer, 3 from the model
+    assert bench.total_jitter(3.0, 2.0, 10.0, 5.0, 5.0) == pytest.approx(51.14, abs=0.02)
+    assert bench.total_jitter(0.0, 4.0, 0.0, 0.0, 0.0) == pytest.approx(56.27, abs=0.02)
+
+
+def test_read_ties(tmp_path):
+    path = tmp_path / "ties.txt"
+    path.write_text("# bit tie_ps\n3 1.5\n5 -2.0\n")
+    edges, errors = bench.read_ties(path)
+    assert edges.tolist() == [3, 5]
+    assert errors.tolist() == [1.5, -2.0]
+
+
+@pytest.mark.parametrize("text", ["", "# bit tie_ps\n3 1.5\n", "3 1.5\n5 x\n", "3 1.5 2\n5 1\n"])
+def test_read_ties_rejects(tmp_path, text):
+    path = tmp_path / "ties.txt"
+    path.write_text(text)
+    with pytest.raises(bench.MeasurementError):
+        bench.read_ties(path)
+
+
+# figures from the drift bench
+def test_parse_figures():
+    text = "noise\ndrift_prbs31_errors = 0\ndrift_zout_lowest_ohm = 47.25\n"
+    assert bench.parse_figures(text, ["drift_prbs31_errors", "drift_zout_lowest_ohm"]) == {
+        "drift_prbs31_errors": 0.0, "drift_zout_lowest_ohm": 47.25}
+
+
+@pytest.mark.parametrize("text", ["drift_prbs31_errors = 0\n", "drift_prbs31_errors = 0\ndrift_prbs31_errors = 1\nbits = 2\n",
+                                  "drift_prbs31_errors = zero\nbits = 2\n"])
+def test_parse_figures_rejects(text):
+    with pytest.raises(bench.MeasurementError):
+        bench.parse_figures(text, ["drift_prbs31_errors", "bits"])
+
+
+def test_read_pulse_rejects_a_wrong_header(tmp_path):
+    path = tmp_path / "pulse.dat"
+    path.write_text("time v(far_p) v(far_n)\n" + "0 0 0\n" * 20)
+    with pytest.raises(bench.MeasurementError):
+        bench.read_pulse(path)
+    with pytest.raises(bench.MeasurementError):
+        bench.read_pulse(tmp_path / "missing.dat")

@@ -1,0 +1,102 @@
+# Slice model
+
+`corsift_model` is a real-number SystemVerilog model of the analog slice, run in Verilator 5.046. It takes the logic's outputs and returns the calibration comparator's and the scan sampler's decisions, and it carries every bit to the far end, so the logic runs on it unchanged.
+
+## How it works
+
+Each driver side is a Thevenin source. A leg on the main stream pulls up on a 1 and down on a 0, a leg on the post tap does the same with the inverted bit before, and side N carries the complement of side P. With n_up legs pulling up and n_down pulling down, a side has
+
+    G = n_up g_up(T, V) + n_down g_down(T, V),    V_open = VDD n_up g_up / G
+
+The unit conductances follow temperature and supply as
+
+    g(T, V) = g0 (1 + t1 dT + t2 dT^2)(1 + s1 dV + s2 dV^2),    dT = T - 25 C, dV = V - 1.8 V
+
+with g0 and the coefficients measured at the corner (pull-up at 3/4 VDD, pull-down at 1/4 VDD, the pad levels of a 50 ohm side into a matched line). The two sides drive the 100 ohm far end through the channel's DC resistance, and for every bit the DC solution gives the far-end voltage and both pad voltages. The far end and the pads are these levels convolved with pulse responses sampled at 1/16 UI, taken from a transient of both transistor driver sides, pads, channel and far end with one isolated bit. Each response is scaled to unit DC gain, so a steady pattern lands exactly on its DC level. Because the levels come from the leg counts, de-emphasis, impedance steps and the pull-up and pull-down imbalance all reach the far end and the pads.
+
+A far-end slicer at the pulse peak feeds its own PRBS31 check (x^31 + x^28 + 1, self-synchronising, locked after 64 clean bits). The far-end eye is kept against the bits sent at all sixteen phases, and every zero crossing of the differential pad voltage is written with its timing error for the jitter estimate.
+
+The replica units are the leg's conductance divided by the measured replica ratio S(T, V), in the same form as g. Branch 0 puts pull-up replica A against the precision resistor, branch 1 the pull-down replica against pull-up replica B at the same up code. The comparator adds its offset, its trim (code x step, at most 3 mV a step) and seeded noise to the replica node against VDD/2:
+
+    cal_above = (v_node - VDD/2 + offset + cal_trim x step + noise) > 0
+
+The ladder tap stands (tap_index - 78) VDD/304 from the middle. The selected sampler (NMOS-input for `sampler_lower` = 0, PMOS-input for 1) decides
+
+    scan_bit = (v_sensed - VDD/2 + offset + noise) > (v_tap - VDD/2)
+
+where the sensed input is `pad_p`, `pad_n` or the ladder middle itself.
+
+## Timing
+
+Inputs are taken on the rising edge of `clk250` and used at its falling edge. There `clk_word` is high only after a word clock edge, which marks the first byte of a word. A byte plays at the pad from the rising edge that takes it, and the codes and tap selects that stand half a `clk250` cycle after a word clock edge apply to the 16 bits of that word.
+
+| Decision | Taken on | Taken in by the logic |
+|---|---|---|
+| `cal_above` | the codes and calibration settings that stand during word w | at the word clock edge that starts word w + 2, two edges after the settings were set |
+| `scan_bit` | the pad of word w at sample 16 b + 16 floor(c/16) + 2 phase_sel + 32 slip, b being the word's first bit and c the pad pulse peak in 1/16 UI samples | at the word clock edge that starts word w + 3, plus `scan_latency_words` words |
+
+Both outputs change half a `clk250` cycle after a word clock edge, so they never race the logic's own edge. With the pad peak in sample c, phase code (c mod 16)/2 samples the middle of bit 16 w and eight codes later the middle of bit 16 w + 1.
+
+The sampler fires every 2 UI and the decimator keeps every eighth decision. While `phase_gate` is 0 it misses four sampler edges a byte, so the kept decision slips by four sampler cycles for every gated byte until `decim_restart`. After a restart the next two words are discarded and `scan_bit` holds.
+
+## Ports
+
+| Port | Dir | Type | Meaning |
+|---|---|---|---|
+| clk250, clk_word | in | logic | clocks, `clk_word` rising with every other `clk250` rising edge |
+| main, post | in | logic [7:0] | bytes to the serializers, bit 0 first |
+| up, down, tap | in | logic [63:0] | leg enables and post-tap selects |
+| cal_branch, cal_null, cal_trim | in | logic, logic, logic [5:0] | replica branch, comparator null, signed comparator trim |
+| cal_above | out | logic | calibration comparator decision |
+| sense_sel, tap_index, sampler_lower | in | logic [1:0], [7:0], logic | sense mux, ladder tap, PMOS-input sampler |
+| phase_sel, phase_gate, decim_restart | in | logic [3:0], logic, logic | sampler phase, phase gate, decimator restart |
+| scan_bit | out | logic | decimated sampler decision |
+| temperature, supply | in | real | die temperature (C) and slice supply (V), read every byte |
+| rzq_open | in | logic | 1 opens the precision resistor |
+| measure | in | logic | 1 collects the far-end check, eye, impedance range and crossings |
+| violations | out | int | assertions that failed |
+| far_bits, far_errors | out | longint | PRBS31 bits checked and errors at the far end while `measure` is 1 |
+| far_locked | out | logic | the far-end PRBS31 check has locked |
+| words | out | longint | words taken |
+| zout_lowest, zout_highest | out | real | lowest and highest pull-up or pull-down impedance while measuring and locked (ohm) |
+| eye_height, eye_width | out | real | far-end eye while measuring (V, UI) |
+
+The module parameter `PARAMS` or the plusarg `+model_params=FILE` names the parameter file, and the model stops if the file is missing or holds a line it does not know. Other plusargs are `+model_seed=N` (noise, default 1), `+model_trace=FILE` (codes, temperature, supply and impedance, one line every 64 words and at every code step), `+model_jitter=FILE` (pad crossings) and `+model_samples=FILE` (DC levels and samples of every bit).
+
+## Assertions
+
+A failed assertion prints a line (the first 20) and counts in `violations`. The assertions are that codes and tap selects change only at a word boundary, `up`, `down` and `tap` are thermometer codes from leg 0, a tap never selects a leg that is not enabled both ways, N - 2d is at least 18 whenever a leg is on the post tap, temperature and supply lie in the measured range, the sense mux select is not 3, the ladder tap is at most 156, the phase changes one code at a time and only with the gate closed on both sides of the change, and each side's impedance stays inside the model's range (35 to 75 ohm) while the far end is checked.
+
+## Parameters
+
+`params/tt.txt`, `params/ss.txt` and `params/ff.txt` are generated by `benches/model.py` from block runs at each corner (copied from the model bench's run folder) and must not be edited. A line is `name value`, or `sample pulse_far|pulse_pad index value` for the pulse responses. The comparator and sampler offsets and noise, the replica pair mismatch, the divider and the ladder errors are fixed values in `benches/model.py` until their benches exist.
+
+## Model bench
+
+`benches/model.py` (bench `model`) measures the blocks at its corner through the corner's header and netlist, writes the parameter file into its run folder, and runs the drift bench twice. The block runs are the nine DC operating points of one leg and one replica unit of each kind (-40, 25 and 125 C by 1.71, 1.8 and 1.89 V) and a 13 ns transient of both driver sides, pads, channel and far end with one isolated bit at the codes that give 50 ohm at the corner. The pulse is sampled over 24 UI and carried on by an exponential tail that holds the rest of its DC gain.
+
+In the drift bench the logic brings the slice up at 25 C and 1.8 V with PRBS31, the background calibration on and de-emphasis k = 17/64. After 256 words the temperature ramps to 125 C and the supply to 1.71 V over 65,536 words, then holds for 512 words, with the far end checked throughout. A second run with the post tap off gives the pad crossings for jitter generation, because de-emphasis moves the pad crossings by design and the channel takes that back. Both runs use the corner's process.
+
+| Figure | Meaning |
+|---|---|
+| `drift_zout_ohm` | printed twice: lowest and highest pull-up or pull-down impedance through the ramp |
+| `drift_prbs31_errors`, `drift_prbs31_bits` | far-end PRBS31 errors and bits checked through the ramp |
+| `drift_eye_height_mv`, `drift_eye_width_ui` | worst far-end eye over the ramp, at 1/16 UI |
+| `jitter_gen_uipp` | total jitter at 1e-12 through the 1.2 MHz high-pass, post tap off |
+| `jitter_gen_deemphasis_uipp` | the same with the post tap on, as in the ramp |
+| `jitter_model_dj_ps` | peak to peak of the filtered pad crossings, from the model |
+| `jitter_*_assumed_*` | clock random jitter 2 ps rms, supply ripple 20 mVpp at 0.5 ps/mV, duty-cycle distortion and serializer data-dependent jitter 5 ps each |
+| `code_up_bringup`, `code_down_bringup`, `code_up_end`, `code_down_end` | codes after bring-up and at the end of the ramp |
+| `unit_up_ohm`, `unit_down_ohm`, `replica_up_scale`, `replica_down_scale` | one leg and the replica ratio at the corner's own temperature and supply |
+
+The total jitter adds the deterministic parts and 2 Q sigma of the random jitter (Q = 7.03 at 1e-12). The supply ripple is taken whole, as if its frequency lay above the high-pass corner. The training trace of the run is `training_trace.png` in the run folder, and `make trace` copies the typical one to `doc/training_trace.png`.
+
+## Building
+
+| Command | Result |
+|---|---|
+| `make model` (or `make -C model`) | both images below |
+| `make -C model check` | `build/model/check/Vmodel_check`, the model alone with fixed codes and a pattern or PRBS31 |
+| `make -C model drift` | `build/model/drift/Vdrift_bench`, the logic on the model through bring-up and the drift ramp |
+
+Sources, in order: `slice_params.sv driver_side.sv calibration.sv eye_monitor.sv channel_response.sv prbs31_checker.sv corsift_model.sv`. Build with `--binary --timing --assert`, since without `--assert` Verilator drops the assertions.

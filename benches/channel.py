@@ -22,6 +22,10 @@ PULSE_WIDTH = 500e-12
 PULSE_EDGE = 20e-12
 PULSE_START = 200e-12
 
+# Half the FFT grid. At the full grid the trapezoidal error alone moved the
+# pulse error from 0.14% to 0.38%.
+TRAN_STEP = STEP / 2
+
 DECK = """\
 * channel bench, 100 ohm differential source and load
 {header}
@@ -48,7 +52,7 @@ ac lin {ac_points} {first} {last}
 wrdata grid.txt v(out_p) v(out_n)
 ac lin 1 1k 1k
 wrdata dc.txt v(out_p) v(out_n)
-tran 2p {stop} 0 2p
+tran {tran_step} {stop} 0 {tran_step}
 wrdata pulse.txt v(out_p) v(out_n)
 .endc
 .end
@@ -82,6 +86,7 @@ def write_deck(folder):
         first=f"{step:.12g}",
         last=f"{AC_POINTS * step:.12g}",
         stop=f"{POINTS * STEP:.6g}",
+        tran_step=f"{TRAN_STEP:.6g}",
     )
     deck = folder / "channel.sp"
     deck.write_text(text)

@@ -40,51 +40,67 @@ xcapture clk_word q 0 0 vdd vdd q_word sky130_fd_sc_hd__dfxtp_1
 .control
 set num_threads=1
 save clk_s clk_word restart d q vdd
-tran 2p 252n
-linearize v(clk_s) v(clk_word) v(restart) v(d) v(q) v(vdd)
+
+* The print step no longer caps the time step. At 20 ps the run took 60% more
+* time points than the edges need, and at 2 ps more than ten times as many.
+tran 50p 252n
 let supply = v(vdd)[0]
 let mid_level = 0.5*supply
-let sclk = v(clk_s)
-let wclk = v(clk_word)
-let vrestart = v(restart)
-let vd = v(d)
-let vq = v(q)
-let t = time
-let npoints = length(t)
-let tstep = t[1] - t[0]
 
-* crossings of the bench clocks and restart at the block
-let clock_rises = vector(400)*0
-let word_rises = vector(64)*0
-let releases = vector(8)*0
-let nclock = 0
-let nword = 0
-let nrelease = 0
-let i = 1
-while i < npoints
-  if sclk[i-1] < mid_level
-    if sclk[i] >= mid_level
-      let clock_rises[nclock] = t[i]
-      let nclock = nclock + 1
-    end
-  end
-  if wclk[i-1] < mid_level
-    if wclk[i] >= mid_level
-      let word_rises[nword] = t[i]
-      let nword = nword + 1
-    end
-  end
-  if vrestart[i-1] >= mid_level
-    if vrestart[i] < mid_level
-      let releases[nrelease] = t[i]
-      let nrelease = nrelease + 1
-    end
-  end
-  let i = i + 1
-end
+* Edges are counted on whole waveforms and then timed with meas, one edge
+* at a time. A control loop over every time point costs about a
+* millisecond a point.
+let samples = length(time)
+let clock_high = v(clk_s) ge mid_level
+let word_high = v(clk_word) ge mid_level
+let restart_high = v(restart) ge mid_level
+let clock_steps = clock_high[1,samples-1] - clock_high[0,samples-2]
+let word_steps = word_high[1,samples-1] - word_high[0,samples-2]
+let restart_steps = restart_high[1,samples-1] - restart_high[0,samples-2]
+let nclock = floor(mean(clock_steps gt 0)*(samples-1) + 0.5)
+let nword = floor(mean(word_steps gt 0)*(samples-1) + 0.5)
+let nrelease = floor(mean(restart_steps lt 0)*(samples-1) + 0.5)
 if nrelease < 2
   echo "restart was not seen twice"
   quit 1
+end
+
+* crossings of the bench clocks and restart at the block
+let clock_rises = vector(nclock)*0
+let word_rises = vector(nword)*0
+let releases = vector(2)*0
+let edge_number = 0
+while edge_number < nclock
+  let edge_number = edge_number + 1
+  let edge_time = -1
+  meas tran edge_time when v(clk_s)=$&mid_level rise=$&edge_number
+  if edge_time < 0
+    echo "rising edge of clk_s not timed"
+    quit 1
+  end
+  let clock_rises[edge_number-1] = edge_time
+end
+let edge_number = 0
+while edge_number < nword
+  let edge_number = edge_number + 1
+  let edge_time = -1
+  meas tran edge_time when v(clk_word)=$&mid_level rise=$&edge_number
+  if edge_time < 0
+    echo "rising edge of clk_word not timed"
+    quit 1
+  end
+  let word_rises[edge_number-1] = edge_time
+end
+let edge_number = 0
+while edge_number < 2
+  let edge_number = edge_number + 1
+  let edge_time = -1
+  meas tran edge_time when v(restart)=$&mid_level fall=$&edge_number
+  if edge_time < 0
+    echo "release of restart not timed"
+    quit 1
+  end
+  let releases[edge_number-1] = edge_time
 end
 
 * Each word edge should hand over the decision taken at the fourth
@@ -129,9 +145,23 @@ while shift < 9
       end
       let expected = -1
       if latest >= 0
-        let expected = vd[floor(clock_rises[latest + 1]/tstep + 0.5)] gt mid_level
+        let take_time = clock_rises[latest + 1]
+        let level = -10
+        meas tran level find v(d) at=$&take_time
+        if level < -5
+          echo "d not read at the hold edge"
+          quit 1
+        end
+        let expected = level gt mid_level
       end
-      let seen = vq[floor((edge + 4n)/tstep + 0.5)] gt mid_level
+      let look_time = edge + 4n
+      let level = -10
+      meas tran level find v(q) at=$&look_time
+      if level < -5
+        echo "q not read after the word edge"
+        quit 1
+      end
+      let seen = level gt mid_level
       if expected ne seen
         let shift_errors[shift] = shift_errors[shift] + 1
       end

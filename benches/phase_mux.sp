@@ -5,23 +5,31 @@ phase_mux: all sixteen codes stepped with the gate protocol
 vsupply vdd 0 {vdd}
 vbenchsupply vbench 0 1.8
 
-* Sixteen bench phases of 1 GHz, 62.5 ps apart, first edge of ph[0] at 1 ns.
-vph0 src0 0 pulse(0 {vdd} 1n 30p 30p 470p 1n)
-vph1 src1 0 pulse(0 {vdd} 1.0625n 30p 30p 470p 1n)
-vph2 src2 0 pulse(0 {vdd} 1.125n 30p 30p 470p 1n)
-vph3 src3 0 pulse(0 {vdd} 1.1875n 30p 30p 470p 1n)
-vph4 src4 0 pulse(0 {vdd} 1.25n 30p 30p 470p 1n)
-vph5 src5 0 pulse(0 {vdd} 1.3125n 30p 30p 470p 1n)
-vph6 src6 0 pulse(0 {vdd} 1.375n 30p 30p 470p 1n)
-vph7 src7 0 pulse(0 {vdd} 1.4375n 30p 30p 470p 1n)
-vph8 src8 0 pulse(0 {vdd} 1.5n 30p 30p 470p 1n)
-vph9 src9 0 pulse(0 {vdd} 1.5625n 30p 30p 470p 1n)
-vph10 src10 0 pulse(0 {vdd} 1.625n 30p 30p 470p 1n)
-vph11 src11 0 pulse(0 {vdd} 1.6875n 30p 30p 470p 1n)
-vph12 src12 0 pulse(0 {vdd} 1.75n 30p 30p 470p 1n)
-vph13 src13 0 pulse(0 {vdd} 1.8125n 30p 30p 470p 1n)
-vph14 src14 0 pulse(0 {vdd} 1.875n 30p 30p 470p 1n)
-vph15 src15 0 pulse(0 {vdd} 1.9375n 30p 30p 470p 1n)
+* Sixteen bench phases of 1 GHz, 62.5 ps apart, on the grid of ph[0] rising
+* at 1 ns. Each phase runs only in the windows of its own code and of its
+* two neighbours, and is held low otherwise, because sixteen free-running
+* phases set the time step of the whole run. The neighbours are the phases
+* nearest in time, so they are the ones a leak or a runt would come from.
+* ph[0], ph[1] and ph[15] run twice, around code 0 at both ends.
+vph0a src0 late0 pulse(0 {vdd} 1n 30p 30p 470p 1n 23)
+vph0b late0 0 pulse(0 {vdd} 180n 30p 30p 470p 1n 24)
+vph1a src1 late1 pulse(0 {vdd} 1.0625n 30p 30p 470p 1n 35)
+vph1b late1 0 pulse(0 {vdd} 192.0625n 30p 30p 470p 1n 12)
+vph2 src2 0 pulse(0 {vdd} 12.125n 30p 30p 470p 1n 36)
+vph3 src3 0 pulse(0 {vdd} 24.1875n 30p 30p 470p 1n 36)
+vph4 src4 0 pulse(0 {vdd} 36.25n 30p 30p 470p 1n 36)
+vph5 src5 0 pulse(0 {vdd} 48.3125n 30p 30p 470p 1n 36)
+vph6 src6 0 pulse(0 {vdd} 60.375n 30p 30p 470p 1n 36)
+vph7 src7 0 pulse(0 {vdd} 72.4375n 30p 30p 470p 1n 36)
+vph8 src8 0 pulse(0 {vdd} 84.5n 30p 30p 470p 1n 36)
+vph9 src9 0 pulse(0 {vdd} 96.5625n 30p 30p 470p 1n 36)
+vph10 src10 0 pulse(0 {vdd} 108.625n 30p 30p 470p 1n 36)
+vph11 src11 0 pulse(0 {vdd} 120.6875n 30p 30p 470p 1n 36)
+vph12 src12 0 pulse(0 {vdd} 132.75n 30p 30p 470p 1n 36)
+vph13 src13 0 pulse(0 {vdd} 144.8125n 30p 30p 470p 1n 36)
+vph14 src14 0 pulse(0 {vdd} 156.875n 30p 30p 470p 1n 36)
+vph15a src15 late15 pulse(0 {vdd} 1.9375n 30p 30p 470p 1n 11)
+vph15b late15 0 pulse(0 {vdd} 168.9375n 30p 30p 470p 1n 36)
 xph0 src0 ph0 vbench 0 bench_edge
 xph1 src1 ph1 vbench 0 bench_edge
 xph2 src2 ph2 vbench 0 bench_edge
@@ -69,54 +77,61 @@ xdecimator decision clk_s clk_word restart kept vdd 0 decimator
 .control
 set num_threads=1
 save clk_s vdd ph0
-tran 2p 204n
-meas tran bench_high trig v(ph0) val=0.9 rise=100 targ v(ph0) val=0.9 fall=100
+
+* The print step no longer caps the time step. At 2 ps the first two windows
+* took four times the time points that the edges need.
+tran 50p 204n
+meas tran bench_high trig v(ph0) val=0.9 rise=20 targ v(ph0) val=0.9 fall=20
 let bench_phase_duty = bench_high/1n
 echo "bench_phase_duty = $&bench_phase_duty"
-linearize v(clk_s) v(vdd)
 let supply = v(vdd)[0]
-let vclk = v(clk_s)
-let tclk = time
-let npoints = length(tclk)
-
-* every crossing of clk_s at 10%, 50% and 90% of the supply
 let low_level = 0.1*supply
 let mid_level = 0.5*supply
 let high_level = 0.9*supply
-let rises = vector(1000)*0
-let falls = vector(1000)*0
-let nrise = 0
-let nfall = 0
-let nlow = 0
-let nhigh = 0
-let previous = vclk[0]
-let i = 1
-while i < npoints
-  let present = vclk[i]
-  if previous < mid_level
-    if present >= mid_level
-      let rises[nrise] = tclk[i-1] + (mid_level-previous)/(present-previous)*(tclk[i]-tclk[i-1])
-      let nrise = nrise + 1
-    end
+
+* Crossings of clk_s at 10%, 50% and 90% of the supply are counted on the
+* whole waveform, and the 50% ones timed with meas one at a time. A control
+* loop over every time point costs about a millisecond a point.
+let samples = length(time)
+let above_low = v(clk_s) ge low_level
+let above_mid = v(clk_s) ge mid_level
+let above_high = v(clk_s) ge high_level
+let low_steps = above_low[1,samples-1] - above_low[0,samples-2]
+let mid_steps = above_mid[1,samples-1] - above_mid[0,samples-2]
+let high_steps = above_high[1,samples-1] - above_high[0,samples-2]
+let nlow = floor(mean(low_steps gt 0)*(samples-1) + 0.5)
+let nrise = floor(mean(mid_steps gt 0)*(samples-1) + 0.5)
+let nfall = floor(mean(mid_steps lt 0)*(samples-1) + 0.5)
+let nhigh = floor(mean(high_steps gt 0)*(samples-1) + 0.5)
+if nrise < 17
+  echo "clk_s rose only $&nrise times"
+  quit 1
+end
+let rises = vector(nrise)*0
+let falls = vector(nrise)*0
+let edge_number = 0
+while edge_number < nrise
+  let edge_number = edge_number + 1
+  let edge_time = -1
+  meas tran edge_time when v(clk_s)=$&mid_level rise=$&edge_number
+  if edge_time < 0
+    echo "rising edge of clk_s not timed"
+    quit 1
   end
-  if previous >= mid_level
-    if present < mid_level
-      let falls[nfall] = tclk[i-1] + (previous-mid_level)/(previous-present)*(tclk[i]-tclk[i-1])
-      let nfall = nfall + 1
+  let rises[edge_number-1] = edge_time
+end
+let edge_number = 0
+while edge_number < nfall
+  let edge_number = edge_number + 1
+  if edge_number <= nrise
+    let edge_time = -1
+    meas tran edge_time when v(clk_s)=$&mid_level fall=$&edge_number
+    if edge_time < 0
+      echo "falling edge of clk_s not timed"
+      quit 1
     end
+    let falls[edge_number-1] = edge_time
   end
-  if previous < low_level
-    if present >= low_level
-      let nlow = nlow + 1
-    end
-  end
-  if previous < high_level
-    if present >= high_level
-      let nhigh = nhigh + 1
-    end
-  end
-  let previous = present
-  let i = i + 1
 end
 
 * runts: short high or low times, and pulses that miss a threshold

@@ -4,19 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {Complementary clock driver. The pass gate matches one inverter delay, so out and out_b both see three stages.} -220 -700 0 0 0.3 0.3 {}
-T {p/n is 2.12 in the second stage and 1.85 at the output, not the usual 2. This pair of ratios puts the out and out_b crossings within 1 ps of each other at typical, and a change of 0.05 in either moves them by about 2 ps.} -220 -660 0 0 0.25 0.25 {}
-T {input inverter, 1/2} 20 -380 0 0 0.2 0.2 {}
-T {always-on pass gate, 0.85/1.7, a little under the inverter beside it so both branches have equal delay} 320 -380 0 0 0.2 0.2 {}
-T {cross-coupled pairs, about a quarter of the stage they tie, enough to pull the crossings together without slowing the edges} 620 -380 0 0 0.2 0.2 {}
-T {second stage, 2/4.24, fan-out of three into the output} 1220 -380 0 0 0.2 0.2 {}
-T {outputs, 6/11.1, for 150 fF at 2 Gb/s (the q and q_b load) and the clock trees} 1820 -380 0 0 0.2 0.2 {}
-C {ipin.sym} -200 -600 0 0 {name=p1 lab=in}
-C {opin.sym} -100 -600 0 0 {name=p2 lab=out}
-C {opin.sym} -100 -570 0 0 {name=p3 lab=out_b}
-C {iopin.sym} -100 -540 0 0 {name=p4 lab=vdd}
-C {iopin.sym} -100 -510 0 0 {name=p5 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -300 0 0 {name=M1
+T {input inverter} 40 -740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -560 0 0 {name=M1
 L=0.15
 W=2
 nf=1
@@ -30,11 +19,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 120 -330 0 0 {name=lM1t lab=vdd}
-C {lab_pin.sym} 80 -300 0 0 {name=lM1g lab=in}
-C {lab_pin.sym} 120 -300 0 0 {name=lM1b lab=vdd}
-C {lab_pin.sym} 120 -270 0 0 {name=lM1s lab=first_true}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -150 0 0 {name=M2
+T {2} 170 -570 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -480 0 0 {name=M2
 L=0.15
 W=1
 nf=1
@@ -48,11 +34,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 120 -180 0 0 {name=lM2t lab=first_true}
-C {lab_pin.sym} 80 -150 0 0 {name=lM2g lab=in}
-C {lab_pin.sym} 120 -150 0 0 {name=lM2b lab=vss}
-C {lab_pin.sym} 120 -120 0 0 {name=lM2s lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -300 0 0 {name=M3
+T {1} 170 -490 0 0 0.15 0.15 {}
+T {always-on pass gate} 390 -740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 450 -560 0 0 {name=M3
 L=0.15
 W=1.7
 nf=1
@@ -66,11 +50,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 420 -330 0 0 {name=lM3t lab=in}
-C {lab_pin.sym} 380 -300 0 0 {name=lM3g lab=vss}
-C {lab_pin.sym} 420 -300 0 0 {name=lM3b lab=vdd}
-C {lab_pin.sym} 420 -270 0 0 {name=lM3s lab=first_complement}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -150 0 0 {name=M4
+T {1.7, a little under M1 so both branches have equal delay} 520 -570 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 450 -480 0 0 {name=M4
 L=0.15
 W=0.85
 nf=1
@@ -84,11 +65,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 420 -180 0 0 {name=lM4t lab=first_complement}
-C {lab_pin.sym} 380 -150 0 0 {name=lM4g lab=vdd}
-C {lab_pin.sym} 420 -150 0 0 {name=lM4b lab=vss}
-C {lab_pin.sym} 420 -120 0 0 {name=lM4s lab=in}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -300 0 0 {name=M5
+T {0.85, a little under M2} 520 -490 0 0 0.15 0.15 {}
+T {first tie} 740 -740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -560 0 0 {name=M5
 L=0.15
 W=0.84
 nf=1
@@ -102,11 +81,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 720 -330 0 0 {name=lM5t lab=vdd}
-C {lab_pin.sym} 680 -300 0 0 {name=lM5g lab=first_true}
-C {lab_pin.sym} 720 -300 0 0 {name=lM5b lab=vdd}
-C {lab_pin.sym} 720 -270 0 0 {name=lM5s lab=first_complement}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -150 0 0 {name=M6
+T {0.84, a quarter of the second stage} 870 -570 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -480 0 0 {name=M6
 L=0.15
 W=0.42
 nf=1
@@ -120,11 +96,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 720 -180 0 0 {name=lM6t lab=first_complement}
-C {lab_pin.sym} 680 -150 0 0 {name=lM6g lab=first_true}
-C {lab_pin.sym} 720 -150 0 0 {name=lM6b lab=vss}
-C {lab_pin.sym} 720 -120 0 0 {name=lM6s lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -300 0 0 {name=M7
+T {0.42} 870 -490 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1150 -560 0 0 {name=M7
 L=0.15
 W=0.84
 nf=1
@@ -138,11 +111,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 -330 0 0 {name=lM7t lab=vdd}
-C {lab_pin.sym} 980 -300 0 0 {name=lM7g lab=first_complement}
-C {lab_pin.sym} 1020 -300 0 0 {name=lM7b lab=vdd}
-C {lab_pin.sym} 1020 -270 0 0 {name=lM7s lab=first_true}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -150 0 0 {name=M8
+T {0.84, as M5} 1220 -570 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1150 -480 0 0 {name=M8
 L=0.15
 W=0.42
 nf=1
@@ -156,11 +126,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 -180 0 0 {name=lM8t lab=first_true}
-C {lab_pin.sym} 980 -150 0 0 {name=lM8g lab=first_complement}
-C {lab_pin.sym} 1020 -150 0 0 {name=lM8b lab=vss}
-C {lab_pin.sym} 1020 -120 0 0 {name=lM8s lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -300 0 0 {name=M9
+T {0.42, as M6} 1220 -490 0 0 0.15 0.15 {}
+T {second stage} 1440 -740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -560 0 0 {name=M9
 L=0.15
 W=4.24
 nf=2
@@ -174,11 +142,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1320 -330 0 0 {name=lM9t lab=vdd}
-C {lab_pin.sym} 1280 -300 0 0 {name=lM9g lab=first_true}
-C {lab_pin.sym} 1320 -300 0 0 {name=lM9b lab=vdd}
-C {lab_pin.sym} 1320 -270 0 0 {name=lM9s lab=second_true}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -150 0 0 {name=M10
+T {4.24, fan-out of three into the output} 1570 -570 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -480 0 0 {name=M10
 L=0.15
 W=2
 nf=1
@@ -192,11 +157,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1320 -180 0 0 {name=lM10t lab=second_true}
-C {lab_pin.sym} 1280 -150 0 0 {name=lM10g lab=first_true}
-C {lab_pin.sym} 1320 -150 0 0 {name=lM10b lab=vss}
-C {lab_pin.sym} 1320 -120 0 0 {name=lM10s lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -50 0 0 {name=M11
+T {2} 1570 -490 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1850 -560 0 0 {name=M11
 L=0.15
 W=4.24
 nf=2
@@ -210,11 +172,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1320 -80 0 0 {name=lM11t lab=vdd}
-C {lab_pin.sym} 1280 -50 0 0 {name=lM11g lab=first_complement}
-C {lab_pin.sym} 1320 -50 0 0 {name=lM11b lab=vdd}
-C {lab_pin.sym} 1320 -20 0 0 {name=lM11s lab=second_complement}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 100 0 0 {name=M12
+T {4.24, as M9} 1920 -570 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1850 -480 0 0 {name=M12
 L=0.15
 W=2
 nf=1
@@ -228,11 +187,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1320 70 0 0 {name=lM12t lab=second_complement}
-C {lab_pin.sym} 1280 100 0 0 {name=lM12g lab=first_complement}
-C {lab_pin.sym} 1320 100 0 0 {name=lM12b lab=vss}
-C {lab_pin.sym} 1320 130 0 0 {name=lM12s lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -300 0 0 {name=M13
+T {2, as M10} 1920 -490 0 0 0.15 0.15 {}
+T {second tie} 2140 -740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -560 0 0 {name=M13
 L=0.15
 W=1.68
 nf=1
@@ -246,11 +203,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 -330 0 0 {name=lM13t lab=vdd}
-C {lab_pin.sym} 1580 -300 0 0 {name=lM13g lab=second_true}
-C {lab_pin.sym} 1620 -300 0 0 {name=lM13b lab=vdd}
-C {lab_pin.sym} 1620 -270 0 0 {name=lM13s lab=second_complement}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -150 0 0 {name=M14
+T {1.68, a quarter of the output stage} 2270 -570 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 -480 0 0 {name=M14
 L=0.15
 W=0.84
 nf=1
@@ -264,11 +218,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 -180 0 0 {name=lM14t lab=second_complement}
-C {lab_pin.sym} 1580 -150 0 0 {name=lM14g lab=second_true}
-C {lab_pin.sym} 1620 -150 0 0 {name=lM14b lab=vss}
-C {lab_pin.sym} 1620 -120 0 0 {name=lM14s lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -50 0 0 {name=M15
+T {0.84} 2270 -490 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2550 -560 0 0 {name=M15
 L=0.15
 W=1.68
 nf=1
@@ -282,11 +233,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 -80 0 0 {name=lM15t lab=vdd}
-C {lab_pin.sym} 1580 -50 0 0 {name=lM15g lab=second_complement}
-C {lab_pin.sym} 1620 -50 0 0 {name=lM15b lab=vdd}
-C {lab_pin.sym} 1620 -20 0 0 {name=lM15s lab=second_true}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 100 0 0 {name=M16
+T {1.68, as M13} 2620 -570 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2550 -480 0 0 {name=M16
 L=0.15
 W=0.84
 nf=1
@@ -300,11 +248,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 70 0 0 {name=lM16t lab=second_true}
-C {lab_pin.sym} 1580 100 0 0 {name=lM16g lab=second_complement}
-C {lab_pin.sym} 1620 100 0 0 {name=lM16b lab=vss}
-C {lab_pin.sym} 1620 130 0 0 {name=lM16s lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 -300 0 0 {name=M17
+T {0.84, as M14} 2620 -490 0 0 0.15 0.15 {}
+T {outputs} 2840 -740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 -560 0 0 {name=M17
 L=0.15
 W=11.1
 nf=4
@@ -318,11 +264,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1920 -330 0 0 {name=lM17t lab=vdd}
-C {lab_pin.sym} 1880 -300 0 0 {name=lM17g lab=second_true}
-C {lab_pin.sym} 1920 -300 0 0 {name=lM17b lab=vdd}
-C {lab_pin.sym} 1920 -270 0 0 {name=lM17s lab=out_b}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 -150 0 0 {name=M18
+T {11.1, sharp edges into the shared clock nets, up to about 50 fF} 2970 -570 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 -480 0 0 {name=M18
 L=0.15
 W=6
 nf=2
@@ -336,11 +279,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1920 -180 0 0 {name=lM18t lab=out_b}
-C {lab_pin.sym} 1880 -150 0 0 {name=lM18g lab=second_true}
-C {lab_pin.sym} 1920 -150 0 0 {name=lM18b lab=vss}
-C {lab_pin.sym} 1920 -120 0 0 {name=lM18s lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 -50 0 0 {name=M19
+T {6} 2970 -490 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3250 -560 0 0 {name=M19
 L=0.15
 W=11.1
 nf=4
@@ -354,11 +294,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1920 -80 0 0 {name=lM19t lab=vdd}
-C {lab_pin.sym} 1880 -50 0 0 {name=lM19g lab=second_complement}
-C {lab_pin.sym} 1920 -50 0 0 {name=lM19b lab=vdd}
-C {lab_pin.sym} 1920 -20 0 0 {name=lM19s lab=out}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 100 0 0 {name=M20
+T {11.1, as M17} 3320 -570 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3250 -480 0 0 {name=M20
 L=0.15
 W=6
 nf=2
@@ -372,50 +309,205 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1920 70 0 0 {name=lM20t lab=out}
-C {lab_pin.sym} 1880 100 0 0 {name=lM20g lab=second_complement}
-C {lab_pin.sym} 1920 100 0 0 {name=lM20b lab=vss}
-C {lab_pin.sym} 1920 130 0 0 {name=lM20s lab=vss}
-T {wire estimate} 2180 -560 0 0 0.2 0.2 {}
-C {capa.sym} 2200 -500 0 0 {name=C1
+T {6, as M18} 3320 -490 0 0 0.15 0.15 {}
+T {wire estimates} 3540 -740 0 0 0.2 0.2 {}
+C {capa.sym} 3620 -560 0 0 {name=C1
 m=1
 value=1f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 2200 -530 0 0 {name=lC1p lab=first_true}
-C {lab_pin.sym} 2200 -470 0 0 {name=lC1m lab=vss}
-C {capa.sym} 2300 -500 0 0 {name=C2
+C {capa.sym} 3740 -560 0 0 {name=C2
 m=1
 value=1f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 2300 -530 0 0 {name=lC2p lab=first_complement}
-C {lab_pin.sym} 2300 -470 0 0 {name=lC2m lab=vss}
-C {capa.sym} 2400 -500 0 0 {name=C3
+C {capa.sym} 3860 -560 0 0 {name=C3
 m=1
 value=1f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 2400 -530 0 0 {name=lC3p lab=second_true}
-C {lab_pin.sym} 2400 -470 0 0 {name=lC3m lab=vss}
-C {capa.sym} 2500 -500 0 0 {name=C4
+C {capa.sym} 3980 -560 0 0 {name=C4
 m=1
 value=1f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 2500 -530 0 0 {name=lC4p lab=second_complement}
-C {lab_pin.sym} 2500 -470 0 0 {name=lC4m lab=vss}
-C {capa.sym} 2600 -500 0 0 {name=C5
+C {capa.sym} 4100 -560 0 0 {name=C5
 m=1
 value=3f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 2600 -530 0 0 {name=lC5p lab=out}
-C {lab_pin.sym} 2600 -470 0 0 {name=lC5m lab=vss}
-C {capa.sym} 2700 -500 0 0 {name=C6
+C {capa.sym} 4220 -560 0 0 {name=C6
 m=1
 value=3f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 2700 -530 0 0 {name=lC6p lab=out_b}
-C {lab_pin.sym} 2700 -470 0 0 {name=lC6m lab=vss}
+C {ipin.sym} -70 -360 0 0 {name=p_in lab=in}
+C {opin.sym} -70 -240 0 0 {name=p_out lab=out}
+C {opin.sym} -70 -260 0 0 {name=p_out_b lab=out_b}
+C {iopin.sym} -70 -640 0 0 {name=p_vdd lab=vdd}
+C {iopin.sym} -70 -420 0 0 {name=p_vss lab=vss}
+T {Complementary clock driver. The pass gate matches one inverter delay, so out and out_b both see three stages.} -220 -1000 0 0 0.3 0.3 {}
+T {p/n is 2.12 in the second stage and 1.85 at the output, not the usual 2. This pair of ratios puts the out and out_b crossings within 1 ps of each other at typical, and a change of 0.05 in either moves them by about 2 ps.} -220 -960 0 0 0.25 0.25 {}
+N 120 -590 120 -640 {lab=vdd}
+N 120 -530 120 -520 {lab=first_true}
+N 120 -520 120 -510 {lab=first_true}
+N 120 -530 150 -530 {lab=first_true}
+N 80 -560 60 -560 {lab=in}
+N 120 -450 120 -420 {lab=vss}
+N 80 -480 50 -480 {lab=in}
+N 470 -590 500 -590 {lab=in}
+N 470 -530 470 -520 {lab=first_complement}
+N 470 -520 470 -510 {lab=first_complement}
+N 470 -530 510 -530 {lab=first_complement}
+N 430 -560 410 -560 {lab=vss}
+N 470 -450 520 -450 {lab=in}
+N 430 -480 410 -480 {lab=vdd}
+N 820 -590 820 -640 {lab=vdd}
+N 820 -530 820 -520 {lab=first_complement}
+N 820 -520 820 -510 {lab=first_complement}
+N 820 -530 850 -530 {lab=first_complement}
+N 780 -560 760 -560 {lab=first_true}
+N 820 -450 820 -420 {lab=vss}
+N 780 -480 750 -480 {lab=first_true}
+N 1170 -590 1170 -640 {lab=vdd}
+N 1170 -530 1170 -520 {lab=first_true}
+N 1170 -520 1170 -510 {lab=first_true}
+N 1170 -530 1200 -530 {lab=first_true}
+N 1130 -560 1110 -560 {lab=first_complement}
+N 1170 -450 1170 -420 {lab=vss}
+N 1130 -480 1100 -480 {lab=first_complement}
+N 1520 -590 1520 -640 {lab=vdd}
+N 1520 -530 1520 -520 {lab=second_true}
+N 1520 -520 1520 -510 {lab=second_true}
+N 1520 -530 1550 -530 {lab=second_true}
+N 1480 -560 1460 -560 {lab=first_true}
+N 1520 -450 1520 -420 {lab=vss}
+N 1480 -480 1450 -480 {lab=first_true}
+N 1870 -590 1870 -640 {lab=vdd}
+N 1870 -530 1870 -520 {lab=second_complement}
+N 1870 -520 1870 -510 {lab=second_complement}
+N 1870 -530 1900 -530 {lab=second_complement}
+N 1830 -560 1810 -560 {lab=first_complement}
+N 1870 -450 1870 -420 {lab=vss}
+N 1830 -480 1800 -480 {lab=first_complement}
+N 2220 -590 2220 -640 {lab=vdd}
+N 2220 -530 2220 -520 {lab=second_complement}
+N 2220 -520 2220 -510 {lab=second_complement}
+N 2220 -530 2250 -530 {lab=second_complement}
+N 2180 -560 2160 -560 {lab=second_true}
+N 2220 -450 2220 -420 {lab=vss}
+N 2180 -480 2150 -480 {lab=second_true}
+N 2570 -590 2570 -640 {lab=vdd}
+N 2570 -530 2570 -520 {lab=second_true}
+N 2570 -520 2570 -510 {lab=second_true}
+N 2570 -530 2600 -530 {lab=second_true}
+N 2530 -560 2510 -560 {lab=second_complement}
+N 2570 -450 2570 -420 {lab=vss}
+N 2530 -480 2500 -480 {lab=second_complement}
+N 2920 -590 2920 -640 {lab=vdd}
+N 2920 -530 2920 -520 {lab=out_b}
+N 2920 -520 2920 -510 {lab=out_b}
+N 2920 -530 2950 -530 {lab=out_b}
+N 2880 -560 2860 -560 {lab=second_true}
+N 2920 -450 2920 -420 {lab=vss}
+N 2880 -480 2850 -480 {lab=second_true}
+N 3270 -590 3270 -640 {lab=vdd}
+N 3270 -530 3270 -520 {lab=out}
+N 3270 -520 3270 -510 {lab=out}
+N 3270 -530 3300 -530 {lab=out}
+N 3230 -560 3210 -560 {lab=second_complement}
+N 3270 -450 3270 -420 {lab=vss}
+N 3230 -480 3200 -480 {lab=second_complement}
+N 3620 -590 3650 -590 {lab=first_true}
+N 3620 -530 3620 -420 {lab=vss}
+N 3740 -590 3770 -590 {lab=first_complement}
+N 3740 -530 3740 -420 {lab=vss}
+N 3860 -590 3890 -590 {lab=second_true}
+N 3860 -530 3860 -420 {lab=vss}
+N 3980 -590 4010 -590 {lab=second_complement}
+N 3980 -530 3980 -420 {lab=vss}
+N 4100 -590 4130 -590 {lab=out}
+N 4100 -530 4100 -420 {lab=vss}
+N 4220 -590 4250 -590 {lab=out_b}
+N 4220 -530 4220 -420 {lab=vss}
+N 60 -560 60 -360 {lab=in}
+N 50 -480 50 -360 {lab=in}
+N 500 -590 500 -360 {lab=in}
+N 520 -450 520 -360 {lab=in}
+N -70 -360 520 -360 {lab=in}
+N 150 -530 150 -340 {lab=first_true}
+N 760 -560 760 -340 {lab=first_true}
+N 750 -480 750 -340 {lab=first_true}
+N 1200 -530 1200 -340 {lab=first_true}
+N 1460 -560 1460 -340 {lab=first_true}
+N 1450 -480 1450 -340 {lab=first_true}
+N 3650 -590 3650 -340 {lab=first_true}
+N 130 -340 3650 -340 {lab=first_true}
+N 510 -530 510 -320 {lab=first_complement}
+N 850 -530 850 -320 {lab=first_complement}
+N 1110 -560 1110 -320 {lab=first_complement}
+N 1100 -480 1100 -320 {lab=first_complement}
+N 1810 -560 1810 -320 {lab=first_complement}
+N 1800 -480 1800 -320 {lab=first_complement}
+N 3770 -590 3770 -320 {lab=first_complement}
+N 490 -320 3770 -320 {lab=first_complement}
+N 1550 -530 1550 -300 {lab=second_true}
+N 2160 -560 2160 -300 {lab=second_true}
+N 2150 -480 2150 -300 {lab=second_true}
+N 2600 -530 2600 -300 {lab=second_true}
+N 2860 -560 2860 -300 {lab=second_true}
+N 2850 -480 2850 -300 {lab=second_true}
+N 3890 -590 3890 -300 {lab=second_true}
+N 1530 -300 3890 -300 {lab=second_true}
+N 1900 -530 1900 -280 {lab=second_complement}
+N 2250 -530 2250 -280 {lab=second_complement}
+N 2510 -560 2510 -280 {lab=second_complement}
+N 2500 -480 2500 -280 {lab=second_complement}
+N 3210 -560 3210 -280 {lab=second_complement}
+N 3200 -480 3200 -280 {lab=second_complement}
+N 4010 -590 4010 -280 {lab=second_complement}
+N 1880 -280 4010 -280 {lab=second_complement}
+N 2950 -530 2950 -260 {lab=out_b}
+N 4250 -590 4250 -260 {lab=out_b}
+N -70 -260 4250 -260 {lab=out_b}
+N 3300 -530 3300 -240 {lab=out}
+N 4130 -590 4130 -240 {lab=out}
+N -70 -240 4130 -240 {lab=out}
+N -70 -640 4310 -640 {lab=vdd}
+N -70 -420 4310 -420 {lab=vss}
+C {lab_pin.sym} 120 -520 0 1 {name=l1 sig_type=std_logic lab=first_true}
+C {lab_pin.sym} 120 -560 0 1 {name=l2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 120 -480 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 470 -520 0 1 {name=l4 sig_type=std_logic lab=first_complement}
+C {lab_pin.sym} 410 -560 0 0 {name=l5 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 470 -560 0 1 {name=l6 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 410 -480 0 0 {name=l7 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 470 -480 0 1 {name=l8 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 -520 0 1 {name=l9 sig_type=std_logic lab=first_complement}
+C {lab_pin.sym} 820 -560 0 1 {name=l10 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 820 -480 0 1 {name=l11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1170 -520 0 1 {name=l12 sig_type=std_logic lab=first_true}
+C {lab_pin.sym} 1170 -560 0 1 {name=l13 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1170 -480 0 1 {name=l14 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1520 -520 0 1 {name=l15 sig_type=std_logic lab=second_true}
+C {lab_pin.sym} 1520 -560 0 1 {name=l16 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1520 -480 0 1 {name=l17 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1870 -520 0 1 {name=l18 sig_type=std_logic lab=second_complement}
+C {lab_pin.sym} 1870 -560 0 1 {name=l19 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1870 -480 0 1 {name=l20 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2220 -520 0 1 {name=l21 sig_type=std_logic lab=second_complement}
+C {lab_pin.sym} 2220 -560 0 1 {name=l22 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2220 -480 0 1 {name=l23 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2570 -520 0 1 {name=l24 sig_type=std_logic lab=second_true}
+C {lab_pin.sym} 2570 -560 0 1 {name=l25 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2570 -480 0 1 {name=l26 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2920 -520 0 1 {name=l27 sig_type=std_logic lab=out_b}
+C {lab_pin.sym} 2920 -560 0 1 {name=l28 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2920 -480 0 1 {name=l29 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3270 -520 0 1 {name=l30 sig_type=std_logic lab=out}
+C {lab_pin.sym} 3270 -560 0 1 {name=l31 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3270 -480 0 1 {name=l32 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 130 -340 0 0 {name=l33 sig_type=std_logic lab=first_true}
+C {lab_pin.sym} 490 -320 0 0 {name=l34 sig_type=std_logic lab=first_complement}
+C {lab_pin.sym} 1530 -300 0 0 {name=l35 sig_type=std_logic lab=second_true}
+C {lab_pin.sym} 1880 -280 0 0 {name=l36 sig_type=std_logic lab=second_complement}

@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := $(patsubst cells/%.sch,build/cells/%.spice,$(wildcard cells/*.sch))
 export HOME := $(if $(wildcard $(HOME)),$(HOME),/tmp)
 
-.PHONY: all setup venv cells rtl model trace lane budget test clean
+.PHONY: all setup venv cells rtl model trace margin lane budget test clean
 
 all: cells rtl model
 
@@ -40,6 +40,10 @@ model:
 # training trace of the typical drift ramp, for the documents
 trace: setup cells model
 	$(PYTHON) benches/model.py --corner tt --plot doc/training_trace.png
+
+# margin scan of pad_p by the logic on the typical model, for the documents (by hand, not in CI)
+margin: setup cells model
+	$(PYTHON) benches/model.py --corner tt --margin doc/margin_scan.png
 
 lane: setup cells rtl
 	$(PYTHON) benches/lane.py --corner tt --plot doc/eye_typical.png

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench: block runs at the corner, the model's parameters, the drift ramp and the jitter estimate."""
+"""Model bench: block runs at the corner, the model's parameters, training, the drift ramp and the jitter estimate."""
 
 import argparse
 import math
@@ -13,6 +13,10 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import lanemeas  # noqa: E402
+
 LEGS = 64
 UI = 500e-12
 SAMPLES_PER_UI = 16
@@ -30,6 +34,17 @@ BIT_START = 1.0e-9
 PULSE_STOP = 13.0e-9
 PULSE_STEP = "20p"
 PULSE_TOTAL_UI = 80
+
+# reference-load run: driver and pads straight into the far-end load, which
+# settles within a few UI
+REFERENCE_STOP = 6.0e-9
+
+# The lane's pattern: zero bytes, then PRBS7 from the start of the sequence.
+# The lane compares 128 bits after the first 8 and steps a code at the start
+# of word 4.
+LANE_SKIPPED_BITS = 8
+LANE_COMPARED_BITS = 128
+LANE_STEP_WORD = 4
 
 # De-emphasis fraction in 64ths, as the lane and the numpy budget set it at
 # the slow corner.
@@ -420,11 +435,17 @@ def kit_cells(names, path):
     return Path(path)
 
 
-def pulse_deck(header, netlist, cells, code_up, code_down):
-    """Both transistor driver sides, pads, channel and far end, with one isolated 1 on the main stream."""
+def pulse_deck(header, netlist, cells, code_up, code_down, channel=True):
+    """Both transistor driver sides, pads, channel and far end, with one isolated 1 on the main stream.
+
+    Without the channel the pads drive the far-end load directly, which is
+    the reference load of jitter generation.
+    """
     rise, high_end = BIT_START + 30e-12, BIT_START + UI
+    stop = PULSE_STOP if channel else REFERENCE_STOP
+    nodes = "v(far_p) v(far_n) v(pad_p) v(pad_n)" if channel else "v(pad_p) v(pad_n)"
     lines = [
-        "model pulse response",
+        "model pulse response" if channel else "model pulse response into the reference load",
         f".include {header}",
         f".include {cells}",
         f".include {netlist}",
@@ -456,39 +477,40 @@ def pulse_deck(header, netlist, cells, code_up, code_down):
         "",
         f"xside_p d_main d_post {bus('tap')} {bus('up')} {bus('down')} pad_p supply 0 driver_side",
         f"xside_n d_main_b d_post_b {bus('tap')} {bus('up')} {bus('down')} pad_n supply 0 driver_side",
-        "xchannel pad_p pad_n far_p far_n channel",
-        "xfar far_p far_n 0 far_end",
+        *(["xchannel pad_p pad_n far_p far_n channel", "xfar far_p far_n 0 far_end"] if channel
+          else ["xfar pad_p pad_n 0 far_end"]),
         "",
         "* Bypass skips the legs whose terminals have not moved.",
         ".option klu bypass=1",
-        ".save v(far_p) v(far_n) v(pad_p) v(pad_n)",
-        f".tran {PULSE_STEP} {PULSE_STOP:.4e}",
+        f".save {nodes}",
+        f".tran {PULSE_STEP} {stop:.4e}",
         ".control",
         "set num_threads=1",
         "run",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata pulse.dat v(far_p) v(far_n) v(pad_p) v(pad_n)",
+        f"wrdata {'pulse' if channel else 'reference'}.dat {nodes}",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def read_pulse(path):
+def read_pulse(path, nodes=("far_p", "far_n", "pad_p", "pad_n")):
+    """Time and the named node voltages of a pulse run, in the order named."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path} was not written")
     lines = path.read_text().splitlines()
-    if not lines or lines[0].split() != ["time", "v(far_p)", "v(far_n)", "v(pad_p)", "v(pad_n)"]:
+    if not lines or lines[0].split() != ["time", *(f"v({node})" for node in nodes)]:
         raise MeasurementError(f"{path}: unexpected header")
     try:
         data = np.array([[float(field) for field in line.split()] for line in lines[1:] if line.strip()])
     except ValueError:
         raise MeasurementError(f"{path}: bad number") from None
-    if data.ndim != 2 or data.shape[1] != 5 or data.shape[0] < 10:
+    if data.ndim != 2 or data.shape[1] != len(nodes) + 1 or data.shape[0] < 10:
         raise MeasurementError(f"{path}: short or ragged")
-    return data[:, 0], data[:, 1] - data[:, 2], data[:, 3], data[:, 4]
+    return (data[:, 0], *(data[:, column] for column in range(1, len(nodes) + 1)))
 
 
 def measure_blocks(folder, header, netlist, supply, temperature):
@@ -507,7 +529,8 @@ def measure_blocks(folder, header, netlist, supply, temperature):
 
     cells = kit_cells(["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4"], folder / "kit_cells.spice")
     run_ngspice(folder, "pulse", pulse_deck(header, netlist, cells, code_up, code_down))
-    time, far, pad_p, pad_n = read_pulse(folder / "pulse.dat")
+    time, far_p, far_n, pad_p, pad_n = read_pulse(folder / "pulse.dat")
+    far = far_p - far_n
     far_low = float(np.interp(BIT_START, time, far))
     channel_ohm = channel_resistance(far_low, code_up, code_down, g_up, g_down, supply)
     high = side_levels(code_up, code_down, g_up, g_down, 1, supply, channel_ohm)
@@ -535,12 +558,35 @@ def measure_blocks(folder, header, netlist, supply, temperature):
     }
 
 
-def write_parameters(path, blocks, corner):
+def measure_reference(folder, header, netlist, blocks, supply, temperature):
+    """Pad pulse of both transistor driver sides straight into the far-end load, at the pulse run's codes."""
+    code_up, code_down = blocks["code_up"], blocks["code_down"]
+    g_up = drift(blocks["leg_up"], temperature, supply)
+    g_down = drift(blocks["leg_down"], temperature, supply)
+    cells = folder / "kit_cells.spice"
+    if not cells.is_file():
+        raise MeasurementError(f"{cells} is missing: run the block runs first")
+    run_ngspice(folder, "reference", pulse_deck(header, netlist, cells, code_up, code_down, channel=False))
+    time, pad_p, pad_n = read_pulse(folder / "reference.dat", ("pad_p", "pad_n"))
+    pad = pad_p - pad_n
+    high = side_levels(code_up, code_down, g_up, g_down, 1, supply, 0.0)
+    low = side_levels(code_up, code_down, g_up, g_down, 0, supply, 0.0)
+    pad_low = float(np.interp(BIT_START, time, pad))
+    count = int(round((REFERENCE_STOP - BIT_START) / UI)) * SAMPLES_PER_UI
+    pulse = (sample_pulse(time, pad, BIT_START, count, UI / SAMPLES_PER_UI) - pad_low) / (high["far"] - low["far"])
+    whole, share, _ = extend_tail(pulse, PULSE_TOTAL_UI)
+    return dict(blocks, channel_dc_ohm=0.0, pulse_far=whole, pulse_pad=whole, reference_share=share)
+
+
+def write_parameters(path, blocks, corner, reference=False):
+    pulses = ("# driver sides and pads straight into the far-end load, the reference load of jitter generation."
+              if reference else "# driver sides, pads, channel and far end.")
     lines = [
         f"# Slice model parameters at corner {corner}, generated by benches/model.py from block runs at",
         "# that corner: unit conductances and replica ratios from DC operating points at -40, 25 and",
         "# 125 C and 1.71, 1.8 and 1.89 V, and the pulse responses from a transient of both transistor",
-        "# driver sides, pads, channel and far end. Regenerate, do not edit.",
+        pulses,
+        "# Regenerate, do not edit.",
         f"corner {corner}",
         f"unit_time {UI:g}",
     ]
@@ -589,6 +635,282 @@ def pad_jitter(path):
     return float(filtered.max() - filtered.min())
 
 
+# --- training on the model -------------------------------------------------------
+
+TRAIN_FIGURES = ["bringup_words", "code_up", "code_down", "post_legs", "trim_upper", "trim_lower",
+                 "step_code", "step_direction", "post_legs_stepped", "model_assertion_failures"]
+STEP_CODES = {0: "up", 1: "down"}
+STEP_NUMBERS = {"up": 0, "down": 1, None: -1}
+
+
+def run_train(folder, parameters, temperature, supply, seed, scan=False):
+    """The logic's bring-up on the model at the given conditions, then the lane pattern on its codes.
+
+    Writes train.log and train_wave.txt and returns the bench's figures and output.
+    """
+    binary = ROOT / "build" / "model" / "train" / "Vtrain_bench"
+    if not binary.is_file():
+        raise MeasurementError(f"{binary} is missing: run make model")
+    arguments = [str(binary), f"+model_params={parameters}", f"+model_wave={folder / 'train_wave.txt'}",
+                 f"+model_seed={seed}", f"+deemphasis={DEEMPHASIS_K64}", f"+temperature={temperature:g}",
+                 f"+supply={supply:g}", f"+step_word={LANE_STEP_WORD}", *(["+scan"] if scan else [])]
+    done = subprocess.run(arguments, cwd=folder, capture_output=True, text=True)
+    (folder / "train.log").write_text(done.stdout + done.stderr)
+    if done.returncode:
+        raise MeasurementError(f"training bench exit {done.returncode}, see {folder / 'train.log'}")
+    figures = parse_figures(done.stdout, TRAIN_FIGURES)
+    if figures["model_assertion_failures"]:
+        raise MeasurementError(f"the model's assertions fired, see {folder / 'train.log'}")
+    return figures, done.stdout
+
+
+def read_wave(path):
+    """Samples at 1/16 UI from the model's wave file: sample, far, pad_p, pad_n, codes and the bit sent."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} was not written")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        if len(fields) != 8:
+            raise MeasurementError(f"{path}:{number}: expected 8 columns, got {len(fields)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: bad number in {line!r}") from None
+    if len(rows) < 4 * SAMPLES_PER_UI:
+        raise MeasurementError(f"{path}: {len(rows)} samples")
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) != 1) or data[0, 0] % SAMPLES_PER_UI:
+        raise MeasurementError(f"{path}: samples are not consecutive whole bit slots")
+    names = ("sample", "far", "pad_p", "pad_n", "code_up", "code_down", "post_legs", "bit")
+    return {name: data[:, column] for column, name in enumerate(names)}
+
+
+def sequence_start(time, wave, time_from):
+    """Middle of the open window of PRBS7 bit 0, from every phase at which the head of the sequence is found."""
+    head = lanemeas.prbs7(64)
+    found = []
+    for phase in np.arange(0, 1, 1 / SAMPLES_PER_UI):
+        try:
+            bits = lanemeas.sample_bits(time, wave, UI, phase, t0=time_from)
+        except lanemeas.MeasurementError as problem:
+            raise MeasurementError(str(problem)) from None
+        for place in range(bits.size - head.size):
+            if np.array_equal(bits[place:place + head.size], head):
+                found.append(time_from + (place + phase) * UI)
+                break
+    if not found:
+        raise MeasurementError("the waveform never carries the head of the PRBS7 sequence")
+
+    # A phase that misses the first period finds the next one, 127 UI on, so
+    # only the phases within one UI of the earliest find count.
+    found = np.array(found)
+    return float(np.mean(found[found < found.min() + UI]))
+
+
+def lane_eye(wave):
+    """Far-end PRBS7 figures of the lane pattern, framed and measured as the transistor lane does.
+
+    Returns the eye, the far-end errors in the compared bits, and the code step's
+    place: its word of the sequence and its bit within the word.
+    """
+    time = (wave["sample"] - wave["sample"][0]) * UI / SAMPLES_PER_UI
+    sent = lanemeas.prbs7(LANE_SKIPPED_BITS + LANE_COMPARED_BITS)
+    try:
+        pad_zero = sequence_start(time, wave["pad_p"] - wave["pad_n"], time[0])
+        far_zero = sequence_start(time, wave["far"], pad_zero)
+        first = far_zero + LANE_SKIPPED_BITS * UI
+        received = lanemeas.sample_bits(time, wave["far"], UI, 0, t0=first)[:LANE_COMPARED_BITS]
+        if received.size < LANE_COMPARED_BITS:
+            raise MeasurementError(f"only {received.size} far-end bits after the preamble")
+        eye = lanemeas.eye_opening(time, wave["far"], UI, first - UI / 2, sent[LANE_SKIPPED_BITS:])
+    except lanemeas.MeasurementError as problem:
+        raise MeasurementError(f"lane pattern on the model: {problem}") from None
+    errors = int(np.count_nonzero(received != sent[LANE_SKIPPED_BITS:]))
+
+    # the code step against the bits sent, slot by slot
+    slots = wave["bit"][::SAMPLES_PER_UI].astype(np.uint8)
+    head = lanemeas.prbs7(64)
+    starts = [place for place in range(slots.size - head.size) if np.array_equal(slots[place:place + head.size], head)]
+    if not starts:
+        raise MeasurementError("the bits sent never carry the head of the PRBS7 sequence")
+    codes = np.stack([wave["code_up"], wave["code_down"]], axis=1)[::SAMPLES_PER_UI]
+    changes = np.flatnonzero(np.any(codes[1:] != codes[:-1], axis=1)) + 1
+    if changes.size > 1:
+        raise MeasurementError(f"codes change {changes.size} times in the lane pattern")
+    step = int(changes[0]) - starts[0] if changes.size else None
+    return {"eye": eye, "errors": errors, "bits": LANE_COMPARED_BITS,
+            "step_word": None if step is None else step // 16, "step_bit": None if step is None else step % 16}
+
+
+def train(folder, header, netlist, corner, vdd, temp, blocks=None, scan=False, seed=1):
+    """Codes that the logic finds on the model at the corner, and the model's eye of the lane pattern on them.
+
+    The block runs are made here unless given. The logic brings the slice up
+    at the corner's own temperature and supply, with PRBS7 and de-emphasis
+    k = 17/64. The step is the first move of the background loop from the
+    found codes (code 'up' or 'down', direction +1 or -1), and the model takes
+    it at the start of word 4 of the lane pattern, as the lane does.
+    """
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    if blocks is None:
+        blocks = measure_blocks(folder, Path(header).resolve(), Path(netlist).resolve(), vdd, temp)
+    parameters = folder / "model_params.txt"
+    write_parameters(parameters, blocks, corner)
+    figures, output = run_train(folder, parameters, temp, vdd, seed, scan)
+    measured = lane_eye(read_wave(folder / "train_wave.txt"))
+
+    step_code = STEP_CODES.get(int(figures["step_code"]))
+    direction = int(figures["step_direction"])
+    if (step_code is None) != (direction == 0) or abs(direction) > 1:
+        raise MeasurementError(f"background step {figures['step_code']:g}, {direction} is not one unit of one code")
+    if step_code is not None and (measured["step_word"], measured["step_bit"]) != (LANE_STEP_WORD, 0):
+        raise MeasurementError(f"code step at word {measured['step_word']} bit {measured['step_bit']} of the"
+                               f" sequence, not at the start of word {LANE_STEP_WORD}")
+    return {
+        "corner": corner,
+        "code_up": int(figures["code_up"]), "code_down": int(figures["code_down"]),
+        "post_legs": int(figures["post_legs"]), "post_legs_stepped": int(figures["post_legs_stepped"]),
+        "step_code": step_code, "step_direction": direction,
+        "bringup_words": int(figures["bringup_words"]),
+        "trim_upper": int(figures["trim_upper"]), "trim_lower": int(figures["trim_lower"]),
+        "eye_height_mv": measured["eye"].height_mv, "eye_width_ui": measured["eye"].width_ui,
+        "prbs7_errors": measured["errors"], "prbs7_bits": measured["bits"],
+        "scan": parse_scan(output, vdd) if scan else None,
+        "blocks": blocks,
+    }
+
+
+def eye_height_model_error_pct(model_mv, lane_mv):
+    """Model against transistor lane on far-end eye height, in percent of the lane's."""
+    values = []
+    for name, value in (("model", model_mv), ("lane", lane_mv)):
+        if isinstance(value, bool):
+            raise MeasurementError(f"{name} eye height {value!r} is not a number")
+        try:
+            value = float(value)
+        except (TypeError, ValueError):
+            raise MeasurementError(f"{name} eye height {value!r} is not a number") from None
+        if not math.isfinite(value):
+            raise MeasurementError(f"{name} eye height {value} is not finite")
+        values.append(value)
+    model, lane = values
+    if lane <= 0:
+        raise MeasurementError(f"lane eye height {lane} mV is closed, nothing to compare with")
+    return 100.0 * abs(model - lane) / lane
+
+
+# --- margin scan ------------------------------------------------------------------
+
+def scan_level_mv(code, supply):
+    """Pad level from the ladder middle at a scan code: two ladder units a code, the trim having taken the offset."""
+    return 2 * code * supply / FIXED["ladder_units"] * 1e3
+
+
+def decode_scan_result(value):
+    """Highest and lowest open threshold codes from SCAN_RESULT (height, centre offset), or None if closed.
+
+    The centre offset is the sum of the two halved toward minus infinity, and
+    the sum's parity is the height's less one.
+    """
+    value = int(value)
+    if not 0 <= value < 1 << 16:
+        raise MeasurementError(f"scan result {value} is not a 16-bit word")
+    height = value & 0x7F
+    if height == 0:
+        return None
+    offset = (value >> 11) & 0xF
+    offset = offset - 16 if offset >= 8 else offset
+    if offset in (7, -8):
+        raise MeasurementError(f"scan result {value:#06x} has its centre offset at the end of its range")
+    spread = height - 1
+    total = 2 * offset + (spread % 2)
+    return (total + spread) // 2, (total - spread) // 2
+
+
+def read_scan_line(line, phases, points, trims, supply):
+    """One line of the training bench's scan output into the tables given; other lines are left alone."""
+    fields = line.split()
+    if not fields:
+        return
+    if fields[0] in ("trim_upper", "trim_lower") and len(fields) == 3:
+        trims[fields[0]] = int(fields[2])
+    elif fields[0] == "scan_phase":
+        if len(fields) != 5:
+            raise MeasurementError(f"bad scan line {line!r}")
+        phase, finished, empty, value = (int(field) for field in fields[1:])
+        if not finished:
+            raise MeasurementError(f"scan of phase {phase} did not finish")
+        if phase in phases:
+            raise MeasurementError(f"phase {phase} scanned twice")
+        phases[phase] = None if empty else decode_scan_result(value)
+    elif fields[0] == "scan_point":
+        if len(fields) != 7:
+            raise MeasurementError(f"bad scan point {line!r}")
+        phase, code, tap, errors, ones, decisions = (int(field) for field in fields[1:])
+        points.append({"phase": phase, "code": code, "tap": tap, "errors": errors, "ones": ones,
+                       "decisions": decisions, "level_mv": scan_level_mv(code, supply)})
+
+
+def parse_scan(text, supply):
+    """Scan lines of the training bench: per phase the open threshold range, and every point visited.
+
+    The range is given in codes and in mV at the pad.
+    """
+    phases, points, trims = {}, [], {}
+    for line in text.splitlines():
+        try:
+            read_scan_line(line, phases, points, trims, supply)
+        except ValueError:
+            raise MeasurementError(f"bad number in {line!r}") from None
+    if sorted(phases) != list(range(16)):
+        raise MeasurementError(f"scan covers phases {sorted(phases)}, not all 16")
+    if set(trims) != {"trim_upper", "trim_lower"}:
+        raise MeasurementError("no sampler trims printed")
+    levels = {}
+    for phase, codes in phases.items():
+        if codes is None:
+            levels[phase] = None
+            continue
+        upper, lower = codes
+        levels[phase] = (scan_level_mv(upper, supply), scan_level_mv(lower, supply))
+    return {"phases": phases, "levels": levels, "points": points, **trims}
+
+
+def draw_margin(scan, path, title):
+    """Open threshold range of pad_p against phase code, as the logic's scan found it."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(5.2, 3.4), dpi=100)
+    for point in scan["points"]:
+        failed = point["errors"] > 0
+        axes.plot(point["phase"], point["level_mv"], marker="x" if failed else ".", linestyle="none",
+                  color="tab:red" if failed else "tab:blue", markersize=4 if failed else 2.5)
+    open_phases = [phase for phase in range(16) if scan["levels"][phase] is not None]
+    axes.vlines(open_phases, [scan["levels"][phase][1] for phase in open_phases],
+                [scan["levels"][phase][0] for phase in open_phases], color="tab:blue", linewidth=3, alpha=0.3)
+    for phase in range(16):
+        if scan["levels"][phase] is None:
+            axes.plot(phase, 0, marker="o", color="tab:red", fillstyle="none")
+    axes.plot([], [], ".", color="tab:blue", label="no error")
+    axes.plot([], [], "x", color="tab:red", label="errors")
+    axes.set_xlabel("phase code (1/8 UI)")
+    axes.set_ylabel("pad_p from ladder middle (mV)")
+    axes.set_xticks(range(16))
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7, loc="lower right")
+    axes.set_title(title, fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def draw_trace(trace, path, title, bringup_us=8.0):
     """Codes against time: bring-up on the left, the whole ramp with temperature on the right."""
     import matplotlib
@@ -626,6 +948,7 @@ def main():
     parser.add_argument("--vdd", type=float, default=1.8)
     parser.add_argument("--temp", type=float, default=25)
     parser.add_argument("--plot", help="copy of the training trace plot")
+    parser.add_argument("--margin", help="margin scan of pad_p by the logic on the model, as a PNG")
     parser.add_argument("--parameters", help="write the corner's parameter file here as well")
     args = parser.parse_args()
 
@@ -636,19 +959,38 @@ def main():
         write_parameters(parameters, blocks, corner)
         if args.parameters:
             write_parameters(args.parameters, blocks, corner)
-
-        # Jitter generation is taken with the post tap off, as a transmitter's
-        # output jitter is, because de-emphasis moves the pad crossings by
-        # design and the channel takes that back. The drift run's own figure,
-        # with the tap on, is printed beside it.
         seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+
+        # bring-up at the corner's own conditions and the lane pattern on its codes
+        trained = train(folder, header, netlist, corner, supply, temperature, blocks=blocks,
+                        scan=bool(args.margin), seed=seed)
+        if args.margin:
+            title = (f"pad_p margin scan at {corner} ({supply:g} V, {temperature:g} C), model, logic's scan, PRBS7,\n"
+                     f"codes {trained['code_up']}/{trained['code_down']}, k = {DEEMPHASIS_K64}/64, "
+                     f"64 decisions a point")
+            draw_margin(trained["scan"], args.margin, title)
+
+        # drift ramp, and the pad crossings into the channel with the post tap on and off
         drift_figures = run_drift(folder, parameters, seed, DEEMPHASIS_K64, "drift")
         run_drift(folder, parameters, seed, 0, "plain")
-        model_dj = pad_jitter(folder / "plain_ties.txt")
-        model_dj_deemphasis = pad_jitter(folder / "drift_ties.txt")
+        channel_dj = pad_jitter(folder / "plain_ties.txt")
+        channel_dj_deemphasis = pad_jitter(folder / "drift_ties.txt")
+
+        # Jitter generation proper: the same ramp with the pads driving the
+        # far-end load alone, post tap on, and once more with it off.
+        reference = measure_reference(folder, header, netlist, blocks, supply, temperature)
+        reference_parameters = folder / "model_params_reference.txt"
+        write_parameters(reference_parameters, reference, corner, reference=True)
+        run_drift(folder, reference_parameters, seed, DEEMPHASIS_K64, "reference")
+        run_drift(folder, reference_parameters, seed, 0, "reference_plain")
+        reference_dj = pad_jitter(folder / "reference_ties.txt")
+        reference_plain_dj = pad_jitter(folder / "reference_plain_ties.txt")
+
         others = (CLOCK_RJ_RMS_PS, SUPPLY_RIPPLE_MVPP * SUPPLY_PS_PER_MV, DCD_PS, SERIALIZER_DDJ_PS)
-        jitter_ps = total_jitter(model_dj, *others)
-        jitter_deemphasis_ps = total_jitter(model_dj_deemphasis, *others)
+        jitter_ps = total_jitter(reference_dj, *others)
+        reference_plain_ps = total_jitter(reference_plain_dj, *others)
+        channel_ps = total_jitter(channel_dj, *others)
+        channel_deemphasis_ps = total_jitter(channel_dj_deemphasis, *others)
         trace = read_trace(folder / "drift_trace.txt")
         title = f"training trace at {corner}, model: 25 to 125 C and 1.8 to 1.71 V"
         draw_trace(trace, folder / "training_trace.png", title)
@@ -668,21 +1010,48 @@ def main():
     print(f"pulse_peak_fraction = {blocks['far_peak']:.4f}")
     print(f"pulse_window_share = {blocks['far_share']:.4f}")
     print(f"pulse_tail_ui = {blocks['far_tail_ui']:.2f}")
+    print(f"reference_pulse_window_share = {reference['reference_share']:.4f}")
+
+    print(f"training at {corner}, {supply:g} V and {temperature:g} C, PRBS7, k = {DEEMPHASIS_K64}/64:"
+          f" next background step {trained['step_code'] or 'none'} {trained['step_direction']:+d},"
+          f" taken at word {LANE_STEP_WORD} of the lane pattern")
+    print(f"train_bringup_words = {trained['bringup_words']}")
+    print(f"train_code_up = {trained['code_up']}")
+    print(f"train_code_down = {trained['code_down']}")
+    print(f"train_post_legs = {trained['post_legs']}")
+    print(f"train_post_legs_stepped = {trained['post_legs_stepped']}")
+    print(f"train_step_code = {STEP_NUMBERS[trained['step_code']]}")
+    print(f"train_step_direction = {trained['step_direction']}")
+    print(f"model_eye_height_mv = {trained['eye_height_mv']:.2f}")
+    print(f"model_eye_width_ui = {trained['eye_width_ui']:.4f}")
+    print(f"model_prbs7_errors = {trained['prbs7_errors']}")
+    print(f"model_prbs7_bits = {trained['prbs7_bits']}")
+
     for name in DRIFT_FIGURES:
         value = drift_figures[name]
         print(f"{name} = {value:.4f}" if name.endswith(("_ohm", "_mv", "_ui")) else f"{name} = {int(value)}")
     print(f"drift_zout_ohm = {drift_figures['drift_zout_lowest_ohm']:.3f}")
     print(f"drift_zout_ohm = {drift_figures['drift_zout_highest_ohm']:.3f}")
-    print(f"jitter_model_dj_ps = {model_dj:.3f}")
-    print(f"jitter_model_dj_deemphasis_ps = {model_dj_deemphasis:.3f}")
+
+    print("jitter generation (jitter_gen_uipp): pads into the far-end load alone, 100 ohm differential and"
+          " 200 fF a side, post tap off, through the drift ramp")
+    print(f"jitter_gen_deemphasis_uipp: the same load with the post tap on at k = {DEEMPHASIS_K64}/64;"
+          " jitter_gen_channel_uipp and jitter_gen_channel_deemphasis_uipp: pads driving the channel,"
+          f" post tap off and on at k = {DEEMPHASIS_K64}/64")
+    print(f"jitter_model_dj_ps = {reference_plain_dj:.3f}")
+    print(f"jitter_model_dj_deemphasis_ps = {reference_dj:.3f}")
+    print(f"jitter_model_dj_channel_ps = {channel_dj:.3f}")
+    print(f"jitter_model_dj_channel_deemphasis_ps = {channel_dj_deemphasis:.3f}")
     print(f"jitter_clock_rj_assumed_ps_rms = {CLOCK_RJ_RMS_PS:g}")
     print(f"jitter_supply_ripple_assumed_mvpp = {SUPPLY_RIPPLE_MVPP:g}")
     print(f"jitter_supply_assumed_ps_per_mv = {SUPPLY_PS_PER_MV:g}")
     print(f"jitter_dcd_assumed_ps = {DCD_PS:g}")
     print(f"jitter_serializer_ddj_assumed_ps = {SERIALIZER_DDJ_PS:g}")
-    print(f"jitter_gen_ps = {jitter_ps:.2f}")
-    print(f"jitter_gen_uipp = {jitter_ps * 1e-12 / UI:.4f}")
-    print(f"jitter_gen_deemphasis_uipp = {jitter_deemphasis_ps * 1e-12 / UI:.4f}")
+    print(f"jitter_gen_ps = {reference_plain_ps:.2f}")
+    print(f"jitter_gen_uipp = {reference_plain_ps * 1e-12 / UI:.4f}")
+    print(f"jitter_gen_deemphasis_uipp = {jitter_ps * 1e-12 / UI:.4f}")
+    print(f"jitter_gen_channel_uipp = {channel_ps * 1e-12 / UI:.4f}")
+    print(f"jitter_gen_channel_deemphasis_uipp = {channel_deemphasis_ps * 1e-12 / UI:.4f}")
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.1f}")

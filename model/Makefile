@@ -1,5 +1,5 @@
-# Slice model builds in Verilator: the model on its own, and the drift bench
-# with the logic.
+# Slice model builds in Verilator: the model on its own, and the drift and
+# training benches with the logic.
 
 ROOT      := $(abspath ..)
 BUILD     := $(ROOT)/build/model
@@ -15,13 +15,15 @@ LOGIC     := $(addprefix $(ROOT)/rtl/,lane_pkg.sv prbs_gen.sv serial_16to8.sv re
 FLAGS     := --binary --timing --assert -O3 -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL \
              -Wno-UNUSEDPARAM -Wno-WIDTH -Wno-BLKSEQ -Wno-PROCASSINIT --x-assign unique --x-initial unique -j 2
 
-.PHONY: all check drift
+.PHONY: all check drift train
 
-all: check drift
+all: check drift train
 
 check: $(BUILD)/check/Vmodel_check
 
 drift: $(BUILD)/drift/Vdrift_bench
+
+train: $(BUILD)/train/Vtrain_bench
 
 $(BUILD)/check/Vmodel_check: $(MODEL) model_check.sv Makefile
 	@mkdir -p $(BUILD)/check
@@ -30,3 +32,7 @@ $(BUILD)/check/Vmodel_check: $(MODEL) model_check.sv Makefile
 $(BUILD)/drift/Vdrift_bench: $(MODEL) drift_bench.sv $(LOGIC) Makefile
 	@mkdir -p $(BUILD)/drift
 	$(VERILATOR) $(FLAGS) -Wno-fatal --Mdir $(BUILD)/drift --top-module drift_bench $(LOGIC) $(MODEL) drift_bench.sv
+
+$(BUILD)/train/Vtrain_bench: $(MODEL) train_bench.sv $(LOGIC) $(ROOT)/rtl/lane_logic.sv Makefile
+	@mkdir -p $(BUILD)/train
+	$(VERILATOR) $(FLAGS) -Wno-fatal --Mdir $(BUILD)/train --top-module train_bench $(LOGIC) $(ROOT)/rtl/lane_logic.sv $(MODEL) train_bench.sv

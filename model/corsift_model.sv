@@ -96,6 +96,10 @@ module corsift_model
   int          trace_file;
   int          jitter_file;
   int          samples_file;
+  int          wave_file;
+  int          wave_up;
+  int          wave_down;
+  int          wave_post;
   bit          scan_queue [8];
 
   function automatic void violation(string what);
@@ -161,8 +165,10 @@ module corsift_model
     trace_file = 0;
     jitter_file = 0;
     samples_file = 0;
+    wave_file = 0;
     begin
       string samples_path;
+      string wave_path;
       string trace_path;
       string jitter_path;
       if ($value$plusargs("model_trace=%s", trace_path)) begin
@@ -177,6 +183,12 @@ module corsift_model
           $fatal(1, "corsift_model: cannot write %s", samples_path);
         $fwrite(samples_file, "# far-end sample %0d and pad sample %0d of each bit slot\n", far_centre % SAMPLES_PER_UI, pad_centre % SAMPLES_PER_UI);
         $fwrite(samples_file, "# slot far_level pad_p_level pad_n_level far pad_p pad_n\n");
+      end
+      if ($value$plusargs("model_wave=%s", wave_path)) begin
+        wave_file = $fopen(wave_path, "w");
+        if (wave_file == 0)
+          $fatal(1, "corsift_model: cannot write %s", wave_path);
+        $fwrite(wave_file, "# sample far_v pad_p_v pad_n_v code_up code_down post_legs bit\n");
       end
       if ($value$plusargs("model_jitter=%s", jitter_path)) begin
         jitter_file = $fopen(jitter_path, "w");
@@ -194,6 +206,8 @@ module corsift_model
       $fclose(jitter_file);
     if (samples_file != 0)
       $fclose(samples_file);
+    if (wave_file != 0)
+      $fclose(wave_file);
   end
 
   function automatic real gaussian(real sigma);
@@ -225,6 +239,9 @@ module corsift_model
 
       pad_p_ring[int'(sample % PAD_RING)] = line.pad_p[s];
       pad_n_ring[int'(sample % PAD_RING)] = line.pad_n[s];
+      if (measure && wave_file != 0)
+        $fwrite(wave_file, "%0d %.7f %.7f %.7f %0d %0d %0d %0d\n", sample, line.far[s], line.pad_p[s], line.pad_n[s],
+                wave_up, wave_down, wave_post, main_bit);
 
       // far-end slicer at the pulse peak
       if (phase == SAMPLES_PER_UI / 2 && bit_index >= 0) begin
@@ -343,6 +360,9 @@ module corsift_model
 
     // eight bits, bit 0 first
     legs = count_legs(word_up, word_down, word_tap);
+    wave_up   = code_up;
+    wave_down = code_down;
+    wave_post = post_legs;
     for (int k = 0; k < 8; k++)
       send_bit(main_taken[k], post_taken[k], legs, g_up, g_down);
 

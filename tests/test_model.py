@@ -164,3 +164,54 @@ def test_short_pulse_stops_the_model(model, tmp_path):
 
 def test_missing_parameters_stop_the_model(model, tmp_path):
     assert run(model, tmp_path, "+words=4", parameters=tmp_path / "none.txt").returncode != 0
+
+
+# training bench: the logic's bring-up on the typical parameters, then the lane pattern
+TRAIN = ROOT / "build" / "model" / "train" / "Vtrain_bench"
+TYPICAL = ROOT / "model" / "params" / "tt.txt"
+
+
+@pytest.fixture(scope="module")
+def trainer():
+    done = subprocess.run(["make", "-C", str(ROOT / "model"), "train"], capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return TRAIN
+
+
+def read_wave(path):
+    rows = [line.split() for line in Path(path).read_text().splitlines() if not line.startswith("#")]
+    return [[float(field) for field in row] for row in rows]
+
+
+@pytest.mark.parametrize("step_word", [4, 6])
+def test_training_steps_one_code_at_the_word_asked(trainer, tmp_path, step_word):
+    done = subprocess.run([str(trainer), f"+model_params={TYPICAL}", "+model_wave=wave.txt",
+                           f"+step_word={step_word}"], cwd=tmp_path, capture_output=True, text=True)
+    values = figures(done)
+    assert values["model_assertion_failures"] == 0
+    assert 40 <= values["code_up"] <= 60 and 40 <= values["code_down"] <= 60
+    # d = round(17 N / 64) of the smaller code
+    assert values["post_legs"] == (17 * min(values["code_up"], values["code_down"]) + 32) // 64
+    assert values["step_code"] in (0, 1) and abs(values["step_direction"]) == 1
+
+    rows = read_wave(tmp_path / "wave.txt")
+    bits = [int(row[7]) for row in rows[::16]]
+    # PRBS7 from 0x7f, b[n] = b[n-7] xor b[n-6], after the zero bytes
+    sequence = [1] * 7
+    for _ in range(64):
+        sequence.append(sequence[-7] ^ sequence[-6])
+    start = bits.index(1) - sequence[7:].index(1)
+    assert bits[start:start + 64] == sequence[7:]
+    assert not any(bits[:start])
+    codes = [(row[4], row[5]) for row in rows[::16]]
+    changed = [slot for slot in range(1, len(codes)) if codes[slot] != codes[slot - 1]]
+    assert changed == [start + 16 * step_word]
+    up, down = codes[changed[0]]
+    moved = (up - values["code_up"], down - values["code_down"])
+    assert moved == ((values["step_direction"], 0) if values["step_code"] == 0 else (0, values["step_direction"]))
+
+
+def test_training_stops_without_parameters(trainer, tmp_path):
+    done = subprocess.run([str(trainer), f"+model_params={tmp_path / 'none.txt'}"], cwd=tmp_path,
+                          capture_output=True, text=True)
+    assert done.returncode != 0

@@ -232,3 +232,134 @@ def test_read_pulse_rejects_a_wrong_header(tmp_path):
         bench.read_pulse(path)
     with pytest.raises(bench.MeasurementError):
         bench.read_pulse(tmp_path / "missing.dat")
+
+
+# model against lane on eye height
+@pytest.mark.parametrize("model, lane, error", [(300.0, 250.0, 20.0), (250.0, 300.0, 100 * 50 / 300),
+                                                (323.3, 323.3, 0.0)])
+def test_eye_height_model_error_pct(model, lane, error):
+    assert bench.eye_height_model_error_pct(model, lane) == pytest.approx(error, rel=1e-9)
+
+
+@pytest.mark.parametrize("model, lane", [("abc", 300.0), (300.0, None), (float("nan"), 300.0), (300.0, 0.0),
+                                         (300.0, -12.0), (True, 300.0)])
+def test_eye_height_model_error_pct_rejects(model, lane):
+    with pytest.raises(bench.MeasurementError):
+        bench.eye_height_model_error_pct(model, lane)
+
+
+# scan results as the logic reports them
+@pytest.mark.parametrize("value, codes", [(0x00A4, (18, -17)), (0x7893, (8, -10)), (0x00A3, (17, -17)),
+                                          (0x7088, (2, -5)), (0x0000, None)])
+def test_decode_scan_result(value, codes):
+    assert bench.decode_scan_result(value) == codes
+
+
+@pytest.mark.parametrize("value", [0x38A4, 0x40A4, 1 << 16, -1])
+def test_decode_scan_result_rejects(value):
+    with pytest.raises(bench.MeasurementError):
+        bench.decode_scan_result(value)
+
+
+def test_parse_scan():
+    scan = bench.parse_scan((CASES / "model_scan.txt").read_text(), 1.71)
+    assert scan["phases"][5] == (17, -17)
+    assert scan["phases"][9] == (7, -9)
+    assert (scan["trim_upper"], scan["trim_lower"]) == (3, -2)
+    upper, lower = scan["levels"][5]
+    assert upper == pytest.approx(2 * 17 * 1.71 / 304 * 1e3)
+    assert lower == pytest.approx(-2 * 17 * 1.71 / 304 * 1e3)
+    assert scan["points"][-1] == {"phase": 5, "code": -18, "tap": 40, "errors": 3, "ones": 34, "decisions": 64,
+                                  "level_mv": pytest.approx(-2 * 18 * 1.71 / 304 * 1e3)}
+
+
+@pytest.mark.parametrize("name", ["model_scan_short.txt", "model_scan_garbled.txt"])
+def test_parse_scan_rejects(name):
+    with pytest.raises(bench.MeasurementError):
+        bench.parse_scan((CASES / name).read_text(), 1.71)
+
+
+def test_parse_scan_rejects_an_unfinished_phase():
+    text = (CASES / "model_scan.txt").read_text().replace("scan_phase 3 1 0 163", "scan_phase 3 0 0 163")
+    with pytest.raises(bench.MeasurementError):
+        bench.parse_scan(text, 1.71)
+
+
+# lane pattern on the model
+def lane_wave(path, amplitude=0.1, delay=37, step_word=4, start_slot=40, slots=260, broken_phases=(),
+              rising_late=0):
+    """Far end +-amplitude on the bits sent, delay samples late, with jumps between samples.
+
+    The pad carries the bits with no delay. Zero bits precede the sequence from
+    start_slot, and the up code steps at the start of word step_word. Far-end
+    samples in broken_phases of one bit in the first period sit at 0 V, and
+    rising edges come rising_late samples after the falling ones.
+    """
+    per = bench.SAMPLES_PER_UI
+    bits = np.zeros(slots, dtype=int)
+    bits[start_slot:] = bench.lanemeas.prbs7(slots - start_slot)
+    samples = np.arange(slots * per)
+    level = np.where(np.repeat(bits, per) > 0, amplitude, -amplitude)
+    far = np.concatenate([np.full(delay, -amplitude), level[:level.size - delay]])
+    rising = np.flatnonzero((far[1:] > 0) & (far[:-1] < 0)) + 1
+    for late in range(rising_late):
+        far[rising + late] = -amplitude
+    for phase in broken_phases:
+        far[(start_slot + 20) * per + delay + phase] = 0.0
+    up = np.where(samples >= (start_slot + 16 * step_word) * per, 51, 50)
+    rows = [f"{1000 * per + sample} {far[sample]:.7f} {0.9 + level[sample]:.7f} {0.9 - level[sample]:.7f}"
+            f" {up[sample]} 48 13 {bits[sample // per]}" for sample in samples]
+    path.write_text("# sample far_v pad_p_v pad_n_v code_up code_down post_legs bit\n" + "\n".join(rows) + "\n")
+    return path
+
+
+def test_lane_eye_of_a_square_wave(tmp_path):
+    measured = bench.lane_eye(bench.read_wave(lane_wave(tmp_path / "wave.txt", rising_late=2)))
+    # +-100 mV, and rising edges two samples late take 2/16 UI off the width
+    assert measured["eye"].height_mv == pytest.approx(200.0, abs=1e-6)
+    assert measured["eye"].width_ui == pytest.approx(1 - 2 / 16, abs=1e-6)
+    assert (measured["errors"], measured["bits"]) == (0, 128)
+    assert (measured["step_word"], measured["step_bit"]) == (4, 0)
+
+
+@pytest.mark.parametrize("step_word", [3, 5])
+def test_lane_eye_places_the_code_step(tmp_path, step_word):
+    measured = bench.lane_eye(bench.read_wave(lane_wave(tmp_path / "wave.txt", step_word=step_word)))
+    assert (measured["step_word"], measured["step_bit"]) == (step_word, 0)
+
+
+def test_sequence_start_keeps_the_first_period(tmp_path):
+    # Phases 8 to 15 miss the first period and would find the sequence again 127 UI on.
+    wave = bench.read_wave(lane_wave(tmp_path / "wave.txt", delay=0, broken_phases=range(8, 16)))
+    time = (wave["sample"] - wave["sample"][0]) * bench.UI / 16
+    start = bench.sequence_start(time, wave["far"], time[0])
+    assert start == pytest.approx((40 + 3.5 / 16) * bench.UI, abs=1e-15)
+
+
+def test_lane_eye_rejects_a_short_pattern(tmp_path):
+    with pytest.raises(bench.MeasurementError):
+        bench.lane_eye(bench.read_wave(lane_wave(tmp_path / "wave.txt", slots=150)))
+
+
+@pytest.mark.parametrize("change", ["columns", "gap", "number"])
+def test_read_wave_rejects(tmp_path, change):
+    path = lane_wave(tmp_path / "wave.txt")
+    lines = path.read_text().splitlines()
+    if change == "columns":
+        lines[10] = " ".join(lines[10].split()[:7])
+    elif change == "gap":
+        del lines[10]
+    else:
+        lines[10] = lines[10].replace(" 50 ", " fifty ")
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(bench.MeasurementError):
+        bench.read_wave(path)
+
+
+def test_read_pulse_of_the_reference_load(tmp_path):
+    path = tmp_path / "reference.dat"
+    path.write_text("time v(pad_p) v(pad_n)\n" + "".join(f"{k}e-12 0.{k} 0.9\n" for k in range(10, 22)))
+    time, pad_p, pad_n = bench.read_pulse(path, ("pad_p", "pad_n"))
+    assert time[0] == pytest.approx(10e-12) and pad_p[-1] == pytest.approx(0.21) and pad_n[0] == 0.9
+    with pytest.raises(bench.MeasurementError):
+        bench.read_pulse(path)

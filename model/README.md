@@ -61,7 +61,7 @@ The sampler fires every 2 UI and the decimator keeps every eighth decision. Whil
 | zout_lowest, zout_highest | out | real | lowest and highest pull-up or pull-down impedance while measuring and locked (ohm) |
 | eye_height, eye_width | out | real | far-end eye while measuring (V, UI) |
 
-The module parameter `PARAMS` or the plusarg `+model_params=FILE` names the parameter file, and the model stops if the file is missing or holds a line it does not know. Other plusargs are `+model_seed=N` (noise, default 1), `+model_trace=FILE` (codes, temperature, supply and impedance, one line every 64 words and at every code step), `+model_jitter=FILE` (pad crossings) and `+model_samples=FILE` (DC levels and samples of every bit).
+The module parameter `PARAMS` or the plusarg `+model_params=FILE` names the parameter file, and the model stops if the file is missing or holds a line it does not know. Other plusargs are `+model_seed=N` (noise, default 1), `+model_trace=FILE` (codes, temperature, supply and impedance, one line every 64 words and at every code step), `+model_jitter=FILE` (pad crossings), `+model_samples=FILE` (DC levels and samples of every bit) and `+model_wave=FILE` (every far-end and pad sample at 1/16 UI while `measure` is 1, with the codes and the bit sent).
 
 ## Assertions
 
@@ -73,30 +73,66 @@ A failed assertion prints a line (the first 20) and counts in `violations`. The 
 
 ## Model bench
 
-`benches/model.py` (bench `model`) measures the blocks at its corner through the corner's header and netlist, writes the parameter file into its run folder, and runs the drift bench twice. The block runs are the nine DC operating points of one leg and one replica unit of each kind (-40, 25 and 125 C by 1.71, 1.8 and 1.89 V) and a 13 ns transient of both driver sides, pads, channel and far end with one isolated bit at the codes that give 50 ohm at the corner. The pulse is sampled over 24 UI and carried on by an exponential tail that holds the rest of its DC gain.
+`benches/model.py` (bench `model`) measures the blocks at its corner through the corner's header and netlist, writes the parameter file into its run folder, trains the slice on the model, and runs the drift bench four times. The block runs are the nine DC operating points of one leg and one replica unit of each kind (-40, 25 and 125 C by 1.71, 1.8 and 1.89 V), a 13 ns transient of both driver sides, pads, channel and far end with one isolated bit at the codes that give 50 ohm at the corner, and a 6 ns transient of the same driver sides and pads driving the far-end load directly. The channel pulse is sampled over 24 UI and the reference-load pulse over 10 UI, each carried on by an exponential tail that holds the rest of its DC gain.
 
-In the drift bench the logic brings the slice up at 25 C and 1.8 V with PRBS31, the background calibration on and de-emphasis k = 17/64. After 256 words the temperature ramps to 125 C and the supply to 1.71 V over 65,536 words, then holds for 512 words, with the far end checked throughout. A second run with the post tap off gives the pad crossings for jitter generation, because de-emphasis moves the pad crossings by design and the channel takes that back. Both runs use the corner's process.
+In the drift bench the logic brings the slice up at 25 C and 1.8 V with PRBS31, the background calibration on and de-emphasis k = 17/64. After 256 words the temperature ramps to 125 C and the supply to 1.71 V over 65,536 words, then holds for 512 words, with the far end checked throughout. All four runs use the corner's process:
+
+| Run | Load on the pads | Post tap | Gives |
+|---|---|---|---|
+| `drift` | channel and far end | k = 17/64 | the drift rows, the training trace, channel-loaded jitter with the tap on |
+| `plain` | channel and far end | off | channel-loaded jitter with the tap off |
+| `reference_plain` | far-end load alone (100 ohm differential, 200 fF a side) | off | jitter generation |
+| `reference` | far-end load alone | k = 17/64 | jitter with the post tap on |
+
+Jitter generation is the transmitter's own jitter at its output into the reference load with the post tap off, so `jitter_gen_uipp` comes from the `reference_plain` run. This is the jitter that the budget in the architecture counts (clock random jitter, duty-cycle distortion, supply ripple and serializer data-dependent jitter, 48 ps in all), and the figure lands on it. With the post tap on, the pad has four levels, and an edge from the de-emphasized level crosses 0 V earlier than one from the full level. That is deterministic jitter of the tap itself, about a fifth of the edge time at k = 17/64, which the channel takes back out. It is printed as `jitter_gen_deemphasis_uipp`, and at the slow corner it is over 0.15 UI, which the open items list. On the channel the pad crossings also carry jitter from the channel's reflections, since its input impedance is not flat with frequency, and those figures are kept under their own names.
 
 | Figure | Meaning |
 |---|---|
 | `drift_zout_ohm` | printed twice: lowest and highest pull-up or pull-down impedance through the ramp |
 | `drift_prbs31_errors`, `drift_prbs31_bits` | far-end PRBS31 errors and bits checked through the ramp |
 | `drift_eye_height_mv`, `drift_eye_width_ui` | worst far-end eye over the ramp, at 1/16 UI |
-| `jitter_gen_uipp` | total jitter at 1e-12 through the 1.2 MHz high-pass, post tap off |
-| `jitter_gen_deemphasis_uipp` | the same with the post tap on, as in the ramp |
-| `jitter_model_dj_ps` | peak to peak of the filtered pad crossings, from the model |
+| `jitter_gen_uipp` | jitter generation: total jitter at 1e-12 through the 1.2 MHz high-pass, pads into the reference load, post tap off |
+| `jitter_gen_deemphasis_uipp` | the same with the post tap on at k = 17/64 |
+| `jitter_gen_channel_uipp`, `jitter_gen_channel_deemphasis_uipp` | the same with the pads driving the channel, post tap off and on |
+| `jitter_model_dj_ps` | peak to peak of the filtered pad crossings into the reference load, tap off, from the model (`_deemphasis`, `_channel` and `_channel_deemphasis` for the other runs) |
 | `jitter_*_assumed_*` | clock random jitter 2 ps rms, supply ripple 20 mVpp at 0.5 ps/mV, duty-cycle distortion and serializer data-dependent jitter 5 ps each |
 | `code_up_bringup`, `code_down_bringup`, `code_up_end`, `code_down_end` | codes after bring-up and at the end of the ramp |
+| `train_*`, `model_eye_*`, `model_prbs7_*` | training at the corner's own temperature and supply, below |
 | `unit_up_ohm`, `unit_down_ohm`, `replica_up_scale`, `replica_down_scale` | one leg and the replica ratio at the corner's own temperature and supply |
 
-The total jitter adds the deterministic parts and 2 Q sigma of the random jitter (Q = 7.03 at 1e-12). The supply ripple is taken whole, as if its frequency lay above the high-pass corner. The training trace of the run is `training_trace.png` in the run folder, and `make trace` copies the typical one to `doc/training_trace.png`.
+The total jitter adds the deterministic parts and 2 Q sigma of the random jitter (Q = 7.03 at 1e-12). The supply ripple is taken whole, as if its frequency lay above the high-pass corner. The pad crossings are interpolated between samples 1/16 UI apart. Every edge of one kind falls at the same place between samples, so that error is common to the edges of a kind rather than spread. The training trace of the run is `training_trace.png` in the run folder, and `make trace` copies the typical one to `doc/training_trace.png`.
+
+## Training for the lane
+
+The transistor lane runs on the codes that the logic finds on the model at the same corner. `train(folder, header, netlist, corner, vdd, temp)` in `benches/model.py` makes the block runs, and then `build/model/train/Vtrain_bench` lets the logic bring the slice up at the corner's own temperature and supply, with PRBS7, the background loop off and k = 17/64. The bench reads the codes over the bus, switches the background loop on and waits for its first move, which it reads back as the step that the lane is to take. Last, the model carries the lane's own pattern on the found codes: the lane's data path (`rtl/lane_logic.sv`) sends zero bytes for twelve words and then PRBS7 from the start of the sequence, and the step is taken at the start of word 4 with the post-tap legs of the stepped codes. The far-end samples go through the lane's own framing and `eye_opening`, on the 128 bits after the first 8, so both eyes are measured by the same code. The call takes about 100 CPU seconds, nearly all of it in the block runs.
+
+| Key | Meaning |
+|---|---|
+| `code_up`, `code_down` | codes after bring-up |
+| `post_legs` | legs on the post tap for k = 17/64 at those codes |
+| `step_code`, `step_direction` | first move of the background loop: `"up"` or `"down"`, and +1 or -1 (`None` and 0 if none came in 2048 words) |
+| `post_legs_stepped` | legs on the post tap after the step |
+| `eye_height_mv`, `eye_width_ui` | the model's far-end eye of the lane pattern (mVppd, UI at 0 V) |
+| `prbs7_errors`, `prbs7_bits` | far-end errors in those bits |
+
+The step must land at bit 0 of word 4 of the sequence, and `train` fails otherwise. `eye_height_model_error_pct(model_mv, lane_mv)` gives the disagreement in percent of the lane's eye height. In the lane bench the whole join is
+
+    sys.path.insert(0, str(ROOT / "benches"))
+    import model as slice_model
+    trained = slice_model.train(folder / "model", header, netlist, corner, vdd, temp)
+    error = slice_model.eye_height_model_error_pct(trained["eye_height_mv"], eye.height_mv)
+
+## Margin scan
+
+`make margin` (by hand, not in CI) runs the model bench at typical with `--margin doc/margin_scan.png`. After bring-up the logic scans `pad_p` once for each phase code, with the window's first and last phase set to that code, 64 decisions a point and PRBS7. Every scan finds its latency at threshold zero and walks the threshold up and down from there, so `SCAN_RESULT` gives the highest and lowest open code at that phase. The plot shows those ranges, converted at two ladder units a code, with every threshold point the scan visited. A point is marked with errors when any of its decisions differed from the bit sent. A phase whose decisions match no bit at threshold zero is closed and is drawn as a ring at 0 mV.
 
 ## Building
 
 | Command | Result |
 |---|---|
-| `make model` (or `make -C model`) | both images below |
+| `make model` (or `make -C model`) | the three images below |
 | `make -C model check` | `build/model/check/Vmodel_check`, the model alone with fixed codes and a pattern or PRBS31 |
 | `make -C model drift` | `build/model/drift/Vdrift_bench`, the logic on the model through bring-up and the drift ramp |
+| `make -C model train` | `build/model/train/Vtrain_bench`, bring-up at one temperature and supply, the scan with `+scan`, the background step and the lane pattern |
 
 Sources, in order: `slice_params.sv driver_side.sv calibration.sv eye_monitor.sv channel_response.sv prbs31_checker.sv corsift_model.sv`. Build with `--binary --timing --assert`, since without `--assert` Verilator drops the assertions.

@@ -5,19 +5,200 @@ K {}
 V {}
 S {}
 E {}
-T {SST unit, about 2.4 kohm each way at typical} -300 -1060 0 0 0.4 0.4 {}
-C {devices/ipin.sym} -300 -900 0 0 {name=p1 lab=d_main}
-C {devices/ipin.sym} -300 -860 0 0 {name=p2 lab=d_post}
-C {devices/ipin.sym} -300 -820 0 0 {name=p3 lab=tap}
-C {devices/ipin.sym} -300 -780 0 0 {name=p4 lab=up}
-C {devices/ipin.sym} -300 -740 0 0 {name=p5 lab=down}
-C {devices/iopin.sym} -300 -700 0 0 {name=p6 lab=pad}
-C {devices/iopin.sym} -300 -660 0 0 {name=p7 lab=vdd}
-C {devices/iopin.sym} -300 -620 0 0 {name=p8 lab=vss}
-
-T {tap and down inverters, static, minimum} 60 -980 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -900 0 0 {name=Mtap_p
-W=0.42
+N 120 -480 120 -700 {lab=vdd}
+N 120 30 120 300 {lab=vss}
+N 120 -420 120 -220 {lab=tap_b}
+N 120 -220 120 -30 {lab=tap_b}
+N 80 -450 60 -450 {lab=tap}
+N 60 -450 60 -220 {lab=tap}
+N 60 -220 60 0 {lab=tap}
+N 60 0 80 0 {lab=tap}
+N 120 -450 150 -450 {lab=vdd}
+N 150 -450 150 -700 {lab=vdd}
+N 120 0 150 0 {lab=vss}
+N 150 0 150 300 {lab=vss}
+N 0 -220 60 -220 {lab=tap}
+N 120 -220 180 -220 {lab=tap_b}
+N 180 -220 180 -600 {lab=tap_b}
+N 320 -480 320 -700 {lab=vdd}
+N 320 30 320 300 {lab=vss}
+N 320 -420 320 -220 {lab=tap_buf}
+N 320 -220 320 -30 {lab=tap_buf}
+N 280 -450 260 -450 {lab=tap_b}
+N 260 -450 260 -220 {lab=tap_b}
+N 260 -220 260 0 {lab=tap_b}
+N 260 0 280 0 {lab=tap_b}
+N 320 -450 350 -450 {lab=vdd}
+N 350 -450 350 -700 {lab=vdd}
+N 320 0 350 0 {lab=vss}
+N 350 0 350 300 {lab=vss}
+N 180 -220 260 -220 {lab=tap_b}
+N 320 -220 380 -220 {lab=tap_buf}
+N 1160 -480 1160 -700 {lab=vdd}
+N 1160 30 1160 300 {lab=vss}
+N 1160 -420 1160 -220 {lab=down_b}
+N 1160 -220 1160 -30 {lab=down_b}
+N 1120 -450 1100 -450 {lab=down}
+N 1100 -450 1100 -220 {lab=down}
+N 1100 0 1120 0 {lab=down}
+N 1160 -450 1190 -450 {lab=vdd}
+N 1190 -450 1190 -700 {lab=vdd}
+N 1160 0 1190 0 {lab=vss}
+N 1190 0 1190 300 {lab=vss}
+N 1040 -120 1100 -120 {lab=down}
+N 1160 -220 1220 -220 {lab=down_b}
+N 470 -500 580 -500 {lab=d_main}
+N 580 -480 580 -500 {lab=d_main}
+N 580 -500 720 -500 {lab=d_main}
+N 720 -500 720 -480 {lab=d_main}
+N 580 -420 580 -380 {lab=data}
+N 580 -380 720 -380 {lab=data}
+N 720 -380 720 -420 {lab=data}
+N 720 -380 800 -380 {lab=data}
+N 800 -380 800 -160 {lab=data}
+N 800 -160 800 60 {lab=data}
+N 800 60 800 200 {lab=data}
+N 520 -600 520 -450 {lab=tap_b}
+N 520 -450 540 -450 {lab=tap_b}
+N 660 -560 660 -450 {lab=tap_buf}
+N 660 -450 680 -450 {lab=tap_buf}
+N 580 -450 600 -450 {lab=vss}
+N 720 -450 740 -450 {lab=vdd}
+N 470 -60 580 -60 {lab=d_post}
+N 580 -30 580 -60 {lab=d_post}
+N 580 -60 720 -60 {lab=d_post}
+N 720 -60 720 -30 {lab=d_post}
+N 580 30 580 60 {lab=data}
+N 580 60 720 60 {lab=data}
+N 720 60 720 30 {lab=data}
+N 720 60 800 60 {lab=data}
+N 510 -560 510 0 {lab=tap_buf}
+N 510 0 540 0 {lab=tap_buf}
+N 650 -600 650 0 {lab=tap_b}
+N 650 0 680 0 {lab=tap_b}
+N 580 0 600 0 {lab=vss}
+N 720 0 740 0 {lab=vdd}
+N 920 -480 920 -700 {lab=vdd}
+N 1060 -480 1060 -700 {lab=vdd}
+N 920 -420 920 -340 {lab=gate_up}
+N 920 -340 1060 -340 {lab=gate_up}
+N 1060 -340 1060 -420 {lab=gate_up}
+N 920 -340 920 -230 {lab=gate_up}
+N 920 30 920 300 {lab=vss}
+N 800 -160 860 -160 {lab=data}
+N 860 -160 860 -200 {lab=data}
+N 860 -200 880 -200 {lab=data}
+N 860 -200 860 -450 {lab=data}
+N 860 -450 880 -450 {lab=data}
+N 840 -640 850 -640 {lab=up}
+N 850 -640 1000 -640 {lab=up}
+N 1000 -640 1000 -450 {lab=up}
+N 1000 -450 1020 -450 {lab=up}
+N 850 -640 850 0 {lab=up}
+N 850 0 880 0 {lab=up}
+N 920 -450 940 -450 {lab=vdd}
+N 1060 -450 1080 -450 {lab=vdd}
+N 920 -200 940 -200 {lab=vss}
+N 920 0 940 0 {lab=vss}
+N 1320 -480 1320 -700 {lab=vdd}
+N 1320 -220 1320 -80 {lab=gate_down}
+N 1320 -80 1460 -80 {lab=gate_down}
+N 1460 -80 1460 -30 {lab=gate_down}
+N 1320 -80 1320 -30 {lab=gate_down}
+N 1320 30 1320 300 {lab=vss}
+N 1460 30 1460 300 {lab=vss}
+N 800 200 1000 200 {lab=data}
+N 1000 200 1250 200 {lab=data}
+N 1250 200 1250 0 {lab=data}
+N 1250 0 1280 0 {lab=data}
+N 1250 0 1250 -250 {lab=data}
+N 1250 -250 1280 -250 {lab=data}
+N 1260 -520 1260 -450 {lab=down_b}
+N 1260 -450 1280 -450 {lab=down_b}
+N 1400 -520 1400 0 {lab=down_b}
+N 1400 0 1420 0 {lab=down_b}
+N 1320 -450 1340 -450 {lab=vdd}
+N 1320 -250 1340 -250 {lab=vdd}
+N 1320 0 1340 0 {lab=vss}
+N 1460 0 1480 0 {lab=vss}
+N 1720 -480 1720 -700 {lab=vdd}
+N 1720 -310 1720 -200 {lab=pad}
+N 1720 -200 1720 -130 {lab=pad}
+N 1720 30 1720 300 {lab=vss}
+N 1060 -340 1560 -340 {lab=gate_up}
+N 1560 -340 1660 -340 {lab=gate_up}
+N 1660 -340 1660 -450 {lab=gate_up}
+N 1660 -450 1680 -450 {lab=gate_up}
+N 1460 -80 1600 -80 {lab=gate_down}
+N 1600 -80 1640 -80 {lab=gate_down}
+N 1640 -80 1640 0 {lab=gate_down}
+N 1640 0 1680 0 {lab=gate_down}
+N 1720 -200 1880 -200 {lab=pad}
+N 1720 -450 1740 -450 {lab=vdd}
+N 1720 0 1740 0 {lab=vss}
+N 1700 -340 1690 -340 {lab=vss}
+N 1700 -100 1690 -100 {lab=vss}
+N 1000 260 1000 300 {lab=vss}
+N 1560 -280 1560 300 {lab=vss}
+N 1600 -20 1600 300 {lab=vss}
+N 20 -700 120 -700 {lab=vdd}
+N 20 300 120 300 {lab=vss}
+N 380 -220 380 -400 {lab=tap_buf}
+N 380 -400 380 -560 {lab=tap_buf}
+N 1100 -220 1100 -120 {lab=down}
+N 1100 -120 1100 0 {lab=down}
+N 1220 -220 1220 -400 {lab=down_b}
+N 1220 -400 1220 -520 {lab=down_b}
+N 380 -560 510 -560 {lab=tap_buf}
+N 510 -560 660 -560 {lab=tap_buf}
+N 180 -600 520 -600 {lab=tap_b}
+N 520 -600 650 -600 {lab=tap_b}
+N 1220 -520 1260 -520 {lab=down_b}
+N 1260 -520 1400 -520 {lab=down_b}
+N 920 -170 920 -100 {lab=nand_mid}
+N 920 -100 920 -30 {lab=nand_mid}
+N 1320 -420 1320 -350 {lab=nor_mid}
+N 1320 -350 1320 -280 {lab=nor_mid}
+N 1720 -420 1720 -395 {lab=pull_up}
+N 1720 -395 1720 -370 {lab=pull_up}
+N 1720 -70 1720 -50 {lab=pull_down}
+N 1720 -50 1720 -30 {lab=pull_down}
+N 120 -700 150 -700 {lab=vdd}
+N 120 300 150 300 {lab=vss}
+N 150 -700 320 -700 {lab=vdd}
+N 150 300 320 300 {lab=vss}
+N 320 -700 350 -700 {lab=vdd}
+N 320 300 350 300 {lab=vss}
+N 350 -700 920 -700 {lab=vdd}
+N 1160 -700 1190 -700 {lab=vdd}
+N 350 300 920 300 {lab=vss}
+N 1160 300 1190 300 {lab=vss}
+N 920 -700 1060 -700 {lab=vdd}
+N 1060 -700 1160 -700 {lab=vdd}
+N 1190 -700 1320 -700 {lab=vdd}
+N 920 300 1000 300 {lab=vss}
+N 1000 300 1160 300 {lab=vss}
+N 1190 300 1320 300 {lab=vss}
+N 1320 -700 1720 -700 {lab=vdd}
+N 1720 -700 1760 -700 {lab=vdd}
+N 1320 300 1460 300 {lab=vss}
+N 1720 300 1760 300 {lab=vss}
+N 1460 300 1560 300 {lab=vss}
+N 1560 300 1600 300 {lab=vss}
+N 1600 300 1720 300 {lab=vss}
+T {SST unit, about 2.45 kohm each way at typical} 0 -860 0 0 0.4 0.4 {}
+C {devices/ipin.sym} 470 -500 0 0 {name=p1 lab=d_main}
+C {devices/ipin.sym} 470 -60 0 0 {name=p2 lab=d_post}
+C {devices/ipin.sym} 0 -220 0 0 {name=p3 lab=tap}
+C {devices/ipin.sym} 840 -640 0 0 {name=p4 lab=up}
+C {devices/ipin.sym} 1040 -120 0 0 {name=p5 lab=down}
+C {devices/iopin.sym} 1880 -200 0 0 {name=p6 lab=pad}
+C {devices/iopin.sym} 20 -700 0 0 {name=p7 lab=vdd}
+C {devices/iopin.sym} 20 300 0 0 {name=p8 lab=vss}
+C {devices/lab_pin.sym} 1760 -700 0 1 {name=l1 lab=vdd}
+C {devices/lab_pin.sym} 1760 300 0 1 {name=l2 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -450 0 0 {name=Mtap_p
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -30,11 +211,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 80 -900 0 0 {name=l1 lab=tap}
-C {devices/lab_pin.sym} 120 -930 0 1 {name=l2 lab=vdd}
-C {devices/lab_pin.sym} 120 -870 0 1 {name=l3 lab=tap_b}
-C {devices/lab_pin.sym} 120 -900 0 1 {name=l4 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -780 0 0 {name=Mtap_n
+C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=Mtap_n
 W=0.42
 L=0.15
 nf=1
@@ -48,13 +225,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 80 -780 0 0 {name=l5 lab=tap}
-C {devices/lab_pin.sym} 120 -810 0 1 {name=l6 lab=tap_b}
-C {devices/lab_pin.sym} 120 -750 0 1 {name=l7 lab=vss}
-C {devices/lab_pin.sym} 120 -780 0 1 {name=l8 lab=vss}
-
-C {sky130_fd_pr/pfet_01v8.sym} 400 -900 0 0 {name=Mdown_p
-W=0.42
+T {0.84 / 0.42 um} 60 60 0 0 0.2 0.2 {}
+T {hold the mux gates against the data's kick,} -40 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -450 0 0 {name=Mtap_buf_p
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -67,11 +241,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380 -900 0 0 {name=l9 lab=down}
-C {devices/lab_pin.sym} 420 -930 0 1 {name=l10 lab=vdd}
-C {devices/lab_pin.sym} 420 -870 0 1 {name=l11 lab=down_b}
-C {devices/lab_pin.sym} 420 -900 0 1 {name=l12 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -780 0 0 {name=Mdown_n
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=Mtap_buf_n
 W=0.42
 L=0.15
 nf=1
@@ -85,14 +255,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380 -780 0 0 {name=l13 lab=down}
-C {devices/lab_pin.sym} 420 -810 0 1 {name=l14 lab=down_b}
-C {devices/lab_pin.sym} 420 -750 0 1 {name=l15 lab=vss}
-C {devices/lab_pin.sym} 420 -780 0 1 {name=l16 lab=vss}
-
-T {post inverter, 2 / 4 um, leaves the post path about 20 ps behind the main one} 660 -980 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -900 0 0 {name=Mpost_p
-W=4.0
+T {0.84 / 0.42 um, the same,} 260 60 0 0 0.2 0.2 {}
+T {so both taps' gates are held alike} 260 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 -450 0 0 {name=Mdown_p
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -105,12 +271,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 680 -900 0 0 {name=l17 lab=d_post}
-C {devices/lab_pin.sym} 720 -930 0 1 {name=l18 lab=vdd}
-C {devices/lab_pin.sym} 720 -870 0 1 {name=l19 lab=post_b}
-C {devices/lab_pin.sym} 720 -900 0 1 {name=l20 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -780 0 0 {name=Mpost_n
-W=2.0
+C {sky130_fd_pr/nfet_01v8.sym} 1140 0 0 0 {name=Mdown_n
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -123,14 +285,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 680 -780 0 0 {name=l21 lab=d_post}
-C {devices/lab_pin.sym} 720 -810 0 1 {name=l22 lab=post_b}
-C {devices/lab_pin.sym} 720 -750 0 1 {name=l23 lab=vss}
-C {devices/lab_pin.sym} 720 -780 0 1 {name=l24 lab=vss}
-
-T {tap mux, transmission gates} 60 -580 0 0 0.25 0.25 {}
-T {1.0 / 1.5 um, about 1.5 kohm into the gate load} 60 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -500 0 0 {name=Mmain_pass_n
+T {0.42 um, static enable} 1100 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 560 -450 0 0 {name=Mmain_pass_n
 W=1.0
 L=0.15
 nf=1
@@ -144,11 +300,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 80 -500 0 0 {name=l25 lab=tap_b}
-C {devices/lab_pin.sym} 120 -530 0 1 {name=l26 lab=d_main}
-C {devices/lab_pin.sym} 120 -470 0 1 {name=l27 lab=data}
-C {devices/lab_pin.sym} 120 -500 0 1 {name=l28 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -500 0 0 {name=Mmain_pass_p
+C {sky130_fd_pr/pfet_01v8.sym} 700 -450 0 0 {name=Mmain_pass_p
 W=1.5
 L=0.15
 nf=1
@@ -162,11 +314,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380 -500 0 0 {name=l29 lab=tap}
-C {devices/lab_pin.sym} 420 -530 0 1 {name=l30 lab=d_main}
-C {devices/lab_pin.sym} 420 -470 0 1 {name=l31 lab=data}
-C {devices/lab_pin.sym} 420 -500 0 1 {name=l32 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -500 0 0 {name=Mpost_pass_n
+C {devices/lab_pin.sym} 600 -450 0 1 {name=l3 lab=vss}
+C {devices/lab_pin.sym} 740 -450 0 1 {name=l4 lab=vdd}
+T {tap mux, 1.0 / 1.5 um,} 480 -360 0 0 0.2 0.2 {}
+T {about 1.5 kohm into 8 um of gate} 480 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 560 0 0 0 {name=Mpost_pass_n
 W=1.0
 L=0.15
 nf=1
@@ -180,11 +332,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 680 -500 0 0 {name=l33 lab=tap}
-C {devices/lab_pin.sym} 720 -530 0 1 {name=l34 lab=post_b}
-C {devices/lab_pin.sym} 720 -470 0 1 {name=l35 lab=data}
-C {devices/lab_pin.sym} 720 -500 0 1 {name=l36 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -500 0 0 {name=Mpost_pass_p
+C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=Mpost_pass_p
 W=1.5
 L=0.15
 nf=1
@@ -198,14 +346,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 980 -500 0 0 {name=l37 lab=tap_b}
-C {devices/lab_pin.sym} 1020 -530 0 1 {name=l38 lab=post_b}
-C {devices/lab_pin.sym} 1020 -470 0 1 {name=l39 lab=data}
-C {devices/lab_pin.sym} 1020 -500 0 1 {name=l40 lab=vdd}
-
-T {pull-up gate, NAND of data and up, data next to the output} 60 -280 0 0 0.25 0.25 {}
-T {data pull-up 3 um turns the 12 um output off fast, 1.5 um stack turns it on} 60 30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -200 0 0 {name=Mnand_data_p
+C {devices/lab_pin.sym} 600 0 0 1 {name=l5 lab=vss}
+C {devices/lab_pin.sym} 740 0 0 1 {name=l6 lab=vdd}
+T {post mux, same sizes as the main one,} 480 90 0 0 0.2 0.2 {}
+T {so both taps see the same delay} 480 110 0 0 0.2 0.2 {}
+T {post comes in already inverted} 480 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -450 0 0 {name=Mnand_data_p
 W=3.0
 L=0.15
 nf=1
@@ -219,11 +365,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 80 -200 0 0 {name=l41 lab=data}
-C {devices/lab_pin.sym} 120 -230 0 1 {name=l42 lab=vdd}
-C {devices/lab_pin.sym} 120 -170 0 1 {name=l43 lab=gate_up}
-C {devices/lab_pin.sym} 120 -200 0 1 {name=l44 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=Mnand_up_p
+C {sky130_fd_pr/pfet_01v8.sym} 1040 -450 0 0 {name=Mnand_up_p
 W=1.0
 L=0.15
 nf=1
@@ -237,11 +379,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380 -200 0 0 {name=l45 lab=up}
-C {devices/lab_pin.sym} 420 -230 0 1 {name=l46 lab=vdd}
-C {devices/lab_pin.sym} 420 -170 0 1 {name=l47 lab=gate_up}
-C {devices/lab_pin.sym} 420 -200 0 1 {name=l48 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -80 0 0 {name=Mnand_data_n
+C {sky130_fd_pr/nfet_01v8.sym} 900 -200 0 0 {name=Mnand_data_n
 W=1.5
 L=0.15
 nf=1
@@ -255,11 +393,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 80 -80 0 0 {name=l49 lab=data}
-C {devices/lab_pin.sym} 120 -110 0 1 {name=l50 lab=gate_up}
-C {devices/lab_pin.sym} 120 -50 0 1 {name=l51 lab=nand_mid}
-C {devices/lab_pin.sym} 120 -80 0 1 {name=l52 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -80 0 0 {name=Mnand_up_n
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=Mnand_up_n
 W=1.5
 L=0.15
 nf=1
@@ -273,14 +407,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380 -80 0 0 {name=l53 lab=up}
-C {devices/lab_pin.sym} 420 -110 0 1 {name=l54 lab=nand_mid}
-C {devices/lab_pin.sym} 420 -50 0 1 {name=l55 lab=vss}
-C {devices/lab_pin.sym} 420 -80 0 1 {name=l56 lab=vss}
-
-T {pull-down gate, NOR of data and down_b, data next to the output} 660 -280 0 0 0.25 0.25 {}
-T {3 um series pair turns the pull-down on as fast as the pull-up} 660 30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -200 0 0 {name=Mnor_down_p
+C {devices/lab_pin.sym} 940 -450 0 1 {name=l7 lab=vdd}
+C {devices/lab_pin.sym} 1080 -450 0 1 {name=l8 lab=vdd}
+C {devices/lab_pin.sym} 940 -200 0 1 {name=l9 lab=vss}
+C {devices/lab_pin.sym} 940 0 0 1 {name=l10 lab=vss}
+T {pull-up gate, NAND, data next to the output} 840 -800 0 0 0.25 0.25 {}
+T {3 um data pull-up turns the 12 um output off fast,} 840 -780 0 0 0.2 0.2 {}
+T {1.5 um series pair turns it on} 840 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -450 0 0 {name=Mnor_down_p
 W=3.0
 L=0.15
 nf=1
@@ -294,11 +428,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 680 -200 0 0 {name=l57 lab=down_b}
-C {devices/lab_pin.sym} 720 -230 0 1 {name=l58 lab=vdd}
-C {devices/lab_pin.sym} 720 -170 0 1 {name=l59 lab=nor_mid}
-C {devices/lab_pin.sym} 720 -200 0 1 {name=l60 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=Mnor_data_p
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -250 0 0 {name=Mnor_data_p
 W=3.0
 L=0.15
 nf=1
@@ -312,11 +442,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 980 -200 0 0 {name=l61 lab=data}
-C {devices/lab_pin.sym} 1020 -230 0 1 {name=l62 lab=nor_mid}
-C {devices/lab_pin.sym} 1020 -170 0 1 {name=l63 lab=gate_down}
-C {devices/lab_pin.sym} 1020 -200 0 1 {name=l64 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -80 0 0 {name=Mnor_data_n
+C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=Mnor_data_n
 W=0.5
 L=0.15
 nf=1
@@ -330,11 +456,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 680 -80 0 0 {name=l65 lab=data}
-C {devices/lab_pin.sym} 720 -110 0 1 {name=l66 lab=gate_down}
-C {devices/lab_pin.sym} 720 -50 0 1 {name=l67 lab=vss}
-C {devices/lab_pin.sym} 720 -80 0 1 {name=l68 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -80 0 0 {name=Mnor_down_n
+C {sky130_fd_pr/nfet_01v8.sym} 1440 0 0 0 {name=Mnor_down_n
 W=0.5
 L=0.15
 nf=1
@@ -348,14 +470,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 980 -80 0 0 {name=l69 lab=down_b}
-C {devices/lab_pin.sym} 1020 -110 0 1 {name=l70 lab=gate_down}
-C {devices/lab_pin.sym} 1020 -50 0 1 {name=l71 lab=vss}
-C {devices/lab_pin.sym} 1020 -80 0 1 {name=l72 lab=vss}
-
-T {output switches, about 12% of the unit at typical} 1360 -580 0 0 0.25 0.25 {}
-T {poly carries the rest, so the unit moves little with pad voltage and temperature} 1360 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -500 0 0 {name=Mpull_up
+C {devices/lab_pin.sym} 1340 -450 0 1 {name=l11 lab=vdd}
+C {devices/lab_pin.sym} 1340 -250 0 1 {name=l12 lab=vdd}
+C {devices/lab_pin.sym} 1340 0 0 1 {name=l13 lab=vss}
+C {devices/lab_pin.sym} 1480 0 0 1 {name=l14 lab=vss}
+T {pull-down gate, NOR, data next to the output} 1240 -800 0 0 0.25 0.25 {}
+T {3 um series pair turns the pull-down on} 1240 -780 0 0 0.2 0.2 {}
+T {as fast as the pull-up; 0.5 um turns it off} 1240 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -450 0 0 {name=Mpull_up
 W=12
 L=0.15
 nf=2
@@ -369,27 +491,17 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1380 -500 0 0 {name=l73 lab=gate_up}
-C {devices/lab_pin.sym} 1420 -530 0 1 {name=l74 lab=vdd}
-C {devices/lab_pin.sym} 1420 -470 0 1 {name=l75 lab=pull_up}
-C {devices/lab_pin.sym} 1420 -500 0 1 {name=l76 lab=vdd}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1600 -400 0 0 {name=Rpull_up
-L=8.0
+C {sky130_fd_pr/res_high_po_1p41.sym} 1720 -340 0 0 {name=Rpull_up
+L=8.15
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1600 -430 0 1 {name=l77 lab=pull_up}
-C {devices/lab_pin.sym} 1600 -370 0 1 {name=l78 lab=pad}
-C {devices/lab_pin.sym} 1580 -400 0 0 {name=l79 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1600 -200 0 0 {name=Rpull_down
-L=8.0
+C {sky130_fd_pr/res_high_po_1p41.sym} 1720 -100 0 0 {name=Rpull_down
+L=8.15
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1600 -230 0 1 {name=l80 lab=pad}
-C {devices/lab_pin.sym} 1600 -170 0 1 {name=l81 lab=pull_down}
-C {devices/lab_pin.sym} 1580 -200 0 0 {name=l82 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -80 0 0 {name=Mpull_down
+C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=Mpull_down
 W=3.5
 L=0.15
 nf=1
@@ -403,19 +515,27 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1380 -80 0 0 {name=l83 lab=gate_down}
-C {devices/lab_pin.sym} 1420 -110 0 1 {name=l84 lab=pull_down}
-C {devices/lab_pin.sym} 1420 -50 0 1 {name=l85 lab=vss}
-C {devices/lab_pin.sym} 1420 -80 0 1 {name=l86 lab=vss}
-T {1.41 x 8 um poly, about 2.1 kohm with its heads, same cut both ways so up and down match} 1660 -320 0 0 0.2 0.2 {}
-
-T {wire estimates} 1300 -900 0 0 0.25 0.25 {}
-C {devices/capa.sym} 1300 -800 0 0 {name=Cwire_data value=2f m=1}
-C {devices/lab_pin.sym} 1300 -830 0 1 {name=l87 lab=data}
-C {devices/lab_pin.sym} 1300 -770 0 1 {name=l88 lab=vss}
-C {devices/capa.sym} 1500 -800 0 0 {name=Cwire_gate_up value=2f m=1}
-C {devices/lab_pin.sym} 1500 -830 0 1 {name=l89 lab=gate_up}
-C {devices/lab_pin.sym} 1500 -770 0 1 {name=l90 lab=vss}
-C {devices/capa.sym} 1700 -800 0 0 {name=Cwire_gate_down value=1f m=1}
-C {devices/lab_pin.sym} 1700 -830 0 1 {name=l91 lab=gate_down}
-C {devices/lab_pin.sym} 1700 -770 0 1 {name=l92 lab=vss}
+C {devices/lab_pin.sym} 1740 -450 0 1 {name=l15 lab=vdd}
+C {devices/lab_pin.sym} 1740 0 0 1 {name=l16 lab=vss}
+C {devices/lab_pin.sym} 1690 -340 0 0 {name=l17 lab=vss}
+C {devices/lab_pin.sym} 1690 -100 0 0 {name=l18 lab=vss}
+T {12 um, nf 2: about 12% of the unit at typical} 1760 -470 0 0 0.2 0.2 {}
+T {3.5 um: matches the pull-up's share} 1760 20 0 0 0.2 0.2 {}
+T {1.41 x 8.15 um poly, about 2.15 kohm with its heads,} 1760 -360 0 0 0.2 0.2 {}
+T {at least 80% of the unit, so the unit moves} 1760 -340 0 0 0.2 0.2 {}
+T {little with pad voltage and temperature} 1760 -320 0 0 0.2 0.2 {}
+T {same cut both ways so up and down match} 1760 -120 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1000 230 0 0 {name=Cwire_data value=2f m=1}
+C {devices/capa.sym} 1560 -310 0 0 {name=Cwire_gate_up value=2f m=1}
+C {devices/capa.sym} 1600 -50 0 0 {name=Cwire_gate_down value=1f m=1}
+T {wire estimates} 1020 240 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 180 -220 0 1 {name=l19 lab=tap_b}
+C {devices/lab_pin.sym} 1220 -400 0 1 {name=l20 lab=down_b}
+C {devices/lab_pin.sym} 380 -400 0 1 {name=l21 lab=tap_buf}
+C {devices/lab_pin.sym} 800 -160 0 1 {name=l22 lab=data}
+C {devices/lab_pin.sym} 1560 -340 0 1 {name=l23 lab=gate_up}
+C {devices/lab_pin.sym} 920 -100 0 1 {name=l24 lab=nand_mid}
+C {devices/lab_pin.sym} 1600 -80 0 1 {name=l25 lab=gate_down}
+C {devices/lab_pin.sym} 1320 -350 0 1 {name=l26 lab=nor_mid}
+C {devices/lab_pin.sym} 1720 -395 0 1 {name=l27 lab=pull_up}
+C {devices/lab_pin.sym} 1720 -50 0 1 {name=l28 lab=pull_down}

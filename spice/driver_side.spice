@@ -1,4 +1,6 @@
 * One side of the SST driver
+* d_post carries the post stream already inverted: side P takes the post
+* serializer's q_b and side N its q, so the legs pass main and post alike.
 
 * An instance of this cell runs past 100 nodes, and there ngspice reads a
 * node named like a parameter (vdd) as that parameter. Connect the supply

@@ -8,15 +8,15 @@
 * measured at every corner by the calibration bench.
 .subckt replica_pull_up gate out vdd vss
 xswitch poly gate vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0.387 nrs=0.387 sa=0 sb=0 sd=0 mult=1 m=1
-* 146.1 um gives 16.00 times the leg resistor at typical, heads included
-xpoly poly out vss sky130_fd_pr__res_high_po_1p41 L=146.1 mult=1 m=1
+* 148.5 um gives 16.00 times the leg resistor at typical, heads included
+xpoly poly out vss sky130_fd_pr__res_high_po_1p41 L=148.5 mult=1 m=1
 .ends replica_pull_up
 
 * pull-down unit
 * The leg's 3.5 um NMOS at sixteen times the resistance would be 0.22 um wide,
 * under the minimum, so the unit is 0.42 um at 0.29 um length.
 .subckt replica_pull_down gate out vss
-xpoly out poly vss sky130_fd_pr__res_high_po_1p41 L=146.1 mult=1 m=1
+xpoly out poly vss sky130_fd_pr__res_high_po_1p41 L=148.5 mult=1 m=1
 xswitch poly gate vss vss sky130_fd_pr__nfet_01v8 L=0.29 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
 .ends replica_pull_down
 

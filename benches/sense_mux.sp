@@ -1,20 +1,13 @@
-Sense mux: each selection, bandwidth to the sampler, pad load and the offset it leaves
+Sense mux: each selection, bandwidth to the samplers, pad load and kickback, with the ladder and samplers around it
 .param vdd=1.8
 .param vcm={vdd/2}
 .csparam vdd_run={vdd}
+.options klu bypass=1
 .include $ROOT/benches/common/edges.spice
+.include $ROOT/spice/scan_sampler.spice
 
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
-vhigh vhigh 0 {vdd}
-
-* ladder output: about 20 kohm to the tap, its 1 pF and the always-on switch
-.subckt ladder_node source out vdd vss
-rstring source hold 20k
-chold hold vss 1p
-xn hold vdd out vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp hold vss out vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-.ends
 
 * pads: 50 ohm driver against the 50 ohm line, 200 fF of pad and ESD
 vpadp spadp 0 dc {vcm + 0.3} ac 1
@@ -25,82 +18,63 @@ vpadn spadn 0 dc {vcm - 0.3}
 rpadn spadn pad_n 25
 cpadn pad_n 0 200f
 
-vmid smid 0 {vcm}
-xmid smid mid vdd 0 ladder_node
-
 * select bits
 vsel1 ssel1 0 0
 xsel1 ssel1 sel1 vbench 0 bench_edge
 vsel0 ssel0 0 0
 xsel0 ssel0 sel0 vbench 0 bench_edge
 
-xmux mux_p pad_n mid sel1 sel0 out vdd 0 sense_mux
+xmux mux_p pad_n center sel1 sel0 sig vdd 0 sense_mux
 
-* scan sampler as the load, held in reset until 2 ns, then clocked at 1 GHz
+* ladder at the middle tap, index 78
+xt7 0 tap7 vbench 0 bench_edge
+xt6 vbench tap6 vbench 0 bench_edge
+xt5 0 tap5 vbench 0 bench_edge
+xt4 0 tap4 vbench 0 bench_edge
+xt3 vbench tap3 vbench 0 bench_edge
+xt2 vbench tap2 vbench 0 bench_edge
+xt1 vbench tap1 vbench 0 bench_edge
+xt0 0 tap0 vbench 0 bench_edge
+xladder tap7 tap6 tap5 tap4 tap3 tap2 tap1 tap0 ref mid center vdd 0 ladder
+
+* samplers as the load, NMOS input selected, held in reset until 2 ns, then clocked at 1 GHz
 vclk sclk 0 pulse(0 {vdd} 2.5n 30p 30p 0.47n 1n)
 xclk sclk clk vbench 0 bench_clock
-xrefp smid refp vdd 0 ladder_node
-xrefn smid refn vdd 0 ladder_node
-xsampler out mid refp refn clk outp outn vdd 0 strongarm
-
-* offset in the scan and in the trim at threshold code 0
-* The scan ramps a pad through mid, and the trim ramps ref_p through mid.
-vclk2 sclk2 0 pulse(0 {vdd} 0.5n 30p 30p 0.47n 1n)
-xclk2 sclk2 clk2 vbench 0 bench_clock
-vramp sramp 0 pwl(0 {vcm-0.05} 20n {vcm-0.05} 420n {vcm+0.05})
-vtap stap 0 {vcm}
-
-rpads sramp pad_s 25
-cpads pad_s 0 200f
-xmids stap mid_s vdd 0 ladder_node
-xrefps stap refp_s vdd 0 ladder_node
-xrefns stap refn_s vdd 0 ladder_node
-xmuxs pad_s pad_s mid_s 0 0 in_s vdd 0 sense_mux
-xsamplers in_s mid_s refp_s refn_s clk2 outp_s outn_s vdd 0 strongarm
-
-xmidt stap mid_t vdd 0 ladder_node
-xrefpt sramp refp_t vdd 0 ladder_node
-xrefnt stap refn_t vdd 0 ladder_node
-xmuxt mid_t mid_t mid_t vhigh 0 in_t vdd 0 sense_mux
-xsamplert in_t mid_t refp_t refn_t clk2 outp_t outn_t vdd 0 strongarm
+xlower 0 lower vbench 0 bench_edge
+xsampler sig mid ref clk lower out vdd 0 scan_sampler
 
 .control
 set num_threads=1
 
-* each selection against the source it should pass: 0 pad_p, 1 pad_n, 2 and 3 mid
-alter vsel1 = 0
-alter vsel0 = 0
-op
-let sel0_error_mv = (v(out) - v(pad_p))*1e3
-print sel0_error_mv
-destroy all
-
-alter vsel1 = 0
-alter vsel0 = $&vdd_run
-op
-let sel1_error_mv = (v(out) - v(pad_n))*1e3
-print sel1_error_mv
-destroy all
-
-alter vsel1 = $&vdd_run
-alter vsel0 = 0
-op
-let sel2_error_mv = (v(out) - v(mid))*1e3
-print sel2_error_mv
-destroy all
-
-alter vsel1 = $&vdd_run
-alter vsel0 = $&vdd_run
-op
-let sel3_error_mv = (v(out) - v(mid))*1e3
-print sel3_error_mv
-destroy all
+* each selection against the source it should pass: 0 pad_p, 1 pad_n, 2 and 3 the middle
+foreach code 0 1 2 3
+  let bit1 = vdd_run*floor($code/2)
+  let bit0 = vdd_run*($code - 2*floor($code/2))
+  alter vsel1 = $&bit1
+  alter vsel0 = $&bit0
+  op
+  let source = v(pad_p)
+  if $code = 1
+    let source = v(pad_n)
+  end
+  if $code > 1
+    let source = v(center)
+  end
+  let error = (v(sig) - source)*1e3
+  set error$code = "$&error"
+  destroy all
+end
+let sel0_error_mv = $error0
+let sel1_error_mv = $error1
+let sel2_error_mv = $error2
+let sel3_error_mv = $error3
+print sel0_error_mv sel1_error_mv sel2_error_mv sel3_error_mv
 
 * pad_p selected: gain to the sampler input, load on the pad
 alter vsel1 = 0
 alter vsel0 = 0
 ac dec 40 10meg 100g
-let gain = vdb(out) - vdb(pad_p)
+let gain = vdb(sig) - vdb(pad_p)
 meas ac gain_at_1g find gain at=1g
 meas ac corner when gain=-3 fall=1
 let gain_1g_db = gain_at_1g
@@ -118,28 +92,24 @@ meas ac load_off find load at=1g
 let pad_load_off_ff = load_off*1e15
 print pad_load_off_ff
 
-* kickback of the clocked sampler on the selected pad and on the ladder's
-* middle capacitor. Both sampler inputs behind their switches swing alike.
+* kickback of the clocked sampler, peak to peak over two cycles
 alter vsel0 = 0
-tran 5p 12n
-linearize v(pad_p) v(out) v(mid) v(xmid.hold)
-let pad = v(pad_p)[1600,2400]
-let sampler_input = v(out)[1600,2400]
-let sampler_mid = v(mid)[1600,2400]
-let hold = v(xmid.hold)[1600,2400]
+tran 5p 8n
+linearize v(pad_p) v(sig) v(mid) v(ref) v(center) v(xladder.hold)
+let pad = v(pad_p)[1200,1600]
+let sampler_input = v(sig)[1200,1600]
+let sampler_mid = v(mid)[1200,1600]
+let sampler_ref = v(ref)[1200,1600]
+let center_hold = v(center)[1200,1600]
+let tap_hold = v(xladder.hold)[1200,1600]
 let kickback_pad_mv = (vecmax(pad) - vecmin(pad))*1e3
 let kickback_sampler_input_mv = (vecmax(sampler_input) - vecmin(sampler_input))*1e3
 let kickback_sampler_mid_mv = (vecmax(sampler_mid) - vecmin(sampler_mid))*1e3
-let kickback_mid_hold_mv = (vecmax(hold) - vecmin(hold))*1e3
-print kickback_pad_mv kickback_sampler_input_mv kickback_sampler_mid_mv kickback_mid_hold_mv
-
-* offsets at 0.25 mV a decision, the trim leaves their difference
-tran 10p 425n
-meas tran flip_scan when v(outp_s)=v(outn_s) cross=last
-meas tran flip_trim when v(outp_t)=v(outn_t) cross=last
-let offset_scan_mv = -((flip_scan - 20n)/400n*0.1 - 0.05)*1e3
-let offset_trim_mv = ((flip_trim - 20n)/400n*0.1 - 0.05)*1e3
-let offset_scan_after_trim_mv = offset_scan_mv - offset_trim_mv
-print offset_scan_mv offset_trim_mv offset_scan_after_trim_mv
+let kickback_sampler_ref_mv = (vecmax(sampler_ref) - vecmin(sampler_ref))*1e3
+let kickback_center_hold_mv = (vecmax(center_hold) - vecmin(center_hold))*1e3
+let kickback_tap_hold_mv = (vecmax(tap_hold) - vecmin(tap_hold))*1e3
+print kickback_pad_mv kickback_sampler_input_mv kickback_sampler_mid_mv kickback_sampler_ref_mv
+print kickback_center_hold_mv kickback_tap_hold_mv
+rusage totcputime
 .endc
 .end

@@ -1,4 +1,4 @@
-StrongARM sampler decisions at 125 MHz and 1 GHz
+StrongARM samplers, NMOS and PMOS input: decisions at 125 MHz and 1 GHz, one-sided thresholds
 .param vdd=1.8
 .param vcm={vdd/2}
 .csparam vdd_run={vdd}
@@ -46,28 +46,53 @@ xsa1g inp1g inn1g refp1g refn1g clk1g outp1g outn1g vdd 0 strongarm
 xloadp1g outp1g 0 0 vdd vdd lp1g sky130_fd_sc_hd__inv_2
 xloadn1g outn1g 0 0 vdd vdd ln1g sky130_fd_sc_hd__inv_2
 
-* threshold with the reference pair away from zero, scan use: inp ramps
-* through the expected threshold at about 0.9 mV a decision
-vramp100 sr100 0 pwl(0 {vcm-0.02} 20n {vcm-0.02} 200n {vcm+0.14})
-vrp100 srp100 0 {vcm+0.05}
-vrn100 srn100 0 {vcm-0.05}
+* one-sided reference as the scan sampler uses it: the signal pair sees inp
+* against the middle and the reference pair one tap against the same middle.
+* inp ramps through the expected threshold at about 0.9 mV a decision.
+vramp100 sr100 0 pwl(0 {vcm+0.02} 20n {vcm+0.02} 200n {vcm+0.18})
+vtap100 st100 0 {vcm+0.1}
 rinp100 sr100 inp100 1k
 rinn100 vhalf inn100 1k
-rrefp100 srp100 refp100 1k
-rrefn100 srn100 refn100 1k
+rrefp100 st100 refp100 1k
+rrefn100 vhalf refn100 1k
 xsa100 inp100 inn100 refp100 refn100 clk1g outp100 outn100 vdd 0 strongarm
-vramp200 sr200 0 pwl(0 {vcm+0.08} 20n {vcm+0.08} 200n {vcm+0.24})
-vrp200 srp200 0 {vcm+0.1}
-vrn200 srn200 0 {vcm-0.1}
+vramp200 sr200 0 pwl(0 {vcm+0.12} 20n {vcm+0.12} 200n {vcm+0.28})
+vtap200 st200 0 {vcm+0.2}
 rinp200 sr200 inp200 1k
 rinn200 vhalf inn200 1k
-rrefp200 srp200 refp200 1k
-rrefn200 srn200 refn200 1k
+rrefp200 st200 refp200 1k
+rrefn200 vhalf refn200 1k
 xsa200 inp200 inn200 refp200 refn200 clk1g outp200 outn200 vdd 0 strongarm
+
+* PMOS-input sampler, clocked on the inverted clock: the same decisions at 1 GHz,
+* and the one-sided threshold at -100 mV and -200 mV
+vclk1gb src1gb 0 pulse({vdd} 0 0.5n 30p 30p 0.47n 1n)
+xclk1gb src1gb clk1g_b vbench 0 bench_clock
+rinpp sig1g inpp 1k
+rinnp vhalf innp 1k
+rrefpp vhalf refpp 1k
+rrefnp vhalf refnp 1k
+xsap inpp innp refpp refnp clk1g_b outpp outnp vdd 0 strongarm_pmos
+xloadpp outpp 0 0 vdd vdd lpp sky130_fd_sc_hd__inv_2
+xloadnp outnp 0 0 vdd vdd lnp sky130_fd_sc_hd__inv_2
+vrampm100 srm100 0 pwl(0 {vcm-0.18} 20n {vcm-0.18} 200n {vcm-0.02})
+vtapm100 stm100 0 {vcm-0.1}
+rinpm100 srm100 inpm100 1k
+rinnm100 vhalf innm100 1k
+rrefpm100 stm100 refpm100 1k
+rrefnm100 vhalf refnm100 1k
+xsam100 inpm100 innm100 refpm100 refnm100 clk1g_b outpm100 outnm100 vdd 0 strongarm_pmos
+vrampm200 srm200 0 pwl(0 {vcm-0.28} 20n {vcm-0.28} 200n {vcm-0.12})
+vtapm200 stm200 0 {vcm-0.2}
+rinpm200 srm200 inpm200 1k
+rinnm200 vhalf innm200 1k
+rrefpm200 stm200 refpm200 1k
+rrefnm200 vhalf refnm200 1k
+xsam200 inpm200 innm200 refpm200 refnm200 clk1g_b outpm200 outnm200 vdd 0 strongarm_pmos
 
 .control
 set num_threads=1
-tran 10p 212n
+tran 20p 212n
 meas tran clk125_2mv when v(clk125)=v(vhalf) rise=1 td=43.5n
 meas tran out125_2mv when v(outp125)=v(outn125) cross=1 td=43.5n
 meas tran clk125_200mv when v(clk125)=v(vhalf) rise=1 td=187.5n
@@ -78,22 +103,29 @@ meas tran clk1g_200mv when v(clk1g)=v(vhalf) rise=1 td=23.2n
 meas tran out1g_200mv when v(outp1g)=v(outn1g) cross=1 td=23.2n
 meas tran flip100 when v(outp100)=v(outn100) cross=last
 meas tran flip200 when v(outp200)=v(outn200) cross=last
+meas tran flipm100 when v(outpm100)=v(outnm100) cross=last
+meas tran flipm200 when v(outpm200)=v(outnm200) cross=last
+meas tran clk1g_p when v(clk1g_b)=v(vhalf) fall=1 td=5.2n
+meas tran out1g_p when v(outpp)=v(outnp) cross=1 td=5.2n
 let clk_to_out_125m_ps = (out125_2mv - clk125_2mv)*1e12
 let clk_to_out_1g_ps = (out1g_2mv - clk1g_2mv)*1e12
 let clk_to_out_200mv_125m_ps = (out125_200mv - clk125_200mv)*1e12
 let clk_to_out_200mv_1g_ps = (out1g_200mv - clk1g_200mv)*1e12
-let threshold_100mv_mv = ((flip100 - 20n)/180n*0.16 - 0.02)*1e3
-let threshold_200mv_mv = ((flip200 - 20n)/180n*0.16 + 0.08)*1e3
-print clk_to_out_125m_ps clk_to_out_1g_ps clk_to_out_200mv_125m_ps clk_to_out_200mv_1g_ps
-print threshold_100mv_mv threshold_200mv_mv
+let clk_to_out_1g_pmos_ps = (out1g_p - clk1g_p)*1e12
+let threshold_100mv_mv = ((flip100 - 20n)/180n*0.16 + 0.02)*1e3
+let threshold_200mv_mv = ((flip200 - 20n)/180n*0.16 + 0.12)*1e3
+let threshold_m100mv_mv = ((flipm100 - 20n)/180n*0.16 - 0.18)*1e3
+let threshold_m200mv_mv = ((flipm200 - 20n)/180n*0.16 - 0.28)*1e3
+print clk_to_out_125m_ps clk_to_out_1g_ps clk_to_out_200mv_125m_ps clk_to_out_200mv_1g_ps clk_to_out_1g_pmos_ps
+print threshold_100mv_mv threshold_200mv_mv threshold_m100mv_mv threshold_m200mv_mv
 
 * sample each decision at 0.9 T after its edge
-linearize v(outp125) v(outn125) v(outp1g) v(outn1g) v(inn125) v(inn1g) v(inp1g)
+linearize v(outp125) v(outn125) v(outp1g) v(outn1g) v(inn125) v(inn1g) v(inp1g) v(outpp) v(outnp)
 
 * kickback on quiet inputs, peak to peak while the input holds
-let window125 = v(inn125)[1600,3900]
-let window1g = v(inn1g)[220,490]
-let window_signal = v(inp1g)[220,490]
+let window125 = v(inn125)[800,1950]
+let window1g = v(inn1g)[110,245]
+let window_signal = v(inp1g)[110,245]
 let kickback_125m_mv = (vecmax(window125) - vecmin(window125))*1e3
 let kickback_1g_mv = (vecmax(window1g) - vecmin(window1g))*1e3
 let kickback_signal_1g_mv = (vecmax(window_signal) - vecmin(window_signal))*1e3
@@ -102,12 +134,13 @@ let half = vdd_run/2
 let count = 24
 let errors125 = 0
 let errors1g = 0
+let errors1g_pmos = 0
 let n = 0
 while n < count
   let level = floor(n/3)
   let expect = 1 - 2*(level - 2*floor(level/2))
-  let i125 = floor(((n + 2.5)*8e-9 + 0.9*8e-9)/10e-12 + 0.5)
-  let i1g = floor(((n + 2.5)*1e-9 + 0.9*1e-9)/10e-12 + 0.5)
+  let i125 = floor(((n + 2.5)*8e-9 + 0.9*8e-9)/20e-12 + 0.5)
+  let i1g = floor(((n + 2.5)*1e-9 + 0.9*1e-9)/20e-12 + 0.5)
   let d125 = (v(outp125)[$&i125] - v(outn125)[$&i125])*expect
   let d1g = (v(outp1g)[$&i1g] - v(outn1g)[$&i1g])*expect
   if d125 < half
@@ -116,6 +149,10 @@ while n < count
   if d1g < half
     let errors1g = errors1g + 1
   end
+  let d1g_pmos = (v(outpp)[$&i1g] - v(outnp)[$&i1g])*expect
+  if d1g_pmos < half
+    let errors1g_pmos = errors1g_pmos + 1
+  end
   let n = n + 1
 end
 
@@ -123,5 +160,7 @@ echo "decisions_125m = $&count"
 echo "errors_125m = $&errors125"
 echo "decisions_1g = $&count"
 echo "errors_1g = $&errors1g"
+echo "errors_1g_pmos = $&errors1g_pmos"
+rusage totcputime
 .endc
 .end

@@ -5,42 +5,97 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -400 0 0 0 {name=p1 lab=pad_p}
-C {ipin.sym} -400 40 0 0 {name=p2 lab=pad_n}
-C {ipin.sym} -400 80 0 0 {name=p3 lab=mid}
-C {ipin.sym} -400 120 0 0 {name=p4 lab=sel[1]}
-C {ipin.sym} -400 160 0 0 {name=p5 lab=sel[0]}
-C {opin.sym} -400 240 0 0 {name=p6 lab=out}
-C {iopin.sym} -400 320 0 0 {name=p7 lab=vdd}
-C {iopin.sym} -400 360 0 0 {name=p8 lab=vss}
-T {select decode} 0 -320 0 0 0.2 0.2 {}
+N -100 -200 -40 -200 {lab=sel[0]}
+N -100 -280 -100 -200 {lab=sel[0]}
+N -100 -280 190 -280 {lab=sel[0]}
+N -300 -280 -100 -280 {lab=sel[0]}
+N 40 -200 120 -200 {lab=sel0_b}
+N 120 -200 120 -140 {lab=sel0_b}
+N 120 -140 120 -80 {lab=sel0_b}
+N 120 -80 190 -80 {lab=sel0_b}
+N 160 -320 190 -320 {lab=sel[1]}
+N 160 -320 160 -120 {lab=sel[1]}
+N 160 -120 190 -120 {lab=sel[1]}
+N 160 -120 160 100 {lab=sel[1]}
+N 160 100 210 100 {lab=sel[1]}
+N 160 -360 160 -320 {lab=sel[1]}
+N -300 -360 160 -360 {lab=sel[1]}
+N 290 100 360 100 {lab=on_m_b}
+N 360 100 410 100 {lab=on_m_b}
+N 310 -300 360 -300 {lab=on_p}
+N 360 -300 410 -300 {lab=on_p}
+N 360 -380 360 -300 {lab=on_p}
+N 360 -380 760 -380 {lab=on_p}
+N 760 -380 760 -300 {lab=on_p}
+N 760 -300 780 -300 {lab=on_p}
+N 490 -300 540 -300 {lab=on_p_b}
+N 540 -300 540 -240 {lab=on_p_b}
+N 540 -240 900 -240 {lab=on_p_b}
+N 900 -300 900 -240 {lab=on_p_b}
+N 900 -300 930 -300 {lab=on_p_b}
+N 820 -330 970 -330 {lab=pad_p}
+N 820 -270 970 -270 {lab=out}
+N 970 -270 1100 -270 {lab=out}
+N 310 -100 360 -100 {lab=on_n}
+N 360 -100 410 -100 {lab=on_n}
+N 360 -180 360 -100 {lab=on_n}
+N 360 -180 760 -180 {lab=on_n}
+N 760 -180 760 -100 {lab=on_n}
+N 760 -100 780 -100 {lab=on_n}
+N 490 -100 540 -100 {lab=on_n_b}
+N 540 -100 540 -40 {lab=on_n_b}
+N 540 -40 900 -40 {lab=on_n_b}
+N 900 -100 900 -40 {lab=on_n_b}
+N 900 -100 930 -100 {lab=on_n_b}
+N 820 -130 970 -130 {lab=pad_n}
+N 820 -70 970 -70 {lab=out}
+N 970 -70 1100 -70 {lab=out}
+N 490 100 600 100 {lab=on_m}
+N 600 100 780 100 {lab=on_m}
+N 360 100 360 180 {lab=on_m_b}
+N 360 180 900 180 {lab=on_m_b}
+N 900 100 900 180 {lab=on_m_b}
+N 900 100 930 100 {lab=on_m_b}
+N 820 70 970 70 {lab=mid}
+N 820 130 970 130 {lab=out}
+N 970 130 1100 130 {lab=out}
+N 1100 -270 1100 -70 {lab=out}
+N 1100 -70 1100 130 {lab=out}
+N 1100 -70 1200 -70 {lab=out}
+N 1200 -70 1250 -70 {lab=out}
+N 820 -700 820 -330 {lab=pad_p}
+N -300 -700 -200 -700 {lab=pad_p}
+N -200 -700 820 -700 {lab=pad_p}
+N 820 -160 820 -130 {lab=pad_n}
+N 640 -160 820 -160 {lab=pad_n}
+N 640 -600 640 -160 {lab=pad_n}
+N -300 -600 -150 -600 {lab=pad_n}
+N -150 -600 640 -600 {lab=pad_n}
+N 820 40 820 70 {lab=mid}
+N 640 40 820 40 {lab=mid}
+N 640 -10 640 20 {lab=mid}
+N 640 20 640 40 {lab=mid}
+N 640 -10 640 20 {lab=mid}
+N 640 20 640 40 {lab=mid}
+N 600 -10 640 -10 {lab=mid}
+N 600 -500 600 -10 {lab=mid}
+N -300 -500 -100 -500 {lab=mid}
+N -100 -500 600 -500 {lab=mid}
 C {sky130_stdcells/inv_1.sym} 0 -200 0 0 {name=x1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} -40 -200 0 0 {name=l9 lab=sel[0]}
-C {lab_pin.sym} 40 -200 0 0 {name=l10 lab=sel0_b}
-T {Minimum size, static select} -60 -150 0 0 0.2 0.2 {}
-C {sky130_stdcells/nor2_1.sym} 250 -200 0 0 {name=x2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 190 -220 0 0 {name=l11 lab=sel[1]}
-C {lab_pin.sym} 190 -180 0 0 {name=l12 lab=sel[0]}
-C {lab_pin.sym} 310 -200 0 0 {name=l13 lab=on_p}
-C {sky130_stdcells/inv_1.sym} 500 -200 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 460 -200 0 0 {name=l14 lab=on_p}
-C {lab_pin.sym} 540 -200 0 0 {name=l15 lab=on_p_b}
-C {sky130_stdcells/nor2_1.sym} 250 -50 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 190 -70 0 0 {name=l16 lab=sel[1]}
-C {lab_pin.sym} 190 -30 0 0 {name=l17 lab=sel0_b}
-C {lab_pin.sym} 310 -50 0 0 {name=l18 lab=on_n}
-C {sky130_stdcells/inv_1.sym} 500 -50 0 0 {name=x5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 460 -50 0 0 {name=l19 lab=on_n}
-C {lab_pin.sym} 540 -50 0 0 {name=l20 lab=on_n_b}
+T {Minimum size, static select} -60 -160 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor2_1.sym} 250 -300 0 0 {name=x2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+T {as x1} 190 -260 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 450 -300 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+T {as x1} 390 -260 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor2_1.sym} 250 -100 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+T {as x1} 190 -60 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 450 -100 0 0 {name=x5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+T {as x1} 390 -60 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 250 100 0 0 {name=x6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 210 100 0 0 {name=l21 lab=sel[1]}
-C {lab_pin.sym} 290 100 0 0 {name=l22 lab=on_m_b}
-T {Codes 2 and 3 both select mid.} 190 150 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 500 100 0 0 {name=x7 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 460 100 0 0 {name=l23 lab=on_m_b}
-C {lab_pin.sym} 540 100 0 0 {name=l24 lab=on_m}
-T {pad switches} 900 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -200 0 0 {name=M1
+T {Codes 2 and 3 both select mid} 190 140 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 450 100 0 0 {name=x7 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+T {as x1} 390 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -300 0 0 {name=M1
 L=0.15
 W=2
 nf=1
@@ -54,12 +109,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 920 -230 0 0 {name=l25 lab=pad_p}
-C {lab_pin.sym} 880 -200 0 0 {name=l26 lab=on_p}
-C {lab_pin.sym} 920 -170 0 0 {name=l27 lab=out}
-C {lab_pin.sym} 920 -200 0 0 {name=l28 lab=vss}
-T {2 um, about 5 fF on the pad with M2 and the wire when off} 860 -155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1150 -200 0 0 {name=M2
+C {lab_pin.sym} 820 -300 0 0 {name=l1 lab=vss}
+T {2 um, about 5 fF on the pad with M2 and the wire when off} 740 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 950 -300 0 0 {name=M2
 L=0.15
 W=4
 nf=1
@@ -73,12 +125,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1170 -170 0 0 {name=l29 lab=pad_p}
-C {lab_pin.sym} 1130 -200 0 0 {name=l30 lab=on_p_b}
-C {lab_pin.sym} 1170 -230 0 0 {name=l31 lab=out}
-C {lab_pin.sym} 1170 -200 0 0 {name=l32 lab=vdd}
-T {PMOS twice the NMOS because the pad swings up to 1.35 V, where the NMOS is nearly off.} 1110 -155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M3
+C {lab_pin.sym} 970 -300 0 0 {name=l2 lab=vdd}
+T {PMOS twice the NMOS because the pad swings up to 1.35 V, where the NMOS is nearly off.} 890 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -100 0 0 {name=M3
 L=0.15
 W=2
 nf=1
@@ -92,12 +141,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 920 -30 0 0 {name=l33 lab=pad_n}
-C {lab_pin.sym} 880 0 0 0 {name=l34 lab=on_n}
-C {lab_pin.sym} 920 30 0 0 {name=l35 lab=out}
-C {lab_pin.sym} 920 0 0 0 {name=l36 lab=vss}
-T {as M1} 860 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1150 0 0 0 {name=M4
+C {lab_pin.sym} 820 -100 0 0 {name=l3 lab=vss}
+T {as M1} 740 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 950 -100 0 0 {name=M4
 L=0.15
 W=4
 nf=1
@@ -111,16 +157,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1170 30 0 0 {name=l37 lab=pad_n}
-C {lab_pin.sym} 1130 0 0 0 {name=l38 lab=on_n_b}
-C {lab_pin.sym} 1170 -30 0 0 {name=l39 lab=out}
-C {lab_pin.sym} 1170 0 0 0 {name=l40 lab=vdd}
-T {as M2} 1110 45 0 0 0.2 0.2 {}
-T {trim switch} 900 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=M5
+C {lab_pin.sym} 970 -100 0 0 {name=l4 lab=vdd}
+T {as M2} 890 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=M5
 L=0.15
-W=4
-nf=2
+W=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -131,15 +173,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 920 170 0 0 {name=l41 lab=mid}
-C {lab_pin.sym} 880 200 0 0 {name=l42 lab=on_m}
-C {lab_pin.sym} 920 230 0 0 {name=l43 lab=out}
-C {lab_pin.sym} 920 200 0 0 {name=l44 lab=vss}
-T {Large, so that during the trim both signal inputs of the sampler sit on mid and their kickback cancels. With a 1 um switch the trimmed offset missed the scanning one by more than 20 mV.} 860 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1150 200 0 0 {name=M6
+C {lab_pin.sym} 820 100 0 0 {name=l5 lab=vss}
+T {Same as the pad switches. The trim then sees the sampler through the same source impedance as the scan, so the kickback it nulls is the one the scan has.} 740 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 950 100 0 0 {name=M6
 L=0.15
-W=8
-nf=2
+W=4
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -150,40 +189,47 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1170 230 0 0 {name=l45 lab=mid}
-C {lab_pin.sym} 1130 200 0 0 {name=l46 lab=on_m_b}
-C {lab_pin.sym} 1170 170 0 0 {name=l47 lab=out}
-C {lab_pin.sym} 1170 200 0 0 {name=l48 lab=vdd}
-T {as M5} 1110 245 0 0 0.2 0.2 {}
-C {capa.sym} 1500 -200 0 0 {name=C1
+C {lab_pin.sym} 970 100 0 0 {name=l6 lab=vdd}
+T {as M2} 890 140 0 0 0.2 0.2 {}
+C {lab_wire.sym} 360 -380 0 0 {name=l7 sig_type=std_logic lab=on_p}
+C {lab_wire.sym} 540 -240 0 0 {name=l8 sig_type=std_logic lab=on_p_b}
+C {lab_wire.sym} 360 -180 0 0 {name=l9 sig_type=std_logic lab=on_n}
+C {lab_wire.sym} 540 -40 0 0 {name=l10 sig_type=std_logic lab=on_n_b}
+C {lab_wire.sym} 600 100 0 0 {name=l11 sig_type=std_logic lab=on_m}
+C {lab_wire.sym} 360 180 0 0 {name=l12 sig_type=std_logic lab=on_m_b}
+C {lab_wire.sym} 120 -140 0 0 {name=l13 sig_type=std_logic lab=sel0_b}
+C {capa.sym} -200 -670 0 0 {name=C1
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 1500 -230 0 0 {name=l49 lab=pad_p}
-C {lab_pin.sym} 1500 -170 0 0 {name=l50 lab=vss}
-T {wire estimate} 1520 -160 0 0 0.2 0.2 {}
-C {capa.sym} 1620 -200 0 0 {name=C2
+C {lab_pin.sym} -200 -640 0 0 {name=l14 lab=vss}
+C {capa.sym} -150 -570 0 0 {name=C2
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 1620 -230 0 0 {name=l51 lab=pad_n}
-C {lab_pin.sym} 1620 -170 0 0 {name=l52 lab=vss}
-T {wire estimate} 1640 -160 0 0 0.2 0.2 {}
-C {capa.sym} 1740 -200 0 0 {name=C3
+C {lab_pin.sym} -150 -540 0 0 {name=l15 lab=vss}
+C {capa.sym} -100 -470 0 0 {name=C4
 m=1
 value=5f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 1740 -230 0 0 {name=l53 lab=out}
-C {lab_pin.sym} 1740 -170 0 0 {name=l54 lab=vss}
-T {wire estimate} 1760 -160 0 0 0.2 0.2 {}
-C {capa.sym} 1860 -200 0 0 {name=C4
+C {lab_pin.sym} -100 -440 0 0 {name=l16 lab=vss}
+C {capa.sym} 1200 -40 0 0 {name=C3
 m=1
 value=5f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 1860 -230 0 0 {name=l55 lab=mid}
-C {lab_pin.sym} 1860 -170 0 0 {name=l56 lab=vss}
-T {wire estimate} 1880 -160 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1200 -10 0 0 {name=l17 lab=vss}
+T {wire estimates, C1 to C4} -260 -760 0 0 0.2 0.2 {}
+C {ipin.sym} -300 -700 0 0 {name=p18 lab=pad_p}
+C {ipin.sym} -300 -600 0 0 {name=p19 lab=pad_n}
+C {ipin.sym} -300 -500 0 0 {name=p20 lab=mid}
+C {ipin.sym} -300 -360 0 0 {name=p21 lab=sel[1]}
+C {ipin.sym} -300 -280 0 0 {name=p22 lab=sel[0]}
+C {opin.sym} 1250 -70 0 0 {name=p23 lab=out}
+C {iopin.sym} -300 300 0 0 {name=p24 lab=vdd}
+C {iopin.sym} -300 340 0 0 {name=p25 lab=vss}
+C {lab_pin.sym} -300 300 0 1 {name=l26 lab=vdd}
+C {lab_pin.sym} -300 340 0 1 {name=l27 lab=vss}

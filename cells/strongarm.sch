@@ -5,16 +5,117 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -400 0 0 0 {name=p1 lab=inp}
-C {ipin.sym} -400 40 0 0 {name=p2 lab=inn}
-C {ipin.sym} -400 80 0 0 {name=p3 lab=refp}
-C {ipin.sym} -400 120 0 0 {name=p4 lab=refn}
-C {ipin.sym} -400 160 0 0 {name=p5 lab=clk}
-C {opin.sym} -400 240 0 0 {name=p6 lab=outp}
-C {opin.sym} -400 280 0 0 {name=p7 lab=outn}
-C {iopin.sym} -400 360 0 0 {name=p8 lab=vdd}
-C {iopin.sym} -400 400 0 0 {name=p9 lab=vss}
-T {precharge} 0 -420 0 0 0.2 0.2 {}
+N 20 -360 20 -330 {lab=vdd}
+N 780 -360 780 -330 {lab=vdd}
+N -80 -360 -80 -190 {lab=vdd}
+N 880 -360 880 -190 {lab=vdd}
+N 180 -360 180 -330 {lab=vdd}
+N 620 -360 620 -330 {lab=vdd}
+N -80 -360 20 -360 {lab=vdd}
+N 20 -360 180 -360 {lab=vdd}
+N 180 -360 620 -360 {lab=vdd}
+N 620 -360 780 -360 {lab=vdd}
+N 780 -360 880 -360 {lab=vdd}
+N -80 -130 -80 -100 {lab=pa}
+N 180 -130 180 -100 {lab=pa}
+N 80 -100 80 -30 {lab=pa}
+N 180 -100 180 -30 {lab=pa}
+N -80 -100 0 -100 {lab=pa}
+N 0 -100 40 -100 {lab=pa}
+N 40 -100 80 -100 {lab=pa}
+N 80 -100 180 -100 {lab=pa}
+N 880 -130 880 -100 {lab=pb}
+N 620 -130 620 -100 {lab=pb}
+N 620 -100 620 -30 {lab=pb}
+N 720 -100 720 -30 {lab=pb}
+N 620 -100 720 -100 {lab=pb}
+N 720 -100 760 -100 {lab=pb}
+N 760 -100 800 -100 {lab=pb}
+N 800 -100 880 -100 {lab=pb}
+N 80 30 80 70 {lab=tail}
+N 180 30 180 70 {lab=tail}
+N 620 30 620 70 {lab=tail}
+N 720 30 720 70 {lab=tail}
+N 420 70 420 100 {lab=tail}
+N 80 70 180 70 {lab=tail}
+N 180 70 300 70 {lab=tail}
+N 300 70 420 70 {lab=tail}
+N 420 70 500 70 {lab=tail}
+N 500 70 620 70 {lab=tail}
+N 620 70 720 70 {lab=tail}
+N 420 160 420 200 {lab=vss}
+N 20 -270 20 -230 {lab=oa}
+N 180 -270 180 -230 {lab=oa}
+N 580 -300 580 -230 {lab=oa}
+N 180 -230 180 -190 {lab=oa}
+N 580 -230 580 -160 {lab=oa}
+N -200 -230 20 -230 {lab=oa}
+N 20 -230 180 -230 {lab=oa}
+N 180 -230 580 -230 {lab=oa}
+N -200 -230 -200 0 {lab=oa}
+N -200 0 -200 70 {lab=oa}
+N -200 70 -200 300 {lab=oa}
+N -320 70 -200 70 {lab=oa}
+N 220 -300 220 -250 {lab=ob}
+N 220 -250 220 -160 {lab=ob}
+N 780 -270 780 -250 {lab=ob}
+N 220 -300 220 -250 {lab=ob}
+N 620 -270 620 -250 {lab=ob}
+N 220 -250 220 -160 {lab=ob}
+N 620 -250 620 -190 {lab=ob}
+N 220 -250 620 -250 {lab=ob}
+N 620 -250 780 -250 {lab=ob}
+N 780 -250 1000 -250 {lab=ob}
+N 1000 -250 1000 0 {lab=ob}
+N 1000 0 1000 70 {lab=ob}
+N 1000 70 1000 300 {lab=ob}
+N 1000 70 1120 70 {lab=ob}
+N -260 -300 -20 -300 {lab=clk}
+N -260 -160 -120 -160 {lab=clk}
+N 340 130 380 130 {lab=clk}
+N 340 130 340 240 {lab=clk}
+N -260 240 340 240 {lab=clk}
+N 820 -300 840 -300 {lab=clk}
+N 840 -420 840 -300 {lab=clk}
+N -260 -420 840 -420 {lab=clk}
+N 920 -160 960 -160 {lab=clk}
+N 960 -420 960 -160 {lab=clk}
+N 840 -420 960 -420 {lab=clk}
+N -320 -230 -260 -230 {lab=clk}
+N -260 -420 -260 -300 {lab=clk}
+N -260 -300 -260 -230 {lab=clk}
+N -260 -230 -260 -160 {lab=clk}
+N -260 -160 -260 240 {lab=clk}
+N 120 0 120 110 {lab=refn}
+N 220 0 220 110 {lab=inp}
+N 580 0 580 110 {lab=inn}
+N 680 0 680 110 {lab=refp}
+N -120 300 -40 300 {lab=sa}
+N -40 300 -40 360 {lab=sa}
+N -40 360 -40 430 {lab=sa}
+N -40 430 40 430 {lab=sa}
+N 1080 300 1120 300 {lab=sb}
+N 1120 300 1120 360 {lab=sb}
+N 1120 360 1120 400 {lab=sb}
+N 560 400 1120 400 {lab=sb}
+N 560 400 560 430 {lab=sb}
+N 560 430 640 430 {lab=sb}
+N 160 450 230 450 {lab=outn}
+N 230 450 300 450 {lab=outn}
+N 300 450 300 520 {lab=outn}
+N 300 520 600 520 {lab=outn}
+N 600 470 600 520 {lab=outn}
+N 600 470 640 470 {lab=outn}
+N 760 450 800 450 {lab=outp}
+N 800 450 800 490 {lab=outp}
+N 800 490 800 560 {lab=outp}
+N 0 560 800 560 {lab=outp}
+N 0 470 0 560 {lab=outp}
+N 0 470 40 470 {lab=outp}
+N 800 490 850 490 {lab=outp}
+N 800 560 880 560 {lab=outp}
+N 600 520 600 640 {lab=outn}
+N -140 -360 -80 -360 {lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=M9
 L=0.15
 W=0.6
@@ -29,12 +130,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -270 0 0 {name=l10 lab=oa}
-C {lab_pin.sym} -20 -300 0 0 {name=l11 lab=clk}
-C {lab_pin.sym} 20 -330 0 0 {name=l12 lab=vdd}
-C {lab_pin.sym} 20 -300 0 0 {name=l13 lab=vdd}
-T {Resets within half a 1 GHz cycle at ss, kept small for kickback} -40 -255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=M10
+C {lab_pin.sym} 20 -300 0 0 {name=l1 lab=vdd}
+T {Resets within half a 1 GHz cycle at ss, kept small for kickback} -60 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -300 0 1 {name=M10
 L=0.15
 W=0.6
 nf=1
@@ -48,12 +146,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 320 -270 0 0 {name=l14 lab=ob}
-C {lab_pin.sym} 280 -300 0 0 {name=l15 lab=clk}
-C {lab_pin.sym} 320 -330 0 0 {name=l16 lab=vdd}
-C {lab_pin.sym} 320 -300 0 0 {name=l17 lab=vdd}
-T {as M9} 260 -255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=M11
+C {lab_pin.sym} 780 -300 0 1 {name=l2 lab=vdd}
+T {as M9} 740 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -100 -160 0 0 {name=M11
 L=0.15
 W=0.5
 nf=1
@@ -67,12 +162,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 620 -270 0 0 {name=l18 lab=pa}
-C {lab_pin.sym} 580 -300 0 0 {name=l19 lab=clk}
-C {lab_pin.sym} 620 -330 0 0 {name=l20 lab=vdd}
-C {lab_pin.sym} 620 -300 0 0 {name=l21 lab=vdd}
-T {Small, resets the input drains too, so no decision is remembered.} 560 -255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=M12
+C {lab_pin.sym} -80 -160 0 0 {name=l3 lab=vdd}
+T {Small, resets the input drains too, so no decision is remembered} -160 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -160 0 1 {name=M12
 L=0.15
 W=0.5
 nf=1
@@ -86,13 +178,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 920 -270 0 0 {name=l22 lab=pb}
-C {lab_pin.sym} 880 -300 0 0 {name=l23 lab=clk}
-C {lab_pin.sym} 920 -330 0 0 {name=l24 lab=vdd}
-C {lab_pin.sym} 920 -300 0 0 {name=l25 lab=vdd}
-T {as M11} 860 -255 0 0 0.2 0.2 {}
-T {regeneration} 0 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=M7
+C {lab_pin.sym} 880 -160 0 1 {name=l4 lab=vdd}
+T {as M11} 840 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 1 {name=M7
 L=0.15
 W=1
 nf=1
@@ -106,12 +194,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -70 0 0 {name=l26 lab=oa}
-C {lab_pin.sym} -20 -100 0 0 {name=l27 lab=ob}
-C {lab_pin.sym} 20 -130 0 0 {name=l28 lab=vdd}
-C {lab_pin.sym} 20 -100 0 0 {name=l29 lab=vdd}
-T {Regeneration, sized with the NMOS pair} -40 -55 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -100 0 0 {name=M8
+C {lab_pin.sym} 180 -300 0 1 {name=l5 lab=vdd}
+T {Regeneration, sized with the NMOS pair} 140 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=M8
 L=0.15
 W=1
 nf=1
@@ -125,12 +210,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 320 -70 0 0 {name=l30 lab=ob}
-C {lab_pin.sym} 280 -100 0 0 {name=l31 lab=oa}
-C {lab_pin.sym} 320 -130 0 0 {name=l32 lab=vdd}
-C {lab_pin.sym} 320 -100 0 0 {name=l33 lab=vdd}
-T {as M7} 260 -55 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M5
+C {lab_pin.sym} 620 -300 0 0 {name=l6 lab=vdd}
+T {as M7} 540 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -160 0 1 {name=M5
 L=0.15
 W=1
 nf=1
@@ -144,12 +226,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 70 0 0 {name=l34 lab=oa}
-C {lab_pin.sym} -20 100 0 0 {name=l35 lab=ob}
-C {lab_pin.sym} 20 130 0 0 {name=l36 lab=pa}
-C {lab_pin.sym} 20 100 0 0 {name=l37 lab=vss}
-T {Regeneration, minimum length. Kept at 1 um because at 2 um the pair mostly loads its own nodes and a 2 mV decision settles too late at ss.} -40 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=M6
+C {lab_pin.sym} 180 -160 0 1 {name=l7 lab=vss}
+T {Minimum length. At 2 um the pair mostly loads its own nodes and a 2 mV decision settles too late at ss.} 140 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -160 0 0 {name=M6
 L=0.15
 W=1
 nf=1
@@ -163,13 +242,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 320 70 0 0 {name=l38 lab=ob}
-C {lab_pin.sym} 280 100 0 0 {name=l39 lab=oa}
-C {lab_pin.sym} 320 130 0 0 {name=l40 lab=pb}
-C {lab_pin.sym} 320 100 0 0 {name=l41 lab=vss}
-T {as M5} 260 145 0 0 0.2 0.2 {}
-T {signal pair and reference pair} 0 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M1
+C {lab_pin.sym} 620 -160 0 0 {name=l8 lab=vss}
+T {as M5} 540 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 1 {name=M4
 L=0.5
 W=4
 nf=2
@@ -183,12 +258,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 270 0 0 {name=l42 lab=pa}
-C {lab_pin.sym} -20 300 0 0 {name=l43 lab=inp}
-C {lab_pin.sym} 20 330 0 0 {name=l44 lab=tail}
-C {lab_pin.sym} 20 300 0 0 {name=l45 lab=vss}
-T {Long gates for offset, 2 um2 a device} -40 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=M4
+C {lab_pin.sym} 80 0 0 1 {name=l9 lab=vss}
+T {as M1} 40 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 1 {name=M1
 L=0.5
 W=4
 nf=2
@@ -202,12 +274,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 320 270 0 0 {name=l46 lab=pa}
-C {lab_pin.sym} 280 300 0 0 {name=l47 lab=refn}
-C {lab_pin.sym} 320 330 0 0 {name=l48 lab=tail}
-C {lab_pin.sym} 320 300 0 0 {name=l49 lab=vss}
-T {as M1} 260 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=M2
+C {lab_pin.sym} 180 0 0 1 {name=l10 lab=vss}
+T {Long gates for offset, 2 um2 a device} 140 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M2
 L=0.5
 W=4
 nf=2
@@ -221,12 +290,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 620 270 0 0 {name=l50 lab=pb}
-C {lab_pin.sym} 580 300 0 0 {name=l51 lab=inn}
-C {lab_pin.sym} 620 330 0 0 {name=l52 lab=tail}
-C {lab_pin.sym} 620 300 0 0 {name=l53 lab=vss}
-T {as M1} 560 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=M3
+C {lab_pin.sym} 620 0 0 0 {name=l11 lab=vss}
+T {as M1} 540 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=M3
 L=0.5
 W=4
 nf=2
@@ -240,15 +306,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 920 270 0 0 {name=l54 lab=pb}
-C {lab_pin.sym} 880 300 0 0 {name=l55 lab=refp}
-C {lab_pin.sym} 920 330 0 0 {name=l56 lab=tail}
-C {lab_pin.sym} 920 300 0 0 {name=l57 lab=vss}
-T {Reference pair crossed against the signal pair, so the sign is (inp - inn) - (refp - refn).} 860 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 450 500 0 0 {name=M0
+C {lab_pin.sym} 720 0 0 0 {name=l12 lab=vss}
+T {Reference pair crossed against the signal pair, so the sign is (inp - inn) - (refp - refn)} 640 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 130 0 0 {name=M0
 L=0.15
-W=4
-nf=2
+W=8
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -259,91 +322,78 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 470 470 0 0 {name=l58 lab=tail}
-C {lab_pin.sym} 430 500 0 0 {name=l59 lab=clk}
-C {lab_pin.sym} 470 530 0 0 {name=l60 lab=vss}
-C {lab_pin.sym} 470 500 0 0 {name=l61 lab=vss}
-T {Tail switch, 2 mV decided within 0.5 ns at typical} 410 545 0 0 0.2 0.2 {}
-T {output latch} 1300 -170 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 1400 -100 0 0 {name=x1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1360 -100 0 0 {name=l62 lab=oa}
-C {lab_pin.sym} 1440 -100 0 0 {name=l63 lab=sa}
-T {Equal loads on both regeneration nodes} 1340 -50 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 1400 0 0 0 {name=x2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1360 0 0 0 {name=l64 lab=ob}
-C {lab_pin.sym} 1440 0 0 0 {name=l65 lab=sb}
-T {as x1} 1340 50 0 0 0.2 0.2 {}
-C {sky130_stdcells/nor2_2.sym} 1400 150 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1340 130 0 0 {name=l66 lab=sb}
-C {lab_pin.sym} 1340 170 0 0 {name=l67 lab=outn}
-C {lab_pin.sym} 1460 150 0 0 {name=l68 lab=outp}
-T {Double strength for the slow corner, holds the decision through the next reset} 1340 200 0 0 0.2 0.2 {}
-C {sky130_stdcells/nor2_2.sym} 1400 300 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1340 280 0 0 {name=l69 lab=sa}
-C {lab_pin.sym} 1340 320 0 0 {name=l70 lab=outp}
-C {lab_pin.sym} 1460 300 0 0 {name=l71 lab=outn}
-T {as x3} 1340 350 0 0 0.2 0.2 {}
-C {capa.sym} 1900 0 0 0 {name=C1
+C {lab_pin.sym} 420 130 0 0 {name=l13 lab=vss}
+T {Tail switch. At 4 um the scan sampler, with its inputs at the ladder middle and kicked down by their own gates, did not finish a decision within the half cycle at ss.} 340 170 0 0 0.2 0.2 {}
+C {capa.sym} -320 100 0 0 {name=C1
 m=1
 value=1f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 1900 -30 0 0 {name=l72 lab=oa}
-C {lab_pin.sym} 1900 30 0 0 {name=l73 lab=vss}
-T {wire estimate} 1920 40 0 0 0.2 0.2 {}
-C {capa.sym} 2020 0 0 0 {name=C2
+C {lab_pin.sym} -320 130 0 0 {name=l14 lab=vss}
+C {capa.sym} 1120 100 0 0 {name=C2
 m=1
 value=1f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 2020 -30 0 0 {name=l74 lab=ob}
-C {lab_pin.sym} 2020 30 0 0 {name=l75 lab=vss}
-T {wire estimate} 2040 40 0 0 0.2 0.2 {}
-C {capa.sym} 2140 0 0 0 {name=C3
+C {lab_pin.sym} 1120 130 0 0 {name=l15 lab=vss}
+C {capa.sym} 40 -70 0 0 {name=C3
 m=1
 value=0.5f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 2140 -30 0 0 {name=l76 lab=pa}
-C {lab_pin.sym} 2140 30 0 0 {name=l77 lab=vss}
-T {wire estimate} 2160 40 0 0 0.2 0.2 {}
-C {capa.sym} 2260 0 0 0 {name=C4
+C {lab_pin.sym} 40 -40 0 0 {name=l16 lab=vss}
+C {capa.sym} 760 -70 0 0 {name=C4
 m=1
 value=0.5f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 2260 -30 0 0 {name=l78 lab=pb}
-C {lab_pin.sym} 2260 30 0 0 {name=l79 lab=vss}
-T {wire estimate} 2280 40 0 0 0.2 0.2 {}
-C {capa.sym} 2380 0 0 0 {name=C5
+C {lab_pin.sym} 760 -40 0 0 {name=l17 lab=vss}
+C {capa.sym} 300 100 0 0 {name=C5
 m=1
 value=1f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 2380 -30 0 0 {name=l80 lab=tail}
-C {lab_pin.sym} 2380 30 0 0 {name=l81 lab=vss}
-T {wire estimate} 2400 40 0 0 0.2 0.2 {}
-C {capa.sym} 2500 0 0 0 {name=C6
+C {lab_pin.sym} 300 130 0 0 {name=l18 lab=vss}
+C {capa.sym} -320 -200 0 0 {name=C6
 m=1
 value=3f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 2500 -30 0 0 {name=l82 lab=clk}
-C {lab_pin.sym} 2500 30 0 0 {name=l83 lab=vss}
-T {wire estimate} 2520 40 0 0 0.2 0.2 {}
-C {capa.sym} 2620 0 0 0 {name=C7
+C {lab_pin.sym} -320 -170 0 0 {name=l19 lab=vss}
+C {lab_wire.sym} -200 0 0 0 {name=l20 sig_type=std_logic lab=oa}
+C {lab_wire.sym} 1000 0 0 0 {name=l21 sig_type=std_logic lab=ob}
+C {lab_wire.sym} 0 -100 0 0 {name=l22 sig_type=std_logic lab=pa}
+C {lab_wire.sym} 800 -100 0 0 {name=l23 sig_type=std_logic lab=pb}
+C {lab_wire.sym} 500 70 0 0 {name=l24 sig_type=std_logic lab=tail}
+T {wire estimates, C1 to C8} -360 170 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} -160 300 0 0 {name=x1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+T {Equal loads on both regeneration nodes} -220 340 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 1040 300 0 0 {name=x2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+T {as x1} 980 340 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor2_2.sym} 100 450 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+T {Double strength for the slow corner, holds the decision through the next reset} 40 490 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor2_2.sym} 700 450 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+T {as x4} 640 490 0 0 0.2 0.2 {}
+C {capa.sym} 850 520 0 0 {name=C7
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 2620 -30 0 0 {name=l84 lab=outp}
-C {lab_pin.sym} 2620 30 0 0 {name=l85 lab=vss}
-T {wire estimate} 2640 40 0 0 0.2 0.2 {}
-C {capa.sym} 2740 0 0 0 {name=C8
+C {lab_pin.sym} 850 550 0 0 {name=l25 lab=vss}
+C {capa.sym} 230 480 0 0 {name=C8
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 2740 -30 0 0 {name=l86 lab=outn}
-C {lab_pin.sym} 2740 30 0 0 {name=l87 lab=vss}
-T {wire estimate} 2760 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 230 510 0 0 {name=l26 lab=vss}
+C {lab_wire.sym} -40 360 0 0 {name=l27 sig_type=std_logic lab=sa}
+C {lab_wire.sym} 1120 360 0 0 {name=l28 sig_type=std_logic lab=sb}
+C {ipin.sym} 220 110 0 0 {name=p29 lab=inp}
+C {ipin.sym} 580 110 0 0 {name=p30 lab=inn}
+C {ipin.sym} 680 110 0 0 {name=p31 lab=refp}
+C {ipin.sym} 120 110 0 0 {name=p32 lab=refn}
+C {ipin.sym} -260 -420 0 0 {name=p33 lab=clk}
+C {opin.sym} 880 560 0 0 {name=p34 lab=outp}
+C {opin.sym} 600 640 0 0 {name=p35 lab=outn}
+C {iopin.sym} -140 -360 0 0 {name=p36 lab=vdd}
+C {iopin.sym} 420 200 0 0 {name=p37 lab=vss}

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""Whole transistor lane: PRBS7 from the logic through serializers, drivers, pads and channel to the far end."""
+"""Whole transistor lane on the codes that the logic finds on the model, against the model's own eye."""
 
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -15,15 +16,16 @@ sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import lanemeas  # noqa: E402
-import replica_codes  # noqa: E402
+import model  # noqa: E402
 
 UI = 500e-12
 WORD = 16 * UI
 LEGS = 64
 
+DECK = ROOT / "benches" / "lane.sp"
+
 # timing of the run, in words of the 125 MHz clock
-START = 2e-9                 # first rising edge of every bench clock
-RESET_RELEASE = START + 2e-9  # between clk250 edges
+START = 2e-9                 # first rising edge of every bench clock, as in the deck
 PREAMBLE_WORDS = 3
 COMPARED_WORDS = 8
 STOP = START + (PREAMBLE_WORDS + COMPARED_WORDS + 1) * WORD
@@ -41,10 +43,8 @@ STEP_TIME = 54.47e-9 - LEG_DELAY
 # de-emphasis: post fraction in 64ths, from the numpy budget at the slow corner
 DEEMPHASIS_K64 = 17
 
-# eye monitor settings for the scan figure
-LADDER_MIDDLE = 36
-# puts the rising edge of clk_s near the middle of a pad bit at typical
-SCAN_PHASE = 4
+# the ladder's ports reach the deck under the lane's own net names
+LADDER_PORTS = {"center": "ladder_center", "ref": "ladder_ref", "mid": "ladder_mid"}
 
 
 def corner_settings(args):
@@ -54,6 +54,7 @@ def corner_settings(args):
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     vdd = float(os.environ.get("SIGNOFF_VDD", args.vdd))
+    temp = float(os.environ.get("SIGNOFF_TEMP", args.temp))
     corner = os.environ.get("SIGNOFF_CORNER", args.corner)
     if not header:
         header = folder / "header.spice"
@@ -65,14 +66,10 @@ def corner_settings(args):
             raise SystemExit("no leaf cell netlists in build/cells: run make cells")
         netlist = folder / "cells.spice"
         netlist.write_text("".join(cell.read_text() for cell in cells))
-    return folder, Path(header), Path(netlist), vdd, corner
+    return folder, Path(header), Path(netlist), vdd, temp, corner
 
 
-def bus(name, count=LEGS):
-    return " ".join(f"{name}{index}" for index in reversed(range(count)))
-
-
-def code_sources(name, before, after, step_time):
+def code_lines(name, before, after):
     """Thermometer code lines: bits that never change are tied through a resistor, the stepping bit gets real edges."""
     lines = []
     for index in range(LEGS):
@@ -81,145 +78,59 @@ def code_sources(name, before, after, step_time):
             lines.append(f"r{name}{index} {name}{index} {'vbench' if was else 'vss'} 1k")
         else:
             low, high = ("0", "{vdd}") if now else ("{vdd}", "0")
-            lines.append(f"v{name}{index}s {name}{index}s 0 pwl(0 {low} {step_time:.4e} {low} {step_time + 50e-12:.4e} {high})")
+            lines.append(f"v{name}{index}s {name}{index}s 0 pwl(0 {low} {{code_step}} {low} {{code_step+50p}} {high})")
             lines.append(f"x{name}{index}e {name}{index}s {name}{index} vbench vss bench_edge")
     return lines
 
 
-def tap_lines(post_legs):
-    return [f"rtap{index} tap{index} {'vbench' if index < post_legs else 'vss'} 1k" for index in range(LEGS)]
+def post_legs(code_up, code_down):
+    """Legs on the post tap, as the logic's tap map sets them: d = round(kN/64) with N - 2d at least 18."""
+    legs = min(code_up, code_down)
+    return max(0, min(int(np.floor(DEEMPHASIS_K64 * legs / 64 + 0.5)), (legs - 18) // 2))
 
 
-def static_bits(name, value, width):
-    return [f"r{name}{bit} {name}{bit} {'vbench' if value >> bit & 1 else 'vss'} 1k" for bit in range(width)]
-
-
-def deck(folder, header, netlist, codes):
-    up, down = codes
-    step_time = START + STEP_TIME
-    post_legs = round(DEEMPHASIS_K64 * min(up, down) / 64)
+def write_inputs(folder, header, netlist, training, corner):
+    """Corner, codes and ladder start of the run, included by benches/lane.sp."""
+    up, down = training["code_up"], training["code_down"]
+    step = {"up": 0, "down": 0}
+    if training["step_code"]:
+        step[training["step_code"]] = training["step_direction"]
+    post, post_stepped = training["post_legs"], training["post_legs_stepped"]
     kit_cells = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    lines = [
-        "Corsift lane",
+    (folder / "lane_settings.spice").write_text("\n".join([
+        f"* Lane settings at corner {corner}, written by benches/lane.py",
         f".include {header}",
         f".include {kit_cells}",
         f".include {netlist}",
-        *(f".include {ROOT / path}" for path in (
-            "spice/clocking.spice", "spice/serializer.spice", "spice/driver_side.spice", "spice/replica.spice",
-            "spice/channel.spice", "benches/common/edges.spice", "benches/common/far_end.spice")),
+        f".param code_step={START + STEP_TIME:.5e}",
+        f".param stop_time={STOP:.5e}",
         "",
-        "* supplies",
-        "* The slice supply node is not named vdd. On an instance line of over a hundred nodes",
-        "* ngspice takes a node named like a parameter for that parameter.",
-        "* Supplies ramp up from zero and the run starts from zero (uic). A lane this size",
-        "* with latches and the logic finds no operating point in reasonable time.",
-        "vslice supply 0 pwl(0 0 1n {vdd})",
-        "vbench vbench 0 pwl(0 0 1n {vdd})",
-        "vground vss 0 0",
+    ]))
+    (folder / "lane_codes.spice").write_text("\n".join([
+        f"* Tap, pull-up and pull-down codes (post legs {post} to {post_stepped}, up {up} to {up + step['up']},"
+        f" down {down} to {down + step['down']}), written by benches/lane.py",
+        *code_lines("tap", post, post_stepped),
+        *code_lines("up", up, up + step["up"]),
+        *code_lines("down", down, down + step["down"]),
         "",
-        "* bench clocks, aligned as a divider chain would align them",
-    ]
-    # each slower clock lags the faster one by 30 ps, as a divider's clock-to-output would
-    for name, period, delay in (("clk1g", 1e-9, 0), ("clk1g_b", 1e-9, 0.5e-9), ("clk500", 2e-9, 30e-12),
-                                ("clk250", 4e-9, 60e-12), ("clk125", 8e-9, 90e-12)):
-        lines.append(f"v{name}s {name}s 0 pulse(0 {{vdd}} {START + delay:.4e} 30p 30p {period / 2 - 30e-12:.4e} {period:.4e})")
-        lines.append(f"x{name}e {name}s {name}_bench vbench vss bench_edge")
-    lines += [
-        "xclocks clk250_bench clk500_bench clk1g_bench clk1g_b_bench clk250 clk500 clk1g clk1g_b supply vss clocking",
+    ]))
+    text = Path(netlist).read_text()
+    levels = lanemeas.string_levels(text)
+    ports = set(re.search(r"(?im)^\.subckt\s+ladder\s+(.*)$", text).group(1).lower().split())
+    lines = []
+    for node, level in levels.items():
+        if node in ports and node not in LADDER_PORTS:
+            raise lanemeas.MeasurementError(f"ladder string node {node} is a port the lane does not name")
+        name = LADDER_PORTS.get(node, f"xladder.{node}") if node in ports else f"xladder.{node}"
+        lines.append(f".ic v({name})={{vdd*{level:.6f}}}")
+    (folder / "lane_ladder.spice").write_text("\n".join([
+        "* Ladder string levels as fractions of VDD, written by benches/lane.py from the ladder's string",
+        *lines,
         "",
-        "* phases of 1 GHz for the scan sampler",
-        "* Only the selected phase and its neighbours run. The others are held low to save",
-        "* simulation time; the phase mux bench steps through all sixteen.",
-    ]
-    for phase in range(16):
-        if abs(phase - SCAN_PHASE) <= 1:
-            lines.append(f"vph{phase}s ph{phase}s 0 pulse(0 {{vdd}} {START + phase * 62.5e-12:.4e} 30p 30p 470p 1n)")
-            lines.append(f"xph{phase}e ph{phase}s ph{phase} vbench vss bench_edge")
-        else:
-            lines.append(f"rph{phase} ph{phase} vss 1k")
-
-    lines += [
-        "",
-        "* logic: 16:8 stage and PRBS7 generator in Icarus",
-        f"vresets resets 0 pwl(0 0 0.5n 0 0.55n {{vdd}} {RESET_RELEASE:.4e} {{vdd}} {RESET_RELEASE + 50e-12:.4e} 0)",
-        "xresete resets rst vbench vss bench_edge",
-        "ainput [rst clk250_bench] [rst_logic clk250_logic] bridge_in",
-        ".model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p",
-        "alogic [rst_logic clk250_logic] [" + " ".join(f"post_logic{bit}" for bit in reversed(range(8)))
-        + " " + " ".join(f"main_logic{bit}" for bit in reversed(range(8))) + "] lane_logic",
-        '.model lane_logic d_cosim simulation="ivlng" sim_args=["./lane_logic.vvp"] delay=100p',
-        "aoutput [" + " ".join(f"{stream}_logic{bit}" for stream in ("main", "post") for bit in range(8)) + "] ["
-        + " ".join(f"{stream}_bridge{bit}" for stream in ("main", "post") for bit in range(8)) + "] bridge_out",
-        ".model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p",
-        "* kit inverters give the serializer inputs real edges",
-    ]
-    for stream in ("main", "post"):
-        for bit in range(8):
-            lines.append(f"x{stream}{bit}e {stream}_bridge{bit} {stream}{bit} vbench vss bench_edge")
-    lines += [
-        "",
-        "* serializers",
-        "xser_main " + " ".join(f"main{bit}" for bit in reversed(range(8))) + " clk250 clk500 clk1g clk1g_b d_main d_main_b supply vss serializer",
-        "xser_post " + " ".join(f"post{bit}" for bit in reversed(range(8))) + " clk250 clk500 clk1g clk1g_b d_post d_post_b supply vss serializer",
-        "",
-        "* driver sides, codes shared",
-        f"xside_p d_main d_post {bus('tap')} {bus('up')} {bus('down')} pad_p supply vss driver_side",
-        f"xside_n d_main_b d_post_b {bus('tap')} {bus('up')} {bus('down')} pad_n supply vss driver_side",
-        *tap_lines(post_legs),
-        *code_sources("up", up, up + 1, step_time),
-        *code_sources("down", down, down + 1, step_time),
-        "",
-        "* channel and far end",
-        "xchannel pad_p pad_n far_p far_n channel",
-        "xfar far_p far_n vss far_end",
-        "",
-        "* eye monitor on pad_p, eye centre, threshold code 0",
-        *static_bits("msel", 0, 2),
-        "xsense pad_p pad_n ladder_mid msel1 msel0 sense_out supply vss sense_mux",
-        *static_bits("tapp", LADDER_MIDDLE, 7),
-        *static_bits("tapn", LADDER_MIDDLE, 7),
-        "xladder " + " ".join(f"tapp{bit}" for bit in reversed(range(7))) + " "
-        + " ".join(f"tapn{bit}" for bit in reversed(range(7))) + " ref_p ref_n ladder_mid supply vss ladder",
-        *static_bits("psel", SCAN_PHASE, 4),
-        "rgate gate vbench 1k",
-        "xphase " + " ".join(f"ph{phase}" for phase in reversed(range(16))) + " "
-        + " ".join(f"psel{bit}" for bit in reversed(range(4))) + " gate clk_s supply vss phase_mux",
-        "xsampler sense_out ladder_mid ref_p ref_n clk_s scan_p scan_n supply vss strongarm",
-        "vrestarts restarts 0 pwl(0 0 1n 0 1.05n {vdd} 3n {vdd} 3.05n 0)",
-        "xrestarte restarts restart vbench vss bench_edge",
-        "xdecimator scan_p clk_s clk125_bench restart scan_word supply vss decimator",
-        "",
-        "* impedance calibration: replica and comparator at 125 MHz, branches alternating every word",
-        f"vsels sels 0 pulse(0 {{vdd}} {START + WORD / 2:.4e} 50p 50p {WORD - 50e-12:.4e} {2 * WORD:.4e})",
-        "xsele sels cal_sel vbench vss bench_edge",
-        f"xreplica {bus('up')} {bus('down')} rzq cal_sel cal_x cal_half supply vss replica",
-        f"rzq rzq 0 {replica_codes.RZQ_OHM}",
-        "xcalibration cal_x cal_half cal_half cal_half clk125_bench cal_p cal_n supply vss strongarm",
-        "",
-        "* Bypass skips the evaluation of devices whose terminals have not moved, which most",
-        "* of the replica and ladder are in a run at fixed codes.",
-        ".option klu bypass=1",
-        "* Keep only what is measured. Every node of the lane at every step would take gigabytes.",
-        ".save v(far_p) v(far_n) v(pad_p) v(pad_n) i(vslice) v(scan_p) v(clk_s) v(scan_word) v(clk125_bench) v(cal_p)",
-        ".tran 5p {:.4e} uic".format(STOP),
-        ".control",
-        "set num_threads=1",
-        "run",
-        "let far = v(far_p) - v(far_n)",
-        "let pad = v(pad_p) - v(pad_n)",
-        "let supply = i(vslice)",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata lane.dat far pad supply v(scan_p) v(clk_s) v(scan_word) v(clk125_bench) v(cal_p)",
-        ".endc",
-        ".end",
-    ]
-    path = folder / "lane.sp"
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    ]))
 
 
-def simulate(folder, path):
+def simulate(folder):
     vvp = ROOT / "build" / "rtl" / "lane_logic.vvp"
     if not vvp.is_file():
         raise SystemExit(f"{vvp} is missing: run make rtl")
@@ -227,12 +138,18 @@ def simulate(folder, path):
     link.unlink(missing_ok=True)
     link.symlink_to(vvp)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(spice_init(folder)))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=environment)
+        done = subprocess.run(["ngspice", "-b", str(DECK)], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=environment)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = (folder / "run.log").read_text(errors="replace")
     trouble = re.findall(r"(?im)^.*(error|aborted|timestep too small).*$", text)
     if done.returncode or trouble or not (folder / "lane.dat").is_file():
         raise SystemExit(f"lane simulation failed (exit {done.returncode}): {trouble[:3]}; see {folder / 'run.log'}")
+
+    points, iterations = lanemeas.run_cost(text)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return {"time_points": points, "iterations": iterations, "cpu_s": cpu}
 
 
 def spice_init(folder):
@@ -264,7 +181,8 @@ def sequence_start(t, wave, t_from):
 
 
 def measure(folder, vdd, corner, codes, plot=None):
-    names = ["far", "pad", "supply", "scan_p", "clk_s", "scan_word", "clk125", "cal_p"]
+    """Far-end bits, eye, energy and scan decisions of a run; returns the eye height in mVppd."""
+    names = ["far", "pad", "supply", "scan_p", "clk_s", "scan_word", "clk125", "cal_p", "ladder_mid"]
     t, wave = lanemeas.read_wrdata(folder / "lane.dat", names)
     compared = COMPARED_WORDS * 16
     sent = lanemeas.prbs7(SKIPPED + compared)
@@ -292,6 +210,12 @@ def measure(folder, vdd, corner, codes, plot=None):
     expected = lanemeas.prbs7(int(index.max()) + 1)[index]
     scan_errors = int(np.count_nonzero(decisions != expected))
 
+    # The ladder middle at the sampler, averaged over the scan, shows that the
+    # ladder started settled. Kickback moves it by tens of mV at each decision.
+    scanning = (t >= edges[0]) & (t <= edges[-1])
+    span, level = t[scanning], wave["ladder_mid"][scanning]
+    middle = float(np.sum(0.5 * (level[1:] + level[:-1]) * np.diff(span)) / (span[-1] - span[0]))
+
     # position of the code step in its word, at the pad (0 is the first bit of a word)
     step = START + STEP_TIME + LEG_DELAY
     step_bit = int(np.floor((step - pad_zero) / UI + 0.5)) % 16
@@ -305,11 +229,13 @@ def measure(folder, vdd, corner, codes, plot=None):
     print(f"energy_pj_per_bit = {energy:.3f}")
     print(f"scan_errors = {scan_errors}")
     print(f"scan_decisions = {decisions.size}")
+    print(f"ladder_middle_v = {middle:.3f}")
     print(f"code_step_bit = {step_bit}")
     print(f"channel_delay_ns = {(far_zero - pad_zero) * 1e9:.3f}")
 
     title = f"far end at {corner}, {compared} PRBS7 bits, schematic"
     draw_eye(t, wave["far"], first - UI / 2, compared, plot or folder / "eye.png", title)
+    return eye.height_mv
 
 
 def draw_eye(t, far, start, bits, path, title):
@@ -337,23 +263,35 @@ def main():
     parser.add_argument("--vdd", type=float, default=1.8)
     parser.add_argument("--temp", type=float, default=25)
     parser.add_argument("--plot")
-    parser.add_argument("--codes", help="UP,DOWN in place of the replica search, for a run by hand")
+    parser.add_argument("--codes", help="UP,DOWN in place of the training on the model, for a run by hand;"
+                        " the pull-up then steps up by one")
     parser.add_argument("--measure-only", action="store_true", help="measure the waveforms of an earlier run again")
     args = parser.parse_args()
 
-    folder, header, netlist, vdd, corner = corner_settings(args)
+    folder, header, netlist, vdd, temp, corner = corner_settings(args)
     if args.measure_only:
         codes = tuple(int(word) for word in (args.codes or "0,0").split(","))
         measure(folder, vdd, corner, codes, args.plot)
         return
     if args.codes:
-        codes = tuple(int(word) for word in args.codes.split(","))
+        up, down = (int(word) for word in args.codes.split(","))
+        training = {"code_up": up, "code_down": down, "step_code": "up", "step_direction": 1,
+                    "post_legs": post_legs(up, down), "post_legs_stepped": post_legs(up + 1, down)}
     else:
-        found = replica_codes.find_codes(header, netlist, folder / "replica")
-        codes = (found["code_up"], found["code_down"])
-    path = deck(folder, header, netlist, codes)
-    simulate(folder, path)
-    measure(folder, vdd, corner, codes, args.plot)
+        training = model.train(folder / "model", header, netlist, corner, vdd, temp)
+        print(f"model_eye_height_mv = {training['eye_height_mv']:.2f}")
+        print(f"model_eye_width_ui = {training['eye_width_ui']:.4f}")
+        print(f"model_prbs7_errors = {training['prbs7_errors']}")
+    codes = (training["code_up"], training["code_down"])
+    print(f"background step of the logic: {training['step_code'] or 'none'} {training['step_direction']:+d}")
+    write_inputs(folder, header, netlist, training, corner)
+    cost = simulate(folder)
+    height = measure(folder, vdd, corner, codes, args.plot)
+    if not args.codes:
+        print(f"eye_height_model_error_pct = {model.eye_height_model_error_pct(training['eye_height_mv'], height):.2f}")
+    print(f"time_points = {cost['time_points']}")
+    print(f"iterations = {cost['iterations']}")
+    print(f"lane_cpu_s = {cost['cpu_s']:.0f}")
 
 
 if __name__ == "__main__":

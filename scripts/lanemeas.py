@@ -1,5 +1,6 @@
 """Lane figures from ngspice waveforms: bits, far-end eye and energy per bit."""
 
+import re
 from dataclasses import dataclass
 from pathlib import Path
 from typing import NamedTuple
@@ -366,3 +367,60 @@ def count_decisions(t, v_out, t_clock_edges, delay, threshold, expected):
         raise MeasurementError(
             f"{decisions.size} clock edges but {expected.size} expected bits")
     return int(np.count_nonzero(decisions != expected)), int(decisions.size)
+
+
+# run start and cost
+
+def string_levels(netlist, cell="ladder"):
+    """Level of every node of a cell's resistor string as a fraction of VDD.
+
+    The kit poly resistors of the cell are read from its netlist text and
+    solved as a network between vdd (1) and vss (0), each unit weighted by its
+    length over its width. A node that reaches neither rail is an error.
+    """
+    found = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s(.*?)^\.ends", netlist)
+    if not found:
+        raise MeasurementError(f"no subcircuit {cell} in the netlist")
+    units = []
+    for line in re.sub(r"\n\+", " ", found.group(1)).splitlines():
+        words = line.split()
+        model = next((word for word in words if re.search(r"__res_\w*_po_", word)), None)
+        if not words or not words[0].lower().startswith("x") or model is None:
+            continue
+        width = re.search(r"_(\d+)p(\d+)$", model)
+        length = re.search(r"(?i)\bl\s*=\s*([0-9.]+(?:e-?\d+)?)\b", line)
+        if not (width and length) or float(length.group(1)) <= 0:
+            raise MeasurementError(f"cannot read the size of {words[0]} in {cell}")
+        squares = float(length.group(1)) / float(f"{width.group(1)}.{width.group(2)}")
+        units.append((words[1].lower(), words[2].lower(), squares))
+    nodes = sorted({node for a, b, _ in units for node in (a, b)} - {"vdd", "vss"})
+    rails = {node for a, b, _ in units for node in (a, b)} & {"vdd", "vss"}
+    if not nodes or rails != {"vdd", "vss"}:
+        raise MeasurementError(f"no resistor string from vdd to vss in {cell}")
+
+    index = {node: place for place, node in enumerate(nodes)}
+    conductance = np.zeros((len(nodes), len(nodes)))
+    current = np.zeros(len(nodes))
+    for a, b, squares in units:
+        for here, there in ((a, b), (b, a)):
+            if here not in index:
+                continue
+            conductance[index[here], index[here]] += 1 / squares
+            if there in index:
+                conductance[index[here], index[there]] -= 1 / squares
+            elif there == "vdd":
+                current[index[here]] += 1 / squares
+    try:
+        levels = np.linalg.solve(conductance, current)
+    except np.linalg.LinAlgError:
+        raise MeasurementError(f"a node of the string in {cell} reaches neither rail") from None
+    return dict(zip(nodes, (float(level) for level in levels)))
+
+
+def run_cost(log):
+    """(time points, transient iterations) from the rusage report of an ngspice log."""
+    points = re.search(r"(?m)^Transient timepoints\s*=\s*(\d+)\s*$", log)
+    iterations = re.search(r"(?m)^Transient iterations\s*=\s*(\d+)\s*$", log)
+    if not (points and iterations):
+        raise MeasurementError("no transient time points or iterations in the log")
+    return int(points.group(1)), int(iterations.group(1))

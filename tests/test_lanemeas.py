@@ -7,7 +7,7 @@ import pytest
 
 from lanemeas import (MeasurementError, align_and_compare, count_decisions, crossings,
                       energy_per_bit, eye_opening, prbs7, prbs31, read_decisions,
-                      read_wrdata, sample_bits)
+                      read_wrdata, run_cost, sample_bits, string_levels)
 
 UI = 500e-12
 
@@ -367,3 +367,68 @@ def test_decisions_bad_input_raises():
         count_decisions(t, v, edges + 5 * period, 300e-12, 0.9, expected)
     with pytest.raises(MeasurementError):
         read_decisions(t, v, [], 300e-12, 0.9)
+
+
+# ladder start levels
+
+def string_netlist(*units, cell="ladder"):
+    lines = [f".subckt {cell} tap mid vdd vss"]
+    for index, (a, b, length, width) in enumerate(units):
+        lines.append(f"XR{index} {a} {b} vss sky130_fd_pr__res_high_po_{width}\n+ L={length} mult=1 m=1")
+    lines += ["xinv tap vss vss vdd vdd out sky130_fd_sc_hd__inv_1", "C1 mid vss 1p", ".ends"]
+    return "\n".join(lines) + "\n"
+
+
+def test_string_levels_equal_units():
+    netlist = string_netlist(("vdd", "t[2]", 4, "5p73"), ("t[2]", "center", 4, "5p73"),
+                             ("center", "t[0]", 4, "5p73"), ("t[0]", "vss", 4, "5p73"))
+    levels = string_levels(netlist)
+    assert levels == pytest.approx({"t[2]": 0.75, "center": 0.5, "t[0]": 0.25}, abs=1e-12)
+
+
+def test_string_levels_weighs_length_over_width_both_ways():
+    # two squares above the node and one below, then the other way round
+    high = string_levels(string_netlist(("vdd", "a", 2, "1p00"), ("a", "vss", 1, "1p00")))
+    low = string_levels(string_netlist(("vdd", "a", 1, "1p00"), ("a", "vss", 2, "1p00")))
+    wide = string_levels(string_netlist(("vdd", "a", 2, "2p00"), ("a", "vss", 1, "1p00")))
+    assert high["a"] == pytest.approx(1 / 3, abs=1e-12)
+    assert low["a"] == pytest.approx(2 / 3, abs=1e-12)
+    assert wide["a"] == pytest.approx(0.5, abs=1e-12)
+
+
+@pytest.mark.parametrize("netlist", [
+    "",
+    string_netlist(("vdd", "a", 4, "5p73"), ("a", "vss", 4, "5p73"), cell="other"),
+    string_netlist(("vdd", "a", 4, "5p73"), ("a", "b", 4, "5p73")),
+    string_netlist(("vdd", "a", 4, "5p73"), ("a", "vss", 4, "5p73"), ("c", "d", 4, "5p73")),
+    string_netlist(("vdd", "a", 4, "5p73"), ("a", "vss", "x", "5p73")),
+    string_netlist(("vdd", "a", 4, "5p73"), ("a", "vss", 4, "wide")),
+], ids=["empty", "no ladder", "no vss", "floating pair", "garbled length", "garbled width"])
+def test_string_levels_bad_netlist_raises(netlist):
+    with pytest.raises(MeasurementError):
+        string_levels(netlist)
+
+
+# run cost
+
+RUSAGE = """Total iterations = 12680
+Transient iterations = 12680
+Circuit Equations = 37670
+Transient timepoints = 3018
+Accepted timepoints = 3001
+Total analysis time (seconds) = 400.1
+"""
+
+
+def test_run_cost_reads_points_and_iterations():
+    assert run_cost("No. of Data Rows : 3001\n" + RUSAGE) == (3018, 12680)
+
+
+@pytest.mark.parametrize("log", [
+    "",
+    RUSAGE.replace("Transient timepoints = 3018", ""),
+    RUSAGE.replace("Transient iterations = 12680", "Transient iterations = many"),
+], ids=["empty", "no points", "garbled iterations"])
+def test_run_cost_missing_report_raises(log):
+    with pytest.raises(MeasurementError):
+        run_cost(log)

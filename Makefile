@@ -45,15 +45,17 @@ trace: setup cells model
 margin: setup cells model
 	$(PYTHON) benches/model.py --corner tt --margin doc/margin_scan.png
 
-lane: setup cells rtl
+lane: setup cells rtl model
 	$(PYTHON) benches/lane.py --corner tt --plot doc/eye_typical.png
 
 budget: setup
 	$(PYTHON) scripts/budget.py
 
+# A lane run holds 4.8 GB and a driver, model or calibration run up to 2.2 GB,
+# so six runs at once keep three lanes and three more inside 24 GB.
 test: setup cells rtl model
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/lane.toml
+	signoff run -j 6 signoff/lane.toml
 
 clean:
 	rm -rf build/cells build/rtl build/model build/run build/signoff

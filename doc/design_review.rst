@@ -23,32 +23,32 @@ Severity says what the fault would have done if left in: *blocks* means a row of
      - De-emphasis held as a leg count drifts when calibration moves N. Twelve post legs give 6.02 dB at N = 48 but 4.86 dB at N = 56, and at N = 40 a step of 13 legs is 1.16 dB.
      - blocks de-emphasis and eye rows
      - DEEMPHASIS holds a fraction k/64, the tap map recomputes d = round(kN/64) at every code step on the word boundary, and d is capped so that N − 2d ≥ 18.
-     - Driver bench over the whole code range, and a logic bench case where N moves under a fixed k. Both come with the driver corners and the logic.
+     - Driver bench over every (N, d) that the tap map allows for N from 40 to 60, rows ``deemphasis_range`` and ``deemphasis_step`` at every corner. Logic bench case ``code_moves_fixed_fraction``, and the model's assertion that N − 2d ≥ 18 in every drift run.
    * - R3
      - The sampler trim could not reach 12 mV. A noiseless transient flips between adjacent 12.5 mV codes, so up to 12.5 mV is left, and the idle driver is not a zero input either.
      - blocks ``sampler_offset``
      - Trim with the sense mux on the ladder middle, which is an exact zero, one tap at a time in half steps, keeping the code at the flip.
-     - Sampler bench with 24 mismatch samples, and a logic bench trim case. Both come with the sampler trim.
+     - Sampler bench with 24 mismatch samples (row ``sampler_offset``, listed until it runs in CI), and logic bench case ``sampler_trim``.
    * - R4
      - The ladder span was smaller than the pad eye. The inner differential pad eye is ±450 mV at 6 dB against ±400 mV, and 6-bit codes reach 64 of 65 taps.
      - blocks the voltage scan
      - Scan one pad at a time against the ladder middle (inner eye about ±225 mV), 7-bit tap codes, and a clipped flag.
-     - Ladder bench step and span at every corner (rows ``ladder_step`` and ``ladder_span``). The scan case on the model comes with the logic.
+     - Ladder bench step and span at every corner (rows ``ladder_step`` and ``ladder_span``). Logic bench cases ``scan_pad_p`` and ``scan_clipped``.
    * - R5
      - Phase steps made runt clocks and moved the decimated bit, so the checker lost lock.
      - blocks the phase scan
      - Glitch-free phase mux that changes while gated low, one step at a time. The divide-by-8 restarts from the word clock after each step and the next two words are discarded.
-     - Phase mux bench through all 16 codes (no runt) and decimator bench. The scan during traffic comes with the logic.
+     - Phase mux bench through all 16 codes (no runt) and decimator bench. Logic bench case ``scan_in_traffic``, with the checker at zero errors.
    * - R6
      - A 1:16 replica cannot be built from the leg's device, and a stacked one mistracks by 4 to 8%.
      - blocks ``zout_calibrated``, ``drift_zout``
      - The poly resistor carries at least 80% of each leg. The replica is stacked or lengthened with S of 8 to 16, and the error stack is budgeted at ±6.7%. Our replica has S = 16, each unit one narrow transistor and the leg's resistor lengthened to sixteen times its resistance, because a stack of sixteen made the lane too slow to simulate.
-     - Replica code search against the driver bench at typical, both in the clean-clone sign-off run: the replica finds 50 pull-up and 48 pull-down units, where the driver bench needs 48.8 and 48.0 legs for 50 ohm. The array-to-replica ratio at every corner and temperature comes with the calibration bench.
+     - Calibration bench at every corner at -40 and 125 C: the array-to-replica ratio is 16.12 to 16.43 for the pull-up and 15.56 to 16.18 for the pull-down, and rows ``zout_calibrated`` and ``zout_calibrated_mismatch`` hold. Model bench rows ``drift_zout``.
    * - R7
      - Background calibration had no guard against a failure in traffic. An open precision resistor walks the pull-up to nothing in 12 µs while STATUS still says done.
      - degrades to a dead link
      - Background moves stay within 16 units of the bring-up code, and reaching that window, code 0 or 64, or 16 steps one way freezes the codes and flags STATUS.
-     - Logic bench cases for calibration that cannot succeed, at bring-up and in traffic. They come with the logic.
+     - Logic bench cases ``open_resistor_at_bringup``, ``resistor_lost_in_traffic`` and ``register_override``.
    * - R8
      - Replica energy doubles if both branches conduct.
      - minor
@@ -63,9 +63,74 @@ Severity says what the fault would have done if left in: *blocks* means a row of
      - The calibration comparator's offset is untrimmed and no row includes it. A 20 mV offset at 1.71 V moves the pull-up by 4.7%, and with a full unit of dither (2.5% at N = 40) the stack reaches 11.5%, outside 45 to 55 ohm. The ``zout_calibrated`` row has no mismatch samples, so it would pass anyway.
      - blocks ``zout_calibrated``
      - The calibration comparator is nulled at bring-up with both inputs on VDD/2, as the sampler is trimmed, and the calibration bench also runs with fixed-seed mismatch, holding its worst impedance to 45 to 55 ohm.
-     - Not built yet. The rule stands in the calibration's description, and the case is on the pending list until the calibration bench exists.
+     - Calibration bench rows ``zout_calibrated`` and ``zout_calibrated_mismatch``, and logic bench case ``comparator_null``. The null leaves up to 5.3 mV at ss and -40 C, over the plan's 3 mV (listed).
    * - C2
      - The threshold step and span followed the absolute resistance of the ladder, since a bench current flowed through res_high_po segments. With 15% low resistance a step is 10.6 mV, and a 225 mV level reads as 265 mV.
      - degrades the voltage scan
      - The string is fed from VDD to VSS through end segments of the same unit, so every tap is a fixed ratio of VDD and the middle sits at VDD/2 by symmetry. It is sized for 12.43 mV steps at 1.89 V, with 73 taps for ±405 mV at 1.71 V. The bench reference current is no longer needed by the ladder.
      - Ladder bench rows ``ladder_step`` and ``ladder_span`` at every corner, with the resistor corners.
+
+Second round
+------------
+
+The first transistor lane was then read as a design review, with its far-end bits, eye and energy measured again by code written apart from ours and the de-emphasis budget recomputed from the channel's AC response. Its findings changed the plan as below. The runs named here are ``signoff sim`` runs of one bench at one corner, made while the blocks were built, unless the row names the clean-clone sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R10
+     - The scan sampler answered 1 throughout the lane, 32 of 69 decisions wrong at tt. The lane starts from zero and the ladder's hold capacitors settle in hundreds of nanoseconds through the string, so the ladder sat at 0.1 to 0.3 V during the 98 ns run.
+     - blocks ``scan_sampler_errors``
+     - The lane starts every node of the ladder's string at its own level, solved from the ladder's netlist as a fraction of VDD, and the hold nodes, references and middle at VDD/2, as they are long before bring-up reaches the scan.
+     - Lane row ``scan_sampler_errors`` at every corner. On the first lane's blocks, by hand at tt: 0 of 69 wrong, ladder middle at 0.934 V during the scan.
+   * - R11
+     - The scan threshold was compressed away from code 0. With the reference split about the middle, the two pairs balanced at common modes half a threshold apart, and the flip came at 0.81 of the ladder threshold at 100 mV and 0.70 at 200 mV.
+     - degrades the voltage scan
+     - One-sided reference. The signal pair sees the pad against the ladder middle and the reference pair one tap against the same middle, in both samplers.
+     - StrongARM bench: thresholds within 1.1 mV of 100 and 200 mV (either sign) at every corner. Project row ``scan_threshold``: 0.19 half steps at tt, 0.56 at ss (open, listed), void at ff (listed).
+   * - R12
+     - The circuits took 0.16 UI of the far-end eye width at ss against 0.026 UI. The post tap was 18 to 26 ps late through a per-leg inverter, P and N were skewed 10 to 12 ps, and the serializer's crossings spread 30 ps at ss.
+     - blocks ``eye_width`` after extraction
+     - The post inversion comes from the post serializer's complement, with the leg's two tap gates driven by matched in-leg select inverters. The 4:2 stage's clock pair comes from a one-stage splitter, so its outputs settle well before the last stage shows them.
+     - Driver bench row ``tap_delay``: 0.22, 0.28 and 0.19 ps at tt, ss and ff. Serializer bench row ``serializer_jitter``: 3.7, 6.1 and 2.7 ps. The lane's eye width at ss against the 0.70 UI goal is in the README.
+   * - R13
+     - The lane cost 72 to 79 CPU minutes a corner for 128 bits, and the block benches 165 CPU minutes more, so CI would not fit a 2-core machine.
+     - blocks every landing
+     - The lane is a plain deck with idle phases held and a 10 ps step cap, the largest that keeps the channel's 20 ps sections (a 40 ps cap moved the eye by 21 mV and 0.04 UI). The phase mux and decimator benches let the solver choose its step and time edges with ``meas`` instead of loops over time points.
+     - Lane CPU time at tt and CI time in the README. Decimator bench 20.3 to 2.3 CPU minutes at tt, phase mux 24 to 5.5 to 6.9 a corner, channel 2.4 to 1.5. The lane's 30-minute target is not met yet (listed).
+   * - R14
+     - The pull-down needed 39.9 legs for 50 ohm at ff, under the window of 40 to 60.
+     - minor
+     - The leg's poly resistor went from 8.0 to 8.15 um (unit up about 1.4%), and the replica's units from 146.1 to 148.5 um, so the replica still tracks.
+     - Legs bench rows ``legs_50_up`` and ``legs_50_down`` at -40 and 125 C at every corner: 40.50 to 59.20 legs.
+   * - R15
+     - With the post inversion taken from the serializer's complement, each side's tap delay is 1 UI plus or minus the q to q_b skew, 5 to 12 ps then.
+     - blocks ``eye_width`` if left
+     - Two matched last-stage muxes, one fed the true and one the inverted 500 MHz data, with a weak cross-coupled pair between q and q_b.
+     - Serializer bench row ``serializer_skew``: 1.33, 2.43 and 1.58 ps at tt, ss and ff.
+   * - R16
+     - The pull-down calibration carries the pull-up's dither, so 0.8% of mismatch between the two pull-up replicas reaches 55.05 ohm, and a 6.25 mV comparator null alone costs 1.3%.
+     - degrades ``zout_calibrated``
+     - The comparator's reference pair takes a tap of a small ratio string about VDD/2 through a 6-bit trim of about VDD/1000 a step (1.62 to 1.89 mV), and ``cal_null`` puts both signal inputs on VDD/2 at bring-up.
+     - Calibration bench rows ``zout_calibrated`` (48.8 to 53.6 ohm at every corner at -40 and 125 C) and ``zout_calibrated_mismatch`` (48.2 to 52.3 ohm over 12 samples at both temperatures). No pull-down came within 1% of a limit, so it is still balanced against the pull-up replica.
+   * - R17
+     - An NMOS-input sampler is blind below the middle. At ss the lower inner pad level leaves the compared devices a seventh of the middle devices' transconductance.
+     - degrades the voltage scan
+     - A PMOS-input sampler (lvt inputs) takes the thresholds below the middle, each sampler trimmed at its own zero, and only the selected one is clocked.
+     - StrongARM bench row ``comparator_errors_1g_pmos`` (8 of 24 wrong at ss, open, listed) and the sampler bench with mismatch (listed).
+   * - R18
+     - The tap range did not cover the span plus the trim. 65 taps reached only +-181 mV, and a +34 mV trim made a 381 mV level read as clipped.
+     - degrades the voltage scan
+     - One 8-bit tap mux over 157 taps in half steps, saturating at tap 156. The logic raises the clipped flag on the tap index and never wraps it.
+     - Ladder bench rows ``ladder_step`` and ``ladder_span`` at every corner (405 mV at ss, 439 mV with the trim range). Logic bench case ``scan_clipped``.
+   * - R19
+     - A scan of ``pad_n`` inverts every bit for the checker, so every PRBS check and the latency search fail.
+     - degrades, blocks the ``pad_n`` scan
+     - The logic inverts ``pad_n`` decisions on entry and freezes the checker unless the sampler is on ``pad_p`` at the eye centre.
+     - Logic bench case ``scan_pad_n``.

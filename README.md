@@ -3,17 +3,18 @@
 Corsift is a 2 Gb/s NRZ transmitter slice for SKY130 at 1.8 V, designed at transistor level on the open kit. It takes a 16-bit word at 125 MHz, serialises it with half-rate CMOS muxes and drives a host board trace through a segmented source-series-terminated (SST) driver with one post-cursor tap. Its pull-up and pull-down impedance is calibrated against a scaled replica and a precision resistor, and a StrongARM sampler on its own pad, with a threshold ladder and a phase mux, lets the logic scan the pad's voltage and phase margins.
 
 ```
- word[15:0] 125 MHz -> 16:8 and PRBS (RTL, 250 MHz) -+- main[7:0] -> serializer 8:1 -> d_main, d_main_b -+
-                                                      +- post[7:0] -> serializer 8:1 -> d_post, d_post_b -+
- bench clocks -> clocking (clock_buffer) -> both serializers                                            |
-                        up[63:0] down[63:0] tap[63:0] -> driver_side P, driver_side N <----------------+
-                                                           | pad_p, pad_n (esd_pad, 200 fF each)
-                                 channel: coupled RLGC ladder, trace and connector, 14.25 dB at 1 GHz
-                                 far end: 200 fF each side, 100 ohm differential, centre-tapped
- pad_p -> sense_mux -> strongarm (scan sampler) <- ladder (ratio string, 73 taps)
-                          ^ phase_mux <- sixteen bench phases
-                          +-> decimator -> word clock
- replica (pull-up and pull-down, 1:16) vs bench precision resistor -> strongarm at 125 MHz
+ word[15:0] 125 MHz -> logic (RTL): PRBS, 16:8 at 250 MHz -+- main[7:0] -> serializer 8:1 -> q, q_b --+
+                                                           +- post[7:0] -> serializer 8:1 -> q, q_b --+
+ bench clocks -> clocking (clock_buffer) -> both serializers                                         |
+   side P: main q, post q_b    side N: main q_b, post q                                               |
+             up[63:0] down[63:0] tap[63:0] (logic) -> driver_side P, driver_side N <-----------------+
+                                                      | pad_p, pad_n (esd_pad, 200 fF each)
+                           channel: coupled RLGC ladder, trace and connector, 14.25 dB at 1 GHz
+                           far end: 200 fF each side, 100 ohm differential, centre-tapped
+ pad_p, pad_n -> sense_mux -> scan_sampler (NMOS- and PMOS-input StrongARMs) <- ladder (157 taps, one 8-bit mux)
+                                 ^ phase_mux <- sixteen bench phases
+                                 +-> decimator -> scan_bit (word clock) -> logic: scan, PRBS checker
+ replica (1:16) vs bench precision resistor -> cal_comparator (trim, null, StrongARM) -> cal_above -> logic
 ```
 
 ## Results
@@ -48,59 +49,97 @@ The scan sampler works in its own benches, but in the lane its reference ladder 
 
 ## Blocks
 
-Leaf cells are xschem schematics in `cells/`, with the reason for each size beside the device, junction areas and estimated wire loads. The levels above them are hand-written SPICE in `spice/`.
+Leaf cells are xschem schematics in `cells/`, drawn with wires and with the reason for each size beside the device, junction areas and estimated wire loads. The levels above them are hand-written SPICE in `spice/`.
 
 | Block | Form | Ports | Function |
 |---|---|---|---|
 | `mux2_latch` | xschem | d0 d1 clk clk_b q vdd vss | 2:1 mux whose late input is held by a latch |
 | `clock_buffer` | xschem | in out out_b vdd vss | complementary clock driver with balanced edges |
+| `splitter` | xschem | in out out_b vdd vss | true and complement one stage from the input, for the 500 MHz pair and the last-stage data |
+| `cross_pair` | xschem | a b vdd vss | weak cross-coupled inverters that hold q and q_b together |
 | `clocking` | SPICE | clk250_in clk500_in clk1g_in clk1g_b_in clk250 clk500 clk1g clk1g_b vdd vss | clock buffers shared by both serializers |
-| `serializer` | SPICE | d[7:0] clk250 clk500 clk1g clk1g_b q q_b vdd vss | 8:4 at 250 MHz, 4:2 at 500 MHz, 2:1 at 1 GHz |
-| `driver_leg` | xschem | d_main d_post tap up down pad vdd vss | one SST unit with its own pull-up and pull-down enables |
+| `serializer` | SPICE | d[7:0] clk250 clk500 clk1g clk1g_b q q_b vdd vss | 8:4 at 250 MHz, 4:2 at 500 MHz, two matched 2:1 muxes at 1 GHz for q and q_b |
+| `driver_leg` | xschem | d_main d_post tap up down pad vdd vss | one SST unit with its own pull-up and pull-down enables; d_post arrives inverted |
 | `predriver` | xschem | in out vdd vss | one node of the fan-out tree to the legs |
 | `driver_side` | SPICE | d_main d_post tap[63:0] up[63:0] down[63:0] pad vdd vss | 64 legs, fan-out, pad wiring, pad and ESD |
 | `esd_pad` | xschem | pad vdd vss | kit diodes and pad plate, 200 fF |
 | `replica` | SPICE | up[63:0] down[63:0] rzq sel x half vdd vss | 1:16 pull-up and pull-down units, VDD/2 divider |
-| `strongarm` | xschem | inp inn refp refn clk outp outn vdd vss | four-input StrongARM with SR latch |
+| `cal_trim` | xschem | x half cal_null cal_trim[5:0] inp inn refp refn vdd vss | null switch and reference trim of the calibration comparator, about VDD/1000 a step |
+| `cal_comparator` | SPICE | x half cal_null cal_trim[5:0] clk outp outn vdd vss | trim, null switch and StrongARM on the replica's node |
+| `strongarm` | xschem | inp inn refp refn clk outp outn vdd vss | four-input NMOS-input StrongARM with SR latch |
+| `strongarm_pmos` | xschem | inp inn refp refn clk_b outp outn vdd vss | four-input PMOS-input StrongARM (lvt inputs) with NAND latch |
+| `scan_sampler` | SPICE | sig mid ref clk lower out vdd vss | both samplers on one-sided references, only the selected one clocked |
 | `sense_mux` | xschem | pad_p pad_n mid sel[1:0] out vdd vss | one pad, or the ladder middle for the trim, onto the sampler |
-| `ladder` | xschem | tap_p[6:0] tap_n[6:0] ref_p ref_n mid vdd vss | ratio string of 304 res_high_po units, 73 taps, two tap muxes |
+| `ladder` | xschem | tap[7:0] ref mid center vdd vss | ratio string of 304 res_high_po units, 157 taps in half steps, one 8-bit mux, held tap and middle |
 | `phase_mux` | xschem | ph[15:0] sel[3:0] gate clk_s vdd vss | glitch-free choice of one of sixteen phases |
 | `decimator` | xschem | d clk_s clk_word restart q vdd vss | keeps every eighth decision for the word clock |
 | `channel` | SPICE | in_p in_n out_p out_n | host trace and connector, our own RLGC model |
 
-The serializer has a complementary output `q_b`, so that side N of the driver gets its data with balanced edges. The ladder no longer carries a bench reference current. It is a string from VDD to VSS, so its threshold step is a fixed ratio of the supply at every process corner (see `doc/design_review.rst`, case C2).
+The post tap's inversion comes from the post serializer's complementary output, so main and post reach the pad through the same gates. Side P takes the main serializer's `q` and the post serializer's `q_b`, side N the main `q_b` and the post `q`. Each side's tap delay then carries the skew between `q` and `q_b`, which the matched last-stage pair and the cross-coupled tie hold under 3 ps.
 
-The logic in `rtl/` is synthesisable SystemVerilog: the PRBS7 and PRBS31 generators and the 16:8 stage. In the lane it runs in Icarus through ngspice's `d_cosim`, and its bytes reach the serializers through kit inverters with real edges.
+The scan sampler compares the sensed pad with the ladder middle on its signal pair and one ladder tap with the same middle on its reference pair, so at the flip both pairs carry the same two voltages and the threshold is the tap's offset from the middle. Thresholds below the middle are taken by the PMOS-input sampler, which keeps its gain there. The ladder is a string from VDD to VSS, so every tap is a fixed fraction of the supply at every process corner (see `doc/design_review.rst`, cases C2 and R18).
+
+## Logic
+
+The logic in `rtl/` is synthesisable SystemVerilog, one module a file, under the top `corsift_logic`. It holds the PRBS7 and PRBS31 generators, the 16:8 stage, the bring-up sequencer (reset, comparator null, pull-up and pull-down calibration, sampler trim, traffic, each step with its own time-out and a failed state with a status code), the impedance calibration with its background loop and guards, the tap map, the scan controller and the self-synchronising PRBS checker on the decimated scan stream. Registers sit on a 16-bit bus in the word-clock domain; the map is the table at the head of `rtl/lane_pkg.sv`.
+
+| Register | Address | Contents |
+|---|---|---|
+| CONTROL | 0 | enable, data source (PRBS7, PRBS31, word), background calibration, scan start, scan pad |
+| STATUS | 1 | step, failed step, time-out, calibration done and frozen, loop stopped by a code write, checker locked, scan busy and done |
+| DEEMPHASIS | 2 | post-tap fraction k in 64ths |
+| CODE_UP, CODE_DOWN | 3, 4 | calibration codes; a write stops the background loop |
+| TRIM | 5 | trims of the two samplers, signed half steps |
+| SCAN_WINDOW, SCAN_DWELL | 6, 7 | phase and threshold limits, decisions per point |
+| SCAN_RESULT | 8 | eye height in codes, width in phase codes, centre offset, clipped flag |
+| PRBS_ERRORS | 9 | saturating error count |
+| TIMEOUT | 10 | time-out of each bring-up step in words |
+| COMPARATOR_TRIM | 11 | calibration comparator trim, signed |
+| SCAN_CENTRE | 12 | centre phase and the bit compared there |
+
+In the background the calibration alternates the two replica branches every word and moves a code by one unit only when at least 12 of 16 decisions agree, and only at a word boundary. Moves stay within 16 units of the bring-up code, and reaching that window, code 0 or 64, or 16 steps one way freezes the codes and raises a STATUS flag. The tap map sets d = round(kN/64) legs on the post tap, capped so that N - 2d stays at least 18, again at every code step on the same word boundary.
+
+The transistor lane co-simulates the generator and 16:8 stage (`rtl/lane_logic.sv`) in Icarus through ngspice's `d_cosim`, and its bytes reach the serializers through kit inverters with real edges. The whole logic runs on the real-number model in Verilator for the logic bench and the drift ramp.
+
+## Model
+
+The real-number model in `model/` is SystemVerilog with assertions, built with Verilator. Each side is a Thevenin source whose pull-up and pull-down conductances follow the codes, temperature and supply, the replica carries its measured ratio to the array, the comparator and samplers their offsets and noise, and the channel is a pulse response at 1/16 UI from a transient of the transistor driver sides, pads and channel. The `model` bench (`benches/model.py`) measures those parameters at its corner through the corner's header and netlist, brings the logic up on the model, runs the drift ramp from 25 C and 1.8 V to 125 C and 1.71 V over 2^20 PRBS31 bits with the background loop on, and estimates jitter generation through the 1.2 MHz high-pass. `model/README.md` gives the equations and what each figure means. The training trace is in `doc/training_trace.png` (`make trace`) and a margin scan of `pad_p` on the model in `doc/margin_scan.png` (`make margin`).
+
+Jitter generation is taken at the pads into the far-end load alone, with the post tap off, and assumes 2 ps rms of clock random jitter, 20 mVpp of supply ripple at 0.5 ps/mV, 5 ps of duty-cycle distortion and 5 ps of serializer data-dependent jitter. With the post tap on, the pad's four levels shift the crossings of edges from the de-emphasized level, and that figure is printed too and listed as not met at ss.
 
 ## Calibration
 
-The pull-up replica is balanced against the 800 ohm bench precision resistor (50 ohm times the scale of 16) at VDD/2, then the pull-down replica against a second pull-up replica carrying the found code, as in the DDR ZQ scheme. Only the branch being compared conducts. One StrongARM at 125 MHz compares the selected replica node with VDD/2 from a kit divider.
+The pull-up replica is balanced against the 800 ohm bench precision resistor (50 ohm times the scale of 16) at VDD/2, then the pull-down replica against a second pull-up replica carrying the found code, as in the DDR ZQ scheme. Only the branch being compared conducts. The calibration comparator (`cal_comparator`) compares the selected replica node with VDD/2 from a kit divider at 125 MHz.
 
-The calibration comparator's own offset is not small enough to leave untrimmed: 20 mV at 1.71 V moves the pull-up by 4.7%. So the comparator is nulled at bring-up with both inputs on VDD/2, in the same way as the scan sampler is trimmed, and the calibration bench runs with fixed-seed mismatch and holds its worst impedance to 45 to 55 ohm. Neither the null nor that bench is built yet, and both stand on the pending list. Until the logic lands, the lane takes its codes from a search on the transistor replica at its corner (`benches/replica_codes.py`).
+The comparator's own offset is nulled at bring-up. `cal_null` puts both signal inputs on VDD/2, and the logic steps the 6-bit trim, which moves the reference pair by a tap of a small ratio string about VDD/2 (1.62 to 1.89 mV a step), until the decision flips. The calibration bench (`benches/calibration.py`) runs the null and both searches on transistors as the logic does, one short transient a decision, at -40 and 125 C at every corner and with 12 fixed-seed mismatch samples, and then measures one driver side's impedance at the found codes.
 
 ## Lane bench
 
-`benches/lane.py` builds the whole transistor lane deck at a corner, finds the calibration codes on the transistor replica, and runs PRBS7 through serializers, drivers, pads and channel to the far end. After a three-word preamble it compares 128 far-end bits with the PRBS7 sequence, steps the pull-up and pull-down codes by one unit at a word boundary part-way through, and prints the far-end eye, the energy per bit of the slice supply, and the decisions of the scan sampler on `pad_p` at threshold code 0. Bench clocks and data are shaped by kit inverters on a supply of their own, so the slice supply carries only the slice's current.
+`benches/lane.sp` is the lane deck. `benches/lane.py` trains the logic on the model at the corner's own temperature and supply (`benches/model.py`), writes the corner, the codes that the logic found and the ladder's starting levels into the run folder, runs the deck and measures it. PRBS7 goes through serializers, drivers, pads and channel to the far end. After a three-word preamble the bench compares 128 far-end bits with the sequence, and steps the code that the logic's background loop would move next by one unit at a word boundary part-way through. It prints the far-end eye, the energy per bit of the slice supply, the decisions of the scan sampler on `pad_p` at threshold code 0, and the model's eye error against the transistors. Bench clocks and data are shaped by kit inverters on a supply of their own, so the slice supply carries only the slice's current.
 
-Under sign-off the bench reads `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. Run by hand it builds its own typical header.
+The lane starts from zero with its supplies ramping, since it finds no operating point, and the ladder's string and hold nodes start at their settled levels. Its step is capped at 10 ps, the largest that keeps the channel's 20 ps sections. Under sign-off the bench reads `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`; run by hand it builds its own typical header.
 
 ## Building and testing
 
-Required tools, all on the machine image: ngspice 45 with the Icarus shim, xschem, Icarus Verilog 13, Python 3 with venv, and `signoff`, the project's sign-off command. The kit is read from `$PDK_ROOT/sky130A`.
+Required tools, all on the machine image: ngspice 45 with the Icarus shim, xschem, Icarus Verilog 13, Verilator 5, Python 3 with venv, and `signoff`, the project's sign-off command. The kit is read from `$PDK_ROOT/sky130A`.
 
 | Command | What it does |
 |---|---|
 | `make setup` | Python venv in `build/venv` with numpy, matplotlib and pytest |
 | `make cells` | xschem netlists of the leaf cells into `build/cells` |
-| `make rtl` | the logic, compiled for co-simulation |
+| `make rtl` | the logic, compiled for co-simulation and for the reset test |
+| `make model` | the real-number model in Verilator, on its own and with the logic |
 | `make lane` | the typical lane, and its far-end eye plot in `doc/eye_typical.png` |
+| `make trace` | the model's training trace at typical, `doc/training_trace.png` |
+| `make margin` | the model's margin scan of `pad_p` at typical, `doc/margin_scan.png` |
 | `make budget` | the numpy de-emphasis and eye budget on the project channel |
-| `make test` | the unit tests, then `signoff run signoff/lane.toml` |
+| `make test` | the unit tests, then `signoff run -j 6 signoff/lane.toml` |
 
-`make test` is the test command, and `.ci/run` installs what it needs and runs it on a clean clone. `scripts/ngsim DECK` runs a block bench by hand at typical.
+`make test` is the test command, and `.ci/run` installs what it needs and runs it on a clean clone. The sign-off runs six simulations at once, because a lane holds 4.8 GB and three of them beside three driver-sized runs fill the machine's 24 GB. `scripts/ngsim DECK` runs a block bench by hand at typical.
 
 ## Documents
 
-- `doc/design_review.rst`: findings of the plan's review, with the case, fix and covering test of each.
+- `doc/design_review.rst`: findings of the plan's reviews, with the case, fix and covering test of each.
 - `doc/failures.md`: design failures met so far, with cause and fix.
 - `doc/budget.md`: the de-emphasis choice and the eye budget on our channel.
+- `model/README.md`: the model's equations, ports and figures.

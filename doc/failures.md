@@ -10,9 +10,9 @@ The first co-simulation deck compared vectors with `>` in its control section, w
 
 With the hold capacitors straight on `ref_p`, `ref_n` and `mid`, the StrongARM's kickback charged them by different amounts, because the reference pair and the signal pair see different source impedances. A scan offset of −47.5 mV trimmed only to −13.5 mV. Each capacitor now sits behind an always-on switch of the same size as the sense mux's pad switch, so all three sampler inputs see matched impedances, and the residual after trim is −1.6 mV at typical (ladder and sense mux benches, no mismatch).
 
-## Scan threshold is compressed away from code 0 (open)
+## Scan threshold was compressed away from code 0
 
-The signal pair of the sampler balances at a common mode half a threshold away from the reference pair's, so the two pairs' transconductances differ. The measured flip point is 0.81 of the ladder threshold at 100 mV and 0.70 at 200 mV (StrongARM bench at typical, clean-clone sign-off run, after the regeneration pair was resized). A wider tail or shorter input devices moved this by a few percent only. The fix is still open: either the reference pair follows the signal pair's common mode (one tap held at the middle, the other moving), which halves the span, or the model carries the measured curve. The lane's scan figure is taken at code 0, where the compression does not act.
+The signal pair of the sampler balanced at a common mode half a threshold away from the reference pair's, so the two pairs' transconductances differed, and the flip came at 0.81 of the ladder threshold at 100 mV and 0.70 at 200 mV (StrongARM bench at typical). A wider tail or shorter input devices moved this by a few percent only. The reference is now one-sided: the reference pair sees one ladder tap against the same middle as the pad, so both pairs carry the same two voltages at the flip. The StrongARM bench now gives 100.95 and 200.93 mV at 100 and 200 mV at typical.
 
 ## A supply node named vdd lost its supply on long instance lines
 
@@ -51,6 +51,82 @@ The first transistor lane compared 128 far-end bits from a fixed time, and at ty
 
 With phase code 8 the sampler's clock rose 0.45 UI from the middle of a pad bit at typical, and 39 of 69 decisions were wrong. Code 4 puts the edge within 0.2 UI of the middle at all three corners, found from the pad waveforms of the first runs. Finding the code is the scan controller's work once the logic lands.
 
-## The scan sampler's output stays high in the lane (open)
+## The scan sampler's output stayed high in the lane
 
-In the lane, at all three corners, the scan sampler on `pad_p` answered 1 at every decision, so about half of its decisions disagree with the bits sent (32 of 69 at typical in the clean-clone sign-off run). The sense mux, ladder and StrongARM alone, with a ±250 mV PRBS7 source on the pad and the ladder started from its operating point, decided all 34 decisions right at typical. A 22 ns cut of the typical lane with the eye-monitor nodes saved showed the cause. The lane starts from zero with its supplies ramping (it finds no operating point), and the ladder's 1 pF hold capacitors charge through the string's 23 kohm with about 200 ns of settling. In the 98 ns run the ladder middle and both taps sit at 0.1 to 0.3 V, below every level of `pad_p` (0.3 to 1.2 V). On a chip the ladder settles long before bring-up reaches the sampler trim and the scan. The fix is to start the ladder's hold nodes at their settled levels in the lane, and it is not made yet.
+In the first lane, at all three corners, the scan sampler on `pad_p` answered 1 at every decision, so 32 of 69 decisions disagreed with the bits sent at typical. The lane starts from zero with its supplies ramping (it finds no operating point), and the ladder's hold capacitors charge through the string with hundreds of nanoseconds of settling, so during the 98 ns run the ladder middle and taps sat at 0.1 to 0.3 V, below every level of `pad_p`. The string's own capacitance, about 4 fF a node, is comparable, so the string needs starting levels too. The lane now starts every string node at its level, solved from the ladder's netlist as a fraction of VDD, and the hold nodes, references and middle at VDD/2. On the first lane's blocks this gave 0 of 69 wrong at typical, with the ladder middle at 0.934 V during the scan (lane run by hand).
+
+## The serializer's 4:2 outputs arrived just before the last stage used them
+
+The 500 MHz clock went through two three-stage clock buffers and the 1 GHz clock through one, so at the slow corner `even` changed only 65 ps before the clk1g falling edge that shows it. The last mux's edges then moved with the data, and q's crossings spread 15 to 30 ps about the bit grid at ss. The local 500 MHz pair now comes from a one-stage splitter, and the spread is 6.1 ps at ss (serializer bench).
+
+## Matched last-stage muxes still skewed q and q_b by 10 to 18 ps
+
+With a matched pair of last muxes, the skew at each transition is the mux's rise-minus-fall delay, which runs from -24 ps at ff to +20 ps at ss through its legs, and an output inverter took out only a quarter of it. A weak cross-coupled inverter pair on q and q_b, with the q driver's pfet at 3.8 um, holds the skew to 2.4 ps at every corner (serializer bench).
+
+## The serializer bench's first edge after a zero flush was an outlier
+
+With two zero bytes before the sequence, the first transition at ss sat 10 ps away from the rest, a history that no PRBS7 pattern has. The bench now sends the last two bytes of the period first.
+
+## The leg's two taps were unequal by 8 to 11 ps once the post inverter left
+
+With the post inversion moved to the serializer, the main gate's select devices were held one by the bench's stiff `tap` line and one by a small in-leg inverter, and the post gate the other way round, so the data edge kicked them differently (post rise 10.6 ps slower on side N at typical). Both select polarities now come from equal in-leg inverters, and the tap delay is within 0.3 ps of the main path's at every corner (driver bench).
+
+## DC operating points of the driver cycle at -40 C
+
+At -20 and -40 C, on the tt and ff models, an nfet_01v8 at L = 0.15 um and W of 0.84 um or more, fully on with no drain current, sends ngspice's DC Newton iteration into a cycle, and every operating point of a driver side fell back to gmin stepping, about 9 s a point. The driver benches therefore read settled levels from transients.
+
+## Scan decisions after a phase step still carried the old phase
+
+After a decimator restart, decisions still came from the old phase for the length of the sampler-to-logic pipeline, so the latency search lost most phase codes (logic bench on the model). The scan controller now discards 8 words after every restart or tap change.
+
+## Every phase code looked open
+
+With a clean pad edge, a phase between two bits still matched the word history at some other bit, and the eye width read 15 of 16 codes. The width now counts only phase codes that keep the same bit of the word (logic bench).
+
+## The checker's loss-of-lock sum wrapped
+
+The 5-bit window sum of the PRBS checker wrapped at 32, so a slip never dropped lock. A unit test of the checker found it, and the sum is now 6 bits.
+
+## Background votes went to the wrong branch
+
+Crediting each calibration decision to the branch driven one word earlier sent pull-down decisions to the pull-up, which walked 16 units and froze. The comparator's decision reaches the logic two words after its branch is selected, and the votes are now credited two words back (logic bench on the model).
+
+## The model's drift ramp first ran without de-emphasis
+
+The drift bench wrote DEEMPHASIS while the logic's reset synchroniser still held the register block, so k stayed 0, and the model counted 34,598 far-end PRBS31 errors in 1,056,784 bits at tt. The worst PRBS31 eye of this channel is closed without the post tap. The bench now waits four word clocks after reset before writing and prints DEEMPHASIS as read back.
+
+## The model's scan sampler took the wrong bit
+
+The first model anchored its scan sampler to its own word count, which starts at the first byte it takes. When that byte was the second of a word, phase codes 0 to 7 took bit 8 of the word instead of bit 0. The sampler now anchors to each word's first bit as the word clock marks it, and a test checks bit 0, bit 1 and the `pad_n` complement.
+
+## The lane pattern's framing found the second PRBS7 period
+
+On the model's 300 UI waveform, phases near the crossing missed the head of the first PRBS7 period and found it again 127 UI later, so the averaged start fell late and the eye read closed (65 of 128 errors). The model now keeps only finds within one UI of the earliest. The transistor lane's framing has the same form and is safe while its run ends before the second period.
+
+## Calibration decisions read early were not final near balance
+
+Read 1.2 ns after the 125 MHz clock, one mismatch sample's residual offset read 4.01 mV, and 1.27 mV when read at 3.5 ns. The calibration bench now reads each decision just before the clock falls, and counts decisions whose regeneration pair has not split or disagrees with the latch (none in any run since).
+
+## The comparator null does not carry over fully to the search (open)
+
+After the bring-up null, the comparator's trip in the search configuration is up to 5.3 mV away at ss and -40 C (calibration bench), against the plan's 3 mV, which is about 1.2% of impedance. Capacitance on the comparator's inputs moved it by under 0.3 mV, so the source impedances are not the cause. The cause is not found yet.
+
+## The PMOS-input sampler never evaluated
+
+With regular pfet_01v8 inputs of 4/0.5 um, the input threshold was 0.95 V against 0.85 V of gate drive at the ladder middle, so the drains stayed at ground, every decision read 0 and the trim ran past -12 codes (sampler bench at typical). The inputs are now pfet_01v8_lvt.
+
+## The sampler trim saw a different kickback from the scan
+
+The first one-sided version tied the sense mux's trim input to the sampler-side middle through a large switch, while the tap carried one gate, so during a decision `sig` sat 27 to 33 mV above `ref` and the NMOS sampler trimmed to code 3 with no mismatch. The sense mux now takes the middle from the ladder's centre capacitor through a switch equal to the pad switches, two dummy switches sit on `ref`, and the centre capacitor is three times the tap's. The NMOS sampler then trims to code 0 with 1.0 mV left.
+
+## The samplers are too slow at the slow corner (open)
+
+At 1.71 V and 125 C the sampler's input common mode dips about 90 mV at evaluation, and decisions near zero do not finish within the 0.5 ns half cycle. In the threshold scan this showed as a +6.7 mV offset at zero against -2 to -3.5 mV at the other codes. Doubling the NMOS sampler's tail brought the tracking error from 1.81 to 0.56 half steps, still over half a step, and the PMOS sampler's latch does not regenerate in time at all (8 of 24 wrong at 1 GHz in the StrongARM bench). A faster regeneration or a preamplifier is needed.
+
+## A 40 ps step cap moved the far-end eye
+
+To cut the lane's cost the step cap was raised from 5 to 40 ps, and the far-end eye read 302.6 mVppd and 0.734 UI instead of 323.3 and 0.691, with bits and energy unchanged. The channel's 20 ps sections need steps of 10 ps or less, since the trapezoidal rule smears their edges beyond that (the channel alone: 88.6 mV at 10 ps against 89.6 at 5 ps, 80.4 at 40 ps). The cap is now 10 ps.
+
+## Lanes ran out of memory beside other benches
+
+A lane run holds about 4.8 GB, about 1 MB for each kit transistor instance, and a run with two driver sides about 2.2 GB. With eight runs at once, three lanes and the driver and model runs passed the machine's 24 GB and the kernel killed lanes. The sign-off now runs six at once, with the lanes first and the heavy block runs last.

@@ -130,3 +130,7 @@ To cut the lane's cost the step cap was raised from 5 to 40 ps, and the far-end 
 ## Lanes ran out of memory beside other benches
 
 A lane run holds about 4.8 GB, about 1 MB for each kit transistor instance, and a run with two driver sides about 2.2 GB. With eight runs at once, three lanes and the driver and model runs passed the machine's 24 GB and the kernel killed lanes. The sign-off now runs six at once, with the lanes first and the heavy block runs last.
+
+## The lane compares the scan decisions with the bit before the one sampled (open)
+
+With the new sampler level in the lane, the scan figure read 31, 29 and 31 of 69 wrong at tt, ss and ff in the clean-clone sign-off run, while the same decisions match the PRBS7 bit one UI later with none wrong at any corner (the run's waveforms read again). The sampler level gates its clock through a NAND and an inverter, so its StrongARM samples well after `clk_s` rises, and at phase code 4, where `clk_s` already rises 0.17 to 0.42 UI after the middle of a pad bit, that puts the sampling instant into the next bit. The sampler itself decides correctly. The lane is to sample at the eye centre that the scan controller finds and to compare each decision with the bit at the sampler's own clock.

@@ -17,21 +17,42 @@ import replica_codes  # noqa: E402
 UNITS = replica_codes.UNITS
 RZQ_OHM = replica_codes.RZQ_OHM
 TRIM_BITS = 6
+TRIM_LOW, TRIM_HIGH = -(1 << (TRIM_BITS - 1)), (1 << (TRIM_BITS - 1)) - 1
 
-# the logic's start code for the pull-up search, the typical answer
-START_CODE = 48
+# the logic's start code for both searches (CODE_START in lane_pkg), and the
+# lowest and highest code a search decides at before it fails
+START_CODE = 32
+CODE_LOW, CODE_HIGH = 1, UNITS - 1
 
-# Pad levels about VDD/2 for the incremental impedance, and the bench current
-# into rzq that moves x by about +-10 mV for the residual offset.
+# pad levels about VDD/2 for the incremental impedance
 PAD_STEP = 0.025
-PROBE_AMPS = 25e-6
-PROBE_STEPS = 6
 
-# One decision: the 125 MHz clock reaches the sampler 0.3 ns in and falls at 4.1 ns.
-# The decision is read at 3.5 ns, from the latch and from the regeneration pair.
-DECISION = "tran 20p 3.5n 0 200p"
+# Probe current into rzq for the residual: bisection steps between the two
+# codes around the pull-up's flip, about 9 mV apart, so 4 steps leave a 0.6 mV bracket.
+PROBE_STEPS = 4
+
+# One decision: the 125 MHz clock rises at the start and reaches the sampler
+# 0.2 ns in, and the latch has settled by 1.0 ns at ss and -40 C, so the
+# decision is read at 1.4 ns.
+DECISION = "tran 20p 1.4n 0 200p"
+
+# Integration accuracy of the decision transients. With the default
+# truncation tolerance the StrongARM's trip moved by -1.7 mV in the null's
+# input configuration and +1.7 mV in the search's (ss, -40 C), an error of the
+# time step alone: trtol=1 and reltol=1e-4 both put it within 0.05 mV of zero
+# in either configuration, and trtol=3 within 0.15 mV. Bypass leaves the trip
+# unchanged and saves a third of the time, most of it on the replica's gates,
+# which do not move during a decision.
+DECISION_OPTIONS = "rshunt=1e12 klu noinit trtol=3 bypass=1"
+
+# At -40 C the operating point's direct Newton fails after its 100 iterations
+# and falls back to gmin stepping (65 more), so cold runs start in gmin
+# stepping. At 125 C the direct Newton converges in about 22.
+COLD_OPTIONS = "noopiter"
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+TROUBLE = re.compile(r"(?im)^.*\b(error|failed|aborted|timestep too small|interrupted|not available|no such file)\b.*$")
+SENTINEL = "@@calibration_batch_done"
 
 
 class BenchError(RuntimeError):
@@ -42,8 +63,8 @@ def trim_bits(code):
     """Signed 6-bit trim code as cal_trim bits, bit 0 first (two's complement)."""
     if isinstance(code, bool) or not isinstance(code, int):
         raise TypeError(f"trim code must be an integer, got {code!r}")
-    if not -(1 << (TRIM_BITS - 1)) <= code < 1 << (TRIM_BITS - 1):
-        raise ValueError(f"trim code {code} outside -32..31")
+    if not TRIM_LOW <= code <= TRIM_HIGH:
+        raise ValueError(f"trim code {code} outside {TRIM_LOW}..{TRIM_HIGH}")
     word = code & ((1 << TRIM_BITS) - 1)
     return [(word >> bit) & 1 for bit in range(TRIM_BITS)]
 
@@ -66,11 +87,12 @@ def read_figures(text, wanted):
 
 def check_log(text):
     """Raise on any ngspice error, failed measure or unfinished analysis."""
-    trouble = re.findall(r"(?im)^.*\b(error|failed|aborted|timestep too small|interrupted|not available|no such file)\b.*$", text)
+    trouble = TROUBLE.findall(text)
     if trouble:
-        raise BenchError("ngspice reported: " + trouble[0].strip())
+        raise BenchError("ngspice reported: " + TROUBLE.search(text).group(0).strip())
     if "No. of Data Rows" not in text:
         raise BenchError("ngspice finished no analysis")
+
 
 
 def impedance(levels, currents, pull):
@@ -99,6 +121,136 @@ def impedance(levels, currents, pull):
     return incremental
 
 
+# searches
+
+def find_edge(decide, low, high, guess):
+    """Lowest code in low..high + 1 from which decide() returns 1.
+
+    decide() must be 0 below one code and 1 from it on, as it is for the
+    replica, whose units only add conductance, and for the trim taps; high + 1
+    means it never turns within the range. The search starts at guess, widens
+    one, two, four codes in the direction the first decision points, and then
+    halves the bracket. A guess next to the edge costs two decisions.
+    """
+    if high < low:
+        raise ValueError("empty code range")
+    seen = {}
+
+    def ask(code):
+        if code not in seen:
+            seen[code] = bool(decide(code))
+        return seen[code]
+
+    below, above = low - 1, high + 1
+    code = min(max(int(guess), low), high)
+    upward = not ask(code)
+    if upward:
+        below = code
+    else:
+        above = code
+
+    # widen until the edge is bracketed
+    step = 1
+    while above - below > 1:
+        probe = below + step if upward else above - step
+        if upward and probe >= above or not upward and probe <= below:
+            break
+        if ask(probe):
+            above = probe
+            if upward:
+                break
+        else:
+            below = probe
+            if not upward:
+                break
+        step *= 2
+
+    # halve
+    while above - below > 1:
+        middle = (below + above) // 2
+        if ask(middle):
+            above = middle
+        else:
+            below = middle
+
+    return above, len(seen)
+
+
+def logic_code(edge, start, low, high, keep):
+    """Code that the logic's one-unit walk from start ends on, and whether it fails.
+
+    The walk moves up while the decision is 0 and down while it is 1, so it
+    turns for the first time at edge (going up) or at edge - 1 (going down).
+    The null keeps the code of that first reversal (keep = "reversal"). A search
+    goes on to its fourth reversal, which falls on the code before the first
+    reversal (keep = "before"). The walk fails where it reaches low or high
+    still on the side it started from.
+    """
+    if keep not in ("reversal", "before"):
+        raise ValueError(f"keep must be reversal or before, not {keep!r}")
+    if not low <= start <= high or not low <= edge <= high + 1:
+        raise ValueError("start or edge outside the code range")
+    if edge > start:
+        if edge > high:
+            return high, True
+        return (edge if keep == "reversal" else edge - 1), False
+    if edge <= low:
+        return low, True
+    return (edge - 1 if keep == "reversal" else edge), False
+
+
+# ngspice in pipe mode
+
+class Session:
+    """One ngspice process on the sequence deck, fed one batch of commands at a time."""
+
+    def __init__(self, folder, deck_name):
+        environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+        self.log = open(folder / f"{deck_name}.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p", f"{deck_name}.sp"], cwd=folder, env=environment,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
+
+    def run(self, commands):
+        try:
+            self.process.stdin.write("\n".join(commands) + f"\necho {SENTINEL}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise BenchError("ngspice stopped before the batch") from None
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.write("".join(lines))
+                raise BenchError(f"ngspice stopped with exit code {self.process.wait()}")
+            if line.strip() == SENTINEL:
+                break
+            lines.append(line)
+        text = "".join(lines)
+        self.log.write(text)
+        self.log.flush()
+        trouble = TROUBLE.search(text)
+        if trouble:
+            raise BenchError("ngspice reported: " + trouble.group(0).strip())
+        return text
+
+    def values(self, commands, names):
+        """Run commands, then echo each named vector expression and read it back."""
+        text = self.run(commands + [f"echo \"{name} = $&{name}\"" for name in names])
+        return read_figures(text, names)
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+            except BrokenPipeError:
+                pass
+        code = self.process.wait()
+        self.log.close()
+        return code
+
+
 def code_sources(name, level_vector):
     """Thermometer bits that follow a code source, for a code moved by alter."""
     return [f"b{name}{bit} {name}[{bit}] 0 v = v({level_vector}) > {bit}.5 ? {{vdd}} : 0" for bit in range(UNITS)]
@@ -108,59 +260,7 @@ def bus(name):
     return " ".join(f"{name}[{bit}]" for bit in reversed(range(UNITS)))
 
 
-def decide(variable, label):
-    """Control lines for one comparator decision, kept in a shell variable (1 when outp wins)."""
-    return [
-        DECISION,
-        "let margin = v(outp)[length(v(outp)) - 1] - v(outn)[length(v(outn)) - 1]",
-        "let won = margin gt 0",
-        f"set {variable} = \"$&won\"",
-        f"echo \"decision at {label}: $&won, outp - outn $&margin V\"",
-        "let last = length(v(outp)) - 1",
-        "let regen = v(xcomparator.xsampler.ob)[last] - v(xcomparator.xsampler.oa)[last]",
-        "let weak = abs(regen) lt 0.5*vdd_run",
-        "if weak",
-        "  let count = $unresolved + 1",
-        "  set unresolved = \"$&count\"",
-        "end",
-        "let split = (regen gt 0) ne won",
-        "if split",
-        "  let count = $disagreements + 1",
-        "  set disagreements = \"$&count\"",
-        "end",
-        "let count = $decisions + 1",
-        "set decisions = \"$&count\"",
-    ]
-
-
-def search(code, source, low, high, sign):
-    """One unit a decision until the decision turns, as the logic steps at bring-up.
-
-    sign is the step for a decision of 1. The search stops on the first reversal
-    and keeps that code, or at an end of the range.
-    """
-    return [
-        f"alter {source} dc=${code}",
-        *decide("first", f"{code} ${code}"),
-        f"let step = {sign}*(2*$first - 1)",
-        "set step = \"$&step\"",
-        "repeat 64",
-        f"  let next = ${code} + $step",
-        f"  if next lt {low} or next gt {high}",
-        f"    set {code}_end = 1",
-        "    break",
-        "  end",
-        f"  set {code} = \"$&next\"",
-        f"  alter {source} dc=${code}",
-        *("  " + line for line in decide("now", f"{code} ${code}")),
-        "  if $now ne $first",
-        "    break",
-        "  end",
-        "end",
-    ]
-
-
-def sequence_deck(header, kit_cells, netlist, vdd):
+def sequence_deck(header, kit_cells, netlist, vdd, temp=25.0):
     lines = [
         "calibration sequence: null, pull-up search, pull-down search",
         f".include {header}",
@@ -169,7 +269,6 @@ def sequence_deck(header, kit_cells, netlist, vdd):
         f".include {ROOT / 'spice' / 'replica.spice'}",
         f".include {ROOT / 'spice' / 'calibration.spice'}",
         f".include {ROOT / 'benches' / 'common' / 'edges.spice'}",
-        f".csparam vdd_run={vdd}",
         "",
         "* supplies, the replica on its own so that its branch current reads apart",
         "* The supply nodes are not called vdd: on an instance line past 100 nodes",
@@ -200,8 +299,8 @@ def sequence_deck(header, kit_cells, netlist, vdd):
     trim_ports = " ".join(f"cal_trim[{bit}]" for bit in reversed(range(TRIM_BITS)))
     lines += [
         "",
-        "* 125 MHz clock through the bench shaper, rising 0.1 ns into each decision",
-        "vclk clk_source 0 pulse(0 {vdd} 0.1n 50p 50p 3.95n 8n)",
+        "* 125 MHz clock through the bench shaper, rising at the start of each decision",
+        "vclk clk_source 0 pulse(0 {vdd} 0 50p 50p 3.95n 8n)",
         "xclk clk_source clk vbench 0 bench_clock",
         "",
         f"xreplica {bus('up')} {bus('down')} rzq sel x half replica_supply 0 replica",
@@ -213,107 +312,168 @@ def sequence_deck(header, kit_cells, netlist, vdd):
         "",
         "* The unused units' switches float between their neighbours, as in the code",
         "* search of the lane, so every node gets a 1e12 ohm shunt.",
-        ".option rshunt=1e12 klu noinit",
-        "",
-        ".control",
-        "set num_threads=1",
-        "save outp outn x half xcomparator.refp xcomparator.refn xcomparator.xsampler.oa xcomparator.xsampler.ob vreplica#branch",
-        "set decisions = 0",
-        "set unresolved = 0",
-        "set disagreements = 0",
-        "set trim_end = 0",
-        "set up_end = 0",
-        "set down_end = 0",
-        "",
-        "* null: both signal inputs on VDD/2, the trim stepped to the flip and kept",
-        "alter vnull_level dc=1",
-        "set trim = 0",
-        *search("trim", "vtrim", -32, 31, -1),
-        "set null_decisions = $decisions",
-        "alter vnull_level dc=0",
-        "",
-        "* pull-up replica against the precision resistor",
-        f"set up = {START_CODE}",
-        "alter vsel_level dc=0",
-        *search("up", "vcode_up", 0, UNITS, -1),
-        "",
-        "* pull-down replica against the second pull-up replica at the found code",
-        "* It starts from the pull-up's code, which lies within a few units of it.",
-        "alter vsel_level dc=1",
-        "alter vcode_up dc=$up",
-        "set down = $up",
-        *search("down", "vcode_down", 0, UNITS, 1),
-        "",
-        "* residual offset after the null: bisect the probe current to the flip of",
-        "* the pull-up balance and read x - half there",
-        "alter vsel_level dc=0",
-        "alter vcode_up dc=$up",
-        f"set probe_low = {-PROBE_AMPS}",
-        f"set probe_high = {PROBE_AMPS}",
-        "alter iprobe dc=$probe_low",
-        "op",
-        "let input = v(x) - v(half)",
-        "set input_low = \"$&input\"",
-        "alter iprobe dc=$probe_high",
-        "op",
-        "let input = v(x) - v(half)",
-        "set input_high = \"$&input\"",
-        f"repeat {PROBE_STEPS}",
-        "  let middle = ($probe_low + $probe_high)/2",
-        "  set probe = \"$&middle\"",
-        "  alter iprobe dc=$probe",
-        *("  " + line for line in decide("probe_decision", "probe $probe A")),
-        "  let input = v(x)[0] - v(half)[0]",
-        "  if $probe_decision eq 1",
-        "    set probe_high = $probe",
-        "    set input_high = \"$&input\"",
-        "  else",
-        "    set probe_low = $probe",
-        "    set input_low = \"$&input\"",
-        "  end",
-        "end",
-        "alter iprobe dc=0",
-        "",
-        "* replica branches at the found codes, from the resistor's and the replica's own supply current",
-        "op",
-        "let level = v(x)",
-        "set x_up = \"$&level\"",
-        "let trim_mv = (v(xcomparator.refn) - v(xcomparator.refp))*1e3",
-        "set trim_mv = \"$&trim_mv\"",
-        "alter vsel_level dc=1",
-        "alter vcode_down dc=$down",
-        "op",
-        "let level = v(x)",
-        "set x_down = \"$&level\"",
-        "let current = -i(vreplica)",
-        "set replica_current = \"$&current\"",
-        "alter vcode_down dc=0",
-        "op",
-        "let current = -i(vreplica)",
-        "set static_current = \"$&current\"",
-        "",
-        "let residual = ($input_low + $input_high)/2*1e3",
-        "echo \"code_up = $up\"",
-        "echo \"code_down = $down\"",
-        "echo \"trim_code = $trim\"",
-        "echo \"trim_mv = $trim_mv\"",
-        "echo \"residual_offset_mv = $&residual\"",
-        "echo \"x_up_v = $x_up\"",
-        "echo \"x_down_v = $x_down\"",
-        "echo \"replica_current_a = $replica_current\"",
-        "echo \"static_current_a = $static_current\"",
-        "echo \"decisions = $decisions\"",
-        "echo \"null_decisions = $null_decisions\"",
-        "echo \"unresolved_decisions = $unresolved\"",
-        "echo \"latch_disagreements = $disagreements\"",
-        "echo \"trim_end = $trim_end\"",
-        "echo \"up_end = $up_end\"",
-        "echo \"down_end = $down_end\"",
-        "rusage all",
-        ".endc",
+        f".option {DECISION_OPTIONS}" + (f" {COLD_OPTIONS}" if temp < 0 else ""),
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+class Sequence:
+    """The bring-up steps on the replica and comparator, one decision a transient."""
+
+    SAVED = ("outp outn x half xcomparator.refp xcomparator.refn "
+             "xcomparator.xsampler.oa xcomparator.xsampler.ob vreplica#branch")
+
+    def __init__(self, session, vdd):
+        self.session = session
+        self.vdd = vdd
+        self.decisions = 0
+        self.unresolved = 0
+        self.disagreements = 0
+        self.trace = []
+        session.run(["set num_threads=1", f"save {self.SAVED}"])
+
+    def set(self, **levels):
+        sources = {"null": "vnull_level", "sel": "vsel_level", "trim": "vtrim",
+                   "up": "vcode_up", "down": "vcode_down", "probe": "iprobe"}
+        self.session.run([f"alter {sources[name]} dc={value}" for name, value in levels.items()])
+
+    def decide(self, label):
+        """One comparator decision: 1 when outp wins. Returns it with the levels at its start."""
+        found = self.session.values([
+            DECISION,
+            "let last = length(v(outp)) - 1",
+            "let margin = v(outp)[last] - v(outn)[last]",
+            "let regen = v(xcomparator.xsampler.ob)[last] - v(xcomparator.xsampler.oa)[last]",
+            "let input = v(x)[0] - v(half)[0]",
+            "let level = v(x)[0]",
+            "let trim_level = v(xcomparator.refn)[0] - v(xcomparator.refp)[0]",
+            "let current = -i(vreplica)[0]",
+        ], ["margin", "regen", "input", "level", "trim_level", "current"])
+        self.session.run(["destroy all"])
+        won = found["margin"] > 0
+        self.decisions += 1
+        if abs(found["regen"]) < 0.5 * self.vdd:
+            self.unresolved += 1
+        if (found["regen"] > 0) != won:
+            self.disagreements += 1
+        self.trace.append(f"decision at {label}: {int(won)}, outp - outn {found['margin']:.4f} V, x - half {found['input'] * 1e3:.3f} mV")
+        return won, found
+
+    def level(self, expression):
+        found = self.session.values(["op", f"let level = {expression}"], ["level"])
+        self.session.run(["destroy all"])
+        return found["level"]
+
+    def sweep(self, source, codes, expressions):
+        """Levels at each code of one source, from one DC sweep."""
+        first, second = codes
+        lets, names = [], ["points"]
+        for index, expression in enumerate(expressions):
+            lets.append(f"let level{index} = {expression}")
+            for point in range(2):
+                lets.append(f"let level{index}_{point} = level{index}[{point}]")
+                names.append(f"level{index}_{point}")
+        found = self.session.values([f"dc {source} {first} {second} {second - first}", *lets,
+                                     f"let points = length(level0)"], names)
+        self.session.run(["destroy all"])
+        if found["points"] != 2:
+            raise BenchError(f"the sweep of {source} gave {found['points']:g} points, not 2")
+        return [(found[f"level{index}_0"], found[f"level{index}_1"]) for index in range(len(expressions))]
+
+
+def run_sequence(sequence, vdd, residual_wanted=True):
+    """Null, pull-up and pull-down searches and the residual, as the logic makes them."""
+    results = {}
+
+    # null: both signal inputs on VDD/2, the trim walked from 0 to the flip
+    sequence.set(null=1, sel=0, up=0, down=0, probe=0)
+    null_levels = {}
+
+    def null_decision(trim):
+        sequence.set(trim=trim)
+        won, found = sequence.decide(f"trim {trim}")
+        null_levels[trim] = found
+        return won
+
+    start = sequence.decisions
+    edge, _ = find_edge(null_decision, TRIM_LOW, TRIM_HIGH, 0)
+    trim, trim_end = logic_code(edge, 0, TRIM_LOW, TRIM_HIGH, "reversal")
+    results["null_decisions"] = sequence.decisions - start
+    if trim not in null_levels:
+        null_decision(trim)
+    results["trim_code"], results["trim_end"] = trim, trim_end
+    results["trim_mv"] = null_levels[trim]["trim_level"] * 1e3
+    sequence.set(null=0, trim=trim)
+
+    # pull-up replica against the precision resistor
+    # An op at the start code predicts the flip, with the unit's conductance
+    # taken as constant; the decisions alone place it.
+    sequence.set(sel=0, up=START_CODE)
+    level = sequence.level("v(x)")
+    unit = level / RZQ_OHM / (vdd - level) / START_CODE
+    guess = int(1 / (RZQ_OHM * unit)) + 1
+    up_levels = {}
+
+    def up_decision(code):
+        sequence.set(up=code)
+        won, found = sequence.decide(f"up {code}")
+        up_levels[code] = found
+        return won
+
+    edge, _ = find_edge(up_decision, CODE_LOW, CODE_HIGH, guess)
+    code_up, up_end = logic_code(edge, START_CODE, CODE_LOW, CODE_HIGH, "before")
+    if code_up not in up_levels:
+        up_decision(code_up)
+    results["code_up"], results["up_end"] = code_up, up_end
+    results["x_up_v"] = up_levels[code_up]["level"]
+
+    # residual offset after the null: the probe current into rzq moves x from
+    # the code below the flip to the trip, read as x - half there
+    residual = None
+    if residual_wanted and not up_end and edge - 1 in up_levels and edge in up_levels:
+        input_low, input_high = up_levels[edge - 1]["input"], up_levels[edge]["input"]
+        thevenin = 1 / (1 / RZQ_OHM + unit * (edge - 1))
+        probe_low, probe_high = 0.0, 1.1 * (input_high - input_low) / thevenin
+        sequence.set(up=edge - 1)
+        for _ in range(PROBE_STEPS):
+            probe = (probe_low + probe_high) / 2
+            sequence.set(probe=f"{probe:.6e}")
+            won, found = sequence.decide(f"probe {probe * 1e6:.3f} uA")
+            if won:
+                probe_high, input_high = probe, found["input"]
+            else:
+                probe_low, input_low = probe, found["input"]
+        residual = (input_low + input_high) / 2 * 1e3
+        sequence.set(probe=0)
+    results["residual_offset_mv"] = residual
+
+    # pull-down replica against the second pull-up replica at the found code
+    sequence.set(sel=1, up=code_up)
+    (static, _), (_, level) = sequence.sweep("vcode_down", (0, START_CODE), ["-i(vreplica)", "v(x)"])
+    ratio = (vdd - level) / level
+    guess = int(START_CODE / ratio) + 1
+    down_levels = {}
+
+    def down_decision(code):
+        sequence.set(down=code)
+        won, found = sequence.decide(f"down {code}")
+        down_levels[code] = found
+        return not won
+
+    edge, _ = find_edge(down_decision, CODE_LOW, CODE_HIGH, guess)
+    code_down, down_end = logic_code(edge, START_CODE, CODE_LOW, CODE_HIGH, "before")
+    if code_down not in down_levels:
+        down_decision(code_down)
+    results["code_down"], results["down_end"] = code_down, down_end
+    results["x_down_v"] = down_levels[code_down]["level"]
+    results["replica_current_a"] = down_levels[code_down]["current"]
+    results["static_current_a"] = static
+
+    results["decisions"] = sequence.decisions
+    results["unresolved_decisions"] = sequence.unresolved
+    results["latch_disagreements"] = sequence.disagreements
+    return results
 
 
 def tied_code(name, code):
@@ -352,17 +512,11 @@ def impedance_deck(header, kit_cells, netlist, vdd, code_up, code_down):
         ".control",
         "set num_threads=1",
     ]
-    for pull, data in (("up", "{vdd}"), ("down", "0")):
-        level = vdd if pull == "up" else 0
-        lines += [
-            f"alter vmain dc={level}",
-            f"alter vpad dc={low}",
-            "op",
-            f"echo \"pad_current_{pull}_low = $&i(vpad)\"",
-            f"alter vpad dc={high}",
-            "op",
-            f"echo \"pad_current_{pull}_high = $&i(vpad)\"",
-        ]
+    # pad levels inside, data outside: down low, down high, up low, up high
+    lines.append(f"dc vpad {low} {high} {high - low} vmain 0 {vdd} {vdd}")
+    lines += ["let points = length(i(vpad))", "echo \"pad_points = $&points\""]
+    for point, (pull, level) in enumerate((("down", "low"), ("down", "high"), ("up", "low"), ("up", "high"))):
+        lines += [f"let current = i(vpad)[{point}]", f"echo \"pad_current_{pull}_{level} = $&current\""]
     lines += ["rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -374,6 +528,7 @@ def corner_settings(args):
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     vdd = float(os.environ.get("SIGNOFF_VDD", args.vdd))
+    temp = float(os.environ.get("SIGNOFF_TEMP") or args.temp)
     if not header:
         header = folder / "header.spice"
         library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
@@ -384,7 +539,7 @@ def corner_settings(args):
             raise BenchError("no leaf cell netlists in build/cells: run make cells")
         netlist = folder / "cells.spice"
         netlist.write_text("".join(cell.read_text() for cell in cells))
-    return folder, Path(header), Path(netlist), vdd
+    return folder, Path(header), Path(netlist), vdd, temp
 
 
 def spice_init(folder):
@@ -415,20 +570,32 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        folder, header, netlist, vdd = corner_settings(args)
+        folder, header, netlist, vdd, temp = corner_settings(args)
         kit_cells = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
         spice_init(folder)
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-        sequence = simulate(folder, "sequence", sequence_deck(header, kit_cells, netlist, vdd))
-        found = read_figures(sequence, [
-            "code_up", "code_down", "trim_code", "trim_mv", "residual_offset_mv", "x_up_v", "x_down_v",
-            "replica_current_a", "static_current_a", "decisions", "null_decisions", "unresolved_decisions", "latch_disagreements",
-            "trim_end", "up_end", "down_end"])
-        code_up, code_down = int(found["code_up"]), int(found["code_down"])
+        (folder / "sequence.sp").write_text(sequence_deck(header, kit_cells, netlist, vdd, temp))
+        session = Session(folder, "sequence")
+        sequence = None
+        try:
+            # A mismatch sample skips the residual, which the corners measure,
+            # to keep the twelve samples at both temperatures short.
+            sequence = Sequence(session, vdd)
+            found = run_sequence(sequence, vdd, residual_wanted=not os.environ.get("SIGNOFF_SEED"))
+            session.run(["rusage all"])
+        finally:
+            if sequence:
+                (folder / "decisions.txt").write_text("".join(line + "\n" for line in sequence.trace))
+            exit_code = session.close()
+        if exit_code:
+            raise BenchError(f"ngspice exited {exit_code} on the sequence")
+        code_up, code_down = found["code_up"], found["code_down"]
 
         array = simulate(folder, "impedance", impedance_deck(header, kit_cells, netlist, vdd, code_up, code_down))
-        currents = read_figures(array, [f"pad_current_{pull}_{level}" for pull in ("up", "down") for level in ("low", "high")])
+        currents = read_figures(array, ["pad_points"] + [f"pad_current_{pull}_{level}" for pull in ("up", "down") for level in ("low", "high")])
+        if currents["pad_points"] != 4:
+            raise BenchError(f"the pad sweep gave {currents['pad_points']:g} points, not 4")
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
 
         levels = (vdd / 2 - PAD_STEP, vdd / 2 + PAD_STEP)
@@ -451,14 +618,15 @@ def main(argv=None):
 
     print(f"code_up = {code_up}")
     print(f"code_down = {code_down}")
-    print(f"trim_code = {int(found['trim_code'])}")
+    print(f"trim_code = {found['trim_code']}")
     print(f"trim_mv = {found['trim_mv']:.3f}")
-    print(f"residual_offset_mv = {found['residual_offset_mv']:.3f}")
-    print(f"decisions = {int(found['decisions'])}")
-    print(f"null_decisions = {int(found['null_decisions'])}")
-    print(f"unresolved_decisions = {int(found['unresolved_decisions'])}")
-    print(f"latch_disagreements = {int(found['latch_disagreements'])}")
-    print(f"search_range_ends = {int(found['trim_end'] + found['up_end'] + found['down_end'])}")
+    if found["residual_offset_mv"] is not None:
+        print(f"residual_offset_mv = {found['residual_offset_mv']:.3f}")
+    print(f"decisions = {found['decisions']}")
+    print(f"null_decisions = {found['null_decisions']}")
+    print(f"unresolved_decisions = {found['unresolved_decisions']}")
+    print(f"latch_disagreements = {found['latch_disagreements']}")
+    print(f"search_range_ends = {int(found['trim_end']) + int(found['up_end']) + int(found['down_end'])}")
     print(f"zout_up_ohm = {zout['up']:.3f}")
     print(f"zout_down_ohm = {zout['down']:.3f}")
     print(f"zout_ohm = {zout['up']:.3f}")

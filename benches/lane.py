@@ -24,21 +24,30 @@ LEGS = 64
 
 DECK = ROOT / "benches" / "lane.sp"
 
-# timing of the run, in words of the 125 MHz clock
-START = 2e-9                 # first rising edge of every bench clock, as in the deck
-PREAMBLE_WORDS = 3
+# timing of the run
+# The logic's first PRBS7 byte leaves two words after the bench clocks start
+# (reset is released before their first clk250 edge). The run ends once the
+# compared bits and one and a half UI more have reached the far end, which the
+# serializer, driver and channel delay by up to about 7 ns.
+START = 2e-9
+LOGIC_WORDS = 2
+PAD_AND_CHANNEL = 7e-9
 COMPARED_WORDS = 8
-STOP = START + (PREAMBLE_WORDS + COMPARED_WORDS + 1) * WORD
 
 # bits of the sequence not compared, so the preamble's zero bytes stay out
 SKIPPED = 8
+STOP = START + LOGIC_WORDS * WORD + PAD_AND_CHANNEL + (SKIPPED + COMPARED_WORDS * 16 + 2) * UI
 
 # from the code source to the legs' enables, through the bench edge shaper
 LEG_DELAY = 80e-12
 
-# The code step falls on a word boundary at the pad: word 4 of the sequence starts
-# 54.47 ns after the bench clocks, as the typical lane places it.
-STEP_TIME = 54.47e-9 - LEG_DELAY
+# scan sampler: phase code running until the deck's phase change, 1/8 UI a code
+RUNNING_CODE = 4
+PHASE_STEP = UI / 8
+
+# The SR latch holds each decision until the next one resolves, so it is read
+# late in the sampler's 1 ns cycle.
+DECISION_READ = 0.9e-9
 
 # de-emphasis: post fraction in 64ths, from the numpy budget at the slow corner
 DEEMPHASIS_K64 = 17
@@ -70,17 +79,25 @@ def corner_settings(args):
 
 
 def code_lines(name, before, after):
-    """Thermometer code lines: bits that never change are tied through a resistor, the stepping bit gets real edges."""
+    """Thermometer code lines: bits that never change are tied through a resistor, a stepping bit takes the deck's step edge."""
     lines = []
     for index in range(LEGS):
         was, now = index < before, index < after
         if was == now:
             lines.append(f"r{name}{index} {name}{index} {'vbench' if was else 'vss'} 1k")
         else:
-            low, high = ("0", "{vdd}") if now else ("{vdd}", "0")
-            lines.append(f"v{name}{index}s {name}{index}s 0 pwl(0 {low} {{code_step}} {low} {{code_step+50p}} {high})")
-            lines.append(f"x{name}{index}e {name}{index}s {name}{index} vbench vss bench_edge")
+            lines.append(f"x{name}{index}e {'step_rise' if now else 'step_fall'} {name}{index} vbench vss bench_edge")
     return lines
+
+
+def step_node(training):
+    """Enable line of the pull-up or pull-down bit that steps, and whether it rises; None without a step."""
+    if not training["step_code"]:
+        return None
+    code = training[f"code_{training['step_code']}"]
+    direction = training["step_direction"]
+    index = code if direction > 0 else code - 1
+    return f"{training['step_code']}{index}", direction > 0
 
 
 def post_legs(code_up, code_down):
@@ -97,21 +114,32 @@ def write_inputs(folder, header, netlist, training, corner):
         step[training["step_code"]] = training["step_direction"]
     post, post_stepped = training["post_legs"], training["post_legs_stepped"]
     kit_cells = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    stepping = step_node(training)
+    head_bit = int(np.argmax(lanemeas.prbs7(16)))
     (folder / "lane_settings.spice").write_text("\n".join([
         f"* Lane settings at corner {corner}, written by benches/lane.py",
         f".include {header}",
         f".include {kit_cells}",
         f".include {netlist}",
-        f".param code_step={START + STEP_TIME:.5e}",
         f".param stop_time={STOP:.5e}",
+        f".param head_bit={head_bit}",
+        f".param step_word={model.LANE_STEP_WORD}",
+        f".param leg_delay={LEG_DELAY:.4e}",
         "",
     ]))
+    node = stepping[0] if stepping else "step_rise"
     (folder / "lane_codes.spice").write_text("\n".join([
         f"* Tap, pull-up and pull-down codes (post legs {post} to {post_stepped}, up {up} to {up + step['up']},"
         f" down {down} to {down + step['down']}), written by benches/lane.py",
         *code_lines("tap", post, post_stepped),
         *code_lines("up", up, up + step["up"]),
         *code_lines("down", down, down + step["down"]),
+        "",
+        "* enable line of the stepping bit, for the step's place at the pad",
+        f".save v({node})",
+        ".control",
+        f"set step_node = {node}",
+        ".endc",
         "",
     ]))
     text = Path(netlist).read_text()
@@ -149,7 +177,24 @@ def simulate(folder):
 
     points, iterations = lanemeas.run_cost(text)
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    return {"time_points": points, "iterations": iterations, "cpu_s": cpu}
+    return {"time_points": points, "iterations": iterations, "cpu_s": cpu, "rule": rule_values(text)}
+
+
+RULE_NAMES = ("pad_head", "sampler_edge", "centre_code", "code_step", "head_from", "gate_high")
+
+
+def rule_values(log):
+    """What the deck's own rules found at the phase change, from its echo lines."""
+    values = {}
+    for name, value in re.findall(r"(?m)^lane rule: (\w+) = (\S+)\s*$", log):
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise lanemeas.MeasurementError(f"lane rule {name} = {value!r} is not a number") from None
+    missing = [name for name in RULE_NAMES if name not in values]
+    if missing:
+        raise lanemeas.MeasurementError(f"the run log lacks the lane rule values {missing}")
+    return values
 
 
 def spice_init(folder):
@@ -180,9 +225,10 @@ def sequence_start(t, wave, t_from):
     return float(np.mean(found))
 
 
-def measure(folder, vdd, corner, codes, plot=None):
-    """Far-end bits, eye, energy and scan decisions of a run; returns the eye height in mVppd."""
-    names = ["far", "pad", "supply", "scan_p", "clk_s", "scan_word", "clk125", "cal_p", "ladder_mid"]
+def measure(folder, vdd, corner, codes, rule, stepping, plot=None):
+    """Far-end bits, eye, energy, scan decisions and code step of a run; returns the eye height in mVppd."""
+    names = ["far", "pad", "supply", "scan_p", "clk_s", "scan_word", "clk125", "cal_p", "ladder_mid",
+             "sampler_clock", "phase_source", "step_enable"]
     t, wave = lanemeas.read_wrdata(folder / "lane.dat", names)
     compared = COMPARED_WORDS * 16
     sent = lanemeas.prbs7(SKIPPED + compared)
@@ -201,13 +247,36 @@ def measure(folder, vdd, corner, codes, plot=None):
     eye = lanemeas.eye_opening(t, wave["far"], UI, first - UI / 2, sent[SKIPPED:])
     energy = lanemeas.energy_per_bit(t, wave["supply"], vdd, first, first + compared * UI, compared, sign=-1)
 
-    # scan sampler on pad_p: each decision against the bit at the pad when its clock rose
-    edges = lanemeas.crossings(t, wave["clk_s"], vdd / 2)
-    edges = edges[(edges > pad_zero + SKIPPED * UI) & (edges < t[-1] - 1e-9)]
-    # the SR latch holds each decision until the next one resolves, so read it late in the cycle
-    decisions = lanemeas.read_decisions(t, wave["scan_p"], edges, 0.9e-9, vdd / 2)
-    index = np.rint((edges - pad_zero) / UI).astype(int)
-    expected = lanemeas.prbs7(int(index.max()) + 1)[index]
+    # the deck's phase choice, made again from the waveforms it saw
+    after = t >= rule["head_from"]
+    pad_head = lanemeas.crossings(t[after], wave["pad"][after], 0.0)
+    source = lanemeas.crossings(t[after], wave["phase_source"][after], vdd / 2)
+    if pad_head.size == 0 or source.size == 0:
+        raise lanemeas.MeasurementError("no pad head or running phase edge after the preamble")
+    clock = lanemeas.crossings(t, wave["sampler_clock"], vdd / 2)
+    clock = clock[clock >= source[0]]
+    if clock.size == 0:
+        raise lanemeas.MeasurementError("the sampler clock never rises after the running phase")
+    # Codes within 1e-3 UI of each other count as one choice, since the deck
+    # reads its crossings with ngspice's meas and the rounding may differ.
+    centre, centre_offset = lanemeas.centre_phase(pad_head[0], clock[0], UI, PHASE_STEP, RUNNING_CODE)
+    chosen = int(rule["centre_code"])
+    chosen_instant = clock[0] + (chosen - RUNNING_CODE) * PHASE_STEP
+    _, chosen_offset = lanemeas.centre_phase(pad_head[0], chosen_instant, UI, PHASE_STEP, 0, codes=1)
+    if chosen != centre and abs(chosen_offset) > abs(centre_offset) + 1e-3:
+        raise lanemeas.MeasurementError(f"the run chose phase code {chosen}, the rule gives {centre}")
+
+    # scan sampler on pad_p after the phase change: each decision against the
+    # pad bit at the sampler's own clock edge
+    # The phase mux drops the first edge after the gate rises, so the count
+    # starts 2 ns after it.
+    edges = lanemeas.crossings(t, wave["sampler_clock"], vdd / 2)
+    edges = edges[(edges > rule["gate_high"] + 2e-9) & (edges < t[-1] - 1e-9)]
+    if edges.size == 0:
+        raise lanemeas.MeasurementError("the sampler clock never rises after the phase change")
+    decisions = lanemeas.read_decisions(t, wave["scan_p"], edges, DECISION_READ, vdd / 2)
+    last = int(np.floor((edges[-1] - pad_zero) / UI + 0.5))
+    expected, offsets = lanemeas.slot_bits(edges, pad_zero, UI, lanemeas.prbs7(last + 1))
     scan_errors = int(np.count_nonzero(decisions != expected))
 
     # The ladder middle at the sampler, averaged over the scan, shows that the
@@ -216,10 +285,6 @@ def measure(folder, vdd, corner, codes, plot=None):
     span, level = t[scanning], wave["ladder_mid"][scanning]
     middle = float(np.sum(0.5 * (level[1:] + level[:-1]) * np.diff(span)) / (span[-1] - span[0]))
 
-    # position of the code step in its word, at the pad (0 is the first bit of a word)
-    step = START + STEP_TIME + LEG_DELAY
-    step_bit = int(np.floor((step - pad_zero) / UI + 0.5)) % 16
-
     print(f"code_up = {codes[0]}")
     print(f"code_down = {codes[1]}")
     print(f"prbs7_errors = {errors}")
@@ -227,11 +292,26 @@ def measure(folder, vdd, corner, codes, plot=None):
     print(f"eye_height_mv = {eye.height_mv:.2f}")
     print(f"eye_width_ui = {eye.width_ui:.4f}")
     print(f"energy_pj_per_bit = {energy:.3f}")
+    print(f"scan_phase_code = {chosen}")
+    print(f"scan_phase_offset_ui = {float(np.mean(offsets)):.3f}")
     print(f"scan_errors = {scan_errors}")
     print(f"scan_decisions = {decisions.size}")
     print(f"ladder_middle_v = {middle:.3f}")
-    print(f"code_step_bit = {step_bit}")
     print(f"channel_delay_ns = {(far_zero - pad_zero) * 1e9:.3f}")
+
+    # where the code step landed at the pad: the stepping enable's crossing
+    # against the nearest bit boundary of the sequence
+    if stepping:
+        steps = lanemeas.crossings(t, wave["step_enable"], vdd / 2, rising=stepping[1])
+        if steps.size != 1:
+            raise lanemeas.MeasurementError(f"the stepping enable {stepping[0]} crosses {steps.size} times, not once")
+        word, bit, offset = lanemeas.step_place(steps[0], pad_zero, UI)
+        print(f"code_step_word = {word}")
+        print(f"code_step_bit = {bit}")
+        print(f"code_step_offset_ps = {offset * 1e12:.1f}")
+        if (word, bit) != (model.LANE_STEP_WORD, 0):
+            raise lanemeas.MeasurementError(f"code step at word {word} bit {bit}, not at the start of word"
+                                            f" {model.LANE_STEP_WORD} as in the model")
 
     title = f"far end at {corner}, {compared} PRBS7 bits, schematic"
     draw_eye(t, wave["far"], first - UI / 2, compared, plot or folder / "eye.png", title)
@@ -257,6 +337,16 @@ def draw_eye(t, far, start, bits, path, title):
     figure.savefig(path)
 
 
+def stepping_of(folder):
+    """Stepping enable line and its direction, read back from the run's lane_codes.spice."""
+    text = (folder / "lane_codes.spice").read_text()
+    node = re.search(r"(?m)^set step_node = (\S+)$", text)
+    if not node:
+        raise lanemeas.MeasurementError(f"{folder / 'lane_codes.spice'} names no stepping enable")
+    edge = re.search(rf"(?m)^x\S+ (step_rise|step_fall) {re.escape(node.group(1))} ", text)
+    return (node.group(1), edge.group(1) == "step_rise") if edge else None
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
@@ -271,7 +361,8 @@ def main():
     folder, header, netlist, vdd, temp, corner = corner_settings(args)
     if args.measure_only:
         codes = tuple(int(word) for word in (args.codes or "0,0").split(","))
-        measure(folder, vdd, corner, codes, args.plot)
+        rule = rule_values((folder / "run.log").read_text(errors="replace"))
+        measure(folder, vdd, corner, codes, rule, stepping_of(folder), args.plot)
         return
     if args.codes:
         up, down = (int(word) for word in args.codes.split(","))
@@ -286,7 +377,7 @@ def main():
     print(f"background step of the logic: {training['step_code'] or 'none'} {training['step_direction']:+d}")
     write_inputs(folder, header, netlist, training, corner)
     cost = simulate(folder)
-    height = measure(folder, vdd, corner, codes, args.plot)
+    height = measure(folder, vdd, corner, codes, cost["rule"], step_node(training), args.plot)
     if not args.codes:
         print(f"eye_height_model_error_pct = {model.eye_height_model_error_pct(training['eye_height_mv'], height):.2f}")
     print(f"time_points = {cost['time_points']}")

@@ -15,9 +15,22 @@ Corsift lane: PRBS7 from the logic through serializers, drivers, pads and channe
 .include common/far_end.spice
 
 * bench timing
+* Reset is released before the first clk250 edge, so the logic's first PRBS7
+* byte leaves on the fifth clk250 edge, two words after start.
 .param start=2n
 .param word=8n
-.param reset_release={start+2n}
+.param ui=500p
+.param reset_release=1.5n
+.param head_from={start+2*word}
+
+* scan phase change, as the scan controller makes it
+* The sampler's own clock rises 0.45 to 0.78 ns after its phase from ff to ss
+* (bench shaper, phase mux, clock gate), so the code at the eye centre depends
+* on the corner, and the run picks it once the sequence reaches the pad.
+.param check_time={start+3*word}
+.param gate_low={check_time+0.5n}
+.param select_time={gate_low+1n}
+.param gate_high={select_time+1n}
 
 * supplies
 * The slice supply node is not named vdd. On an instance line of over a hundred
@@ -29,13 +42,19 @@ vbench vbench 0 pwl(0 0 1n {vdd})
 vground vss 0 0
 
 * bench clocks
-* Each slower clock lags the faster one by 30 ps, as a divider's clock to
-* output would.
-vclk1gs clk1gs 0 pulse(0 {vdd} {start} 30p 30p 470p 1n)
-vclk1g_bs clk1g_bs 0 pulse(0 {vdd} {start+500p} 30p 30p 470p 1n)
-vclk500s clk500s 0 pulse(0 {vdd} {start+30p} 30p 30p 970p 2n)
-vclk250s clk250s 0 pulse(0 {vdd} {start+60p} 30p 30p 1970p 4n)
-vclk125s clk125s 0 pulse(0 {vdd} {start+90p} 30p 30p 3970p 8n)
+* The clock sources are squared sines, vdd/2 (1 + tanh(k sin(wt))), since
+* every corner of a PULSE source is a breakpoint after which ngspice cuts the
+* step to a tenth and restarts at first order. k sets the same slope at the
+* crossing as a 30 ps ramp, so every clock reaches its shaper with the same
+* edge, and each slower clock still lags the faster one by 30 ps, as a
+* divider's clock to output would. Behind the shaper the edges are those of the
+* ramps, 2.3 ps later for every clock.
+.param ramp=30p
+bclk1gs clk1gs 0 v={vdd/2}*(1+tanh({1/(3.14159265*1e9*ramp)}*sin(2*pi*1e9*(time-({start+ramp/2})))))
+bclk1g_bs clk1g_bs 0 v={vdd/2}*(1+tanh({1/(3.14159265*1e9*ramp)}*sin(2*pi*1e9*(time-({start+500p+ramp/2})))))
+bclk500s clk500s 0 v={vdd/2}*(1+tanh({1/(3.14159265*5e8*ramp)}*sin(2*pi*5e8*(time-({start+30p+ramp/2})))))
+bclk250s clk250s 0 v={vdd/2}*(1+tanh({1/(3.14159265*2.5e8*ramp)}*sin(2*pi*2.5e8*(time-({start+60p+ramp/2})))))
+bclk125s clk125s 0 v={vdd/2}*(1+tanh({1/(3.14159265*1.25e8*ramp)}*sin(2*pi*1.25e8*(time-({start+90p+ramp/2})))))
 xclk1ge clk1gs clk1g_bench vbench vss bench_edge
 xclk1g_be clk1g_bs clk1g_b_bench vbench vss bench_edge
 xclk500e clk500s clk500_bench vbench vss bench_edge
@@ -46,29 +65,61 @@ xclk125e clk125s clk125_bench vbench vss bench_edge
 xclocks clk250_bench clk500_bench clk1g_bench clk1g_b_bench clk250 clk500 clk1g clk1g_b supply vss clocking
 
 * phases of 1 GHz for the scan sampler, 62.5 ps apart
-* Only the selected phase (4) runs. The others are held low, since every
-* running phase adds four breakpoints a nanosecond to the whole lane, and the
-* phase mux bench steps through all sixteen.
-rph0 ph0 vss 1k
-rph1 ph1 vss 1k
-rph2 ph2 vss 1k
-rph3 ph3 vss 1k
-vph4s ph4s 0 pulse(0 {vdd} {start+250p} 30p 30p 470p 1n)
+* Only one phase runs at a time, code 4 until the phase change. Each phase is
+* switched on and off by its own enable (0 or 1) in the middle of its low half,
+* where the squared sine is flat at zero. The enables are set in the run.
+.param phase_step=62.5p
+.param idle={stop_time+1n}
+bph0s ph0s 0 v={vdd/2}*v(ph0_on)*(1+tanh({1/(3.14159265*1e9*ramp)}*sin(2*pi*1e9*(time-({start+0*phase_step+ramp/2})))))
+bph1s ph1s 0 v={vdd/2}*v(ph1_on)*(1+tanh({1/(3.14159265*1e9*ramp)}*sin(2*pi*1e9*(time-({start+1*phase_step+ramp/2})))))
+bph2s ph2s 0 v={vdd/2}*v(ph2_on)*(1+tanh({1/(3.14159265*1e9*ramp)}*sin(2*pi*1e9*(time-({start+2*phase_step+ramp/2})))))
+bph3s ph3s 0 v={vdd/2}*v(ph3_on)*(1+tanh({1/(3.14159265*1e9*ramp)}*sin(2*pi*1e9*(time-({start+3*phase_step+ramp/2})))))
+bph4s ph4s 0 v={vdd/2}*v(ph4_on)*(1+tanh({1/(3.14159265*1e9*ramp)}*sin(2*pi*1e9*(time-({start+4*phase_step+ramp/2})))))
+bph5s ph5s 0 v={vdd/2}*v(ph5_on)*(1+tanh({1/(3.14159265*1e9*ramp)}*sin(2*pi*1e9*(time-({start+5*phase_step+ramp/2})))))
+bph6s ph6s 0 v={vdd/2}*v(ph6_on)*(1+tanh({1/(3.14159265*1e9*ramp)}*sin(2*pi*1e9*(time-({start+6*phase_step+ramp/2})))))
+bph7s ph7s 0 v={vdd/2}*v(ph7_on)*(1+tanh({1/(3.14159265*1e9*ramp)}*sin(2*pi*1e9*(time-({start+7*phase_step+ramp/2})))))
+bph8s ph8s 0 v={vdd/2}*v(ph8_on)*(1+tanh({1/(3.14159265*1e9*ramp)}*sin(2*pi*1e9*(time-({start+8*phase_step+ramp/2})))))
+bph9s ph9s 0 v={vdd/2}*v(ph9_on)*(1+tanh({1/(3.14159265*1e9*ramp)}*sin(2*pi*1e9*(time-({start+9*phase_step+ramp/2})))))
+bph10s ph10s 0 v={vdd/2}*v(ph10_on)*(1+tanh({1/(3.14159265*1e9*ramp)}*sin(2*pi*1e9*(time-({start+10*phase_step+ramp/2})))))
+bph11s ph11s 0 v={vdd/2}*v(ph11_on)*(1+tanh({1/(3.14159265*1e9*ramp)}*sin(2*pi*1e9*(time-({start+11*phase_step+ramp/2})))))
+bph12s ph12s 0 v={vdd/2}*v(ph12_on)*(1+tanh({1/(3.14159265*1e9*ramp)}*sin(2*pi*1e9*(time-({start+12*phase_step+ramp/2})))))
+bph13s ph13s 0 v={vdd/2}*v(ph13_on)*(1+tanh({1/(3.14159265*1e9*ramp)}*sin(2*pi*1e9*(time-({start+13*phase_step+ramp/2})))))
+bph14s ph14s 0 v={vdd/2}*v(ph14_on)*(1+tanh({1/(3.14159265*1e9*ramp)}*sin(2*pi*1e9*(time-({start+14*phase_step+ramp/2})))))
+bph15s ph15s 0 v={vdd/2}*v(ph15_on)*(1+tanh({1/(3.14159265*1e9*ramp)}*sin(2*pi*1e9*(time-({start+15*phase_step+ramp/2})))))
+vph0_on ph0_on 0 pwl(0 0 {idle} 0 {idle+50p} 0 {idle+1n} 0 {idle+1n+50p} 0)
+vph1_on ph1_on 0 pwl(0 0 {idle} 0 {idle+50p} 0 {idle+1n} 0 {idle+1n+50p} 0)
+vph2_on ph2_on 0 pwl(0 0 {idle} 0 {idle+50p} 0 {idle+1n} 0 {idle+1n+50p} 0)
+vph3_on ph3_on 0 pwl(0 0 {idle} 0 {idle+50p} 0 {idle+1n} 0 {idle+1n+50p} 0)
+vph4_on ph4_on 0 pwl(0 1 {idle} 1 {idle+50p} 0 {idle+1n} 0 {idle+1n+50p} 0)
+vph5_on ph5_on 0 pwl(0 0 {idle} 0 {idle+50p} 0 {idle+1n} 0 {idle+1n+50p} 0)
+vph6_on ph6_on 0 pwl(0 0 {idle} 0 {idle+50p} 0 {idle+1n} 0 {idle+1n+50p} 0)
+vph7_on ph7_on 0 pwl(0 0 {idle} 0 {idle+50p} 0 {idle+1n} 0 {idle+1n+50p} 0)
+vph8_on ph8_on 0 pwl(0 0 {idle} 0 {idle+50p} 0 {idle+1n} 0 {idle+1n+50p} 0)
+vph9_on ph9_on 0 pwl(0 0 {idle} 0 {idle+50p} 0 {idle+1n} 0 {idle+1n+50p} 0)
+vph10_on ph10_on 0 pwl(0 0 {idle} 0 {idle+50p} 0 {idle+1n} 0 {idle+1n+50p} 0)
+vph11_on ph11_on 0 pwl(0 0 {idle} 0 {idle+50p} 0 {idle+1n} 0 {idle+1n+50p} 0)
+vph12_on ph12_on 0 pwl(0 0 {idle} 0 {idle+50p} 0 {idle+1n} 0 {idle+1n+50p} 0)
+vph13_on ph13_on 0 pwl(0 0 {idle} 0 {idle+50p} 0 {idle+1n} 0 {idle+1n+50p} 0)
+vph14_on ph14_on 0 pwl(0 0 {idle} 0 {idle+50p} 0 {idle+1n} 0 {idle+1n+50p} 0)
+vph15_on ph15_on 0 pwl(0 0 {idle} 0 {idle+50p} 0 {idle+1n} 0 {idle+1n+50p} 0)
+xph0e ph0s ph0 vbench vss bench_edge
+xph1e ph1s ph1 vbench vss bench_edge
+xph2e ph2s ph2 vbench vss bench_edge
+xph3e ph3s ph3 vbench vss bench_edge
 xph4e ph4s ph4 vbench vss bench_edge
-rph5 ph5 vss 1k
-rph6 ph6 vss 1k
-rph7 ph7 vss 1k
-rph8 ph8 vss 1k
-rph9 ph9 vss 1k
-rph10 ph10 vss 1k
-rph11 ph11 vss 1k
-rph12 ph12 vss 1k
-rph13 ph13 vss 1k
-rph14 ph14 vss 1k
-rph15 ph15 vss 1k
+xph5e ph5s ph5 vbench vss bench_edge
+xph6e ph6s ph6 vbench vss bench_edge
+xph7e ph7s ph7 vbench vss bench_edge
+xph8e ph8s ph8 vbench vss bench_edge
+xph9e ph9s ph9 vbench vss bench_edge
+xph10e ph10s ph10 vbench vss bench_edge
+xph11e ph11s ph11 vbench vss bench_edge
+xph12e ph12s ph12 vbench vss bench_edge
+xph13e ph13s ph13 vbench vss bench_edge
+xph14e ph14s ph14 vbench vss bench_edge
+xph15e ph15s ph15 vbench vss bench_edge
 
 * logic: 16:8 stage and PRBS7 generator in Icarus
-* Reset is released between clk250 edges.
 vresets resets 0 pwl(0 0 0.5n 0 0.55n {vdd} {reset_release} {vdd} {reset_release+50p} 0)
 xresete resets rst vbench vss bench_edge
 
@@ -149,15 +200,18 @@ xside_n d_main_b d_post
 + pad_n supply vss driver_side
 
 * tap, pull-up and pull-down codes
-* The pull-up and pull-down codes each step up by one unit at code_step, on a
-* word boundary at the pad.
+* Codes that step take their edge from step_rise or step_fall, which the run
+* places on a word boundary at the pad.
+.param code_step={idle}
+vstep_rise step_rise 0 pwl(0 0 {code_step} 0 {code_step+50p} {vdd})
+vstep_fall step_fall 0 pwl(0 {vdd} {code_step} {vdd} {code_step+50p} 0)
 .include lane_codes.spice
 
 * channel and far end
 xchannel pad_p pad_n far_p far_n channel
 xfar far_p far_n vss far_end
 
-* eye monitor on pad_p, eye centre, threshold code 0
+* eye monitor on pad_p, threshold code 0
 * sense mux select 0: pad_p
 rmsel1 msel1 vss 1k
 rmsel0 msel0 vss 1k
@@ -175,12 +229,18 @@ rltap1 ltap1 vbench 1k
 rltap0 ltap0 vss 1k
 xladder ltap7 ltap6 ltap5 ltap4 ltap3 ltap2 ltap1 ltap0 ladder_ref ladder_mid ladder_center supply vss ladder
 
-* phase code 4, which puts the rising edge of clk_s near the middle of a pad bit
-rpsel3 psel3 vss 1k
-rpsel2 psel2 vbench 1k
-rpsel1 psel1 vss 1k
-rpsel0 psel0 vss 1k
-rgate gate vbench 1k
+* phase select, code 4 until the run sets the code at the eye centre
+* Gate low, select, gate high, 1 ns apart, as in the phase mux bench.
+vpsel3s psel3s 0 pwl(0 0 {select_time} 0 {select_time+50p} 0)
+vpsel2s psel2s 0 pwl(0 {vdd} {select_time} {vdd} {select_time+50p} {vdd})
+vpsel1s psel1s 0 pwl(0 0 {select_time} 0 {select_time+50p} 0)
+vpsel0s psel0s 0 pwl(0 0 {select_time} 0 {select_time+50p} 0)
+vgates gates 0 pwl(0 0 0.5n 0 0.55n {vdd} {gate_low} {vdd} {gate_low+50p} 0 {gate_high} 0 {gate_high+50p} {vdd})
+xpsel3e psel3s psel3 vbench vss bench_edge
+xpsel2e psel2s psel2 vbench vss bench_edge
+xpsel1e psel1s psel1 vbench vss bench_edge
+xpsel0e psel0s psel0 vbench vss bench_edge
+xgatee gates gate vbench vss bench_edge
 xphase ph15 ph14 ph13 ph12 ph11 ph10 ph9 ph8 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0
 + psel3 psel2 psel1 psel0 gate clk_s supply vss phase_mux
 
@@ -188,7 +248,8 @@ xphase ph15 ph14 ph13 ph12 ph11 ph10 ph9 ph8 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0
 rlower sampler_lower vss 1k
 xsampler sense_out ladder_mid ladder_ref clk_s sampler_lower scan_p supply vss scan_sampler
 
-vrestarts restarts 0 pwl(0 0 1n 0 1.05n {vdd} 3n {vdd} 3.05n 0)
+* The decimator restarts at bring-up and again while the gate is low.
+vrestarts restarts 0 pwl(0 0 1n 0 1.05n {vdd} 3n {vdd} 3.05n 0 {select_time} 0 {select_time+50p} {vdd} {gate_high} {vdd} {gate_high+50p} 0)
 xrestarte restarts restart vbench vss bench_edge
 xdecimator scan_p clk_s clk125_bench restart scan_word supply vss decimator
 
@@ -204,7 +265,7 @@ xdecimator scan_p clk_s clk125_bench restart scan_word supply vss decimator
 
 * impedance calibration
 * Replica and comparator at 125 MHz, the two branches alternating every word.
-vsels sels 0 pulse(0 {vdd} {start+word/2} 50p 50p {word-50p} {2*word})
+bsels sels 0 v={vdd/2}*(1+tanh({1/(3.14159265*6.25e7*50p)}*sin(2*pi*6.25e7*(time-({start+word/2+25p})))))
 xsele sels cal_sel vbench vss bench_edge
 xreplica
 + up63 up62 up61 up60 up59 up58 up57 up56 up55 up54 up53 up52 up51 up50 up49 up48
@@ -232,28 +293,125 @@ xcalibration cal_x cal_half cal_null cal_trim5 cal_trim4 cal_trim3 cal_trim2 cal
 * simulation
 * Bypass skips the evaluation of devices whose terminals have not moved, which
 * most of the replica and ladder are in a run at fixed codes.
-.option klu bypass=1
+* Newton stops at 100 uV and 1 nA rather than ngspice's 1 uV and 1 pA, which
+* only nodes near ground and devices that are off ever come down to. On a
+* 16 ns cut of the lane this took 27% of the iterations away, and with the
+* squared clocks a whole run at tt read the far-end eye 0.3 mV higher and
+* 0.004 UI wider than before.
+.option klu bypass=1 vntol=1e-4 abstol=1e-9
 
 * Keep only what is measured. Every node of the lane at every step would take
 * gigabytes.
 .save v(far_p) v(far_n) v(pad_p) v(pad_n) i(vslice) v(scan_p) v(clk_s) v(scan_word) v(clk125_bench) v(cal_p)
-.save v(ladder_mid)
+.save v(ladder_mid) v(xsampler.clk_n) v(ph4s)
 
 * The step is capped at 10 ps, half the delay of one channel section. With
 * larger steps the trapezoidal rule smears the channel's edges, and at 40 ps
 * the far-end eye read 21 mV lower and 0.04 UI wider than at 5 ps.
 .tran 5p {stop_time} 0 10p uic
 
+* values for the run's own rules below
+.csparam vdd={vdd}
+.csparam ui={ui}
+.csparam phase_step={phase_step}
+.csparam start={start}
+.csparam head_from={head_from}
+.csparam check_time={check_time}
+.csparam gate_low={gate_low}
+.csparam select_time={select_time}
+.csparam gate_high={gate_high}
+.csparam head_bit={head_bit}
+.csparam step_word={step_word}
+.csparam leg_delay={leg_delay}
+
 .control
 set num_threads=1
+
+* up to the head of the sequence at the pad
+stop when time > $&check_time
 run
+
+* The logic sends zeros and then PRBS7, whose first one is bit head_bit, so the
+* pad's first rising crossing after the zeros starts that bit. A meas that
+* fails keeps the value set before it, which stops the run here.
+let half = vdd/2
+let pad = v(pad_p) - v(pad_n)
+let sampler_clock = v(xsampler.clk_n)
+let pad_head = 0
+let phase_edge = 0
+let sampler_edge = 0
+meas tran pad_head when pad=0 rise=1 from=$&head_from
+meas tran phase_edge when v(ph4s)=$&half rise=1 from=$&head_from
+meas tran sampler_edge when sampler_clock=$&half rise=1 from=$&phase_edge
+if pad_head = 0 | phase_edge = 0 | sampler_edge = 0
+  echo "lane rule: no pad head or sampler clock edge before the phase change"
+  quit 1
+end
+
+* scan phase at the eye centre
+* The code whose sampling instant (the sampler's own clock, phase_step per code
+* from the running code 4) falls nearest the middle of a pad bit. benches/lane.py
+* makes the same choice from the waveforms and checks it.
+let code = 0
+let centre_code = 0
+let centre_error = 1
+while code < 16
+  let offset = (sampler_edge + (code - 4)*phase_step - pad_head)/ui - 0.5
+  let error = abs(offset - floor(offset + 0.5))
+  if error < centre_error - 1e-6
+    let centre_error = error
+    let centre_code = code
+  end
+  let code = code + 1
+end
+
+* Code 4 stops in the middle of its low half after the gate falls, and the new
+* code starts in the middle of its own low half after the select moves.
+let stop_at = start + 4*phase_step + 0.75n
+let stop_at = stop_at + ceil((gate_low - stop_at)/1n)*1n
+let start_at = start + centre_code*phase_step + 0.75n
+let start_at = start_at + ceil((select_time - start_at)/1n)*1n
+let stop_end = stop_at + 50p
+let start_end = start_at + 50p
+let select_end = select_time + 50p
+let running = 0
+if centre_code = 4
+  let running = 1
+end
+alter @vph4_on[pwl] = [ 0 1 $&stop_at 1 $&stop_end 0 $&start_at 0 $&start_end 0 ]
+set enable = @vph{$&centre_code}_on[pwl]
+alter $enable = [ 0 $&running $&stop_at $&running $&stop_end 0 $&start_at 0 $&start_end 1 ]
+let level3 = floor(centre_code/8)*vdd
+let level2 = (floor(centre_code/4) - 2*floor(centre_code/8))*vdd
+let level1 = (floor(centre_code/2) - 2*floor(centre_code/4))*vdd
+let level0 = (centre_code - 2*floor(centre_code/2))*vdd
+alter @vpsel3s[pwl] = [ 0 0 $&select_time 0 $&select_end $&level3 ]
+alter @vpsel2s[pwl] = [ 0 $&vdd $&select_time $&vdd $&select_end $&level2 ]
+alter @vpsel1s[pwl] = [ 0 0 $&select_time 0 $&select_end $&level1 ]
+alter @vpsel0s[pwl] = [ 0 0 $&select_time 0 $&select_end $&level0 ]
+
+* code step on the boundary of word step_word at the pad
+let code_step = pad_head + (16*step_word - head_bit)*ui - leg_delay
+let code_step_end = code_step + 50p
+alter @vstep_rise[pwl] = [ 0 0 $&code_step 0 $&code_step_end $&vdd ]
+alter @vstep_fall[pwl] = [ 0 $&vdd $&code_step $&vdd $&code_step_end 0 ]
+
+echo "lane rule: pad_head = $&pad_head"
+echo "lane rule: sampler_edge = $&sampler_edge"
+echo "lane rule: centre_code = $&centre_code"
+echo "lane rule: code_step = $&code_step"
+echo "lane rule: head_from = $&head_from"
+echo "lane rule: gate_high = $&gate_high"
+
+delete all
+resume
 rusage all
 let far = v(far_p) - v(far_n)
 let pad = v(pad_p) - v(pad_n)
 let supply = i(vslice)
 set wr_singlescale
 set wr_vecnames
-wrdata lane.dat far pad supply v(scan_p) v(clk_s) v(scan_word) v(clk125_bench) v(cal_p) v(ladder_mid)
+wrdata lane.dat far pad supply v(scan_p) v(clk_s) v(scan_word) v(clk125_bench) v(cal_p) v(ladder_mid) v(xsampler.clk_n) v(ph4s) v($step_node)
 .endc
 
 .end

@@ -245,7 +245,7 @@ spiceprefix=X
 C {lab_pin.sym} 620 -160 0 0 {name=l8 lab=vss}
 T {as M5} 540 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 1 {name=M4
-L=0.5
+L=0.25
 W=4
 nf=2
 mult=1
@@ -261,7 +261,7 @@ spiceprefix=X
 C {lab_pin.sym} 80 0 0 1 {name=l9 lab=vss}
 T {as M1} 40 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 1 {name=M1
-L=0.5
+L=0.25
 W=4
 nf=2
 mult=1
@@ -275,9 +275,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 180 0 0 1 {name=l10 lab=vss}
-T {Long gates for offset, 2 um2 a device} 140 40 0 0 0.2 0.2 {}
+T {Short gates for speed. At 0.5 um the scan sampler left decisions near zero input unfinished at the decimator edge at ss, 1.71 V and 125 C. The trims take up the larger offset (1 um2 a device).} 140 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M2
-L=0.5
+L=0.25
 W=4
 nf=2
 mult=1
@@ -293,7 +293,7 @@ spiceprefix=X
 C {lab_pin.sym} 620 0 0 0 {name=l11 lab=vss}
 T {as M1} 540 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=M3
-L=0.5
+L=0.25
 W=4
 nf=2
 mult=1

@@ -180,9 +180,9 @@ spiceprefix=X
 }
 C {lab_pin.sym} 880 160 0 1 {name=l4 lab=vss}
 T {as M11} 840 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 1 {name=M7
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 300 0 1 {name=M7
 L=0.15
-W=0.5
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -191,14 +191,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 180 300 0 1 {name=l5 lab=vss}
-T {NMOS regeneration, half of M5 as in the NMOS cell} 140 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=M8
+T {Low-threshold NMOS regeneration. The outputs start from ground, so this pair turns on about 0.15 V sooner than a standard one. A standard 0.5 um pair left 2 mV decisions unresolved at the reset edge at ss.} 140 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 300 0 0 {name=M8
 L=0.15
-W=0.5
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -207,7 +207,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 620 300 0 0 {name=l6 lab=vss}
@@ -245,7 +245,7 @@ spiceprefix=X
 C {lab_pin.sym} 620 160 0 0 {name=l8 lab=vdd}
 T {as M5} 540 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 0 0 1 {name=M4
-L=0.5
+L=0.35
 W=4
 nf=2
 mult=1
@@ -261,7 +261,7 @@ spiceprefix=X
 C {lab_pin.sym} 80 0 0 1 {name=l9 lab=vdd}
 T {as M1} 40 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 1 {name=M1
-L=0.5
+L=0.35
 W=4
 nf=2
 mult=1
@@ -275,9 +275,9 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 180 0 0 1 {name=l10 lab=vdd}
-T {Low threshold: a standard PMOS has about 0.9 V of threshold and is off with its gate at the middle. Same area as the NMOS cell, so the kickback charge on each input is alike.} 140 40 0 0 0.2 0.2 {}
+T {Low threshold: a standard PMOS has about 0.9 V of threshold and is off with its gate at the middle. Kit minimum length for the lvt PMOS. It cuts the drain load on qa and qb and speeds the decision at ss (1.4 um2 a device).} 140 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=M2
-L=0.5
+L=0.35
 W=4
 nf=2
 mult=1
@@ -293,7 +293,7 @@ spiceprefix=X
 C {lab_pin.sym} 620 0 0 0 {name=l11 lab=vdd}
 T {as M1} 540 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 0 0 0 {name=M3
-L=0.5
+L=0.35
 W=4
 nf=2
 mult=1

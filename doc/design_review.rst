@@ -88,12 +88,12 @@ The first transistor lane was then read as a design review, with its far-end bit
      - The scan sampler answered 1 throughout the lane, 32 of 69 decisions wrong at tt. The lane starts from zero and the ladder's hold capacitors settle in hundreds of nanoseconds through the string, so the ladder sat at 0.1 to 0.3 V during the 98 ns run.
      - blocks ``scan_sampler_errors``
      - The lane starts every node of the ladder's string at its own level, solved from the ladder's netlist as a fraction of VDD, and the hold nodes, references and middle at VDD/2, as they are long before bring-up reaches the scan.
-     - Lane row ``scan_sampler_errors`` at every corner. On the first lane's blocks, by hand at tt: 0 of 69 wrong, ladder middle at 0.934 V during the scan. With the new sampler level the ladder starts settled at every corner (0.86 to 0.99 V during the scan), but the lane compares each decision with the bit before the one sampled (listed).
+     - Lane row ``scan_sampler_errors`` at every corner. On the first lane's blocks, by hand at tt: 0 of 69 wrong, ladder middle at 0.934 V during the scan. With the new sampler level the ladder starts settled at every corner (0.86 to 0.98 V during the scan), and the lane runs the scan at the phase code whose sampling instant on the sampler's own clock falls nearest a pad bit's middle and compares each decision with that bit: 0 of 63 wrong at tt, ss and ff (lane bench by hand at each corner).
    * - R11
      - The scan threshold was compressed away from code 0. With the reference split about the middle, the two pairs balanced at common modes half a threshold apart, and the flip came at 0.81 of the ladder threshold at 100 mV and 0.70 at 200 mV.
      - degrades the voltage scan
      - One-sided reference. The signal pair sees the pad against the ladder middle and the reference pair one tap against the same middle, in both samplers.
-     - StrongARM bench: thresholds within 1.1 mV of 100 and 200 mV (either sign) at every corner. Project row ``scan_threshold``: 0.19 half steps at tt, 0.56 at ss (open, listed), void at ff (listed).
+     - StrongARM bench: thresholds within 1.1 mV of 100 and 200 mV (either sign) at every corner. Project row ``scan_threshold`` in its own threshold bench: 0.19, 0.19 and 0.38 half steps at tt, ss and ff (by hand at each corner). With mismatch the span ends are still off by up to 1.44 half steps (listed).
    * - R12
      - The circuits took 0.16 UI of the far-end eye width at ss against 0.026 UI. The post tap was 18 to 26 ps late through a per-leg inverter, P and N were skewed 10 to 12 ps, and the serializer's crossings spread 30 ps at ss.
      - blocks ``eye_width`` after extraction
@@ -103,7 +103,7 @@ The first transistor lane was then read as a design review, with its far-end bit
      - The lane cost 72 to 79 CPU minutes a corner for 128 bits, and the block benches 165 CPU minutes more, so CI would not fit a 2-core machine.
      - blocks every landing
      - The lane is a plain deck with idle phases held and a 10 ps step cap, the largest that keeps the channel's 20 ps sections (a 40 ps cap moved the eye by 21 mV and 0.04 UI). The phase mux and decimator benches let the solver choose its step and time edges with ``meas`` instead of loops over time points.
-     - Lane CPU time at tt and CI time in the README. Decimator bench 20.3 to 2.3 CPU minutes at tt, phase mux 24 to 5.5 to 6.9 a corner, channel 2.4 to 1.5. The lane's 30-minute target is not met yet (listed).
+     - Lane CPU time at tt and CI time in the README. Decimator bench 20.3 to 2.3 CPU minutes at tt, phase mux 24 to 5.5 to 6.9 a corner, channel 2.4 to 1.5, driver 17 to 24 down to 9 to 12 a corner, calibration set 55 to 24. The lane's bench clocks are squared sine sources with no breakpoints, and its ngspice run went from 3,329 to 1,900 CPU s at tt. The lane's 30-minute target is not met yet (listed).
    * - R14
      - The pull-down needed 39.9 legs for 50 ohm at ff, under the window of 40 to 60.
      - minor
@@ -118,12 +118,12 @@ The first transistor lane was then read as a design review, with its far-end bit
      - The pull-down calibration carries the pull-up's dither, so 0.8% of mismatch between the two pull-up replicas reaches 55.05 ohm, and a 6.25 mV comparator null alone costs 1.3%.
      - degrades ``zout_calibrated``
      - The comparator's reference pair takes a tap of a small ratio string about VDD/2 through a 6-bit trim of about VDD/1000 a step (1.62 to 1.89 mV), and ``cal_null`` puts both signal inputs on VDD/2 at bring-up.
-     - Calibration bench rows ``zout_calibrated`` (48.8 to 53.6 ohm at every corner at -40 and 125 C) and ``zout_calibrated_mismatch`` (48.2 to 52.3 ohm over 12 samples at both temperatures). No pull-down came within 1% of a limit, so it is still balanced against the pull-up replica.
+     - Calibration bench rows ``zout_calibrated`` (49.7 to 53.6 ohm at every corner at -40 and 125 C) and ``zout_calibrated_mismatch`` (49.1 to 52.5 ohm over 12 samples at both temperatures), with the search the logic makes. The null leaves 1.6 to 2.2 mV at every corner and both temperatures. No pull-down came within 1% of a limit, so it is still balanced against the pull-up replica.
    * - R17
      - An NMOS-input sampler is blind below the middle. At ss the lower inner pad level leaves the compared devices a seventh of the middle devices' transconductance.
      - degrades the voltage scan
      - A PMOS-input sampler (lvt inputs) takes the thresholds below the middle, each sampler trimmed at its own zero, and only the selected one is clocked.
-     - StrongARM bench row ``comparator_errors_1g_pmos`` (8 of 24 wrong at ss, open, listed) and the sampler bench with mismatch (listed).
+     - StrongARM bench row ``comparator_errors_1g_pmos``: 0 of 24 wrong at every corner, with a low-threshold latch pair on the outputs (8 of 24 at ss before). Sampler bench row ``sampler_offset``: 6.29 mV at most after the trim over 24 samples, both samplers.
    * - R18
      - The tap range did not cover the span plus the trim. 65 taps reached only +-181 mV, and a +34 mV trim made a 381 mV level read as clipped.
      - degrades the voltage scan

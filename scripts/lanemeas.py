@@ -369,6 +369,70 @@ def count_decisions(t, v_out, t_clock_edges, delay, threshold, expected):
     return int(np.count_nonzero(decisions != expected)), int(decisions.size)
 
 
+# scan sampler phase and code step
+
+def centre_phase(pad_head, sampler_edge, ui, phase_step, running, codes=16):
+    """Phase code whose sampling instant falls nearest the middle of a pad bit, and its offset in UI.
+
+    pad_head is a bit boundary at the pad and sampler_edge the sampling
+    instant of the running code, so code c samples (c - running) phase steps
+    from it. Of two codes within 1e-6 UI of each other the lower wins, which
+    the lane deck's own copy of this rule does too.
+    """
+    ui = _positive(ui, "UI")
+    phase_step = _positive(phase_step, "phase step")
+    codes = _count(codes, "phase codes")
+    running = _count(running, "running code", minimum=0)
+    if running >= codes:
+        raise MeasurementError(f"running code {running} is not one of {codes}")
+    if not (np.isfinite(pad_head) and np.isfinite(sampler_edge)):
+        raise MeasurementError("pad head and sampler edge must be finite times")
+
+    best, best_error, best_offset = None, 1.0, None
+    for code in range(codes):
+        offset = (sampler_edge + (code - running) * phase_step - pad_head) / ui - 0.5
+        offset -= np.floor(offset + 0.5)
+        if abs(offset) < best_error - 1e-6:
+            best, best_error, best_offset = code, abs(offset), float(offset)
+    return best, best_offset
+
+
+def slot_bits(instants, bit0_middle, ui, bits):
+    """Bit in whose slot each instant falls, and the instant's offset from the slot middle in UI.
+
+    Slot k spans half a UI either side of bit0_middle + k ui. An instant
+    before slot 0 or past the last bit given is an error.
+    """
+    ui = _positive(ui, "UI")
+    bits = _bit_array(bits)
+    instants = np.asarray(instants, dtype=float)
+    if instants.ndim != 1 or instants.size == 0 or not np.all(np.isfinite(instants)):
+        raise MeasurementError("no usable instants")
+    place = (instants - bit0_middle) / ui
+    index = np.floor(place + 0.5).astype(int)
+    if index.min() < 0 or index.max() >= bits.size:
+        raise MeasurementError(f"instants fall in slots {index.min()} to {index.max()}, "
+                               f"only 0 to {bits.size - 1} are known")
+    return bits[index], place - index
+
+
+def step_place(step, bit0_middle, ui, word_bits=16):
+    """(word, bit, offset in s) of the bit boundary nearest a code step.
+
+    Bit 0 of word 0 starts half a UI before bit0_middle, so a step on that
+    boundary is (0, 0, 0.0).
+    """
+    ui = _positive(ui, "UI")
+    word_bits = _count(word_bits, "bits a word")
+    if not (np.isfinite(step) and np.isfinite(bit0_middle)):
+        raise MeasurementError("step and bit 0 must be finite times")
+    boundary = int(np.floor((step - bit0_middle) / ui + 0.5 + 0.5))
+    offset = float(step - (bit0_middle - ui / 2 + boundary * ui))
+    if boundary < 0:
+        raise MeasurementError(f"code step {step} s falls before bit 0")
+    return boundary // word_bits, boundary % word_bits, offset
+
+
 # run start and cost
 
 def string_levels(netlist, cell="ladder"):

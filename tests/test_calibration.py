@@ -55,12 +55,162 @@ def test_deck_trim_sources_match_the_code():
         assert [int(level > 0.5) for level in levels] == calibration.trim_bits(code)
 
 
-def test_deck_searches_step_the_right_way():
-    # a decision of 1 means the selected node is above VDD/2 (or the trim is too high)
+def test_deck_runs_the_decisions_accurately():
     deck = calibration.sequence_deck("header.spice", "cells.spice", "netlist.spice", 1.8)
-    assert deck.count("let step = -1*(2*$first - 1)") == 2
-    assert deck.count("let step = 1*(2*$first - 1)") == 1
-    assert deck.index("alter vnull_level dc=1") < deck.index("set up = 48") < deck.index("set down = $up")
+    options = [line for line in deck.splitlines() if line.startswith(".option")]
+    assert options == [".option " + calibration.DECISION_OPTIONS]
+    assert "trtol=3" in options[0]
+    assert "noopiter" not in options[0]
+    cold = calibration.sequence_deck("header.spice", "cells.spice", "netlist.spice", 1.8, temp=-40)
+    assert [line for line in cold.splitlines() if line.startswith(".option")][0].endswith(" noopiter")
+    assert ".control" not in deck
+    assert "pulse(0 {vdd} 0 50p" in deck
+
+
+# searches, against the logic's own walk
+REVERSALS = 4
+
+
+def logic_search(above, start, pull, low=1, high=63):
+    """The bring-up search of impedance_cal one decision a code, as its always_ff block runs it."""
+    code, first, last_move_down, reversals = start, True, None, 0
+    for _ in range(1000):
+        decision = above(code)
+        move_down = decision if pull == "up" else not decision
+        reversal = not first and move_down != last_move_down
+        if reversal and reversals == REVERSALS - 1:
+            return code, False
+        reversals += reversal
+        first, last_move_down = False, move_down
+        rising = not decision if pull == "up" else decision
+        if (not rising and code == low) or (rising and code == high):
+            return code, True
+        code += 1 if rising else -1
+    raise AssertionError("walk did not end")
+
+
+def logic_null(above, low=-32, high=31):
+    """The comparator null of impedance_cal, one majority a trim point."""
+    trim, reference = 0, None
+    for _ in range(1000):
+        majority = above(trim)
+        if reference is None:
+            reference = majority
+        elif majority != reference:
+            return trim, False
+        elif trim in (low, high):
+            return trim, True
+        trim += -1 if reference else 1
+    raise AssertionError("null did not end")
+
+
+def counted(decide):
+    calls = []
+
+    def wrapped(code):
+        calls.append(code)
+        return decide(code)
+    return wrapped, calls
+
+
+@pytest.mark.parametrize("turn", range(0, 66))
+@pytest.mark.parametrize("guess", [0, -1, 1, 5, -9, 40])
+def test_pull_up_matches_the_logic(turn, guess):
+    # above from code turn on: more legs pull x higher
+    above = lambda code: code >= turn  # noqa: E731
+    expected = logic_search(above, 32, "up")
+    edge, _ = calibration.find_edge(above, 1, 63, turn + guess)
+    assert calibration.logic_code(edge, 32, 1, 63, "before") == expected
+
+
+@pytest.mark.parametrize("turn", range(0, 66))
+@pytest.mark.parametrize("guess", [0, -1, 1, 7, -20])
+def test_pull_down_matches_the_logic(turn, guess):
+    # above below code turn: too few pull-down legs leave x high
+    above = lambda code: code < turn  # noqa: E731
+    expected = logic_search(above, 32, "down")
+    edge, _ = calibration.find_edge(lambda code: not above(code), 1, 63, turn + guess)
+    assert calibration.logic_code(edge, 32, 1, 63, "before") == expected
+
+
+@pytest.mark.parametrize("turn", range(-34, 35))
+def test_null_matches_the_logic(turn):
+    above = lambda trim: trim >= turn  # noqa: E731
+    expected = logic_null(above)
+    edge, _ = calibration.find_edge(above, -32, 31, 0)
+    assert calibration.logic_code(edge, 0, -32, 31, "reversal") == expected
+
+
+def test_known_pull_up_codes():
+    # flip between 49 and 50: the walk from 32 turns at 50 and keeps 49
+    edge, _ = calibration.find_edge(lambda code: code >= 50, 1, 63, 50)
+    assert edge == 50
+    assert calibration.logic_code(edge, 32, 1, 63, "before") == (49, False)
+    # the same flip below the start keeps 50
+    assert calibration.logic_code(20, 32, 1, 63, "before") == (20, False)
+    assert calibration.logic_code(20, 32, 1, 63, "reversal") == (19, False)
+
+
+def test_a_guess_next_to_the_edge_costs_two_decisions():
+    for guess in (50, 49):
+        decide, calls = counted(lambda code: code >= 50)
+        assert calibration.find_edge(decide, 1, 63, guess) == (50, 2)
+        assert sorted(calls) == [49, 50]
+
+
+def test_a_far_guess_still_finds_the_edge():
+    decide, calls = counted(lambda code: code >= 57)
+    edge, count = calibration.find_edge(decide, 1, 63, 33)
+    assert edge == 57
+    assert count == len(set(calls)) <= 9
+
+
+def test_edge_past_the_range():
+    assert calibration.find_edge(lambda code: False, 1, 63, 32)[0] == 64
+    assert calibration.find_edge(lambda code: True, 1, 63, 32)[0] == 1
+    assert calibration.logic_code(64, 32, 1, 63, "before") == (63, True)
+    assert calibration.logic_code(1, 32, 1, 63, "before") == (1, True)
+
+
+@pytest.mark.parametrize("edge, start, keep", [(70, 32, "before"), (0, 32, "before"), (40, 64, "before"), (40, 32, "middle")])
+def test_logic_code_rejects_bad_input(edge, start, keep):
+    with pytest.raises(ValueError):
+        calibration.logic_code(edge, start, 1, 63, keep)
+
+
+# ngspice session
+def divider(tmp_path):
+    (tmp_path / "divider.sp").write_text("divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.end\n")
+    return calibration.Session(tmp_path, "divider")
+
+
+def test_session_reads_a_known_level(tmp_path):
+    session = divider(tmp_path)
+    try:
+        assert session.values(["op", "let level = v(b)"], ["level"]) == {"level": pytest.approx(0.75)}
+        session.run(["alter v1 dc=2"])
+        assert session.values(["op", "let level = v(b)"], ["level"]) == {"level": pytest.approx(1.5)}
+    finally:
+        assert session.close() == 0
+
+
+@pytest.mark.parametrize("commands", [["alter nosuch dc=1"], ["let level = v(nonode)"], ["tran 1n"]])
+def test_session_fails_on_an_ngspice_error(tmp_path, commands):
+    session = divider(tmp_path)
+    try:
+        with pytest.raises(calibration.BenchError):
+            session.run(commands)
+    finally:
+        session.close()
+
+
+def test_session_fails_on_a_missing_deck(tmp_path):
+    session = calibration.Session(tmp_path, "missing")
+    try:
+        with pytest.raises(calibration.BenchError):
+            session.run(["op"])
+    finally:
+        session.close()
 
 
 # figures from an ngspice log

@@ -1,15 +1,22 @@
 """Known answers for the lane measurements."""
 
+import importlib.util
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from lanemeas import (MeasurementError, align_and_compare, count_decisions, crossings,
+from lanemeas import (MeasurementError, align_and_compare, centre_phase, count_decisions, crossings,
                       energy_per_bit, eye_opening, prbs7, prbs31, read_decisions,
-                      read_wrdata, run_cost, sample_bits, string_levels)
+                      read_wrdata, run_cost, sample_bits, slot_bits, step_place, string_levels)
 
 UI = 500e-12
+CASES = Path(__file__).resolve().parent / "cases"
+
+spec = importlib.util.spec_from_file_location("lane_bench", Path(__file__).resolve().parents[1] / "benches" / "lane.py")
+lane = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(lane)
 
 
 def nrz(levels, ui=UI, rise=20e-12, delays=None, lead=1):
@@ -369,6 +376,93 @@ def test_decisions_bad_input_raises():
         read_decisions(t, v, [], 300e-12, 0.9)
 
 
+# scan phase and code step
+
+STEP = UI / 8
+
+
+def test_centre_phase_known_answer():
+    # code 4 samples 0.2 UI before a bit middle, code 5 0.075 UI before and code 6 0.05 UI after
+    code, offset = centre_phase(10e-9, 10e-9 + 0.3 * UI, UI, STEP, running=4)
+    assert code == 6 and offset == pytest.approx(0.05, abs=1e-9)
+
+
+def test_centre_phase_follows_the_sampler_delay():
+    # a later sampler clock moves the choice to an earlier code
+    early, _ = centre_phase(0.0, 0.1 * UI, UI, STEP, running=4)
+    late, _ = centre_phase(0.0, 0.4 * UI, UI, STEP, running=4)
+    assert (early, late) == (7, 5)
+    # the sampler edge and the pad head swapped put it on the other side of the bit
+    swapped, _ = centre_phase(0.4 * UI, 0.0, UI, STEP, running=4)
+    assert swapped == 3
+
+
+def test_centre_phase_prefers_lower_of_equal_codes():
+    # codes 0 and 8 sit one UI apart, both on a bit middle
+    code, offset = centre_phase(0.0, 0.0, UI, STEP, running=4)
+    assert code == 0 and offset == pytest.approx(0.0, abs=1e-9)
+    code, offset = centre_phase(0.0, 0.0, UI, STEP, running=12)
+    assert code == 0
+
+
+@pytest.mark.parametrize("arguments", [
+    (0.0, 0.0, 0.0, STEP, 4),
+    (0.0, 0.0, UI, -STEP, 4),
+    (0.0, 0.0, UI, STEP, 16),
+    (0.0, float("nan"), UI, STEP, 4),
+], ids=["zero UI", "negative step", "running code", "nan edge"])
+def test_centre_phase_bad_arguments_raise(arguments):
+    with pytest.raises(MeasurementError):
+        centre_phase(*arguments[:4], running=arguments[4])
+
+
+def test_slot_bits_takes_the_bit_at_each_instant():
+    bits = prbs7(20)
+    middle = 3e-9
+    instants = middle + np.array([6.0, 6.45, 6.55, 12.2, 0.0]) * UI
+    expected, offsets = slot_bits(instants, middle, UI, bits)
+    assert expected.tolist() == [bits[6], bits[6], bits[7], bits[12], bits[0]]
+    assert offsets == pytest.approx([0.0, 0.45, -0.45, 0.2, 0.0])
+
+
+def test_slot_bits_late_clock_reads_the_next_bit():
+    # instants 0.6 UI after each middle belong to the next bit, as a late sampler clock would
+    bits = prbs7(40)
+    instants = 1e-9 + (np.arange(0, 30, 2) + 0.6) * UI
+    expected, _ = slot_bits(instants, 1e-9, UI, bits)
+    assert np.array_equal(expected, bits[np.arange(1, 31, 2)])
+    assert not np.array_equal(expected, bits[np.arange(0, 30, 2)])
+
+
+@pytest.mark.parametrize("instants", [[-0.6 * UI], [19.6 * UI], [], [float("nan")]],
+                         ids=["before bit 0", "past the bits", "none", "nan"])
+def test_slot_bits_bad_instants_raise(instants):
+    with pytest.raises(MeasurementError):
+        slot_bits(np.asarray(instants, dtype=float), 0.0, UI, prbs7(20))
+
+
+def test_step_place_on_and_off_the_word_boundary():
+    middle = 20e-9
+    boundary = middle - UI / 2 + 64 * UI
+    assert step_place(boundary, middle, UI) == (4, 0, pytest.approx(0.0, abs=1e-18))
+    word, bit, offset = step_place(boundary + 0.2 * UI, middle, UI)
+    assert (word, bit) == (4, 0) and offset == pytest.approx(0.2 * UI)
+    word, bit, offset = step_place(boundary - 0.2 * UI, middle, UI)
+    assert (word, bit) == (4, 0) and offset == pytest.approx(-0.2 * UI)
+    # one UI early lands on bit 15 of word 3, as the fixed step did at ss
+    assert step_place(boundary - UI, middle, UI)[:2] == (3, 15)
+    assert step_place(boundary + UI, middle, UI)[:2] == (4, 1)
+
+
+def test_step_place_bad_arguments_raise():
+    with pytest.raises(MeasurementError):
+        step_place(0.0, 20e-9, UI)
+    with pytest.raises(MeasurementError):
+        step_place(float("nan"), 20e-9, UI)
+    with pytest.raises(MeasurementError):
+        step_place(30e-9, 20e-9, 0.0)
+
+
 # ladder start levels
 
 def string_netlist(*units, cell="ladder"):
@@ -432,3 +526,32 @@ def test_run_cost_reads_points_and_iterations():
 def test_run_cost_missing_report_raises(log):
     with pytest.raises(MeasurementError):
         run_cost(log)
+
+
+# lane bench: the deck's rule values and the stepping code bit
+
+def test_rule_values_from_the_run_log():
+    values = lane.rule_values((CASES / "lane_run.log").read_text())
+    assert values["centre_code"] == 1 and values["pad_head"] == pytest.approx(23.37e-9)
+    assert values["gate_high"] == pytest.approx(28.5e-9) and values["code_step"] == pytest.approx(52.29e-9)
+
+
+@pytest.mark.parametrize("case", ["lane_run_garbled.log", "lane_run_short.log"])
+def test_rule_values_garbled_or_missing_raise(case):
+    with pytest.raises(MeasurementError):
+        lane.rule_values((CASES / case).read_text())
+
+
+@pytest.mark.parametrize("code, direction, node, rising", [
+    ("up", 1, "up50", True), ("up", -1, "up49", False), ("down", 1, "down47", True), ("down", -1, "down46", False)])
+def test_step_node_is_the_bit_that_moves(code, direction, node, rising):
+    training = {"code_up": 50, "code_down": 47, "step_code": code, "step_direction": direction}
+    assert lane.step_node(training) == (node, rising)
+    before = training[f"code_{code}"]
+    lines = lane.code_lines(code, before, before + direction)
+    edges = [line for line in lines if line.startswith("x")]
+    assert edges == [f"x{node}e {'step_rise' if rising else 'step_fall'} {node} vbench vss bench_edge"]
+
+
+def test_step_node_none_without_a_step():
+    assert lane.step_node({"code_up": 50, "code_down": 47, "step_code": None, "step_direction": 0}) is None

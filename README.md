@@ -134,11 +134,13 @@ Jitter generation is taken at the pads into the far-end load alone, with the pos
 
 The pull-up replica is balanced against the 800 ohm bench precision resistor (50 ohm times the scale of 16) at VDD/2, then the pull-down replica against a second pull-up replica carrying the found code, as in the DDR ZQ scheme. Only the branch being compared conducts. The calibration comparator (`cal_comparator`) compares the selected replica node with VDD/2 from a kit divider at 125 MHz.
 
-The comparator's own offset is nulled at bring-up. `cal_null` puts both signal inputs on VDD/2, and the logic steps the 6-bit trim, which moves the reference pair by a tap of a small ratio string about VDD/2 (1.62 to 1.89 mV a step), until the decision flips. The calibration bench (`benches/calibration.py`) runs the null and both searches on transistors as the logic does, one short transient a decision, at -40 and 125 C at every corner and with 12 fixed-seed mismatch samples, and then measures one driver side's impedance at the found codes.
+The comparator's own offset is nulled at bring-up. `cal_null` puts both signal inputs on VDD/2, and the logic steps the 6-bit trim, which moves the reference pair by a tap of a small ratio string about VDD/2 (1.62 to 1.89 mV a step), until the decision flips. The calibration bench (`benches/calibration.py`) runs the null and both searches on transistors, one short transient a decision, at -40 and 125 C at every corner and with 12 fixed-seed mismatch samples, and then measures one driver side's impedance at the found codes. An operating point at code 32 predicts the flip, a few decisions around it find it, and the bench maps it to the code that the logic's search (from code 32 to its fourth reversal) ends on. The decision transients run at a truncation tolerance of 3, since at the default the trip moved by 1.7 mV in opposite directions in the null and search configurations.
 
 ## Lane bench
 
-`benches/lane.sp` is the lane deck. `benches/lane.py` trains the logic on the model at the corner's own temperature and supply (`benches/model.py`), writes the corner, the codes that the logic found and the ladder's starting levels into the run folder, runs the deck and measures it. PRBS7 goes through serializers, drivers, pads and channel to the far end. After a three-word preamble the bench compares 128 far-end bits with the sequence, and steps the code that the logic's background loop would move next by one unit at a word boundary part-way through. It prints the far-end eye, the energy per bit of the slice supply, the decisions of the scan sampler on `pad_p` at threshold code 0, and the model's eye error against the transistors. Bench clocks and data are shaped by kit inverters on a supply of their own, so the slice supply carries only the slice's current.
+`benches/lane.sp` is the lane deck. `benches/lane.py` trains the logic on the model at the corner's own temperature and supply (`benches/model.py`), writes the corner, the codes that the logic found and the ladder's starting levels into the run folder, runs the deck and measures it. PRBS7 goes through serializers, drivers, pads and channel to the far end. Once the logic's first bytes have crossed the channel, the bench compares 128 far-end bits with the sequence in a 94 ns run, and steps the code that the logic's background loop would move next by one unit at a word boundary part-way through. It prints the far-end eye, the energy per bit of the slice supply, the decisions of the scan sampler on `pad_p` at threshold code 0, and the model's eye error against the transistors. Bench clocks and data are shaped by kit inverters on a supply of their own, so the slice supply carries only the slice's current. The bench clocks are sine sources squared by a tanh before the shapers, which gives the same 30 ps edges with no simulator breakpoints.
+
+The run stops once, 26 ns in, to place the scan and the code step from its own waveforms. The scan runs at the phase code whose sampling instant, taken on the sampler's own clock behind its gating, falls nearest the middle of a pad bit, and each decision is compared with the pad bit that holds that instant. The code step is placed on the boundary of word 4 at the pad from the pad's first crossing, and the script checks that it landed there.
 
 The lane starts from zero with its supplies ramping, since it finds no operating point, and the ladder's string and hold nodes start at their settled levels. Its step is capped at 10 ps, the largest that keeps the channel's 20 ps sections. Under sign-off the bench reads `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`; run by hand it builds its own typical header.
 
@@ -156,6 +158,7 @@ Required tools, all on the machine image: ngspice 45 with the Icarus shim, xsche
 | `make trace` | the model's training trace at typical, `doc/training_trace.png` |
 | `make margin` | the model's margin scan of `pad_p` at typical, `doc/margin_scan.png` |
 | `make budget` | the numpy de-emphasis and eye budget on the project channel |
+| `make crossed` | each block's bench at the crossed corners, outside CI, table in `build/crossed/table.md` |
 | `make test` | the unit tests, then `signoff run -j 6 signoff/lane.toml` |
 
 `make test` is the test command, and `.ci/run` installs what it needs and runs it on a clean clone. The sign-off runs six simulations at once, because a lane holds 4.8 GB and three of them beside three driver-sized runs fill the machine's 24 GB. `scripts/ngsim DECK` runs a block bench by hand at typical.
@@ -164,5 +167,6 @@ Required tools, all on the machine image: ngspice 45 with the Icarus shim, xsche
 
 - `doc/design_review.rst`: findings of the plan's reviews, with the case, fix and covering test of each.
 - `doc/failures.md`: design failures met so far, with cause and fix.
+- `doc/crossed_corners.md`: each block's bench at the crossings of process, temperature, supply and passives that the locked corners leave out.
 - `doc/budget.md`: the de-emphasis choice and the eye budget on our channel.
 - `model/README.md`: the model's equations, ports and figures.

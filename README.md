@@ -21,22 +21,23 @@ Corsift is a 2 Gb/s NRZ transmitter slice for SKY130 at 1.8 V, designed at trans
 
 Every figure below is from a schematic simulation (no block is drawn yet) in ngspice with the kit's models, or from the real-number model where the row says so. The sign-off is `signoff run signoff/lane.toml`, and only its verdict SIGNOFF PASS is signed off. Today the rows that are not met yet stand in `signoff/pending`, with their reasons and best figures.
 
-The figures come from one run of `.ci/run` on a clean clone of this tree (commit 7df8572, 2026-12-20). That run ended SIGNOFF FAIL on one row alone, `scan_sampler_errors`, which was not yet on the pending list and now is, with its cause; nothing else in the configuration changed since. It ran at the three locked corners: tt (1.8 V, 25 C), ss (1.71 V, 125 C, high resistance and capacitance) and ff (1.89 V, -40 C, low resistance and capacitance). The lane runs on the codes that the logic found on the model at the same corner, and compares 128 PRBS7 bits at each corner. A short transient proves no low error rate, and ngspice adds no device noise in a transient.
+The figures come from one run of `.ci/run` on a clean clone of this tree (commit 3893e20, 2026-12-20), which ended SIGNOFF OPEN with every row met but the three rows of the logic's flow, not built yet. Since that commit only `signoff/pending` (items with no colon), the README and `doc/` changed. It ran at the three locked corners: tt (1.8 V, 25 C), ss (1.71 V, 125 C, high resistance and capacitance) and ff (1.89 V, -40 C, low resistance and capacitance). The lane runs on the codes that the logic found on the model at the same corner, and compares 128 PRBS7 bits at each corner. A short transient proves no low error rate, and ngspice adds no device noise in a transient.
 
 | Figure | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
 | Far-end PRBS7 errors, lane | 0 in at least 127 bits | 0 in 128 | 0 in 128 | 0 in 128 | met |
-| Far-end eye height, lane (mVppd) | at least 150 | 289.1 | 292.5 | 310.8 | met |
-| Far-end eye width at 0 V, lane (UI) | at least 0.6 | 0.636 | 0.701 | 0.643 | met |
+| Far-end eye height, lane (mVppd) | at least 150 | 289.5 | 292.9 | 311.3 | met |
+| Far-end eye width at 0 V, lane (UI) | at least 0.6 | 0.639 | 0.705 | 0.646 | met |
 | Energy of the slice supply, lane (pJ/bit) | at most 30 at tt | 20.8 | 20.2 | 22.0 | met |
-| Model eye height against the lane (%) | at most 20 | 4.8 | 3.7 | 5.1 | met |
+| Model eye height against the lane (%) | at most 20 | 5.0 | 3.9 | 5.3 | met |
 | Codes the logic found on the model, up and down | | 50, 47 | 60, 59 | 42, 38 | |
-| Scan sampler errors on pad_p, code 0, lane | 0 | 31 of 69 | 29 of 69 | 31 of 69 | open |
-| De-emphasis reached over the tap map, N 40 to 60 (dB) | at least 6 | 6.66 | 6.50 | 6.66 | met |
-| Largest de-emphasis step (dB) | at most 1.1 | 0.919 | 0.927 | 0.920 | met |
-| Return loss at the pad to 1 GHz, 48 legs (dB), stretch | at least 16 | 19.2 | 15.6 | 18.7 | printed |
-| Impedance after calibration, -40 and 125 C (ohm) | 45 to 55 | 48.8 to 51.2 | 48.9 to 51.1 | 50.6 to 53.6 | met |
-| Same, 12 mismatch samples at tt, both temperatures (ohm) | 45 to 55 | 48.2 to 51.4 | | | met |
+| Scan sampler errors on pad_p, code 0, eye centre, lane | 0 | 0 of 63 | 0 of 63 | 0 of 63 | met |
+| De-emphasis reached over the tap map, N 40 to 60 (dB) | at least 6 | 6.67 | 6.67 | 6.67 | met |
+| Largest de-emphasis step (dB) | at most 1.1 | 0.920 | 0.920 | 0.920 | met |
+| Return loss at the pad to 1 GHz, at the corner's 50 ohm legs (dB), stretch | at least 16 | 19.4 (49 legs) | 19.0 (59) | 20.0 (41) | printed |
+| Impedance after calibration, -40 and 125 C (ohm) | 45 to 55 | 49.8 to 52.4 | 49.7 to 52.1 | 50.6 to 53.6 | met |
+| Same, 12 mismatch samples at tt, both temperatures (ohm) | 45 to 55 | 49.1 to 52.5 | | | met |
+| Scan sampler offset after the trim, 24 mismatch samples (mV) | at most 12 | 6.29 | | | met |
 | Drift ramp impedance, model (ohm) | 45 to 55 | 47.9 to 51.9 | 47.6 to 51.2 | 48.0 to 52.8 | met |
 | Drift ramp PRBS31 errors, model | 0 in at least 10^6 bits | 0 in 1,056,784 | 0 in 1,056,784 | 0 in 1,056,784 | met |
 | Jitter generation, model estimate (UIpp) | at most 0.15 | 0.097 | 0.097 | 0.097 | met |
@@ -45,7 +46,7 @@ The figures come from one run of `.ci/run` on a clean clone of this tree (commit
 | Channel loss at 1 GHz (dB) | 14 to 14.5 | 14.25 | | | met |
 | Channel pulse against inverse FFT of S21 (%) | at most 5 | 0.16 | | | met |
 
-The jitter figure is the pads' jitter into the far-end load alone, with the post tap off, through the 1.2 MHz high-pass at 1e-12, assuming 2 ps rms of clock random jitter and 20 mVpp of supply ripple at 0.5 ps/mV (see Model). The scan sampler's decisions in the lane are right but compared with the wrong bit (see `doc/failures.md`). The scan sampler's offset with mismatch (`sampler_offset`) is not run in CI, since its 24 samples take about 400 CPU s each, and two samples run by hand left 6.3 and 4.1 mV.
+The jitter figure is the pads' jitter into the far-end load alone, with the post tap off, through the 1.2 MHz high-pass at 1e-12, assuming 2 ps rms of clock random jitter and 20 mVpp of supply ripple at 0.5 ps/mV (see Model). The scan in the lane runs at the phase code whose sampling instant falls nearest a pad bit's middle (codes 0, 0 and 7 at tt, ss and ff). The sampler offset deck trims each of the two samplers as the scan controller does, against a cut of the ladder near its middle built from the same kit parts, since the whole 157-tap ladder costs about 17 s a sample to read; the threshold bench keeps the whole ladder.
 
 The project's own block rows, from the same run:
 
@@ -55,20 +56,22 @@ The project's own block rows, from the same run:
 | Last-stage clock duty cycle (%) | 49.5 to 50.5 | 50.00 | 50.00 | 50.01 | met |
 | q to q_b skew (ps) | at most 3 | 1.33 | 2.43 | 1.58 | met |
 | Serializer data-dependent jitter (ps) | at most 10 | 3.7 | 6.1 | 2.7 | met |
-| Post path against main path through a side (ps) | at most 3 | 0.22 | 0.28 | 0.19 | met |
+| Post path against main path through a side (ps) | at most 3 | 0.18 | 0.32 | 0.17 | met |
 | Legs for 50 ohm, up and down, -40 and 125 C | 40 to 60 | 46.8 to 52.3 | 52.7 to 59.2 | 40.5 to 45.4 | met |
 | StrongARM errors at 125 MHz and 1 GHz (24 decisions each) | 0 | 0, 0 | 0, 0 | 0, 0 | met |
-| PMOS-input StrongARM errors at 1 GHz | 0 | 0 | 2 | 0 | open |
+| PMOS-input StrongARM errors at 1 GHz | 0 | 0 | 0 | 0 | met |
 | Ladder step of one scan code (mV) | at most 12.5 | 11.84 | 11.25 | 12.43 | met |
 | Ladder span with zero trim (mV) | at least 400 | 426 | 405 | 448 | met |
-| Scan threshold against the ladder (half steps) | at most 0.5 | 0.19 | 0.56 | void (160.9) | open |
-| Sense mux bandwidth (GHz) | at least 2 | 2.20 | 2.09 | 2.50 | met |
+| Scan threshold against the ladder (half steps) | at most 0.5 | 0.19 | 0.19 | 0.38 | met |
+| Sense mux bandwidth (GHz) | at least 2 | 2.36 | 2.26 | 2.69 | met |
 | Phase mux runt pulses over 16 codes | 0 | 0 | 0 | 0 | met |
 | Decimator errors (24 words) | 0 | 0 | 0 | 0 | met |
 
-The lane's eye at typical, from the same run, is in `doc/eye_typical.png`, the channel's loss in `doc/channel_loss.png`, the model's training trace in `doc/training_trace.png` and its margin scan in `doc/margin_scan.png`. The eye width at ss, 0.701 UI, meets the 0.70 UI goal that the plan set before extraction. The planted faults (a pull-down resistor of the wrong width in a leg, a replica drawn at fifteen times the leg resistor, and leg enables clocked off the word boundary) are each caught by their row.
+The lane's eye at typical, from the same run, is in `doc/eye_typical.png`, the channel's loss in `doc/channel_loss.png`, the model's training trace in `doc/training_trace.png` and its margin scan in `doc/margin_scan.png`. The eye width at ss, 0.705 UI, meets the 0.70 UI goal that the plan set before extraction. The planted faults (a pull-down resistor of the wrong width in a leg, a replica drawn at fifteen times the leg resistor, and leg enables clocked off the word boundary) are each caught by their row.
 
-The lane took 3,329 CPU s at tt in that run (13,806 time points at a 10 ps step cap), against 72 to 79 CPU minutes for the first lane at a 5 ps step; the plan's 30 minutes is not met yet. The whole `.ci/run` took 78 minutes on 8 cores and 385 CPU minutes, over the plan's 60 minutes and 200 CPU minutes (listed).
+The lane's ngspice run took 1,838 CPU s at tt in that run (1,736 at ss, 1,939 at ff), with 9,536 time points and 36,968 iterations at tt, against 3,329 CPU s, 13,806 points and 81,416 iterations in the clean-clone run of commit 7df8572, and 72 to 79 CPU minutes for the first lane at a 5 ps step. The plan's 30 minutes for the whole bench is not met yet (listed). The whole `.ci/run` took 52 min 56 s on 8 cores and 265 CPU minutes (15,624 s user and 280 s system), against 78 minutes and 389 CPU minutes for commit 7df8572. That meets the plan's 60 minutes on 8 cores but not its 200 CPU minutes, so a 2-core machine would still need about 133 minutes against the 120-minute cut (listed).
+
+The crossed corners (ss transistors cold, ff transistors hot at low supply, and passives against transistors) are run outside CI by `make crossed`, and `doc/crossed_corners.md` has the results. There the StrongARMs, the sense mux and the threshold bench miss rows in the cold at ss, the serializer's skew misses hot at ff and low supply, and the model bench gives no figure at ff with high passives; each stands in `signoff/pending` with its cause.
 
 ## Blocks
 

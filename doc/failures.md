@@ -165,7 +165,7 @@ The first driver bench swept N in its outer loop, so between one N and the next 
 
 ## Crossed corners: the samplers and the sense mux in the cold at the slow corner (open)
 
-At ss transistors, -40 C and 1.71 V the NMOS-input StrongARM read 4 of 24 decisions wrong at 1 GHz and the PMOS-input one 6 of 24, and the sense mux reached 0.82 GHz against 2. In the cold the input pairs at VDD/2 have little overdrive, the SR latch's high-threshold NOR adds about 250 ps, and the sense mux's transmission gates have a dead zone near mid-rail (about 40 kohm at 0.855 V). With both, the NMOS sampler's trim in the threshold bench ran to -31 codes without a flip. On copies of the cells a low-threshold PMOS regeneration pair put the PMOS sampler at 0 of 24, and low-threshold PMOS switches of 8 um took the mux to 2.84 GHz at the price of 40 fF more on the pad. Those changes are not made yet, since each moves the lane.
+At ss transistors, -40 C and 1.71 V the NMOS-input StrongARM reads 5 of 24 decisions wrong at 1 GHz and the PMOS-input one 6 of 24, and the sense mux reached 0.82 GHz against 2. In the cold the input pairs at VDD/2 have little overdrive, the SR latch's high-threshold NOR adds about 250 ps, and the sense mux's transmission gates have a dead zone near mid-rail (about 40 kohm at 0.855 V). With both, the NMOS sampler's trim in the threshold bench ran to -31 codes without a flip while its input pair was 0.5 um long, and with the committed cells the bench gave no figure within signoff's 30 minutes. On copies of the cells a low-threshold PMOS regeneration pair put the PMOS sampler at 0 of 24, and low-threshold PMOS switches of 8 um took the mux to 2.84 GHz at the price of 40 fF more on the pad. Those changes are not made yet, since each moves the lane.
 
 ## Crossed corners: serializer skew at the fast corner, hot and at low supply (open)
 

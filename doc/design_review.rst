@@ -88,12 +88,12 @@ The first transistor lane was then read as a design review, with its far-end bit
      - The scan sampler answered 1 throughout the lane, 32 of 69 decisions wrong at tt. The lane starts from zero and the ladder's hold capacitors settle in hundreds of nanoseconds through the string, so the ladder sat at 0.1 to 0.3 V during the 98 ns run.
      - blocks ``scan_sampler_errors``
      - The lane starts every node of the ladder's string at its own level, solved from the ladder's netlist as a fraction of VDD, and the hold nodes, references and middle at VDD/2, as they are long before bring-up reaches the scan.
-     - Lane row ``scan_sampler_errors`` at every corner. On the first lane's blocks, by hand at tt: 0 of 69 wrong, ladder middle at 0.934 V during the scan. With the new sampler level the ladder starts settled at every corner (0.86 to 0.98 V during the scan), and the lane runs the scan at the phase code whose sampling instant on the sampler's own clock falls nearest a pad bit's middle and compares each decision with that bit: 0 of 63 wrong at tt, ss and ff (lane bench by hand at each corner).
+     - Lane row ``scan_sampler_errors`` at every corner. On the first lane's blocks, by hand at tt: 0 of 69 wrong, ladder middle at 0.934 V during the scan. With the new sampler level the ladder starts settled at every corner (0.86 to 0.98 V during the scan), and the lane runs the scan at the phase code whose sampling instant on the sampler's own clock falls nearest a pad bit's middle and compares each decision with that bit: 0 of 63 wrong at tt, ss and ff (clean-clone run of commit 3893e20).
    * - R11
      - The scan threshold was compressed away from code 0. With the reference split about the middle, the two pairs balanced at common modes half a threshold apart, and the flip came at 0.81 of the ladder threshold at 100 mV and 0.70 at 200 mV.
      - degrades the voltage scan
      - One-sided reference. The signal pair sees the pad against the ladder middle and the reference pair one tap against the same middle, in both samplers.
-     - StrongARM bench: thresholds within 1.1 mV of 100 and 200 mV (either sign) at every corner. Project row ``scan_threshold`` in its own threshold bench: 0.19, 0.19 and 0.38 half steps at tt, ss and ff (by hand at each corner). With mismatch the span ends are still off by up to 1.44 half steps (listed).
+     - StrongARM bench: thresholds within 1.1 mV of 100 and 200 mV (either sign) at every corner. Project row ``scan_threshold`` in its own threshold bench: 0.19, 0.19 and 0.38 half steps at tt, ss and ff (clean-clone run of commit 3893e20). With mismatch the span ends are still off by up to 1.44 half steps (listed).
    * - R12
      - The circuits took 0.16 UI of the far-end eye width at ss against 0.026 UI. The post tap was 18 to 26 ps late through a per-leg inverter, P and N were skewed 10 to 12 ps, and the serializer's crossings spread 30 ps at ss.
      - blocks ``eye_width`` after extraction

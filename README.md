@@ -46,7 +46,7 @@ The figures come from one run of `.ci/run` on a clean clone of this tree (commit
 | Channel loss at 1 GHz (dB) | 14 to 14.5 | 14.25 | | | met |
 | Channel pulse against inverse FFT of S21 (%) | at most 5 | 0.16 | | | met |
 
-The jitter figure is the pads' jitter into the far-end load alone, with the post tap off, through the 1.2 MHz high-pass at 1e-12, assuming 2 ps rms of clock random jitter and 20 mVpp of supply ripple at 0.5 ps/mV (see Model). The scan in the lane runs at the phase code whose sampling instant falls nearest a pad bit's middle (codes 0, 0 and 7 at tt, ss and ff). The sampler offset deck trims each of the two samplers as the scan controller does, against a cut of the ladder near its middle built from the same kit parts, since the whole 157-tap ladder costs about 17 s a sample to read; the threshold bench keeps the whole ladder.
+The jitter figure is the pads' jitter into the far-end load alone, with the post tap off, through the 1.2 MHz high-pass at 1e-12, assuming 2 ps rms of clock random jitter and 20 mVpp of supply ripple at 0.5 ps/mV (see Model). The scan in the lane runs at the phase code whose sampling instant falls nearest a pad bit's middle (codes 0, 0 and 7 at tt, ss and ff). The sampler offset deck trims each of the two samplers as the scan controller does, against a cut of the ladder near its middle built from the same kit parts, since the whole 157-tap ladder costs about 17 s a sample to read (sampler bench by hand); the threshold bench keeps the whole ladder.
 
 The project's own block rows, from the same run:
 
@@ -137,7 +137,7 @@ Jitter generation is taken at the pads into the far-end load alone, with the pos
 
 The pull-up replica is balanced against the 800 ohm bench precision resistor (50 ohm times the scale of 16) at VDD/2, then the pull-down replica against a second pull-up replica carrying the found code, as in the DDR ZQ scheme. Only the branch being compared conducts. The calibration comparator (`cal_comparator`) compares the selected replica node with VDD/2 from a kit divider at 125 MHz.
 
-The comparator's own offset is nulled at bring-up. `cal_null` puts both signal inputs on VDD/2, and the logic steps the 6-bit trim, which moves the reference pair by a tap of a small ratio string about VDD/2 (1.62 to 1.89 mV a step), until the decision flips. The calibration bench (`benches/calibration.py`) runs the null and both searches on transistors, one short transient a decision, at -40 and 125 C at every corner and with 12 fixed-seed mismatch samples, and then measures one driver side's impedance at the found codes. An operating point at code 32 predicts the flip, a few decisions around it find it, and the bench maps it to the code that the logic's search (from code 32 to its fourth reversal) ends on. The decision transients run at a truncation tolerance of 3, since at the default the trip moved by 1.7 mV in opposite directions in the null and search configurations.
+The comparator's own offset is nulled at bring-up. `cal_null` puts both signal inputs on VDD/2, and the logic steps the 6-bit trim, which moves the reference pair by a tap of a small ratio string about VDD/2 (1.62 to 1.89 mV a step), until the decision flips. The calibration bench (`benches/calibration.py`) runs the null and both searches on transistors, one short transient a decision, at -40 and 125 C at every corner and with 12 fixed-seed mismatch samples, and then measures one driver side's impedance at the found codes. An operating point at code 32 predicts the flip, a few decisions around it find it, and the bench maps it to the code that the logic's search (from code 32 to its fourth reversal) ends on. The decision transients run at a truncation tolerance of 3, since at the default the trip moved by 1.7 mV in opposite directions in the null and search configurations (calibration bench by hand at ss and -40 C).
 
 ## Lane bench
 

@@ -123,11 +123,11 @@ The first one-sided version tied the sense mux's trim input to the sampler-side 
 
 At 1.71 V and 125 C the sampler's input common mode dips about 90 mV at evaluation, and decisions near zero do not finish within the 0.5 ns half cycle. In the threshold scan this showed as a +6.7 mV offset at zero against -2 to -3.5 mV at the other codes. Doubling the NMOS sampler's tail brought the tracking error from 1.81 to 0.56 half steps, still over half a step, and the PMOS sampler's latch does not regenerate in time at all (8 of 24 wrong at 1 GHz in the StrongARM bench). A faster regeneration or a preamplifier is needed.
 
-The PMOS sampler's latch pair on the outputs is now a low-threshold nfet of 1 um, which starts regenerating sooner from outputs that start at ground (a wider standard pair gave 2 to 6 errors), and its input pair is at the kit's shortest length for that device, 0.35 um. Its clock-to-out for 2 mV at ss fell from 630 to 530 ps, with 0 errors at 1 GHz at every corner. The NMOS StrongARM's input pair went from 0.5 to 0.25 um long, which took the slow-corner threshold error from 0.94 to 0.19 half steps. That cell is also the calibration comparator, whose rows were run again on it.
+The PMOS sampler's latch pair on the outputs is now a low-threshold nfet of 1 um, which starts regenerating sooner from outputs that start at ground (a wider standard pair gave 2 to 6 errors), and its input pair is at the kit's shortest length for that device, 0.35 um. Its clock-to-out for 2 mV at ss fell from 630 to 530 ps (StrongARM bench by hand), with 0 errors at 1 GHz at every corner (clean-clone run of commit 3893e20). The NMOS StrongARM's input pair went from 0.5 to 0.25 um long, which took the slow-corner threshold error from 0.94 (threshold bench by hand) to 0.19 half steps (clean-clone run of commit 3893e20). That cell is also the calibration comparator, whose rows were run again on it.
 
 ## A false operating point at the fast corner voided the threshold scan
 
-At ff and -40 C, gmin stepping ended on an operating point with the ladder middle 39 mV low, so the flip search at code 16 found no flip and printed its 1 V marker. The threshold and sampler decks now use source stepping alone (gminsteps=0), and the samplers' decision latches start at 0, since from the operating point they sat at their balance point. The fast corner then reads 0.38 half steps.
+At ff and -40 C, gmin stepping ended on an operating point with the ladder middle 39 mV low, so the flip search at code 16 found no flip and printed its 1 V marker. The threshold and sampler decks now use source stepping alone (gminsteps=0), and the samplers' decision latches start at 0, since from the operating point they sat at their balance point. The fast corner then reads 0.38 half steps (clean-clone run of commit 3893e20).
 
 ## A 40 ps step cap moved the far-end eye
 
@@ -141,27 +141,27 @@ A lane run holds about 4.8 GB, about 1 MB for each kit transistor instance, and 
 
 With the new sampler level in the lane, the scan figure read 31, 29 and 31 of 69 wrong at tt, ss and ff in the clean-clone sign-off run, while the same decisions match the PRBS7 bit one UI later with none wrong at any corner (the run's waveforms read again). The sampler level gates its clock through a NAND and an inverter, so its StrongARM samples well after `clk_s` rises, and at phase code 4, where `clk_s` already rises 0.17 to 0.42 UI after the middle of a pad bit, that puts the sampling instant into the next bit. The sampler itself decides correctly. The lane is to sample at the eye centre that the scan controller finds and to compare each decision with the bit at the sampler's own clock.
 
-The lane now stops 26 ns in, finds the pad's first rising crossing and the edge of the sampler's own clock (`xsampler.clk_n`) behind a phase code 4 edge, and moves the phase mux to the code whose sampling instant falls nearest the middle of a pad bit, with the gate and select sequence that the scan controller uses. The script makes the same choice again from the saved waveforms and fails if the two differ. Each decision is compared with the pad bit whose slot holds the `clk_n` edge, and the lane reads 0 of 63 wrong at every corner, against 30 to 33 wrong for the neighbouring bits. The delay from the phase source to `clk_n` is 0.59 ns at tt, 0.78 at ss and 0.45 at ff, so the chosen codes are 0, 0 and 7.
+The lane now stops 26 ns in, finds the pad's first rising crossing and the edge of the sampler's own clock (`xsampler.clk_n`) behind a phase code 4 edge, and moves the phase mux to the code whose sampling instant falls nearest the middle of a pad bit, with the gate and select sequence that the scan controller uses. The script makes the same choice again from the saved waveforms and fails if the two differ. Each decision is compared with the pad bit whose slot holds the `clk_n` edge, and the lane reads 0 of 63 wrong at every corner (clean-clone run of commit 3893e20), against 30 to 33 wrong for the neighbouring bits (lane bench by hand). The delay from the phase source to `clk_n` is 0.59 ns at tt, 0.78 at ss and 0.45 at ff, so the chosen codes are 0, 0 and 7.
 
 ## The code step missed the word boundary at the slow corner
 
-The lane placed its background code step at a fixed time found on the typical lane, so at ss, with its longer latency, the step reached the pad at bit 15 of a word rather than on the boundary. The deck now takes the time from the pad's first crossing in the same run, and the script reads where the stepping enable crossed and fails unless it lands at bit 0 of word 4. It lands 3.5, 28.1 and 8.8 ps after the boundary at tt, ss and ff.
+The lane placed its background code step at a fixed time found on the typical lane, so at ss, with its longer latency, the step reached the pad at bit 15 of a word rather than on the boundary. The deck now takes the time from the pad's first crossing in the same run, and the script reads where the stepping enable crossed and fails unless it lands at bit 0 of word 4. It lands 3.6, 28.1 and 8.8 ps after the boundary at tt, ss and ff (clean-clone run of commit 3893e20).
 
 ## Clocks without breakpoints cost more a step
 
-Every corner of a pulse source is a breakpoint, after which ngspice cuts the step and grows it back, and the lane's bench clocks put about 1,500 of them into the run. Sine sources squared by a tanh and the bench shapers removed them, which cut the time points by a fifth but raised the iterations a point, so the clock change alone saved nothing. Only with vntol 1e-4 and abstol 1e-9 beside it did the iterations fall, from 81,416 to 36,958 at tt. Each iteration then costs about 50 ms against 41 ms before, since at full 10 ps steps fewer devices are bypassed, and the lane's ngspice run takes 1,900 CPU s at tt, still over 30 minutes.
+Every corner of a pulse source is a breakpoint, after which ngspice cuts the step and grows it back, and the lane's bench clocks put about 1,500 of them into the run. Sine sources squared by a tanh and the bench shapers removed them, which cut the time points by a fifth but raised the iterations a point, so the clock change alone saved nothing. Only with vntol 1e-4 and abstol 1e-9 beside it did the iterations fall, from 81,416 (clean-clone run of commit 7df8572) to 36,968 at tt. Each iteration then costs about 50 ms against 41 ms before, since at full 10 ps steps fewer devices are bypassed, and the lane's ngspice run takes 1,838 CPU s at tt (clean-clone run of commit 3893e20), still over 30 minutes. The point and iteration counts before and after the clock change come from 16 ns cuts of the deck run by hand.
 
 ## The calibration comparator's null residual came from the time step
 
-After the bring-up null, the comparator's trip in the search configuration read -5.3 mV at ss and -40 C, against the plan's 3 mV. Bisecting the trip with a probe source at the sampler input showed it moving with the truncation tolerance alone, in opposite directions in the null and search configurations (-1.73 and +1.67 mV at the default trtol of 7, both within 0.14 mV of zero at trtol 3 or below). The decision transients of the calibration bench now run at trtol 3, and the residual after the null is 1.6 to 2.2 mV at every corner and both temperatures, which is the trim step left by keeping the first code past the flip.
+After the bring-up null, the comparator's trip in the search configuration read -5.3 mV at ss and -40 C, against the plan's 3 mV. Bisecting the trip with a probe source at the sampler input showed it moving with the truncation tolerance alone, in opposite directions in the null and search configurations (-1.73 and +1.67 mV at the default trtol of 7, both within 0.14 mV of zero at trtol 3 or below). The decision transients of the calibration bench now run at trtol 3, and the residual after the null is 1.6 to 2.2 mV at every corner and both temperatures (clean-clone run of commit 3893e20), which is the trim step left by keeping the first code past the flip.
 
 ## The calibration bench searched differently from the logic
 
-The bench started the pull-up search at code 48 and the pull-down at the pull-up's code, and kept the code of the first reversal. The logic starts both at code 32 and stops at the fourth reversal, which without noise leaves the code before the first reversal. The bench now finds the flip with a few decisions near a predicted code and maps it to the logic's result, The tests check that mapping against a line-by-line copy of the logic's walk, and a Verilator run of the logic's calibration testbench ended on the same codes for two parameter sets. The pull-down code came out one unit lower at tt and ss at -40 C, about 1 ohm higher.
+The bench started the pull-up search at code 48 and the pull-down at the pull-up's code, and kept the code of the first reversal. The logic starts both at code 32 and stops at the fourth reversal, which without noise leaves the code before the first reversal. The bench now finds the flip with a few decisions near a predicted code and maps it to the logic's result, The tests check that mapping against a line-by-line copy of the logic's walk, and a Verilator run of the logic's calibration testbench ended on the same codes for two parameter sets. The pull-down code came out one unit lower at tt and ss at -40 C, about 1 ohm higher (calibration bench by hand at each corner).
 
 ## The driver bench read de-emphasis low at the slow corner
 
-The first driver bench swept N in its outer loop, so between one N and the next the post tap jumped from its largest d back to 0 and switched 11 to 20 legs at once. At ss the full level had not settled 0.6 ns later, and the bench read 6.50 dB where a slow sweep of the same states gives 6.67 dB. The states now run in a snake order (d up for one N, down for the next), so every step moves exactly one leg, and the codes come from clipped ramps that set no simulator breakpoints. All three corners then read 6.67 dB, and the bench takes 9 to 12 CPU minutes a corner instead of 17 to 24.
+The first driver bench swept N in its outer loop, so between one N and the next the post tap jumped from its largest d back to 0 and switched 11 to 20 legs at once. At ss the full level had not settled 0.6 ns later, and the bench read 6.50 dB where a slow sweep of the same states gives 6.67 dB. The states now run in a snake order (d up for one N, down for the next), so every step moves exactly one leg, and the codes come from clipped ramps that set no simulator breakpoints. All three corners then read 6.67 dB (clean-clone run of commit 3893e20), and the bench takes 9 to 12 CPU minutes a corner instead of 17 to 24 (driver bench by hand at each corner).
 
 ## Crossed corners: the samplers and the sense mux in the cold at the slow corner (open)
 

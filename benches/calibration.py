@@ -2,6 +2,7 @@
 """Calibration on transistors: the comparator null, the pull-up and pull-down searches on the replica, and one driver side's impedance at the found codes."""
 
 import argparse
+import math
 import os
 import re
 import resource
@@ -47,8 +48,25 @@ DECISION_OPTIONS = "rshunt=1e12 klu noinit trtol=3 bypass=1"
 
 # At -40 C the operating point's direct Newton fails after its 100 iterations
 # and falls back to gmin stepping (65 more), so cold runs start in gmin
-# stepping. At 125 C the direct Newton converges in about 22.
+# stepping. At 125 C the direct Newton converges in about 22. The impedance
+# sweep's first point at each data level behaves the same way.
 COLD_OPTIONS = "noopiter"
+
+# Early regeneration, read to aim a search. The latch's lean (ob - oa) grows
+# with the same exponent for every input, so two decisions compared at the
+# latest time where both are above 2 mV and under 0.3 V give the input that
+# would balance the latch. It only picks which codes are decided next, never
+# the code found.
+EARLY_TIMES = tuple(round(0.25e-9 + 0.05e-9 * step, 14) for step in range(20))
+EARLY_FLOOR = 2e-3
+EARLY_LIMIT = 0.3
+AIMS = 2
+
+# files the decks include beside the cells, and the capture flops' input
+BENCH_FILES = [ROOT / "spice" / name for name in ("replica.spice", "calibration.spice", "driver_side.spice")]
+BENCH_FILES.append(ROOT / "benches" / "common" / "edges.spice")
+CAPTURE_CELL = "sky130_fd_sc_hd__inv_1"
+KIT_CELL = re.compile(r"\bsky130_fd_sc_hd__\w+")
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 TROUBLE = re.compile(r"(?im)^.*\b(error|failed|aborted|timestep too small|interrupted|not available|no such file)\b.*$")
@@ -199,6 +217,72 @@ def logic_code(edge, start, low, high, keep):
     return (edge - 1 if keep == "reversal" else edge), False
 
 
+def lean_zero(first, second):
+    """Code at which the latch's early lean, taken as linear in the code, is zero.
+
+    first and second are (code, lean) pairs of two decisions, lean being the
+    latch's lean toward a 1 at each of EARLY_TIMES. None where no time has
+    both leans readable, or where they do not grow toward the higher code, as
+    a search's decisions must.
+    """
+    (code_a, lean_a), (code_b, lean_b) = first, second
+    if code_a == code_b:
+        raise ValueError("two decisions at the same code")
+    lean_a, lean_b = [float(value) for value in lean_a], [float(value) for value in lean_b]
+    if not lean_a or len(lean_a) != len(lean_b):
+        raise ValueError("early leans of unequal or no length")
+    for a, b in reversed(list(zip(lean_a, lean_b))):
+        if max(abs(a), abs(b)) > EARLY_LIMIT or min(abs(a), abs(b)) < EARLY_FLOOR:
+            continue
+        slope = (b - a) / (code_b - code_a)
+        if slope <= 0:
+            return None
+        return code_a - a / slope
+    return None
+
+
+def predicted_edge(first, second, low, high):
+    """Lowest code in low..high + 1 at which lean_zero() puts a 1."""
+    zero = lean_zero(first, second)
+    return None if zero is None else min(max(math.floor(zero) + 1, low), high + 1)
+
+
+def probe_bracket(decide, steps, aim=None):
+    """Bisection of a range cut into 2**steps parts: the two grid points around decide()'s flip.
+
+    decide(point) must be 0 below the flip and 1 from it on, and is never
+    asked at the range ends 0 and 2**steps. An aim, the part predicted to hold
+    the flip, is decided at both of its inner ends first, and every point of
+    the bisection that those decisions settle is left undecided. With a right
+    aim the bisection ends on the same two points at two decisions.
+    """
+    top = 1 << steps
+    known = {}
+
+    def ask(point):
+        if any(known[seen] for seen in known if seen <= point):
+            return True
+        if any(not known[seen] for seen in known if seen >= point):
+            return False
+        known[point] = bool(decide(point))
+        return known[point]
+
+    if aim is not None:
+        aim = min(max(int(aim), 0), top - 1)
+        for point in (aim, aim + 1):
+            if 0 < point < top:
+                ask(point)
+
+    low, high = 0, top
+    while high - low > 1:
+        middle = (low + high) // 2
+        if ask(middle):
+            high = middle
+        else:
+            low = middle
+    return low, high
+
+
 # ngspice in pipe mode
 
 class Session:
@@ -249,6 +333,29 @@ class Session:
         code = self.process.wait()
         self.log.close()
         return code
+
+
+def kit_subckts(library, names):
+    """The named subcircuits of a kit library, as SPICE text; a missing or unended one raises."""
+    lines, found, keep = [], set(), None
+    for line in Path(library).read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            if keep:
+                raise BenchError(f"{library}: subcircuit {keep} has no .ends")
+            keep = words[1] if len(words) > 1 and words[1] in names else None
+            if keep:
+                found.add(keep)
+        if keep:
+            lines.append(line)
+            if words and words[0].lower() == ".ends":
+                keep = None
+    if keep:
+        raise BenchError(f"{library}: subcircuit {keep} has no .ends")
+    missing = sorted(set(names) - found)
+    if missing:
+        raise BenchError(f"{library} has no " + ", ".join(missing))
+    return "\n".join(lines) + "\n"
 
 
 def code_sources(name, level_vector):
@@ -307,8 +414,8 @@ def sequence_deck(header, kit_cells, netlist, vdd, temp=25.0):
         f"xcomparator x half cal_null {trim_ports} clk outp outn supply 0 cal_comparator",
         "",
         "* the logic's capture flops, one D input each",
-        "xcapture_p outp 0 0 supply supply capture_p sky130_fd_sc_hd__inv_1",
-        "xcapture_n outn 0 0 supply supply capture_n sky130_fd_sc_hd__inv_1",
+        f"xcapture_p outp 0 0 supply supply capture_p {CAPTURE_CELL}",
+        f"xcapture_n outn 0 0 supply supply capture_n {CAPTURE_CELL}",
         "",
         "* The unused units' switches float between their neighbours, as in the code",
         "* search of the lane, so every node gets a 1e12 ohm shunt.",
@@ -340,17 +447,21 @@ class Sequence:
 
     def decide(self, label):
         """One comparator decision: 1 when outp wins. Returns it with the levels at its start."""
+        early = [f"early{step}" for step in range(len(EARLY_TIMES))]
         found = self.session.values([
             DECISION,
             "let last = length(v(outp)) - 1",
             "let margin = v(outp)[last] - v(outn)[last]",
-            "let regen = v(xcomparator.xsampler.ob)[last] - v(xcomparator.xsampler.oa)[last]",
+            "let lean = v(xcomparator.xsampler.ob) - v(xcomparator.xsampler.oa)",
+            "let regen = lean[last]",
             "let input = v(x)[0] - v(half)[0]",
             "let level = v(x)[0]",
             "let trim_level = v(xcomparator.refn)[0] - v(xcomparator.refp)[0]",
             "let current = -i(vreplica)[0]",
-        ], ["margin", "regen", "input", "level", "trim_level", "current"])
+            *(f"meas tran {name} find lean at={time:.4g}" for name, time in zip(early, EARLY_TIMES)),
+        ], ["margin", "regen", "input", "level", "trim_level", "current", *early])
         self.session.run(["destroy all"])
+        found["early"] = [found.pop(name) for name in early]
         won = found["margin"] > 0
         self.decisions += 1
         if abs(found["regen"]) < 0.5 * self.vdd:
@@ -382,26 +493,80 @@ class Sequence:
         return [(found[f"level{index}_0"], found[f"level{index}_1"]) for index in range(len(expressions))]
 
 
+def search(sequence, source, span, guess, start, keep, inverted=False):
+    """One of the logic's walks, decided on transistors at the codes that pin its edge.
+
+    source is the level that the code moves, span its lowest and highest code,
+    and inverted marks a search whose walk rises while outp wins. Returns the
+    code that the walk keeps, whether it ended on the range, the edge and the
+    levels at each decided code. The guess and its neighbour are decided
+    first. While the edge is not pinned, the early leans of the two decided
+    codes nearest it aim the next two, up to AIMS times, and find_edge()
+    finishes. A code on the far side of a decided one is never decided.
+    """
+    low, high = span
+    decided = {}
+
+    def simulate(code):
+        sequence.set(**{source: code})
+        won, found = sequence.decide(f"{source} {code}")
+        decided[code] = (won != inverted, found)
+        return decided[code][0]
+
+    def answer(code):
+        if code in decided:
+            return decided[code][0]
+        if any(decided[seen][0] for seen in decided if seen <= code):
+            return True
+        if any(not decided[seen][0] for seen in decided if seen >= code):
+            return False
+        return simulate(code)
+
+    def lean(code):
+        sign = -1 if inverted else 1
+        return code, [sign * value for value in decided[code][1]["early"]]
+
+    guess = min(max(int(guess), low), high)
+    neighbour = guess - 1 if answer(guess) else guess + 1
+    if low <= neighbour <= high:
+        answer(neighbour)
+
+    for _ in range(AIMS):
+        zeros = sorted(code for code in decided if not decided[code][0])
+        ones = sorted(code for code in decided if decided[code][0])
+        below, above = (zeros or [low - 1])[-1], (ones or [high + 1])[0]
+        if above - below <= 1:
+            break
+        if zeros and ones:
+            nearest = (below, above)
+        else:
+            nearest = tuple(zeros[-2:] or ones[:2])
+        if len(nearest) < 2:
+            break
+        aim = predicted_edge(lean(nearest[0]), lean(nearest[1]), low, high)
+        if aim is None:
+            break
+        guess = min(max(aim, below + 1), above)
+        for code in (guess, guess - 1):
+            if below < code < above:
+                answer(code)
+
+    edge, _ = find_edge(answer, low, high, guess)
+    code, at_end = logic_code(edge, start, low, high, keep)
+    if code not in decided:
+        simulate(code)
+    return code, at_end, edge, {code: found for code, (_, found) in decided.items()}
+
+
 def run_sequence(sequence, vdd, residual_wanted=True):
     """Null, pull-up and pull-down searches and the residual, as the logic makes them."""
     results = {}
 
     # null: both signal inputs on VDD/2, the trim walked from 0 to the flip
     sequence.set(null=1, sel=0, up=0, down=0, probe=0)
-    null_levels = {}
-
-    def null_decision(trim):
-        sequence.set(trim=trim)
-        won, found = sequence.decide(f"trim {trim}")
-        null_levels[trim] = found
-        return won
-
     start = sequence.decisions
-    edge, _ = find_edge(null_decision, TRIM_LOW, TRIM_HIGH, 0)
-    trim, trim_end = logic_code(edge, 0, TRIM_LOW, TRIM_HIGH, "reversal")
+    trim, trim_end, _, null_levels = search(sequence, "trim", (TRIM_LOW, TRIM_HIGH), 0, 0, "reversal")
     results["null_decisions"] = sequence.decisions - start
-    if trim not in null_levels:
-        null_decision(trim)
     results["trim_code"], results["trim_end"] = trim, trim_end
     results["trim_mv"] = null_levels[trim]["trim_level"] * 1e3
     sequence.set(null=0, trim=trim)
@@ -413,18 +578,7 @@ def run_sequence(sequence, vdd, residual_wanted=True):
     level = sequence.level("v(x)")
     unit = level / RZQ_OHM / (vdd - level) / START_CODE
     guess = int(1 / (RZQ_OHM * unit)) + 1
-    up_levels = {}
-
-    def up_decision(code):
-        sequence.set(up=code)
-        won, found = sequence.decide(f"up {code}")
-        up_levels[code] = found
-        return won
-
-    edge, _ = find_edge(up_decision, CODE_LOW, CODE_HIGH, guess)
-    code_up, up_end = logic_code(edge, START_CODE, CODE_LOW, CODE_HIGH, "before")
-    if code_up not in up_levels:
-        up_decision(code_up)
+    code_up, up_end, edge, up_levels = search(sequence, "up", (CODE_LOW, CODE_HIGH), guess, START_CODE, "before")
     results["code_up"], results["up_end"] = code_up, up_end
     results["x_up_v"] = up_levels[code_up]["level"]
 
@@ -432,19 +586,24 @@ def run_sequence(sequence, vdd, residual_wanted=True):
     # the code below the flip to the trip, read as x - half there
     residual = None
     if residual_wanted and not up_end and edge - 1 in up_levels and edge in up_levels:
-        input_low, input_high = up_levels[edge - 1]["input"], up_levels[edge]["input"]
+        parts = 1 << PROBE_STEPS
+        inputs = {0: up_levels[edge - 1]["input"], parts: up_levels[edge]["input"]}
         thevenin = 1 / (1 / RZQ_OHM + unit * (edge - 1))
-        probe_low, probe_high = 0.0, 1.1 * (input_high - input_low) / thevenin
-        sequence.set(up=edge - 1)
-        for _ in range(PROBE_STEPS):
-            probe = (probe_low + probe_high) / 2
+        probe_range = 1.1 * (inputs[parts] - inputs[0]) / thevenin
+
+        def probe_decision(point):
+            probe = probe_range * point / parts
             sequence.set(probe=f"{probe:.6e}")
             won, found = sequence.decide(f"probe {probe * 1e6:.3f} uA")
-            if won:
-                probe_high, input_high = probe, found["input"]
-            else:
-                probe_low, input_low = probe, found["input"]
-        residual = (input_low + input_high) / 2 * 1e3
+            inputs[point] = found["input"]
+            return won
+
+        # the probe range spans 1.1 code steps from the code below the flip
+        zero = lean_zero((edge - 1, up_levels[edge - 1]["early"]), (edge, up_levels[edge]["early"]))
+        aim = None if zero is None else math.floor((zero - edge + 1) / 1.1 * parts)
+        sequence.set(up=edge - 1)
+        low, high = probe_bracket(probe_decision, PROBE_STEPS, aim)
+        residual = (inputs[low] + inputs[high]) / 2 * 1e3
         sequence.set(probe=0)
     results["residual_offset_mv"] = residual
 
@@ -453,18 +612,8 @@ def run_sequence(sequence, vdd, residual_wanted=True):
     (static, _), (_, level) = sequence.sweep("vcode_down", (0, START_CODE), ["-i(vreplica)", "v(x)"])
     ratio = (vdd - level) / level
     guess = int(START_CODE / ratio) + 1
-    down_levels = {}
-
-    def down_decision(code):
-        sequence.set(down=code)
-        won, found = sequence.decide(f"down {code}")
-        down_levels[code] = found
-        return not won
-
-    edge, _ = find_edge(down_decision, CODE_LOW, CODE_HIGH, guess)
-    code_down, down_end = logic_code(edge, START_CODE, CODE_LOW, CODE_HIGH, "before")
-    if code_down not in down_levels:
-        down_decision(code_down)
+    code_down, down_end, _, down_levels = search(sequence, "down", (CODE_LOW, CODE_HIGH), guess, START_CODE, "before",
+                                                 inverted=True)
     results["code_down"], results["down_end"] = code_down, down_end
     results["x_down_v"] = down_levels[code_down]["level"]
     results["replica_current_a"] = down_levels[code_down]["current"]
@@ -481,7 +630,7 @@ def tied_code(name, code):
     return [f"r{name}{bit} {name}[{bit}] {'vbench' if bit < code else '0'} 1k" for bit in range(UNITS)]
 
 
-def impedance_deck(header, kit_cells, netlist, vdd, code_up, code_down):
+def impedance_deck(header, kit_cells, netlist, vdd, code_up, code_down, temp=25.0):
     low, high = vdd / 2 - PAD_STEP, vdd / 2 + PAD_STEP
     lines = [
         "driver side impedance at the calibration codes",
@@ -507,7 +656,7 @@ def impedance_deck(header, kit_cells, netlist, vdd, code_up, code_down):
         f"vpad pad 0 {low}",
         f"xdriver d_main d_post {bus('tap')} {bus('up')} {bus('down')} pad supply 0 driver_side",
         "",
-        ".option klu noinit",
+        ".option klu noinit" + (f" {COLD_OPTIONS}" if temp < 0 else ""),
         "",
         ".control",
         "set num_threads=1",
@@ -571,7 +720,12 @@ def main(argv=None):
 
     try:
         folder, header, netlist, vdd, temp = corner_settings(args)
-        kit_cells = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+        # Only the kit cells that the bench's own files place, since reading
+        # the whole library costs each deck about 0.4 s.
+        library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+        placed = "\n".join([*(path.read_text() for path in BENCH_FILES), CAPTURE_CELL])
+        kit_cells = folder / "kit_cells.spice"
+        kit_cells.write_text(kit_subckts(library, sorted(set(KIT_CELL.findall(placed)))))
         spice_init(folder)
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
@@ -592,7 +746,7 @@ def main(argv=None):
             raise BenchError(f"ngspice exited {exit_code} on the sequence")
         code_up, code_down = found["code_up"], found["code_down"]
 
-        array = simulate(folder, "impedance", impedance_deck(header, kit_cells, netlist, vdd, code_up, code_down))
+        array = simulate(folder, "impedance", impedance_deck(header, kit_cells, netlist, vdd, code_up, code_down, temp))
         currents = read_figures(array, ["pad_points"] + [f"pad_current_{pull}_{level}" for pull in ("up", "down") for level in ("low", "high")])
         if currents["pad_points"] != 4:
             raise BenchError(f"the pad sweep gave {currents['pad_points']:g} points, not 4")

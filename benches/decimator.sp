@@ -2,6 +2,10 @@ decimator: every eighth decision kept and restarted from the word clock
 .param vdd=1.8
 .include $ROOT/benches/common/edges.spice
 
+* Each bench input drives one or two gates, so the two-inverter shaper is
+* enough, and bypass and the lane's tolerances cut the time further.
+.options klu bypass=1 vntol=1e-4 abstol=1e-9
+
 vsupply vdd 0 {vdd}
 vbenchsupply vbench 0 {vdd}
 
@@ -12,11 +16,11 @@ vbenchsupply vbench 0 {vdd}
 .param clock_delay=0.9n
 vclk_raw clk_raw 0 pulse(0 {vdd} {clock_delay} 30p 30p 470p 1n)
 bclk clk_src 0 v = (time > 91.7n + clock_delay && time < 104.7n + clock_delay) ? 0 : v(clk_raw)
-xclk clk_src clk_s vbench 0 bench_clock
+xclk clk_src clk_s vbench 0 bench_edge
 
 * word clock rises at 4 ns in every word
 vword word_src 0 pulse(0 {vdd} 4n 30p 30p 3.97n 8n)
-xword word_src clk_word vbench 0 bench_clock
+xword word_src clk_word vbench 0 bench_edge
 
 * Restart is high for one word as a word-clock flop would drive it: from
 * the start to the edge at 12 ns, and again from 116 ns to 124 ns.
@@ -30,7 +34,7 @@ xrestart restart_src restart vbench 0 bench_edge
 .func fraction(x) {x - floor(x)}
 .func decision(n) {floor(2*fraction(n*n*0.618034 + n*0.137))}
 bd d_src 0 v = vdd*decision(floor((time - clock_delay - 0.6n)/1n))
-xd d_src d vbench 0 bench_clock
+xd d_src d vbench 0 bench_edge
 
 xdut d clk_s clk_word restart q vdd 0 decimator
 
@@ -196,5 +200,6 @@ echo "errors_at_other_shifts = $&other_errors"
 let nearest_edge_ns = nearest_edge/1n
 echo "kept_to_word_edge_ns = $&nearest_edge_ns"
 print shift_errors
+rusage all
 .endc
 .end

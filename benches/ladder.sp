@@ -35,7 +35,11 @@ xladder tap7 tap6 tap5 tap4 tap3 tap2 tap1 tap0 ref mid center vdd 0 ladder
 vdds vdds 0 {vdd}
 xsel1 0 sel1 vbench 0 bench_edge
 xsel0 0 sel0 vbench 0 bench_edge
-rpad pad 0 25
+* The pads sit at the idle driver's level. A native switch of the sense mux
+* is not off with a terminal near ground, so a grounded pad would pull on the
+* ladder's centre through the idle middle path.
+vpad spad 0 {vdd/2}
+rpad spad pad 25
 xmux pad pad center sel1 sel0 sig vdds 0 sense_mux
 xclk 0 clk vbench 0 bench_clock
 xlower 0 lower vbench 0 bench_edge
@@ -147,7 +151,7 @@ let clamp_error_mv = $clamp_worst*1e3
 print clamp_error_mv
 
 * settling of ref to within 1 mV, over the scan range and over one code
-tran 2n 3u
+tran 2n 3u 0 20n
 meas tran final_up find v(ref) at=1.49u
 meas tran final_down find v(ref) at=2.99u
 let edge_up = final_up - 1e-3

@@ -268,8 +268,8 @@ def measure(folder, vdd, corner, codes, rule, stepping, plot=None):
 
     # scan sampler on pad_p after the phase change: each decision against the
     # pad bit at the sampler's own clock edge
-    # The phase mux drops the first edge after the gate rises, so the count
-    # starts 2 ns after it.
+    # The phase mux's first edge comes about 2 ns after the gate rises, two
+    # falling edges of the new phase later, so the count starts 2 ns after it.
     edges = lanemeas.crossings(t, wave["sampler_clock"], vdd / 2)
     edges = edges[(edges > rule["gate_high"] + 2e-9) & (edges < t[-1] - 1e-9)]
     if edges.size == 0:

@@ -27,9 +27,13 @@ Corsift lane: PRBS7 from the logic through serializers, drivers, pads and channe
 * The sampler's own clock rises 0.45 to 0.78 ns after its phase from ff to ss
 * (bench shaper, phase mux, clock gate), so the code at the eye centre depends
 * on the corner, and the run picks it once the sequence reaches the pad.
+* The phase mux gates its output two falling edges of the running phase after
+* the gate falls, so the select moves 3 ns after the gate, as in the phase mux
+* bench. The gate falls before check_time, since the code is needed only at
+* the select.
 .param check_time={start+3*word}
-.param gate_low={check_time+0.5n}
-.param select_time={gate_low+1n}
+.param gate_low={check_time-1.5n}
+.param select_time={gate_low+3n}
 .param gate_high={select_time+1n}
 
 * supplies
@@ -230,7 +234,8 @@ rltap0 ltap0 vss 1k
 xladder ltap7 ltap6 ltap5 ltap4 ltap3 ltap2 ltap1 ltap0 ladder_ref ladder_mid ladder_center supply vss ladder
 
 * phase select, code 4 until the run sets the code at the eye centre
-* Gate low, select, gate high, 1 ns apart, as in the phase mux bench.
+* Gate low, select 3 ns later and gate high 1 ns after that, as in the phase
+* mux bench.
 vpsel3s psel3s 0 pwl(0 0 {select_time} 0 {select_time+50p} 0)
 vpsel2s psel2s 0 pwl(0 {vdd} {select_time} {vdd} {select_time+50p} {vdd})
 vpsel1s psel1s 0 pwl(0 0 {select_time} 0 {select_time+50p} 0)
@@ -292,7 +297,9 @@ xcalibration cal_x cal_half cal_null cal_trim5 cal_trim4 cal_trim3 cal_trim2 cal
 
 * simulation
 * Bypass skips the evaluation of devices whose terminals have not moved, which
-* most of the replica and ladder are in a run at fixed codes.
+* most of the replica and ladder are in a run at fixed codes. ngspice never
+* bypasses a device on the first iteration of a time point, so every kit
+* transistor is still evaluated at least once a point.
 * Newton stops at 100 uV and 1 nA rather than ngspice's 1 uV and 1 pA, which
 * only nodes near ground and devices that are off ever come down to. On a
 * 16 ns cut of the lane this took 27% of the iterations away, and with the
@@ -307,7 +314,9 @@ xcalibration cal_x cal_half cal_null cal_trim5 cal_trim4 cal_trim3 cal_trim2 cal
 
 * The step is capped at 10 ps, half the delay of one channel section. With
 * larger steps the trapezoidal rule smears the channel's edges, and at 40 ps
-* the far-end eye read 21 mV lower and 0.04 UI wider than at 5 ps.
+* the far-end eye read 21 mV lower and 0.04 UI wider than at 5 ps. Caps of
+* 12.5 and 15 ps, with vntol at 1 mV, read it 3.8 and 6.5 mV lower at tt, and
+* the ladder middle 4 mV lower in both.
 .tran 5p {stop_time} 0 10p uic
 
 * values for the run's own rules below
@@ -365,10 +374,12 @@ while code < 16
   let code = code + 1
 end
 
-* Code 4 stops in the middle of its low half after the gate falls, and the new
-* code starts in the middle of its own low half after the select moves.
+* Code 4 stops in the middle of its last low half before the select moves,
+* and the new code starts in the middle of its own low half after it. Code 4
+* must run on until then, since its falling edges are what close the phase
+* mux's gate.
 let stop_at = start + 4*phase_step + 0.75n
-let stop_at = stop_at + ceil((gate_low - stop_at)/1n)*1n
+let stop_at = stop_at + floor((select_time - stop_at)/1n)*1n
 let start_at = start + centre_code*phase_step + 0.75n
 let start_at = start_at + ceil((select_time - start_at)/1n)*1n
 let stop_end = stop_at + 50p

@@ -28,16 +28,18 @@ TARGET_OHM = 50.0
 LOAD_OHM = 100.0
 RZQ_OHM = 800.0
 
-# pulse run: the bit leaves the bench source at BIT_START, and the window
-# closes at PULSE_STOP
+# pulse run: the bit leaves the bench source at BIT_START, after an idle
+# lead-in from the operating point, and the window closes at PULSE_STOP
 BIT_START = 1.0e-9
-PULSE_STOP = 13.0e-9
+PULSE_STOP = BIT_START + 12.0e-9
 PULSE_STEP = "20p"
 PULSE_TOTAL_UI = 80
+# largest drift of the far end or the pads over the lead-in (V)
+SETTLED_V = 1e-3
 
 # reference-load run: driver and pads straight into the far-end load, which
 # settles within a few UI
-REFERENCE_STOP = 6.0e-9
+REFERENCE_STOP = BIT_START + 5.0e-9
 
 # The lane's pattern: zero bytes, then PRBS7 from the start of the sequence.
 # The lane compares 128 bits after the first 8 and steps a code at the start
@@ -50,16 +52,10 @@ LANE_STEP_WORD = 4
 # the slow corner.
 DEEMPHASIS_K64 = 17
 
-# Offsets and noise with no bench behind them yet. The calibration
-# comparator's offset is the untrimmed 20 mV of the plan's Driver and
-# calibration section; the scan samplers' are taken inside the plan's
-# +-30 mV trim range; the noise figures are assumed.
+# Ratios and noise with no bench behind them yet. The noise figures are
+# assumed; ngspice adds no device noise in a transient.
 FIXED = {
-    "comparator_offset": 0.020,
-    "comparator_trim_step": 0.003,
     "comparator_noise": 0.5e-3,
-    "sampler_upper_offset": 0.015,
-    "sampler_lower_offset": -0.015,
     "sampler_noise": 1.0e-3,
     "replica_pair_mismatch": 0.0,
     "divider_error": 0.0,
@@ -74,6 +70,36 @@ FIXED = {
     "zout_max": 75.0,
 }
 
+# Comparator offsets: the nominal decision point comes from the offset run at
+# the bench's corner, and a worst-case mismatch term is added, since a run
+# without mismatch cannot give it. Each term is the sample furthest from the
+# nominal, read from the recorded mismatch runs at tt (volts).
+# calibration comparator: calibration bench, 12 samples at -40 and 125 C,
+# each null's trim level against the nominal run at its temperature; sample 9
+# at 125 C nulled at a trim level of +17.40 mV against -1.74 mV, an offset
+# 19.14 mV lower
+COMPARATOR_MISMATCH = -0.01914
+# NMOS-input sampler: sampler bench, 24 samples, trim code times the half
+# step less the trimmed residual, against the mean of the 24 (-2.22 mV);
+# sample 9 reads -19.61 mV
+SAMPLER_UPPER_MISMATCH = -0.01739
+# PMOS-input sampler: the same 24 samples, mean -6.23 mV; sample 2 reads -41.82 mV
+SAMPLER_LOWER_MISMATCH = -0.03559
+
+# offset run: decision window of each bisection step, first window and steps
+# The samplers' first decision out of the operating point is weak, so the
+# second, from the clock edge at 1.05 ns, is read at 2.2 ns as in the sampler
+# bench, and the clock stops after it. At ss transistors, -40 C and 1.71 V a
+# read at 2.0 ns came before the NMOS sampler's decision had reached its
+# output, and at ff a third edge at 2.05 ns left every read at 0. The
+# calibration comparator's first decision has settled by 1.0 ns.
+OFFSET_DECISION = "tran 20p 2.2n"
+OFFSET_SPAN = 0.064
+OFFSET_STEPS = 7
+# trim code of the operating point that gives the trim step
+TRIM_PROBE_CODE = 16
+OFFSET_COMPARATORS = ("comparator", "sampler_upper", "sampler_lower")
+
 # jitter generation: assumptions until the clocking and serializer benches give them
 CLOCK_RJ_RMS_PS = 2.0
 SUPPLY_RIPPLE_MVPP = 20.0
@@ -82,6 +108,10 @@ DCD_PS = 5.0
 SERIALIZER_DDJ_PS = 5.0
 HIGH_PASS_HZ = 2e9 / 1667
 BER = 1e-12
+
+
+# leaf cells of the block runs, as the bench's entry in signoff/lane.toml lists them
+MODEL_CELLS = ("driver_leg", "predriver", "esd_pad", "cal_trim", "strongarm", "strongarm_pmos", "sense_mux")
 
 
 class MeasurementError(Exception):
@@ -233,16 +263,28 @@ def high_pass(edges, errors, corner_hz, unit=UI):
         raise MeasurementError("edges are not in order")
     resistance_capacitance = 1.0 / (2 * math.pi * corner_hz)
     a = resistance_capacitance / (resistance_capacitance + unit)
-    filtered = np.empty_like(errors)
-    output = 0.0
-    held = errors[0]
-    filtered[0] = 0.0
-    for index in range(1, edges.size):
-        gap = int(edges[index] - edges[index - 1])
-        # the held input is flat over the gap, so the output decays by a per UI
-        output = output * a ** gap + a * (errors[index] - held)
-        held = errors[index]
-        filtered[index] = output
+    log_a = math.log(a)
+    steps = a * np.diff(errors)
+    filtered = np.zeros(errors.size)
+
+    # The held input is flat over a gap, so the output decays by a per UI:
+    # y[i] = a^(e[i] - e[i-1]) y[i-1] + a (x[i] - x[i-1]). Within a block of
+    # at most 20,000 UI from edge s this sums to
+    # y[i] = a^(e[i] - e[s]) (y[s] + sum over j of a^(e[s] - e[j]) a (x[j] - x[j-1])),
+    # which stays inside the range of a double.
+    block = 20000
+    start = 0
+    while start < edges.size - 1:
+        stop = int(np.searchsorted(edges, edges[start] + block, side="right")) - 1
+        if stop <= start:
+            gap = int(edges[start + 1] - edges[start])
+            filtered[start + 1] = a ** gap * filtered[start] + steps[start]
+            start += 1
+            continue
+        later = np.arange(start + 1, stop + 1)
+        span = (edges[later] - edges[start]).astype(float)
+        filtered[later] = np.exp(span * log_a) * (filtered[start] + np.cumsum(np.exp(-span * log_a) * steps[later - 1]))
+        start = stop
     return filtered
 
 
@@ -331,7 +373,7 @@ def corner_settings(args):
         library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
         header.write_text(f".lib {library} {args.corner}\n.temp {temperature}\n.param vdd={supply}\n")
     if not netlist:
-        cells = [ROOT / "build" / "cells" / f"{name}.spice" for name in ("driver_leg", "predriver", "esd_pad")]
+        cells = [ROOT / "build" / "cells" / f"{name}.spice" for name in MODEL_CELLS]
         if not all(cell.is_file() for cell in cells):
             raise MeasurementError("leaf cell netlists missing in build/cells: run make cells")
         netlist = folder / "cells.spice"
@@ -435,17 +477,16 @@ def kit_cells(names, path):
     return Path(path)
 
 
-def pulse_deck(header, netlist, cells, code_up, code_down, channel=True):
+def pulse_deck(header, netlist, cells, code_up, code_down, reference=False):
     """Both transistor driver sides, pads, channel and far end, with one isolated 1 on the main stream.
 
-    Without the channel the pads drive the far-end load directly, which is
-    the reference load of jitter generation.
+    With reference set, a second run in the same session moves the pads from
+    the channel onto the far-end load alone, the reference load of jitter
+    generation, so the kit and the driver sides are read once.
     """
     rise, high_end = BIT_START + 30e-12, BIT_START + UI
-    stop = PULSE_STOP if channel else REFERENCE_STOP
-    nodes = "v(far_p) v(far_n) v(pad_p) v(pad_n)" if channel else "v(pad_p) v(pad_n)"
     lines = [
-        "model pulse response" if channel else "model pulse response into the reference load",
+        "model pulse response",
         f".include {header}",
         f".include {cells}",
         f".include {netlist}",
@@ -477,23 +518,68 @@ def pulse_deck(header, netlist, cells, code_up, code_down, channel=True):
         "",
         f"xside_p d_main d_post {bus('tap')} {bus('up')} {bus('down')} pad_p supply 0 driver_side",
         f"xside_n d_main_b d_post_b {bus('tap')} {bus('up')} {bus('down')} pad_n supply 0 driver_side",
-        *(["xchannel pad_p pad_n far_p far_n channel", "xfar far_p far_n 0 far_end"] if channel
-          else ["xfar pad_p pad_n 0 far_end"]),
+        "",
+        "* pads onto the channel, or onto the reference load, through 1 mohm links",
+        "rchannel_p pad_p line_p 1m",
+        "rchannel_n pad_n line_n 1m",
+        "xchannel line_p line_n far_p far_n channel",
+        "xfar far_p far_n 0 far_end",
+    ]
+    if reference:
+        # A load cut off by its links is parked on 50 ohm to ground, so that no
+        # part of the deck floats: at ff and -40 C the operating point of a
+        # floating channel failed both Newton and source stepping.
+        lines += [
+            "rchannel_park_p line_p 0 1e12",
+            "rchannel_park_n line_n 0 1e12",
+            "rreference_p pad_p reference_p 1e12",
+            "rreference_n pad_n reference_n 1e12",
+            "rreference_park_p reference_p 0 50",
+            "rreference_park_n reference_n 0 50",
+            "xreference reference_p reference_n 0 far_end",
+        ]
+    lines += [
         "",
         "* Bypass skips the legs whose terminals have not moved.",
-        ".option klu bypass=1",
-        f".save {nodes}",
-        f".tran {PULSE_STEP} {stop:.4e}",
+        "* Source stepping in place of gmin stepping: at ff transistors, -40 C and",
+        "* high passives, gmin stepping ended on a false point with the bench edge",
+        "* shapers at mid-rail and both pads at 0.94 V.",
+        ".option klu bypass=1 gminsteps=0",
+        ".save v(far_p) v(far_n) v(pad_p) v(pad_n)",
+        f".tran {PULSE_STEP} {PULSE_STOP:.4e}",
         ".control",
         "set num_threads=1",
         "run",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {'pulse' if channel else 'reference'}.dat {nodes}",
-        ".endc",
-        ".end",
+        "wrdata pulse.dat v(far_p) v(far_n) v(pad_p) v(pad_n)",
     ]
+    if reference:
+        lines += [
+            "alter rchannel_p = 1e12",
+            "alter rchannel_n = 1e12",
+            "alter rchannel_park_p = 50",
+            "alter rchannel_park_n = 50",
+            "alter rreference_p = 1m",
+            "alter rreference_n = 1m",
+            "alter rreference_park_p = 1e12",
+            "alter rreference_park_n = 1e12",
+            f"tran {PULSE_STEP} {REFERENCE_STOP:.4e}",
+            "wrdata reference.dat v(pad_p) v(pad_n)",
+        ]
+    lines += ["rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def settled(time, wave, name):
+    """Fails unless the wave holds its level over the lead-in before the bit."""
+    lead_in = wave[time <= BIT_START]
+    if lead_in.size < 2:
+        raise MeasurementError(f"{name}: the run has no lead-in before the bit")
+    drift_v = float(lead_in.max() - lead_in.min())
+    if drift_v > SETTLED_V:
+        raise MeasurementError(f"{name} moves by {drift_v * 1e3:.2f} mV before the bit, so the run did not"
+                               " start from a settled state")
 
 
 def read_pulse(path, nodes=("far_p", "far_n", "pad_p", "pad_n")):
@@ -513,7 +599,222 @@ def read_pulse(path, nodes=("far_p", "far_n", "pad_p", "pad_n")):
     return (data[:, 0], *(data[:, column] for column in range(1, len(nodes) + 1)))
 
 
-def measure_blocks(folder, header, netlist, supply, temperature):
+def offset_deck(header, netlist, cells):
+    """Decision points of the calibration comparator and both scan samplers, bisected together.
+
+    Each step is one short transient from a DC-settled input. The samplers
+    sit as the bring-up trim has them, the sense mux on the ladder middle,
+    and the tap is moved. An operating point at trim code TRIM_PROBE_CODE
+    gives the calibration trim step.
+    """
+    lines = [
+        "model comparator offsets",
+        f".include {header}",
+        f".include {cells}",
+        f".include {netlist}",
+        *(f".include {ROOT / path}" for path in ("spice/calibration.spice", "spice/scan_sampler.spice",
+                                                 "benches/common/edges.spice")),
+        ".csparam vdd_run={vdd}",
+        "",
+        "* supplies",
+        "vsupply supply 0 {vdd}",
+        "vbench vbench 0 {vdd}",
+        "",
+        "* calibration comparator at 125 MHz, replica node and divider through about",
+        "* their own 400 ohm, null off, the logic's capture flops as its load",
+        "vclk_cal clk_cal_source 0 pulse(0 {vdd} 0 50p 50p 3.95n 8n)",
+        "xclk_cal clk_cal_source clk_cal vbench 0 bench_clock",
+        "vhalf half_source 0 {vdd/2}",
+        "rhalf half_source half 400",
+        "vx x_source 0 {vdd/2}",
+        "rx x_source x 400",
+        "rnull cal_null 0 1k",
+        *(f"vtrim{bit} trim{bit} 0 0" for bit in range(6)),
+        "xcomparator x half cal_null trim5 trim4 trim3 trim2 trim1 trim0 clk_cal cal_p cal_n supply 0 cal_comparator",
+        "xcapture_p cal_p 0 0 supply supply capture_p sky130_fd_sc_hd__inv_1",
+        "xcapture_n cal_n 0 0 supply supply capture_n sky130_fd_sc_hd__inv_1",
+        "",
+        "* scan samplers, two 1 GHz clock cycles from 0.05 ns, the sense mux on the",
+        "* ladder middle",
+        "vclk_scan clk_scan_source 0 pwl(0 0 0.05n 0 0.08n {vdd} 0.55n {vdd} 0.58n 0 1.05n 0 1.08n {vdd}"
+        " 1.55n {vdd} 1.58n 0)",
+        "xclk_scan clk_scan_source clk_scan vbench 0 bench_edge",
+        "vsel_middle sel_middle_source 0 {vdd}",
+        "xsel_middle sel_middle_source sel_middle vbench 0 bench_edge",
+        "vsel_pad sel_pad_source 0 0",
+        "xsel_pad sel_pad_source sel_pad vbench 0 bench_edge",
+        "* pads at their common mode through 25 ohm, as in the sampler bench",
+        "vpad pad_source 0 {vdd/2}",
+        "rpad pad_source pad 25",
+        "",
+        "* The ladder's output side as the ladder cell has it: the string's middle on",
+        "* its capacitor, one tap through its switch onto the hold capacitor, and the",
+        "* always-on switches to mid and ref. The string is its Thevenin source, a",
+        "* quarter of 304 units of 299 ohm at tt.",
+        ".subckt ladder_output tap_source middle_source center mid ref vdd vss",
+        "rcenter middle_source center 22.7k",
+        "xccenter center vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 mf=3 m=3",
+        "rtap tap_source tap 22.7k",
+        "xtap_n tap vdd hold vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29",
+        "xtap_p hold vss tap vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29",
+        "xchold hold vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 mf=1 m=1",
+        "xmref_n hold vdd ref vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145",
+        "xmref_p ref vss hold vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725",
+        "xmmid_n center vdd mid vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145",
+        "xmmid_p mid vss center vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725",
+        "cref ref vss 5f",
+        "cmid mid vss 5f",
+        ".ends ladder_output",
+        "vmid middle_source 0 {vdd/2}",
+    ]
+    for name, lower in (("upper", 0), ("lower", 1)):
+        lines += [
+            f"vtap_{name} tap_{name}_source 0 {{vdd/2}}",
+            f"xladder_{name} tap_{name}_source middle_source center_{name} mid_{name} ref_{name} supply 0 ladder_output",
+            f"xmux_{name} pad pad center_{name} sel_middle sel_pad sig_{name} supply 0 sense_mux",
+            f"rlower_{name} lower_{name} {'vbench' if lower else '0'} 1k",
+            f"xsampler_{name} sig_{name} mid_{name} ref_{name} clk_scan lower_{name} out_{name} supply 0 scan_sampler",
+            "* one kit inverter for the decimator's input switch",
+            f"xload_{name} out_{name} 0 0 supply supply load_{name} sky130_fd_sc_hd__inv_1",
+        ]
+    lines += [
+        "",
+        "* Both decision latches start at 0, as in the sampler bench.",
+        ".ic " + " ".join(f"v(xsampler_{name}.{node})={level}" for name in ("upper", "lower")
+                          for node, level in (("outp_n", "0"), ("outn_n", "{vdd}"),
+                                              ("outp_p", "0"), ("outn_p", "{vdd}"))),
+        ".option klu noinit trtol=3 bypass=1",
+        "",
+        ".control",
+        "set num_threads=1",
+        "",
+        "* trim level at the probe code, then code 0 for the decisions",
+    ]
+    for bit in range(6):
+        if (TRIM_PROBE_CODE >> bit) & 1:
+            lines.append(f"alter vtrim{bit} = $&vdd_run")
+    lines += [
+        "op",
+        "let probe_level = v(xcomparator.refn) - v(xcomparator.refp)",
+        'set probe_seen = "$&probe_level"',
+        "destroy all",
+        *(f"alter vtrim{bit} = 0" for bit in range(6) if (TRIM_PROBE_CODE >> bit) & 1),
+        "op",
+        "let zero_level = v(xcomparator.refn) - v(xcomparator.refp)",
+        'set zero_seen = "$&zero_level"',
+        "destroy all",
+        'echo "offset_trim_level $probe_seen $zero_seen"',
+        "",
+        "* Each comparator decides 1 when its input, plus its offset, is above zero:",
+        "* x - half for the calibration comparator, middle - tap for the samplers.",
+        f"let span = {OFFSET_SPAN}",
+    ]
+    for name in OFFSET_COMPARATORS:
+        lines += [f"let {name}_low = -span", f"let {name}_high = span"]
+    lines += ["let step = 0", f"while step < {OFFSET_STEPS}"]
+    for name in OFFSET_COMPARATORS:
+        source, level = {"comparator": ("vx", "vdd_run/2 + comparator_try"),
+                         "sampler_upper": ("vtap_upper", "vdd_run/2 - sampler_upper_try"),
+                         "sampler_lower": ("vtap_lower", "vdd_run/2 - sampler_lower_try")}[name]
+        lines += [
+            f"  let {name}_try = ({name}_low + {name}_high)/2",
+            f"  let {name}_level = {level}",
+            f"  alter {source} = $&{name}_level",
+        ]
+    lines += [f"  {OFFSET_DECISION}", "  let last = length(time) - 1"]
+    readings = {"comparator": "v(cal_p)[last] - v(cal_n)[last]",
+                "sampler_upper": "v(out_upper)[last] - vdd_run/2",
+                "sampler_lower": "v(out_lower)[last] - vdd_run/2"}
+    for name in OFFSET_COMPARATORS:
+        lines += [f"  let {name}_now = {readings[name]}", f'  set {name}_seen = "$&{name}_now"']
+    lines += ["  destroy all"]
+    for name in OFFSET_COMPARATORS:
+        lines += [
+            f"  let {name}_one = ${name}_seen gt 0",
+            f"  if {name}_one > 0",
+            f"    let {name}_high = {name}_try",
+            "  else",
+            f"    let {name}_low = {name}_try",
+            "  end",
+            f'  echo "offset_decision $&step {name} $&{name}_try $&{name}_one"',
+        ]
+    lines += ["  let step = step + 1", "end"]
+    lines += [f'echo "offset_window {name} $&{name}_low $&{name}_high"' for name in OFFSET_COMPARATORS]
+    lines += ["rusage all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def parse_offsets(text, span=OFFSET_SPAN, steps=OFFSET_STEPS):
+    """Input offset of each comparator (V) from the offset run's last windows.
+
+    A comparator decides 1 when its input plus its offset is above zero, so
+    the offset is minus the middle of its last window. A window that still
+    touches an end of the first one means that the decision point lies
+    outside it, or that the comparator never changed its decision.
+    """
+    offsets = {}
+    width = 2 * span / 2 ** steps
+    for name, low, high in re.findall(r"(?m)^offset_window (\w+) (\S+) (\S+)\s*$", text):
+        if name not in OFFSET_COMPARATORS or name in offsets:
+            raise MeasurementError(f"offset window of {name} unknown or printed twice")
+        try:
+            low, high = float(low), float(high)
+        except ValueError:
+            raise MeasurementError(f"bad offset window of {name}") from None
+        if abs(high - low - width) > 1e-3 * width:
+            raise MeasurementError(f"offset window of {name}, {low * 1e3:.3f} to {high * 1e3:.3f} mV,"
+                                   f" is not {width * 1e3:.3f} mV wide")
+        if low <= -span * (1 - 1e-9) or high >= span * (1 - 1e-9) or low < -span or high > span:
+            raise MeasurementError(f"{name} decides at an end of +-{span * 1e3:g} mV")
+        offsets[name] = -(low + high) / 2
+    missing = [name for name in OFFSET_COMPARATORS if name not in offsets]
+    if missing:
+        raise MeasurementError(f"no offset window for {', '.join(missing)}")
+    return offsets
+
+
+def parse_trim_step(text, code=TRIM_PROBE_CODE):
+    """Calibration trim step (V a code) from the offset run's reference-pair levels at the probe code and at 0.
+
+    The four-input StrongARM adds refn - refp to its input, as the trim
+    code x step of the model.
+    """
+    found = re.findall(r"(?m)^offset_trim_level (\S+) (\S+)\s*$", text)
+    if len(found) != 1:
+        raise MeasurementError("the offset run printed no trim levels")
+    try:
+        probe, zero = (float(value) for value in found[0])
+    except ValueError:
+        raise MeasurementError(f"bad trim levels {found[0]!r}") from None
+    step = (probe - zero) / code
+    if not 0.5e-3 < step < 3e-3:
+        raise MeasurementError(f"calibration trim step of {step * 1e3:.3f} mV is not plausible")
+    return step
+
+
+def measure_offsets(folder, header, netlist):
+    """Nominal comparator offsets and the calibration trim step at the corner, with the mismatch terms added."""
+    used = set(re.findall(r"sky130_fd_sc_hd__\w+", Path(netlist).read_text()
+                          + (ROOT / "spice" / "scan_sampler.spice").read_text()))
+    cells = kit_cells(sorted(used | {f"sky130_fd_sc_hd__inv_{size}" for size in (1, 2, 4, 8, 16)}),
+                      folder / "offset_cells.spice")
+    text = run_ngspice(folder, "offsets", offset_deck(header, netlist, cells))
+    nominal = parse_offsets(text)
+    return {
+        "nominal": nominal,
+        "comparator_offset": nominal["comparator"] + COMPARATOR_MISMATCH,
+        "comparator_trim_step": parse_trim_step(text),
+        "sampler_upper_offset": nominal["sampler_upper"] + SAMPLER_UPPER_MISMATCH,
+        "sampler_lower_offset": nominal["sampler_lower"] + SAMPLER_LOWER_MISMATCH,
+    }
+
+
+def measure_blocks(folder, header, netlist, supply, temperature, reference=False):
+    """Unit conductances, replica ratios, comparator offsets and the pulse responses at the corner.
+
+    With reference set, the pad pulse into the reference load is measured
+    too, under "reference".
+    """
     text = run_ngspice(folder, "units", dc_deck(header, netlist))
     points = parse_points(text)
     tables = [{key: values[column] for key, values in points.items()} for column in range(4)]
@@ -521,6 +822,7 @@ def measure_blocks(folder, header, netlist, supply, temperature):
     leg_down, error_down = fit_drift(tables[1])
     replica_up, error_replica_up = fit_drift({key: tables[0][key] / tables[2][key] for key in points})
     replica_down, error_replica_down = fit_drift({key: tables[1][key] / tables[3][key] for key in points})
+    offsets = measure_offsets(folder, header, netlist)
 
     g_up = drift(leg_up, temperature, supply)
     g_down = drift(leg_down, temperature, supply)
@@ -528,9 +830,12 @@ def measure_blocks(folder, header, netlist, supply, temperature):
     code_down = min(LEGS, max(1, round(1 / (TARGET_OHM * g_down))))
 
     cells = kit_cells(["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4"], folder / "kit_cells.spice")
-    run_ngspice(folder, "pulse", pulse_deck(header, netlist, cells, code_up, code_down))
+    run_ngspice(folder, "pulse", pulse_deck(header, netlist, cells, code_up, code_down, reference))
     time, far_p, far_n, pad_p, pad_n = read_pulse(folder / "pulse.dat")
     far = far_p - far_n
+    pad = pad_p - pad_n
+    settled(time, far, "far end")
+    settled(time, pad, "pad")
     far_low = float(np.interp(BIT_START, time, far))
     channel_ohm = channel_resistance(far_low, code_up, code_down, g_up, g_down, supply)
     high = side_levels(code_up, code_down, g_up, g_down, 1, supply, channel_ohm)
@@ -539,52 +844,54 @@ def measure_blocks(folder, header, netlist, supply, temperature):
     count = int(round((PULSE_STOP - BIT_START) / UI)) * SAMPLES_PER_UI
     step = UI / SAMPLES_PER_UI
     far_pulse = (sample_pulse(time, far, BIT_START, count, step) - far_low) / (high["far"] - low["far"])
-    pad = pad_p - pad_n
     pad_low = float(np.interp(BIT_START, time, pad))
     pad_step = (high["pad_p"] - high["pad_n"]) - (low["pad_p"] - low["pad_n"])
     pad_pulse = (sample_pulse(time, pad, BIT_START, count, step) - pad_low) / pad_step
     far_whole, far_share, far_tail = extend_tail(far_pulse, PULSE_TOTAL_UI)
     pad_whole, pad_share, _ = extend_tail(pad_pulse, PULSE_TOTAL_UI)
 
-    return {
+    blocks = {
         "leg_up": leg_up, "leg_down": leg_down,
         "replica_up_scale": replica_up, "replica_down_scale": replica_down,
         "fit_error_pct": max(error_up, error_down, error_replica_up, error_replica_down),
+        "offsets": offsets,
         "code_up": code_up, "code_down": code_down,
         "channel_dc_ohm": channel_ohm,
         "pulse_far": far_whole, "pulse_pad": pad_whole,
         "far_share": far_share, "pad_share": pad_share, "far_tail_ui": far_tail,
         "far_peak": float(far_pulse.max()),
     }
+    if reference:
+        blocks["reference"] = reference_blocks(folder / "reference.dat", blocks, supply, temperature)
+    return blocks
 
 
-def measure_reference(folder, header, netlist, blocks, supply, temperature):
-    """Pad pulse of both transistor driver sides straight into the far-end load, at the pulse run's codes."""
+def reference_blocks(path, blocks, supply, temperature):
+    """The blocks with the pad pulse into the far-end load alone in place of the channel's pulses."""
     code_up, code_down = blocks["code_up"], blocks["code_down"]
     g_up = drift(blocks["leg_up"], temperature, supply)
     g_down = drift(blocks["leg_down"], temperature, supply)
-    cells = folder / "kit_cells.spice"
-    if not cells.is_file():
-        raise MeasurementError(f"{cells} is missing: run the block runs first")
-    run_ngspice(folder, "reference", pulse_deck(header, netlist, cells, code_up, code_down, channel=False))
-    time, pad_p, pad_n = read_pulse(folder / "reference.dat", ("pad_p", "pad_n"))
+    time, pad_p, pad_n = read_pulse(path, ("pad_p", "pad_n"))
     pad = pad_p - pad_n
+    settled(time, pad, "pad on the reference load")
     high = side_levels(code_up, code_down, g_up, g_down, 1, supply, 0.0)
     low = side_levels(code_up, code_down, g_up, g_down, 0, supply, 0.0)
     pad_low = float(np.interp(BIT_START, time, pad))
     count = int(round((REFERENCE_STOP - BIT_START) / UI)) * SAMPLES_PER_UI
     pulse = (sample_pulse(time, pad, BIT_START, count, UI / SAMPLES_PER_UI) - pad_low) / (high["far"] - low["far"])
     whole, share, _ = extend_tail(pulse, PULSE_TOTAL_UI)
-    return dict(blocks, channel_dc_ohm=0.0, pulse_far=whole, pulse_pad=whole, reference_share=share)
+    reference = {name: value for name, value in blocks.items() if name != "reference"}
+    return dict(reference, channel_dc_ohm=0.0, pulse_far=whole, pulse_pad=whole, reference_share=share)
 
 
 def write_parameters(path, blocks, corner, reference=False):
-    pulses = ("# driver sides and pads straight into the far-end load, the reference load of jitter generation."
-              if reference else "# driver sides, pads, channel and far end.")
+    pulses = ("# the far-end load alone, the reference load of jitter generation."
+              if reference else "# the channel and far end.")
     lines = [
         f"# Slice model parameters at corner {corner}, generated by benches/model.py from block runs at",
         "# that corner: unit conductances and replica ratios from DC operating points at -40, 25 and",
-        "# 125 C and 1.71, 1.8 and 1.89 V, and the pulse responses from a transient of both transistor",
+        "# 125 C and 1.71, 1.8 and 1.89 V, comparator offsets from short decision runs, and the pulse",
+        "# responses from a transient of both transistor driver sides and pads into",
         pulses,
         "# Regenerate, do not edit.",
         f"corner {corner}",
@@ -594,7 +901,12 @@ def write_parameters(path, blocks, corner, reference=False):
         for field in ("base", "t1", "t2", "s1", "s2"):
             lines.append(f"{name}_{field} {blocks[name][field]:.9g}")
     lines.append(f"channel_dc_ohm {blocks['channel_dc_ohm']:.6g}")
-    lines.append("# offsets, noise and ratios with no bench behind them yet (see benches/model.py)")
+    offsets = blocks["offsets"]
+    lines.append("# comparator offsets: nominal decision points from the offset run at this corner plus the")
+    lines.append("# worst mismatch terms of the recorded mismatch samples; trim step from the same run")
+    for name in ("comparator_offset", "comparator_trim_step", "sampler_upper_offset", "sampler_lower_offset"):
+        lines.append(f"{name} {offsets[name]:.6g}")
+    lines.append("# noise and ratios with no bench behind them yet (see benches/model.py)")
     for name, value in FIXED.items():
         lines.append(f"{name} {value:g}")
     lines.append(f"pulse_samples {blocks['pulse_far'].size}")
@@ -633,6 +945,43 @@ def pad_jitter(path):
     edges, errors = read_ties(path)
     filtered = high_pass(edges, errors, HIGH_PASS_HZ)
     return float(filtered.max() - filtered.min())
+
+
+def tap_shift_removed(edges, errors):
+    """Timing errors less the post tap's own shift, each edge taken against the mean of its kind.
+
+    With the post tap on, an edge after a single bit starts from the full
+    level and one after a longer run from the de-emphasized level, which
+    crosses zero earlier by a fixed amount that the channel takes back out.
+    The first edge, whose kind is not known, is dropped. Returns the edges,
+    the errors less their kind's mean, and the shift (ps): the mean of the
+    edges from the de-emphasized level less that of the edges from the full
+    level.
+    """
+    edges = np.asarray(edges, dtype=np.int64)
+    errors = np.asarray(errors, dtype=float)
+    if edges.size != errors.size or edges.size < 5:
+        raise MeasurementError("too few edges to sort by kind")
+    gaps = np.diff(edges)
+    if np.any(gaps <= 0):
+        raise MeasurementError("edges are not in order")
+    full = gaps == 1
+    later = errors[1:].copy()
+    if np.count_nonzero(full) < 2 or np.count_nonzero(~full) < 2:
+        raise MeasurementError("edges of one kind are missing: need two from the full and two from the"
+                               " de-emphasized level")
+    full_mean, reduced_mean = later[full].mean(), later[~full].mean()
+    later[full] -= full_mean
+    later[~full] -= reduced_mean
+    return edges[1:], later, float(reduced_mean - full_mean)
+
+
+def pad_jitter_tap_removed(path):
+    """Peak-to-peak pad timing error through the high-pass with the tap's own shift removed (ps), and that shift (ps)."""
+    edges, errors = read_ties(path)
+    edges, corrected, shift = tap_shift_removed(edges, errors)
+    filtered = high_pass(edges, corrected, HIGH_PASS_HZ)
+    return float(filtered.max() - filtered.min()), shift
 
 
 # --- training on the model -------------------------------------------------------
@@ -954,7 +1303,7 @@ def main():
 
     try:
         folder, header, netlist, supply, temperature, corner = corner_settings(args)
-        blocks = measure_blocks(folder, header, netlist, supply, temperature)
+        blocks = measure_blocks(folder, header, netlist, supply, temperature, reference=True)
         parameters = folder / "model_params.txt"
         write_parameters(parameters, blocks, corner)
         if args.parameters:
@@ -978,17 +1327,19 @@ def main():
 
         # Jitter generation proper: the same ramp with the pads driving the
         # far-end load alone, post tap on, and once more with it off.
-        reference = measure_reference(folder, header, netlist, blocks, supply, temperature)
+        reference = blocks["reference"]
         reference_parameters = folder / "model_params_reference.txt"
         write_parameters(reference_parameters, reference, corner, reference=True)
         run_drift(folder, reference_parameters, seed, DEEMPHASIS_K64, "reference")
         run_drift(folder, reference_parameters, seed, 0, "reference_plain")
         reference_dj = pad_jitter(folder / "reference_ties.txt")
         reference_plain_dj = pad_jitter(folder / "reference_plain_ties.txt")
+        reference_tap_removed_dj, tap_shift = pad_jitter_tap_removed(folder / "reference_ties.txt")
 
         others = (CLOCK_RJ_RMS_PS, SUPPLY_RIPPLE_MVPP * SUPPLY_PS_PER_MV, DCD_PS, SERIALIZER_DDJ_PS)
         jitter_ps = total_jitter(reference_dj, *others)
         reference_plain_ps = total_jitter(reference_plain_dj, *others)
+        tap_removed_ps = total_jitter(reference_tap_removed_dj, *others)
         channel_ps = total_jitter(channel_dj, *others)
         channel_deemphasis_ps = total_jitter(channel_dj_deemphasis, *others)
         trace = read_trace(folder / "drift_trace.txt")
@@ -1006,6 +1357,11 @@ def main():
     print(f"replica_up_scale = {drift(blocks['replica_up_scale'], temperature, supply):.4f}")
     print(f"replica_down_scale = {drift(blocks['replica_down_scale'], temperature, supply):.4f}")
     print(f"unit_fit_error_pct = {blocks['fit_error_pct']:.3f}")
+    nominal = blocks["offsets"]["nominal"]
+    print(f"comparator_nominal_offset_mv = {nominal['comparator'] * 1e3:.2f}")
+    print(f"sampler_upper_nominal_offset_mv = {nominal['sampler_upper'] * 1e3:.2f}")
+    print(f"sampler_lower_nominal_offset_mv = {nominal['sampler_lower'] * 1e3:.2f}")
+    print(f"comparator_trim_step_mv = {blocks['offsets']['comparator_trim_step'] * 1e3:.3f}")
     print(f"channel_dc_ohm = {blocks['channel_dc_ohm']:.2f}")
     print(f"pulse_peak_fraction = {blocks['far_peak']:.4f}")
     print(f"pulse_window_share = {blocks['far_share']:.4f}")
@@ -1036,10 +1392,14 @@ def main():
     print("jitter generation (jitter_gen_uipp): pads into the far-end load alone, 100 ohm differential and"
           " 200 fF a side, post tap off, through the drift ramp")
     print(f"jitter_gen_deemphasis_uipp: the same load with the post tap on at k = {DEEMPHASIS_K64}/64;"
+          " jitter_gen_deemphasis_tap_removed_uipp: the same with each edge taken against the mean of the"
+          " edges from its own starting level, full or de-emphasized;"
           " jitter_gen_channel_uipp and jitter_gen_channel_deemphasis_uipp: pads driving the channel,"
           f" post tap off and on at k = {DEEMPHASIS_K64}/64")
     print(f"jitter_model_dj_ps = {reference_plain_dj:.3f}")
     print(f"jitter_model_dj_deemphasis_ps = {reference_dj:.3f}")
+    print(f"jitter_model_dj_deemphasis_tap_removed_ps = {reference_tap_removed_dj:.3f}")
+    print(f"jitter_tap_shift_ps = {tap_shift:.3f}")
     print(f"jitter_model_dj_channel_ps = {channel_dj:.3f}")
     print(f"jitter_model_dj_channel_deemphasis_ps = {channel_dj_deemphasis:.3f}")
     print(f"jitter_clock_rj_assumed_ps_rms = {CLOCK_RJ_RMS_PS:g}")
@@ -1050,6 +1410,7 @@ def main():
     print(f"jitter_gen_ps = {reference_plain_ps:.2f}")
     print(f"jitter_gen_uipp = {reference_plain_ps * 1e-12 / UI:.4f}")
     print(f"jitter_gen_deemphasis_uipp = {jitter_ps * 1e-12 / UI:.4f}")
+    print(f"jitter_gen_deemphasis_tap_removed_uipp = {tap_removed_ps * 1e-12 / UI:.4f}")
     print(f"jitter_gen_channel_uipp = {channel_ps * 1e-12 / UI:.4f}")
     print(f"jitter_gen_channel_deemphasis_uipp = {channel_deemphasis_ps * 1e-12 / UI:.4f}")
     own = resource.getrusage(resource.RUSAGE_SELF)

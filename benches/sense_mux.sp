@@ -70,21 +70,39 @@ let sel2_error_mv = $error2
 let sel3_error_mv = $error3
 print sel0_error_mv sel1_error_mv sel2_error_mv sel3_error_mv
 
-* pad_p selected: gain to the sampler input, load on the pad
+* pad_p selected: gain to the sampler input and load on the pad, at the low
+* and high pad levels and at mid-rail, where a transmission gate is weakest
 alter vsel1 = 0
 alter vsel0 = 0
-ac dec 40 10meg 100g
-let gain = vdb(sig) - vdb(pad_p)
-meas ac gain_at_1g find gain at=1g
-meas ac corner when gain=-3 fall=1
-let gain_1g_db = gain_at_1g
-let bandwidth_ghz = corner/1e9
-let load = imag(i(vsensep)/v(pad_p))/(2*pi*frequency)
-meas ac load_on find load at=1g
-let pad_load_on_ff = load_on*1e15
-print gain_1g_db bandwidth_ghz pad_load_on_ff
+set bandwidth = 1e3
+set load_worst = 0
+foreach index 1 2 3
+  let pad_level = vdd_run/2 + 0.3*($index - 2)
+  alter vpadp dc = $&pad_level
+  ac dec 40 10meg 100g
+  let gain = vdb(sig) - vdb(pad_p)
+  meas ac gain_at_1g_$index find gain at=1g
+  meas ac corner_$index when gain=-3 fall=1
+  let load = imag(i(vsensep)/v(pad_p))/(2*pi*frequency)
+  meas ac load_on_$index find load at=1g
+  let corner_ghz = corner_$index/1e9
+  let load_on_ff = load_on_$index*1e15
+  print pad_level corner_ghz load_on_ff
+  if corner_ghz < $bandwidth
+    set bandwidth = "$&corner_ghz"
+  end
+  if load_on_ff > $load_worst
+    set load_worst = "$&load_on_ff"
+  end
+  destroy all
+end
+let bandwidth_ghz = $bandwidth
+let pad_load_on_ff = $load_worst
+print bandwidth_ghz pad_load_on_ff
 
-* pad_n selected: what the idle switch leaves on pad_p
+* pad_n selected: what the idle switch leaves on pad_p at the high level
+let pad_level = vdd_run/2 + 0.3
+alter vpadp dc = $&pad_level
 alter vsel0 = $&vdd_run
 ac dec 40 10meg 100g
 let load = imag(i(vsensep)/v(pad_p))/(2*pi*frequency)

@@ -7,7 +7,7 @@ E {}
 T {a to b} 40 -740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -560 0 0 {name=M1
 L=0.15
-W=2.8
+W=2.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -19,7 +19,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {2.8, three quarters of the q driver. At half of it the slow corner kept 5 ps of skew} 170 -570 0 0 0.15 0.15 {}
+T {2.2, p/n of 2.2 evens rising and falling edges between ff cold at 1.89 V and ff hot at 1.71 V} 170 -570 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -480 0 0 {name=M2
 L=0.15
 W=1.0
@@ -34,11 +34,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {1.0, p/n of 2.8 helps the rising edge, which the legs leave late at the fast corner} 170 -490 0 0 0.15 0.15 {}
+T {1.0, strong enough to pull the late output along} 170 -490 0 0 0.15 0.15 {}
 T {b to a} 440 -740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -560 0 0 {name=M3
 L=0.15
-W=2.8
+W=2.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -94,10 +94,12 @@ N 460 -560 460 -340 {lab=b}
 N 450 -480 450 -340 {lab=b}
 N -70 -340 460 -340 {lab=b}
 N -70 -640 610 -640 {lab=vdd}
+N 120 -560 140 -560 {lab=vdd}
+N 140 -560 140 -640 {lab=vdd}
+N 120 -480 140 -480 {lab=vss}
+N 140 -480 140 -420 {lab=vss}
+N 520 -560 540 -560 {lab=vdd}
+N 540 -560 540 -640 {lab=vdd}
+N 520 -480 540 -480 {lab=vss}
+N 540 -480 540 -420 {lab=vss}
 N -70 -420 610 -420 {lab=vss}
-C {lab_pin.sym} 120 -520 0 1 {name=l1 sig_type=std_logic lab=b}
-C {lab_pin.sym} 120 -560 0 1 {name=l2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 120 -480 0 1 {name=l3 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 520 -520 0 1 {name=l4 sig_type=std_logic lab=a}
-C {lab_pin.sym} 520 -560 0 1 {name=l5 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 520 -480 0 1 {name=l6 sig_type=std_logic lab=vss}

@@ -339,43 +339,25 @@ N 2400 -680 2400 -630 {lab=hold}
 N 2400 -680 2550 -680 {lab=hold}
 N 2550 -680 2720 -680 {lab=hold}
 N 2720 -680 2720 -630 {lab=hold}
-N 2720 -680 2870 -680 {lab=hold}
-N 2870 -680 2870 -630 {lab=hold}
 N 2720 -570 2870 -570 {lab=ref}
 N 2870 -570 3000 -570 {lab=ref}
 N 2640 -600 2680 -600 {lab=vdd}
 N 2640 -740 2640 -600 {lab=vdd}
-N 2800 -600 2830 -600 {lab=vss}
-N 2800 -600 2800 -500 {lab=vss}
 N 3320 -420 3320 -380 {lab=hold}
 N 3320 -420 3400 -420 {lab=hold}
-N 3400 -420 3470 -420 {lab=hold}
-N 3470 -420 3470 -380 {lab=hold}
 N 3320 -320 3320 -280 {lab=ref}
 N 3320 -280 3400 -280 {lab=ref}
-N 3400 -280 3470 -280 {lab=ref}
-N 3470 -320 3470 -280 {lab=ref}
 N 3240 -350 3280 -350 {lab=vss}
-N 3400 -350 3430 -350 {lab=vdd}
 N 3620 -420 3620 -380 {lab=hold}
 N 3620 -420 3700 -420 {lab=hold}
-N 3700 -420 3770 -420 {lab=hold}
-N 3770 -420 3770 -380 {lab=hold}
 N 3620 -320 3620 -280 {lab=ref}
 N 3620 -280 3700 -280 {lab=ref}
-N 3700 -280 3770 -280 {lab=ref}
-N 3770 -320 3770 -280 {lab=ref}
 N 3540 -350 3580 -350 {lab=vss}
-N 3700 -350 3730 -350 {lab=vdd}
 N 2720 -80 2720 -30 {lab=center}
-N 2720 -80 2870 -80 {lab=center}
-N 2870 -80 2870 -30 {lab=center}
 N 2600 -80 2720 -80 {lab=center}
 N 2720 30 2870 30 {lab=mid}
 N 2870 30 3000 30 {lab=mid}
 N 2640 0 2680 0 {lab=vdd}
-N 2800 0 2830 0 {lab=vss}
-N 2800 0 2800 100 {lab=vss}
 N 3000 -570 3100 -570 {lab=ref}
 N 3000 30 3100 30 {lab=mid}
 C {sky130_fd_pr/res_high_po_5p73.sym} -900 -650 0 0 {name=Rvdd
@@ -1366,8 +1348,8 @@ T {Bit 7 picks the upper branch} 480 910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -600 0 0 {name=XChold model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2400 -570 0 0 {name=l148 lab=vss}
 T {About 2 pF, holds the tap against sampler kickback} 2430 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 -600 0 0 {name=Mref_n
-L=0.15
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 2700 -600 0 0 {name=Mref_n
+L=0.5
 W=2
 nf=1
 mult=1
@@ -1377,32 +1359,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_03v3_nvt
 spiceprefix=X
 }
 C {lab_pin.sym} 2720 -600 0 0 {name=l149 lab=vss}
-T {Always on, the same switch as each sense mux path, so sig and ref see the same source} 2640 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2850 -600 0 0 {name=Mref_p
-L=0.15
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2870 -600 0 0 {name=l150 lab=vdd}
-T {PMOS twice the NMOS, as in the sense mux} 2790 -560 0 0 0.2 0.2 {}
+T {Always on, the same native switch as each sense mux path, so sig and ref see the same source} 2640 -560 0 0 0.2 0.2 {}
 C {lab_wire.sym} 2550 -680 0 0 {name=l151 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 2640 -740 0 1 {name=l152 lab=vdd}
-C {lab_pin.sym} 2800 -500 0 1 {name=l153 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3300 -350 0 0 {name=Mdummy1_n
-L=0.15
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 3300 -350 0 0 {name=Mdummy1_n
+L=0.5
 W=2
 nf=1
 mult=1
@@ -1412,33 +1377,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_03v3_nvt
 spiceprefix=X
 }
 C {lab_pin.sym} 3320 -350 0 0 {name=l154 lab=vss}
-T {Off, matches the junctions of an idle sense mux path on sig} 3240 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3450 -350 0 0 {name=Mdummy1_p
-L=0.15
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 3470 -350 0 0 {name=l155 lab=vdd}
-T {as Mref_p, off} 3390 -310 0 0 0.2 0.2 {}
+T {Off, matches an idle sense mux path on sig} 3240 -310 0 0 0.2 0.2 {}
 C {lab_wire.sym} 3400 -420 0 0 {name=l156 sig_type=std_logic lab=hold}
 C {lab_wire.sym} 3400 -280 0 0 {name=l157 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 3240 -350 0 1 {name=l158 lab=vss}
-C {lab_pin.sym} 3400 -350 0 0 {name=l159 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 -350 0 0 {name=Mdummy2_n
-L=0.15
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 3600 -350 0 0 {name=Mdummy2_n
+L=0.5
 W=2
 nf=1
 mult=1
@@ -1448,33 +1396,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_03v3_nvt
 spiceprefix=X
 }
 C {lab_pin.sym} 3620 -350 0 0 {name=l160 lab=vss}
 T {as Mdummy1_n} 3540 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3750 -350 0 0 {name=Mdummy2_p
-L=0.15
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 3770 -350 0 0 {name=l161 lab=vdd}
-T {as Mref_p, off} 3690 -310 0 0 0.2 0.2 {}
 C {lab_wire.sym} 3700 -420 0 0 {name=l162 sig_type=std_logic lab=hold}
 C {lab_wire.sym} 3700 -280 0 0 {name=l163 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 3540 -350 0 1 {name=l164 lab=vss}
-C {lab_pin.sym} 3700 -350 0 0 {name=l165 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 0 0 0 {name=Mmid_n
-L=0.15
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 2700 0 0 0 {name=Mmid_n
+L=0.5
 W=2
 nf=1
 mult=1
@@ -1484,30 +1415,13 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_03v3_nvt
 spiceprefix=X
 }
 C {lab_pin.sym} 2720 0 0 0 {name=l166 lab=vss}
 T {Always on, as Mref_n} 2640 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2850 0 0 0 {name=Mmid_p
-L=0.15
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2870 0 0 0 {name=l167 lab=vdd}
-T {as Mref_p} 2790 40 0 0 0.2 0.2 {}
 C {lab_wire.sym} 2600 -80 0 0 {name=l168 sig_type=std_logic lab=center}
 C {lab_pin.sym} 2640 0 0 1 {name=l169 lab=vdd}
-C {lab_pin.sym} 2800 100 0 1 {name=l170 lab=vss}
 C {capa.sym} 3000 -540 0 0 {name=Cref
 m=1
 value=5f

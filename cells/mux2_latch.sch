@@ -160,7 +160,7 @@ T {minimum} 970 -330 0 0 0.15 0.15 {}
 T {early leg, d0 while clk is low} 1240 -740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -560 0 0 {name=M11
 L=0.15
-W=2.2
+W=2.14
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -172,7 +172,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {2.2, clock at the rail} 1370 -570 0 0 0.15 0.15 {}
+T {2.14, clock at the rail. 3% under M15, since the bits shown from the falling clk edge came 3.4 ps early at ss} 1370 -570 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -480 0 0 {name=M12
 L=0.15
 W=2.2
@@ -205,7 +205,7 @@ spiceprefix=X
 T {0.84, data next to select} 1370 -410 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -320 0 0 {name=M14
 L=0.15
-W=0.84
+W=0.82
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -217,7 +217,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {0.84, clock at the rail} 1370 -330 0 0 0.15 0.15 {}
+T {0.82, clock at the rail, 3% under M18 as M11} 1370 -330 0 0 0.15 0.15 {}
 T {late leg, held d1 while clk is high} 1640 -740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 -560 0 0 {name=M15
 L=0.15
@@ -233,7 +233,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {2.2, as M11} 1770 -570 0 0 0.15 0.15 {}
+T {2.2, clock at the rail} 1770 -570 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 -480 0 0 {name=M16
 L=0.15
 W=2.2
@@ -278,7 +278,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {0.84, as M14} 1770 -330 0 0 0.15 0.15 {}
+T {0.84, clock at the rail} 1770 -330 0 0 0.15 0.15 {}
 T {q driver, a predriver input and wire, about 15 fF} 2040 -740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -560 0 0 {name=M19
 L=0.15
@@ -447,40 +447,60 @@ N 2790 -590 2790 -60 {lab=q}
 N -90 -60 2790 -60 {lab=q}
 N -90 -640 2850 -640 {lab=vdd}
 N -90 -260 2850 -260 {lab=vss}
+N 120 -560 140 -560 {lab=vdd}
+N 140 -560 140 -640 {lab=vdd}
+N 120 -480 140 -480 {lab=vdd}
+N 140 -480 140 -640 {lab=vdd}
+N 120 -400 140 -400 {lab=vss}
+N 140 -400 140 -260 {lab=vss}
+N 120 -320 140 -320 {lab=vss}
+N 140 -320 140 -260 {lab=vss}
+N 520 -560 540 -560 {lab=vdd}
+N 540 -560 540 -640 {lab=vdd}
+N 520 -480 540 -480 {lab=vss}
+N 540 -480 540 -260 {lab=vss}
+N 920 -560 940 -560 {lab=vdd}
+N 940 -560 940 -640 {lab=vdd}
+N 920 -480 940 -480 {lab=vdd}
+N 940 -480 940 -640 {lab=vdd}
+N 920 -400 940 -400 {lab=vss}
+N 940 -400 940 -260 {lab=vss}
+N 920 -320 940 -320 {lab=vss}
+N 940 -320 940 -260 {lab=vss}
+N 1320 -560 1340 -560 {lab=vdd}
+N 1340 -560 1340 -640 {lab=vdd}
+N 1320 -480 1340 -480 {lab=vdd}
+N 1340 -480 1340 -640 {lab=vdd}
+N 1320 -400 1340 -400 {lab=vss}
+N 1340 -400 1340 -260 {lab=vss}
+N 1320 -320 1340 -320 {lab=vss}
+N 1340 -320 1340 -260 {lab=vss}
+N 1720 -560 1740 -560 {lab=vdd}
+N 1740 -560 1740 -640 {lab=vdd}
+N 1720 -480 1740 -480 {lab=vdd}
+N 1740 -480 1740 -640 {lab=vdd}
+N 1720 -400 1740 -400 {lab=vss}
+N 1740 -400 1740 -260 {lab=vss}
+N 1720 -320 1740 -320 {lab=vss}
+N 1740 -320 1740 -260 {lab=vss}
+N 2120 -560 2140 -560 {lab=vdd}
+N 2140 -560 2140 -640 {lab=vdd}
+N 2120 -480 2140 -480 {lab=vss}
+N 2140 -480 2140 -260 {lab=vss}
 C {lab_pin.sym} 120 -520 0 1 {name=l1 sig_type=std_logic lab=latch_p}
-C {lab_pin.sym} 120 -560 0 1 {name=l2 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 120 -440 0 1 {name=l3 sig_type=std_logic lab=hold_b}
-C {lab_pin.sym} 120 -480 0 1 {name=l4 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 120 -360 0 1 {name=l5 sig_type=std_logic lab=latch_n}
-C {lab_pin.sym} 120 -400 0 1 {name=l6 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 120 -320 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 -520 0 1 {name=l8 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 520 -560 0 1 {name=l9 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 520 -480 0 1 {name=l10 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 -520 0 1 {name=l11 sig_type=std_logic lab=keep_p}
-C {lab_pin.sym} 920 -560 0 1 {name=l12 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 -440 0 1 {name=l13 sig_type=std_logic lab=hold_b}
-C {lab_pin.sym} 920 -480 0 1 {name=l14 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 -360 0 1 {name=l15 sig_type=std_logic lab=keep_n}
-C {lab_pin.sym} 920 -400 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 920 -320 0 1 {name=l17 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 -520 0 1 {name=l18 sig_type=std_logic lab=early_p}
-C {lab_pin.sym} 1320 -560 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 -440 0 1 {name=l20 sig_type=std_logic lab=select}
-C {lab_pin.sym} 1320 -480 0 1 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 -360 0 1 {name=l22 sig_type=std_logic lab=early_n}
-C {lab_pin.sym} 1320 -400 0 1 {name=l23 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1320 -320 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1720 -520 0 1 {name=l25 sig_type=std_logic lab=late_p}
-C {lab_pin.sym} 1720 -560 0 1 {name=l26 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1720 -440 0 1 {name=l27 sig_type=std_logic lab=select}
-C {lab_pin.sym} 1720 -480 0 1 {name=l28 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1720 -360 0 1 {name=l29 sig_type=std_logic lab=late_n}
-C {lab_pin.sym} 1720 -400 0 1 {name=l30 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1720 -320 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 -520 0 1 {name=l32 sig_type=std_logic lab=q}
-C {lab_pin.sym} 2120 -560 0 1 {name=l33 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2120 -480 0 1 {name=l34 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 130 -140 0 0 {name=l35 sig_type=std_logic lab=hold_b}
 C {lab_pin.sym} 530 -120 0 0 {name=l36 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 1330 -80 0 0 {name=l37 sig_type=std_logic lab=select}

@@ -23,40 +23,21 @@ N -300 -360 160 -360 {lab=sel[1]}
 N 290 100 360 100 {lab=on_m_b}
 N 360 100 410 100 {lab=on_m_b}
 N 310 -300 360 -300 {lab=on_p}
-N 360 -300 410 -300 {lab=on_p}
 N 360 -380 360 -300 {lab=on_p}
 N 360 -380 760 -380 {lab=on_p}
 N 760 -380 760 -300 {lab=on_p}
 N 760 -300 780 -300 {lab=on_p}
-N 490 -300 540 -300 {lab=on_p_b}
-N 540 -300 540 -240 {lab=on_p_b}
-N 540 -240 900 -240 {lab=on_p_b}
-N 900 -300 900 -240 {lab=on_p_b}
-N 900 -300 930 -300 {lab=on_p_b}
-N 820 -330 970 -330 {lab=pad_p}
 N 820 -270 970 -270 {lab=out}
 N 970 -270 1100 -270 {lab=out}
 N 310 -100 360 -100 {lab=on_n}
-N 360 -100 410 -100 {lab=on_n}
 N 360 -180 360 -100 {lab=on_n}
 N 360 -180 760 -180 {lab=on_n}
 N 760 -180 760 -100 {lab=on_n}
 N 760 -100 780 -100 {lab=on_n}
-N 490 -100 540 -100 {lab=on_n_b}
-N 540 -100 540 -40 {lab=on_n_b}
-N 540 -40 900 -40 {lab=on_n_b}
-N 900 -100 900 -40 {lab=on_n_b}
-N 900 -100 930 -100 {lab=on_n_b}
-N 820 -130 970 -130 {lab=pad_n}
 N 820 -70 970 -70 {lab=out}
 N 970 -70 1100 -70 {lab=out}
 N 490 100 600 100 {lab=on_m}
 N 600 100 780 100 {lab=on_m}
-N 360 100 360 180 {lab=on_m_b}
-N 360 180 900 180 {lab=on_m_b}
-N 900 100 900 180 {lab=on_m_b}
-N 900 100 930 100 {lab=on_m_b}
-N 820 70 970 70 {lab=mid}
 N 820 130 970 130 {lab=out}
 N 970 130 1100 130 {lab=out}
 N 1100 -270 1100 -70 {lab=out}
@@ -85,18 +66,14 @@ C {sky130_stdcells/inv_1.sym} 0 -200 0 0 {name=x1 VGND=vss VNB=vss VPB=vdd VPWR=
 T {Minimum size, static select} -60 -160 0 0 0.2 0.2 {}
 C {sky130_stdcells/nor2_1.sym} 250 -300 0 0 {name=x2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 T {as x1} 190 -260 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 450 -300 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-T {as x1} 390 -260 0 0 0.2 0.2 {}
 C {sky130_stdcells/nor2_1.sym} 250 -100 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 T {as x1} 190 -60 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 450 -100 0 0 {name=x5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-T {as x1} 390 -60 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 250 100 0 0 {name=x6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 T {Codes 2 and 3 both select mid} 190 140 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 450 100 0 0 {name=x7 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 T {as x1} 390 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -300 0 0 {name=M1
-L=0.15
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 800 -300 0 0 {name=M1
+L=0.5
 W=2
 nf=1
 mult=1
@@ -106,29 +83,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_03v3_nvt
 spiceprefix=X
 }
 C {lab_pin.sym} 820 -300 0 0 {name=l1 lab=vss}
-T {2 um, about 5 fF on the pad with M2 and the wire when off} 740 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 950 -300 0 0 {name=M2
-L=0.15
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 970 -300 0 0 {name=l2 lab=vdd}
-T {PMOS twice the NMOS because the pad swings up to 1.35 V, where the NMOS is nearly off.} 890 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -100 0 0 {name=M3
-L=0.15
+T {Native NMOS alone, so the path conducts over the whole pad range at every corner. 2 um keeps about 3 GHz at ss for 24 fF on the selected pad.} 740 -260 0 0 0.2 0.2 {}
+T {Its threshold is near zero, so with the gate at vss it is off only while both terminals stay above about 0.5 V (0.3 uA of leakage at 0.4 V, ff and 125 C). The scan relies on the driver holding both pads above that.} 740 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 800 -100 0 0 {name=M3
+L=0.5
 W=2
 nf=1
 mult=1
@@ -138,29 +100,13 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_03v3_nvt
 spiceprefix=X
 }
 C {lab_pin.sym} 820 -100 0 0 {name=l3 lab=vss}
 T {as M1} 740 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 950 -100 0 0 {name=M4
-L=0.15
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 970 -100 0 0 {name=l4 lab=vdd}
-T {as M2} 890 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=M5
-L=0.15
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 800 100 0 0 {name=M5
+L=0.5
 W=2
 nf=1
 mult=1
@@ -170,33 +116,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_03v3_nvt
 spiceprefix=X
 }
 C {lab_pin.sym} 820 100 0 0 {name=l5 lab=vss}
 T {Same as the pad switches. The trim then sees the sampler through the same source impedance as the scan, so the kickback it nulls is the one the scan has.} 740 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 950 100 0 0 {name=M6
-L=0.15
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 970 100 0 0 {name=l6 lab=vdd}
-T {as M2} 890 140 0 0 0.2 0.2 {}
 C {lab_wire.sym} 360 -380 0 0 {name=l7 sig_type=std_logic lab=on_p}
-C {lab_wire.sym} 540 -240 0 0 {name=l8 sig_type=std_logic lab=on_p_b}
 C {lab_wire.sym} 360 -180 0 0 {name=l9 sig_type=std_logic lab=on_n}
-C {lab_wire.sym} 540 -40 0 0 {name=l10 sig_type=std_logic lab=on_n_b}
 C {lab_wire.sym} 600 100 0 0 {name=l11 sig_type=std_logic lab=on_m}
-C {lab_wire.sym} 360 180 0 0 {name=l12 sig_type=std_logic lab=on_m_b}
+C {lab_wire.sym} 360 100 0 0 {name=l12 sig_type=std_logic lab=on_m_b}
 C {lab_wire.sym} 120 -140 0 0 {name=l13 sig_type=std_logic lab=sel0_b}
 C {capa.sym} -200 -670 0 0 {name=C1
 m=1

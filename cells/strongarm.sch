@@ -116,6 +116,65 @@ N 800 490 850 490 {lab=outp}
 N 800 560 880 560 {lab=outp}
 N 600 520 600 640 {lab=outn}
 N -140 -360 -80 -360 {lab=vdd}
+N 20 -300 40 -300 {lab=vdd}
+N 40 -300 40 -330 {lab=vdd}
+N 40 -330 20 -330 {lab=vdd}
+N 780 -300 760 -300 {lab=vdd}
+N 760 -300 760 -330 {lab=vdd}
+N 760 -330 780 -330 {lab=vdd}
+N -80 -160 -60 -160 {lab=vdd}
+N -60 -160 -60 -190 {lab=vdd}
+N -60 -190 -80 -190 {lab=vdd}
+N 880 -160 860 -160 {lab=vdd}
+N 860 -160 860 -190 {lab=vdd}
+N 860 -190 880 -190 {lab=vdd}
+N 180 -300 160 -300 {lab=vdd}
+N 160 -300 160 -330 {lab=vdd}
+N 160 -330 180 -330 {lab=vdd}
+N 620 -300 640 -300 {lab=vdd}
+N 640 -300 640 -330 {lab=vdd}
+N 640 -330 620 -330 {lab=vdd}
+N 180 -160 160 -160 {lab=vss}
+N 160 -160 160 220 {lab=vss}
+N 620 -160 640 -160 {lab=vss}
+N 640 -160 640 220 {lab=vss}
+N 80 0 60 0 {lab=vss}
+N 60 0 60 220 {lab=vss}
+N 180 0 140 0 {lab=vss}
+N 140 0 140 220 {lab=vss}
+N 620 0 660 0 {lab=vss}
+N 660 0 660 220 {lab=vss}
+N 720 0 740 0 {lab=vss}
+N 740 0 740 220 {lab=vss}
+N 420 130 440 130 {lab=vss}
+N 440 130 440 160 {lab=vss}
+N 440 160 420 160 {lab=vss}
+N -320 130 -320 220 {lab=vss}
+N 1120 130 1120 220 {lab=vss}
+N 40 -40 40 220 {lab=vss}
+N 760 -40 760 220 {lab=vss}
+N 300 130 300 220 {lab=vss}
+N -320 -170 -340 -170 {lab=vss}
+N -340 -170 -340 220 {lab=vss}
+N 850 550 830 550 {lab=vss}
+N 830 550 830 220 {lab=vss}
+N 230 510 210 510 {lab=vss}
+N 210 510 210 220 {lab=vss}
+N 420 200 420 220 {lab=vss}
+N -340 220 -320 220 {lab=vss}
+N -320 220 40 220 {lab=vss}
+N 40 220 60 220 {lab=vss}
+N 60 220 140 220 {lab=vss}
+N 140 220 160 220 {lab=vss}
+N 160 220 210 220 {lab=vss}
+N 210 220 300 220 {lab=vss}
+N 300 220 420 220 {lab=vss}
+N 420 220 640 220 {lab=vss}
+N 640 220 660 220 {lab=vss}
+N 660 220 740 220 {lab=vss}
+N 740 220 760 220 {lab=vss}
+N 760 220 830 220 {lab=vss}
+N 830 220 1120 220 {lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=M9
 L=0.15
 W=0.6
@@ -130,7 +189,6 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -300 0 0 {name=l1 lab=vdd}
 T {Resets within half a 1 GHz cycle at ss, kept small for kickback} -60 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -300 0 1 {name=M10
 L=0.15
@@ -146,7 +204,6 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 780 -300 0 1 {name=l2 lab=vdd}
 T {as M9} 740 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -100 -160 0 0 {name=M11
 L=0.15
@@ -162,7 +219,6 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} -80 -160 0 0 {name=l3 lab=vdd}
 T {Small, resets the input drains too, so no decision is remembered} -160 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -160 0 1 {name=M12
 L=0.15
@@ -178,7 +234,6 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 880 -160 0 1 {name=l4 lab=vdd}
 T {as M11} 840 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 1 {name=M7
 L=0.15
@@ -194,7 +249,6 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 180 -300 0 1 {name=l5 lab=vdd}
 T {Regeneration, sized with the NMOS pair} 140 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=M8
 L=0.15
@@ -210,7 +264,6 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 620 -300 0 0 {name=l6 lab=vdd}
 T {as M7} 540 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -160 0 1 {name=M5
 L=0.15
@@ -226,7 +279,6 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 180 -160 0 1 {name=l7 lab=vss}
 T {Minimum length. At 2 um the pair mostly loads its own nodes and a 2 mV decision settles too late at ss.} 140 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -160 0 0 {name=M6
 L=0.15
@@ -242,7 +294,6 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 620 -160 0 0 {name=l8 lab=vss}
 T {as M5} 540 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 1 {name=M4
 L=0.25
@@ -258,7 +309,6 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 80 0 0 1 {name=l9 lab=vss}
 T {as M1} 40 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 1 {name=M1
 L=0.25
@@ -274,7 +324,6 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 180 0 0 1 {name=l10 lab=vss}
 T {Short gates for speed. At 0.5 um the scan sampler left decisions near zero input unfinished at the decimator edge at ss, 1.71 V and 125 C. The trims take up the larger offset (1 um2 a device).} 140 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M2
 L=0.25
@@ -290,7 +339,6 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 620 0 0 0 {name=l11 lab=vss}
 T {as M1} 540 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=M3
 L=0.25
@@ -306,7 +354,6 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 720 0 0 0 {name=l12 lab=vss}
 T {Reference pair crossed against the signal pair, so the sign is (inp - inn) - (refp - refn)} 640 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 130 0 0 {name=M0
 L=0.15
@@ -322,44 +369,37 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 420 130 0 0 {name=l13 lab=vss}
 T {Tail switch. At 4 um the scan sampler, with its inputs at the ladder middle and kicked down by their own gates, did not finish a decision within the half cycle at ss.} 340 170 0 0 0.2 0.2 {}
 C {capa.sym} -320 100 0 0 {name=C1
 m=1
 value=1f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} -320 130 0 0 {name=l14 lab=vss}
 C {capa.sym} 1120 100 0 0 {name=C2
 m=1
 value=1f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 1120 130 0 0 {name=l15 lab=vss}
 C {capa.sym} 40 -70 0 0 {name=C3
 m=1
 value=0.5f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 40 -40 0 0 {name=l16 lab=vss}
 C {capa.sym} 760 -70 0 0 {name=C4
 m=1
 value=0.5f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 760 -40 0 0 {name=l17 lab=vss}
 C {capa.sym} 300 100 0 0 {name=C5
 m=1
 value=1f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 300 130 0 0 {name=l18 lab=vss}
 C {capa.sym} -320 -200 0 0 {name=C6
 m=1
 value=3f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} -320 -170 0 0 {name=l19 lab=vss}
 C {lab_wire.sym} -200 0 0 0 {name=l20 sig_type=std_logic lab=oa}
 C {lab_wire.sym} 1000 0 0 0 {name=l21 sig_type=std_logic lab=ob}
 C {lab_wire.sym} 0 -100 0 0 {name=l22 sig_type=std_logic lab=pa}
@@ -379,13 +419,11 @@ m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 850 550 0 0 {name=l25 lab=vss}
 C {capa.sym} 230 480 0 0 {name=C8
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 230 510 0 0 {name=l26 lab=vss}
 C {lab_wire.sym} -40 360 0 0 {name=l27 sig_type=std_logic lab=sa}
 C {lab_wire.sym} 1120 360 0 0 {name=l28 sig_type=std_logic lab=sb}
 C {ipin.sym} 220 110 0 0 {name=p29 lab=inp}

@@ -116,6 +116,68 @@ N 800 790 850 790 {lab=outp}
 N 800 860 880 860 {lab=outp}
 N 600 820 600 940 {lab=outn}
 N -140 360 -80 360 {lab=vss}
+N 20 300 40 300 {lab=vss}
+N 40 300 40 330 {lab=vss}
+N 40 330 20 330 {lab=vss}
+N 780 300 760 300 {lab=vss}
+N 760 300 760 330 {lab=vss}
+N 760 330 780 330 {lab=vss}
+N -80 160 -60 160 {lab=vss}
+N -60 160 -60 190 {lab=vss}
+N -60 190 -80 190 {lab=vss}
+N 880 160 860 160 {lab=vss}
+N 860 160 860 190 {lab=vss}
+N 860 190 880 190 {lab=vss}
+N 180 300 160 300 {lab=vss}
+N 160 300 160 330 {lab=vss}
+N 160 330 180 330 {lab=vss}
+N 620 300 640 300 {lab=vss}
+N 640 300 640 330 {lab=vss}
+N 640 330 620 330 {lab=vss}
+N 180 160 160 160 {lab=vdd}
+N 160 160 160 -280 {lab=vdd}
+N 620 160 640 160 {lab=vdd}
+N 640 160 640 -280 {lab=vdd}
+N 80 0 60 0 {lab=vdd}
+N 60 0 60 -280 {lab=vdd}
+N 180 0 140 0 {lab=vdd}
+N 140 0 140 -280 {lab=vdd}
+N 620 0 660 0 {lab=vdd}
+N 660 0 660 -280 {lab=vdd}
+N 720 0 740 0 {lab=vdd}
+N 740 0 740 -280 {lab=vdd}
+N 420 -130 440 -130 {lab=vdd}
+N 440 -130 440 -160 {lab=vdd}
+N 440 -160 420 -160 {lab=vdd}
+N -320 510 -320 960 {lab=vss}
+N 1120 510 1100 510 {lab=vss}
+N 1100 510 1100 960 {lab=vss}
+N 40 160 60 160 {lab=vss}
+N 60 160 60 960 {lab=vss}
+N 760 160 740 160 {lab=vss}
+N 740 160 740 960 {lab=vss}
+N 300 -10 280 -10 {lab=vss}
+N 280 -10 280 960 {lab=vss}
+N -320 290 -340 290 {lab=vss}
+N -340 290 -340 960 {lab=vss}
+N 850 850 850 960 {lab=vss}
+N 230 810 230 960 {lab=vss}
+N 420 -200 420 -280 {lab=vdd}
+N 60 -280 140 -280 {lab=vdd}
+N 140 -280 160 -280 {lab=vdd}
+N 160 -280 420 -280 {lab=vdd}
+N 420 -280 640 -280 {lab=vdd}
+N 640 -280 660 -280 {lab=vdd}
+N 660 -280 740 -280 {lab=vdd}
+N -140 360 -140 960 {lab=vss}
+N -340 960 -320 960 {lab=vss}
+N -320 960 -140 960 {lab=vss}
+N -140 960 60 960 {lab=vss}
+N 60 960 230 960 {lab=vss}
+N 230 960 280 960 {lab=vss}
+N 280 960 740 960 {lab=vss}
+N 740 960 850 960 {lab=vss}
+N 850 960 1100 960 {lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M9
 L=0.15
 W=0.42
@@ -130,7 +192,6 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 300 0 0 {name=l1 lab=vss}
 T {Minimum width, discharges the output node within half a cycle at ss} -60 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 1 {name=M10
 L=0.15
@@ -146,7 +207,6 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 780 300 0 1 {name=l2 lab=vss}
 T {as M9} 740 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -100 160 0 0 {name=M11
 L=0.15
@@ -162,7 +222,6 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} -80 160 0 0 {name=l3 lab=vss}
 T {Clears the input drains, so no decision is remembered} -160 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 160 0 1 {name=M12
 L=0.15
@@ -178,7 +237,6 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 880 160 0 1 {name=l4 lab=vss}
 T {as M11} 840 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 300 0 1 {name=M7
 L=0.15
@@ -194,7 +252,6 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 180 300 0 1 {name=l5 lab=vss}
 T {Low-threshold NMOS regeneration. The outputs start from ground, so this pair turns on about 0.15 V sooner than a standard one. A standard 0.5 um pair left 2 mV decisions unresolved at the reset edge at ss.} 140 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 300 0 0 {name=M8
 L=0.15
@@ -210,10 +267,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 620 300 0 0 {name=l6 lab=vss}
 T {as M7} 540 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 160 0 1 {name=M5
-L=0.15
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 160 0 1 {name=M5
+L=0.35
 W=2
 nf=1
 mult=1
@@ -223,13 +279,12 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 180 160 0 1 {name=l7 lab=vdd}
-T {PMOS regeneration, twice the NMOS cell for the weaker holes} 140 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 160 0 0 {name=M6
-L=0.15
+T {Low-threshold PMOS regeneration at the kit's least length for it. A standard pair at 0.15 um had too little gate drive at ss and -40 C, where oa and ob stopped near 0.7 V and small decisions after a sign change stayed unresolved.} 140 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 160 0 0 {name=M6
+L=0.35
 W=2
 nf=1
 mult=1
@@ -239,10 +294,9 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 620 160 0 0 {name=l8 lab=vdd}
 T {as M5} 540 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 0 0 1 {name=M4
 L=0.35
@@ -258,7 +312,6 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 80 0 0 1 {name=l9 lab=vdd}
 T {as M1} 40 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 1 {name=M1
 L=0.35
@@ -274,7 +327,6 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 180 0 0 1 {name=l10 lab=vdd}
 T {Low threshold: a standard PMOS has about 0.9 V of threshold and is off with its gate at the middle. Kit minimum length for the lvt PMOS. It cuts the drain load on qa and qb and speeds the decision at ss (1.4 um2 a device).} 140 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=M2
 L=0.35
@@ -290,7 +342,6 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 620 0 0 0 {name=l11 lab=vdd}
 T {as M1} 540 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 0 0 0 {name=M3
 L=0.35
@@ -306,7 +357,6 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 720 0 0 0 {name=l12 lab=vdd}
 T {Reference pair crossed against the signal pair, so the sign is (inp - inn) - (refp - refn)} 640 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -130 0 0 {name=M0
 L=0.15
@@ -322,44 +372,37 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 420 -130 0 0 {name=l13 lab=vdd}
 T {Twice the NMOS tail for the hole mobility, so the decision is as fast at ss} 340 -90 0 0 0.2 0.2 {}
 C {capa.sym} -320 480 0 0 {name=C1
 m=1
 value=1f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} -320 510 0 0 {name=l14 lab=vss}
 C {capa.sym} 1120 480 0 0 {name=C2
 m=1
 value=1f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 1120 510 0 0 {name=l15 lab=vss}
 C {capa.sym} 40 130 0 0 {name=C3
 m=1
 value=0.5f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 40 160 0 0 {name=l16 lab=vss}
 C {capa.sym} 760 130 0 0 {name=C4
 m=1
 value=0.5f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 760 160 0 0 {name=l17 lab=vss}
 C {capa.sym} 300 -40 0 0 {name=C5
 m=1
 value=1f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 300 -10 0 0 {name=l18 lab=vss}
 C {capa.sym} -320 260 0 0 {name=C6
 m=1
 value=3f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} -320 290 0 0 {name=l19 lab=vss}
 C {lab_wire.sym} -200 400 0 0 {name=l20 sig_type=std_logic lab=oa}
 C {lab_wire.sym} 1000 400 0 0 {name=l21 sig_type=std_logic lab=ob}
 C {lab_wire.sym} 0 100 0 0 {name=l22 sig_type=std_logic lab=qa}
@@ -379,13 +422,11 @@ m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 850 850 0 0 {name=l25 lab=vss}
 C {capa.sym} 230 780 0 0 {name=C8
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 230 810 0 0 {name=l26 lab=vss}
 C {lab_wire.sym} -40 660 0 0 {name=l27 sig_type=std_logic lab=sa}
 C {lab_wire.sym} 1120 660 0 0 {name=l28 sig_type=std_logic lab=sb}
 C {ipin.sym} 220 -110 0 0 {name=p29 lab=inp}

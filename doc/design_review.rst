@@ -38,7 +38,7 @@ Severity says what the fault would have done if left in: *blocks* means a row of
      - Phase steps made runt clocks and moved the decimated bit, so the checker lost lock.
      - blocks the phase scan
      - Glitch-free phase mux that changes while gated low, one step at a time. The divide-by-8 restarts from the word clock after each step and the next two words are discarded.
-     - Phase mux bench through all 16 codes (no runt) and decimator bench. Logic bench case ``scan_in_traffic``, with the checker at zero errors.
+     - Phase mux bench through all 16 codes with the gate protocol (select 3 ns after the gate falls, gate 1 ns after the select), counting every missed or extra edge after each restart as a runt: rows ``phase_runts`` and ``phase_codes`` at every corner, and a copy of the bench with the lane's earlier timing (select 1 ns after the gate) in ``tests/cases`` reads 57 restart faults at tt. Decimator bench. Logic bench case ``scan_in_traffic``, with the checker at zero errors.
    * - R6
      - A 1:16 replica cannot be built from the leg's device, and a stacked one mistracks by 4 to 8%.
      - blocks ``zout_calibrated``, ``drift_zout``
@@ -103,7 +103,7 @@ The first transistor lane was then read as a design review, with its far-end bit
      - The lane cost 72 to 79 CPU minutes a corner for 128 bits, and the block benches 165 CPU minutes more, so CI would not fit a 2-core machine.
      - blocks every landing
      - The lane is a plain deck with idle phases held and a 10 ps step cap, the largest that keeps the channel's 20 ps sections (a 40 ps cap moved the eye by 21 mV and 0.04 UI). The phase mux and decimator benches let the solver choose its step and time edges with ``meas`` instead of loops over time points.
-     - Lane CPU time at tt and CI time in the README. Decimator bench 20.3 to 2.3 CPU minutes at tt, phase mux 24 to 5.5 to 6.9 a corner, channel 2.4 to 1.5, driver 17 to 24 down to 9 to 12 a corner, calibration set 55 to 24. The lane's bench clocks are squared sine sources with no breakpoints, and its ngspice run went from 3,329 to 1,900 CPU s at tt. The lane's 30-minute target is not met yet (listed).
+     - Lane CPU time at tt and CI time in the README. Decimator bench 20.3 to 2.3 and then 0.7 CPU minutes at tt, phase mux 24 to 5.5 to 6.9 and then 1.4 to 1.6 a corner, serializer 3.3 to 4.1 down to 1.6 to 2.3, StrongARM 3.3 to 4.4 down to 1.3 to 1.5, channel 2.4 to 1.5, driver 17 to 24 down to 9 to 12 a corner, calibration set 55 to 24 and then 19 (each bench by hand at each corner, on a loaded machine). The lane's bench clocks are squared sine sources with no breakpoints, and its ngspice run went from 3,329 to 1,900 CPU s at tt. The lane's 30-minute target, the driver bench's few minutes and CI's 200 CPU minutes are not met (listed, with the attempts).
    * - R14
      - The pull-down needed 39.9 legs for 50 ohm at ff, under the window of 40 to 60.
      - minor
@@ -113,7 +113,7 @@ The first transistor lane was then read as a design review, with its far-end bit
      - With the post inversion taken from the serializer's complement, each side's tap delay is 1 UI plus or minus the q to q_b skew, 5 to 12 ps then.
      - blocks ``eye_width`` if left
      - Two matched last-stage muxes, one fed the true and one the inverted 500 MHz data, with a weak cross-coupled pair between q and q_b.
-     - Serializer bench row ``serializer_skew``: 1.33, 2.43 and 1.58 ps at tt, ss and ff.
+     - Serializer bench row ``serializer_skew``: 0.19, 2.03 and 1.72 ps at tt, ss and ff, and 1.86 to 2.06 ps at the four crossed corners (serializer bench with signoff sim at each corner and the crossed-corner script), after the cross pair's PMOS went from 2.8 to 2.2 um for 4.53 ps at ff, 125 C and 1.71 V.
    * - R16
      - The pull-down calibration carries the pull-up's dither, so 0.8% of mismatch between the two pull-up replicas reaches 55.05 ohm, and a 6.25 mV comparator null alone costs 1.3%.
      - degrades ``zout_calibrated``
@@ -123,7 +123,7 @@ The first transistor lane was then read as a design review, with its far-end bit
      - An NMOS-input sampler is blind below the middle. At ss the lower inner pad level leaves the compared devices a seventh of the middle devices' transconductance.
      - degrades the voltage scan
      - A PMOS-input sampler (lvt inputs) takes the thresholds below the middle, each sampler trimmed at its own zero, and only the selected one is clocked.
-     - StrongARM bench row ``comparator_errors_1g_pmos``: 0 of 24 wrong at every corner, with a low-threshold latch pair on the outputs (8 of 24 at ss before). Sampler bench row ``sampler_offset``: 6.29 mV at most after the trim over 24 samples, both samplers.
+     - StrongARM bench row ``comparator_errors_1g_pmos``: 0 of 24 wrong at every corner, with a low-threshold latch pair on the outputs (8 of 24 at ss before) and low-threshold regeneration PMOS, which also give 0 of 24 at ss, -40 C and 1.71 V (6 of 24 before, crossed-corner script). Sampler bench row ``sampler_offset``: 6.29 mV at most after the trim over 24 samples, both samplers.
    * - R18
      - The tap range did not cover the span plus the trim. 65 taps reached only +-181 mV, and a +34 mV trim made a 381 mV level read as clipped.
      - degrades the voltage scan

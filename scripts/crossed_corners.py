@@ -255,6 +255,8 @@ def main(argv=None):
         parser.error(f"unknown bench or crossing: {sorted(unknown) or args.crossing}")
     chosen = [bench for bench in benches if not args.bench or bench in args.bench]
 
+    # signoff runs from the project's root, so a folder given from elsewhere is made absolute
+    args.out = args.out.resolve()
     args.out.mkdir(parents=True, exist_ok=True)
     config = write_config(args.out, base=ROOT / args.base)
     if not args.table_only:
@@ -281,7 +283,7 @@ def main(argv=None):
     (args.out / "table.md").write_text("\n".join(text) + "\n")
     (args.out / "results.json").write_text(json.dumps(results, indent=1) + "\n")
     print("\n".join(text))
-    return 1 if misses(results, specs, benches, crossings) else 0
+    return 1 if misses(results, specs, chosen, crossings) else 0
 
 
 if __name__ == "__main__":

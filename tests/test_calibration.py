@@ -67,6 +67,38 @@ def test_deck_runs_the_decisions_accurately():
     assert "pulse(0 {vdd} 0 50p" in deck
 
 
+def test_impedance_deck_starts_cold_runs_in_gmin_stepping():
+    hot = calibration.impedance_deck("header.spice", "kit.spice", "netlist.spice", 1.8, 49, 45, temp=125)
+    cold = calibration.impedance_deck("header.spice", "kit.spice", "netlist.spice", 1.8, 49, 45, temp=-40)
+    assert ".option klu noinit" in hot.splitlines()
+    assert ".option klu noinit noopiter" in cold.splitlines()
+
+
+# kit cells for the capture flops
+def test_kit_subckts_takes_the_named_cell():
+    text = calibration.kit_subckts(CASES / "calibration_kit_cells.spice", ["sky130_fd_sc_hd__inv_1"])
+    assert text.splitlines()[0].startswith(".subckt sky130_fd_sc_hd__inv_1 A VGND")
+    assert text.splitlines()[-1] == ".ends"
+    assert "X0 " in text and "+ l=0.15" in text
+    assert "nand2" not in text and "buf_1" not in text
+
+
+def test_kit_subckts_takes_two_cells_in_any_order():
+    names = ["sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__inv_1"]
+    text = calibration.kit_subckts(CASES / "calibration_kit_cells.spice", names)
+    assert text.count(".subckt") == 2 and text.count(".ends") == 2
+
+
+def test_kit_subckts_missing_cell():
+    with pytest.raises(calibration.BenchError, match="nokit_cell"):
+        calibration.kit_subckts(CASES / "calibration_kit_cells.spice", ["sky130_fd_sc_hd__inv_1", "nokit_cell"])
+
+
+def test_kit_subckts_unended_cell():
+    with pytest.raises(calibration.BenchError, match="no .ends"):
+        calibration.kit_subckts(CASES / "calibration_kit_cells_garbled.spice", ["sky130_fd_sc_hd__inv_1"])
+
+
 # searches, against the logic's own walk
 REVERSALS = 4
 
@@ -176,6 +208,180 @@ def test_edge_past_the_range():
 def test_logic_code_rejects_bad_input(edge, start, keep):
     with pytest.raises(ValueError):
         calibration.logic_code(edge, start, 1, 63, keep)
+
+
+# aiming a search with the latch's early lean
+def leans(lean, growth=2.0):
+    """Lean at each early time, growing as regeneration does from lean at the first."""
+    return [lean * growth ** step for step in range(len(calibration.EARLY_TIMES))]
+
+
+def test_lean_zero_known():
+    # 30 mV a code at the first time, zero at -8.26
+    first, second = (0, leans(30e-3 * 8.26 / 64)), (-1, leans(30e-3 * 7.26 / 64))
+    assert calibration.lean_zero(first, second) == pytest.approx(-8.26)
+    assert calibration.lean_zero(second, first) == pytest.approx(-8.26)
+    assert calibration.predicted_edge(first, second, -32, 31) == -8
+    assert calibration.predicted_edge(second, first, -32, 31) == -8
+
+
+def test_lean_zero_between_the_codes():
+    # opposite leans at 49 and 50, zero a quarter of the way up
+    first, second = (49, leans(-1e-3)), (50, leans(3e-3))
+    assert calibration.lean_zero(first, second) == pytest.approx(49.25)
+    assert calibration.lean_zero(second, first) == pytest.approx(49.25)
+
+
+def test_lean_zero_reads_the_latest_readable_time():
+    # late times saturate at 0.9 V and would put the zero at 0
+    first = (0, [0.01, 0.1, 0.9, 0.9])
+    second = (1, [0.02, 0.2, 0.9, 0.9])
+    times = calibration.EARLY_TIMES
+    calibration.EARLY_TIMES = times[:4]
+    try:
+        assert calibration.lean_zero(first, second) == pytest.approx(-1)
+    finally:
+        calibration.EARLY_TIMES = times
+
+
+@pytest.mark.parametrize("first, second", [
+    ((0, [0.5] * 20), (1, [0.6] * 20)),
+    ((0, [1e-4] * 20), (1, [2e-4] * 20)),
+])
+def test_lean_zero_unreadable(first, second):
+    assert calibration.lean_zero(first, second) is None
+    assert calibration.predicted_edge(first, second, 1, 63) is None
+
+
+def test_lean_zero_falling_with_the_code():
+    # a lean that shrinks toward the higher code contradicts the decisions
+    assert calibration.lean_zero((0, leans(0.02 / 64)), (1, leans(0.01 / 64))) is None
+
+
+def test_predicted_edge_stays_in_the_range():
+    first, second = (2, leans(0.05 / 64)), (3, leans(0.06 / 64))
+    assert calibration.lean_zero(first, second) == pytest.approx(-3)
+    assert calibration.predicted_edge(first, second, 1, 63) == 1
+    assert calibration.predicted_edge((61, leans(-0.06 / 64)), (62, leans(-0.05 / 64)), 1, 63) == 64
+
+
+@pytest.mark.parametrize("first, second, error", [
+    ((0, leans(1e-3)), (0, leans(2e-3)), ValueError),
+    ((0, leans(1e-3)), (1, leans(2e-3)[:5]), ValueError),
+    ((0, []), (1, []), ValueError),
+    ((0, ["nan?"] * 20), (1, leans(2e-3)), ValueError),
+])
+def test_lean_zero_bad_input(first, second, error):
+    with pytest.raises(error):
+        calibration.lean_zero(first, second)
+
+
+class Replica:
+    """Comparator on a replica whose latch leans linearly with the code, flipping at trip.
+
+    inverted gives the pull-down's sense, where outp wins below trip. bend
+    makes the lean grow faster than the code, so that an aim can miss.
+    """
+
+    def __init__(self, source, trip, inverted=False, bend=0.0):
+        self.source, self.trip, self.inverted, self.bend = source, trip, inverted, bend
+        self.levels, self.asked = {}, []
+
+    def set(self, **levels):
+        self.levels.update(levels)
+
+    def decide(self, label):
+        code = self.levels[self.source]
+        offset = code - self.trip
+        lean = 1e-3 * (offset + self.bend * offset ** 3) * (-1 if self.inverted else 1)
+        self.asked.append(code)
+        return lean > 0, {"early": leans(lean / 64), "level": code}
+
+
+@pytest.mark.parametrize("trip", [x + 0.5 for x in range(-34, 34)])
+@pytest.mark.parametrize("bend", [0.0, 0.05])
+def test_null_search_matches_the_logic(trip, bend):
+    replica = Replica("trim", trip, bend=bend)
+    trim, at_end, _, levels = calibration.search(replica, "trim", (-32, 31), 0, 0, "reversal")
+    assert (trim, at_end) == logic_null(lambda code: code > trip)
+    assert trim in levels and levels[trim]["level"] == trim
+    if bend == 0 and -30 < trip < 30:
+        assert len(replica.asked) <= 4
+
+
+@pytest.mark.parametrize("trip", [x + 0.5 for x in range(0, 65)])
+@pytest.mark.parametrize("guess", [32, 49, 5, 60])
+@pytest.mark.parametrize("bend", [0.0, 0.05])
+def test_pull_up_search_matches_the_logic(trip, guess, bend):
+    replica = Replica("up", trip, bend=bend)
+    code, at_end, edge, _ = calibration.search(replica, "up", (1, 63), guess, 32, "before")
+    assert (code, at_end) == logic_search(lambda step: step > trip, 32, "up")
+    assert len(replica.asked) == len(set(replica.asked))
+    if 1 < trip < 63:
+        assert {edge - 1, edge} <= set(replica.asked)
+
+
+@pytest.mark.parametrize("trip", [x + 0.5 for x in range(0, 65)])
+@pytest.mark.parametrize("guess", [32, 45, 3])
+def test_pull_down_search_matches_the_logic(trip, guess):
+    # outp wins below trip, where too few pull-down units leave x high
+    replica = Replica("down", trip, inverted=True)
+    code, at_end, _, _ = calibration.search(replica, "down", (1, 63), guess, 32, "before", inverted=True)
+    assert (code, at_end) == logic_search(lambda step: step < trip, 32, "down")
+
+
+def test_search_with_a_right_guess_costs_two_decisions():
+    replica = Replica("up", 49.5)
+    assert calibration.search(replica, "up", (1, 63), 50, 32, "before")[:3] == (49, False, 50)
+    assert replica.asked == [50, 49]
+
+
+def test_search_aims_a_far_null():
+    # unaimed, the search decides at 0, -1, -3, -7, -15, -11, -9 and -8
+    replica = Replica("trim", -8.26)
+    assert calibration.search(replica, "trim", (-32, 31), 0, 0, "reversal")[:3] == (-9, False, -8)
+    assert replica.asked == [0, -1, -8, -9]
+
+
+def test_search_without_leans_still_finds_the_edge():
+    replica = Replica("trim", -8.26)
+    decide = replica.decide
+    replica.decide = lambda label: (decide(label)[0], {"early": [0.9] * 20, "level": 0})
+    assert calibration.search(replica, "trim", (-32, 31), 0, 0, "reversal")[:2] == (-9, False)
+    assert len(replica.asked) == 8
+
+
+def plain_bisection(flip, steps):
+    low, high = 0, 1 << steps
+    while high - low > 1:
+        middle = (low + high) // 2
+        if middle >= flip:
+            high = middle
+        else:
+            low = middle
+    return low, high
+
+
+@pytest.mark.parametrize("flip", range(1, 17))
+@pytest.mark.parametrize("aim", [None, -3, 0, 4, 7, 8, 15, 20])
+def test_probe_bracket_matches_the_bisection(flip, aim):
+    decide, calls = counted(lambda point: point >= flip)
+    assert calibration.probe_bracket(decide, 4, aim) == plain_bisection(flip, 4)
+    assert 0 not in calls and 16 not in calls
+    assert len(calls) == len(set(calls)) <= 6
+
+
+@pytest.mark.parametrize("flip", range(2, 16))
+def test_probe_bracket_right_aim_costs_two_decisions(flip):
+    decide, calls = counted(lambda point: point >= flip)
+    assert calibration.probe_bracket(decide, 4, flip - 1) == (flip - 1, flip)
+    assert calls == [flip - 1, flip]
+
+
+def test_probe_bracket_without_aim_costs_every_step():
+    decide, calls = counted(lambda point: point >= 11)
+    assert calibration.probe_bracket(decide, 4) == (10, 11)
+    assert calls == [8, 12, 10, 11]
 
 
 # ngspice session

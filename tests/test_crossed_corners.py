@@ -125,3 +125,19 @@ def test_benches_leave_out_a_bench_of_samples_only():
 def test_rows_of_leave_out_mismatch_samples():
     specs = LEGS_ROWS + [{"name": "legs_mismatch", "figure": "legs.legs_50_up", "min": 40, "samples": 12}]
     assert [spec["name"] for spec in crossed_corners.rows_of(specs, "legs")] == ["legs_50_up", "legs_50_down"]
+
+
+# whole script, from runs already made
+def test_table_only_judges_the_chosen_bench_and_crossing(tmp_path, monkeypatch):
+    place(tmp_path / "out" / "ss_cold" / "legs", "crossed_legs.log")
+    monkeypatch.chdir(tmp_path)
+    chosen = ["--table-only", "--out", "out", "--bench", "legs", "--crossing", "ss_cold"]
+    assert crossed_corners.main(chosen) == 0
+    assert "| legs | 55 CPU s | not run |" in (tmp_path / "out" / "table.md").read_text()
+
+
+def test_table_only_fails_on_a_chosen_bench_that_did_not_run(tmp_path, monkeypatch):
+    place(tmp_path / "out" / "ss_cold" / "legs", "crossed_legs.log")
+    monkeypatch.chdir(tmp_path)
+    assert crossed_corners.main(["--table-only", "--out", "out", "--bench", "legs"]) == 1
+    assert crossed_corners.main(["--table-only", "--out", "out", "--crossing", "ss_cold"]) == 1

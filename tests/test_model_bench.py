@@ -363,3 +363,150 @@ def test_read_pulse_of_the_reference_load(tmp_path):
     assert time[0] == pytest.approx(10e-12) and pad_p[-1] == pytest.approx(0.21) and pad_n[0] == 0.9
     with pytest.raises(bench.MeasurementError):
         bench.read_pulse(path)
+
+
+# comparator offsets
+def test_parse_offsets_of_a_run():
+    offsets = bench.parse_offsets((CASES / "model_offsets.log").read_text())
+    assert offsets["comparator"] == pytest.approx(0.5e-3, abs=1e-9)
+    assert offsets["sampler_upper"] == pytest.approx(7.5e-3, abs=1e-9)
+    assert offsets["sampler_lower"] == pytest.approx(-12.5e-3, abs=1e-9)
+
+
+@pytest.mark.parametrize("name", ["model_offsets_garbled.log", "model_offsets_short.log", "model_offsets_stuck.log"])
+def test_parse_offsets_rejects(name):
+    with pytest.raises(bench.MeasurementError):
+        bench.parse_offsets((CASES / name).read_text())
+
+
+def test_parse_offsets_rejects_a_wide_window():
+    text = (CASES / "model_offsets.log").read_text().replace("-0.008 -0.007", "-0.009 -0.007")
+    with pytest.raises(bench.MeasurementError):
+        bench.parse_offsets(text)
+
+
+def test_parse_offsets_rejects_a_repeat():
+    text = (CASES / "model_offsets.log").read_text() + "offset_window comparator -0.001 0\n"
+    with pytest.raises(bench.MeasurementError):
+        bench.parse_offsets(text)
+
+
+def test_parse_trim_step():
+    step = bench.parse_trim_step((CASES / "model_offsets.log").read_text())
+    assert step == pytest.approx(28.4503e-3 / 16, rel=1e-6)
+
+
+@pytest.mark.parametrize("text", ["", "offset_trim_level -0.0284503 0\n", "offset_trim_level 0.0284503 x\n",
+                                  "offset_trim_level 0.0569 0\n"])
+def test_parse_trim_step_rejects(text):
+    with pytest.raises(bench.MeasurementError):
+        bench.parse_trim_step(text)
+
+
+def test_measure_offsets_adds_the_mismatch_terms(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no kit cells\n")
+    monkeypatch.setattr(bench, "kit_cells", lambda names, path: Path(path))
+    monkeypatch.setattr(bench, "run_ngspice", lambda folder, name, text: (CASES / "model_offsets.log").read_text())
+    found = bench.measure_offsets(tmp_path, tmp_path / "header.spice", netlist)
+    assert found["comparator_offset"] == pytest.approx(0.5e-3 + bench.COMPARATOR_MISMATCH)
+    assert found["sampler_upper_offset"] == pytest.approx(7.5e-3 + bench.SAMPLER_UPPER_MISMATCH)
+    assert found["sampler_lower_offset"] == pytest.approx(-12.5e-3 + bench.SAMPLER_LOWER_MISMATCH)
+    assert found["comparator_trim_step"] == pytest.approx(1.778e-3, rel=1e-3)
+
+
+def test_offset_deck_bisects_every_comparator():
+    deck = bench.offset_deck("header.spice", "cells.spice", "kit.spice")
+    assert f"while step < {bench.OFFSET_STEPS}" in deck
+    for source in ("vx", "vtap_upper", "vtap_lower"):
+        assert f"alter {source} = $&" in deck
+    # trim probe code 16 sets bit 4 alone
+    assert "alter vtrim4 = $&vdd_run" in deck
+    assert all(f"alter vtrim{bit} = $&vdd_run" not in deck for bit in (0, 1, 2, 3, 5))
+
+
+# pulse run
+def test_pulse_deck_reference_run_moves_the_pads():
+    plain = bench.pulse_deck("header.spice", "cells.spice", "kit.spice", 50, 47)
+    both = bench.pulse_deck("header.spice", "cells.spice", "kit.spice", 50, 47, reference=True)
+    assert "gminsteps=0" in plain and "gminsteps=0" in both
+    assert "reference" not in plain.split(".control")[1]
+    control = both.split(".control")[1]
+    assert control.index("wrdata pulse.dat") < control.index("alter rreference_p = 1m") < control.index(
+        "wrdata reference.dat")
+    assert "alter rchannel_n = 1e12" in control
+    # the load cut off is parked, never left floating
+    assert control.index("alter rchannel_park_p = 50") < control.index("wrdata reference.dat")
+    assert "rreference_park_p reference_p 0 50" in both
+
+
+def test_settled_lead_in():
+    time = np.linspace(0, 2e-9, 201)
+    flat = np.where(time < bench.BIT_START + 50e-12, -0.8, 0.3)
+    bench.settled(time, flat, "far end")
+    creeping = flat + np.where(time < bench.BIT_START, time / bench.BIT_START * 5e-3, 0.0)
+    with pytest.raises(bench.MeasurementError):
+        bench.settled(time, creeping, "far end")
+    with pytest.raises(bench.MeasurementError):
+        bench.settled(time[time > bench.BIT_START], flat[time > bench.BIT_START], "far end")
+
+
+# jitter with the post tap's own shift removed
+def tap_edges(full_ps, reduced_ps, spread_ps=0.1):
+    # runs of 1, 2, 1, 3, ... bits between edges
+    gaps = np.tile([1, 2, 1, 3, 1, 1, 4, 2], 50)
+    edges = np.concatenate([[0], np.cumsum(gaps)])
+    errors = np.empty(edges.size)
+    errors[0] = 9.0
+    errors[1:] = np.where(gaps == 1, full_ps, reduced_ps)
+    # a spread of zero mean within each kind
+    for kind in (gaps == 1, gaps != 1):
+        places = np.flatnonzero(kind) + 1
+        errors[places] += spread_ps * np.where(np.arange(places.size) % 2, -1.0, 1.0)
+    return edges, errors
+
+
+def test_tap_shift_removed_takes_out_the_shift():
+    edges, errors = tap_edges(-2.0, 3.0)
+    kept, corrected, shift = bench.tap_shift_removed(edges, errors)
+    assert kept.tolist() == edges[1:].tolist()
+    assert shift == pytest.approx(5.0, abs=1e-9)
+    assert corrected.max() - corrected.min() == pytest.approx(0.2, abs=1e-9)
+
+
+def test_tap_shift_removed_keeps_the_sign():
+    _, _, shift = bench.tap_shift_removed(*tap_edges(3.0, -2.0))
+    assert shift == pytest.approx(-5.0, abs=1e-9)
+
+
+def test_tap_shift_removed_rejects():
+    edges = np.arange(0, 40, 2)
+    with pytest.raises(bench.MeasurementError):
+        bench.tap_shift_removed(edges, np.zeros(edges.size))
+    with pytest.raises(bench.MeasurementError):
+        bench.tap_shift_removed([0, 1, 3, 2, 5, 6], np.zeros(6))
+    with pytest.raises(bench.MeasurementError):
+        bench.tap_shift_removed([0, 1], [0.0, 1.0])
+
+
+def test_pad_jitter_tap_removed(tmp_path):
+    edges, errors = tap_edges(-2.0, 3.0, spread_ps=0.0)
+    path = tmp_path / "ties.txt"
+    path.write_text("# bit tie_ps\n" + "".join(f"{edge} {error}\n" for edge, error in zip(edges, errors)))
+    removed, shift = bench.pad_jitter_tap_removed(path)
+    assert removed == pytest.approx(0.0, abs=1e-9)
+    assert shift == pytest.approx(5.0)
+    assert bench.pad_jitter(path) > 4.0
+
+
+def test_high_pass_matches_the_recursion():
+    generator = np.random.default_rng(7)
+    gaps = generator.integers(1, 9, size=30000)
+    gaps[100] = 50000
+    edges = np.concatenate([[0], np.cumsum(gaps)])
+    errors = generator.normal(0.0, 3.0, edges.size)
+    a = 1 / (2 * math.pi * 1.2e6) / (1 / (2 * math.pi * 1.2e6) + bench.UI)
+    expected = np.zeros(edges.size)
+    for index in range(1, edges.size):
+        expected[index] = a ** int(edges[index] - edges[index - 1]) * expected[index - 1] + a * (errors[index] - errors[index - 1])
+    assert np.allclose(bench.high_pass(edges, errors, 1.2e6), expected, rtol=1e-9, atol=1e-9)

@@ -163,14 +163,38 @@ The bench started the pull-up search at code 48 and the pull-down at the pull-up
 
 The first driver bench swept N in its outer loop, so between one N and the next the post tap jumped from its largest d back to 0 and switched 11 to 20 legs at once. At ss the full level had not settled 0.6 ns later, and the bench read 6.50 dB where a slow sweep of the same states gives 6.67 dB. The states now run in a snake order (d up for one N, down for the next), so every step moves exactly one leg, and the codes come from clipped ramps that set no simulator breakpoints. All three corners then read 6.67 dB (clean-clone run of commit 3893e20), and the bench takes 9 to 12 CPU minutes a corner instead of 17 to 24 (driver bench by hand at each corner).
 
-## Crossed corners: the samplers and the sense mux in the cold at the slow corner (open)
+## Crossed corners: the samplers in the cold at the slow corner
 
-At ss transistors, -40 C and 1.71 V the NMOS-input StrongARM reads 5 of 24 decisions wrong at 1 GHz and the PMOS-input one 6 of 24, and the sense mux reached 0.82 GHz against 2. In the cold the input pairs at VDD/2 have little overdrive, the SR latch's high-threshold NOR adds about 250 ps, and the sense mux's transmission gates have a dead zone near mid-rail (about 40 kohm at 0.855 V). With both, the NMOS sampler's trim in the threshold bench ran to -31 codes without a flip while its input pair was 0.5 um long, and with the committed cells the bench gave no figure within signoff's 30 minutes. On copies of the cells a low-threshold PMOS regeneration pair put the PMOS sampler at 0 of 24, and low-threshold PMOS switches of 8 um took the mux to 2.84 GHz at the price of 40 fF more on the pad. Those changes are not made yet, since each moves the lane.
+At ss transistors, -40 C and 1.71 V the NMOS-input StrongARM read 5 of 24 decisions wrong at 1 GHz and the PMOS-input one 6 of 24. A small decision right after a large one of the other sign is not resolved before the clock returns, so the SR latch keeps the old decision. The PMOS cell's regeneration pair had too little gate drive in the cold (a dead band of about 11 mV at 1 GHz), and a low-threshold pair of 2/0.35 um brought it to 0 of 24 with a 625 ps decision (crossed-corner script, StrongARM bench). For the NMOS cell, inputs of 6/0.15 um with a 12 um tail met the row but pushed the scan threshold's span-end error to 0.56 half steps at ss, since the larger pair kicks back harder into the ladder and the sense mux, whose source impedances differ. That change was reverted, and the NMOS row in the cold stays open.
 
-## Crossed corners: serializer skew at the fast corner, hot and at low supply (open)
+## The sense mux had a dead zone at mid-rail
 
-At ff transistors, 125 C and 1.71 V the q to q_b skew read 4.53 ps against 3, with rising edges leading falling ones by about 4.3 ps. The cross pair's PMOS to NMOS ratio (2.8 to 1.0 um) was set to help the rising edge, which the legs leave late at ff, 1.89 V and -40 C, and at low supply and high temperature it helps it too much. The ratio is to be set for equal rising and falling delays over both fast conditions and the slow corner.
+The sense mux's transmission gates were nearly off near VDD/2 at ss and -40 C, about 40 kohm, which gave 0.15 GHz at 0.855 V. The bench measured only at VDD/2 + 0.3 V, and that hid the dead zone at every corner: at mid-rail the bandwidth was 1.41 GHz at tt and 1.18 GHz at ss. Each path is now one native NMOS of 2/0.5 um, whose threshold of -0.18 to +0.02 V lets it conduct over the whole pad range, and the bench takes the worst of three pad levels: 2.82 GHz at ss and 4.84 GHz at ss and -40 C, with 23 to 26 fF on the selected pad instead of 30 to 34 fF (sense mux bench at each corner and the crossed-corner script).
 
-## Crossed corners: the model's pulse run found a false operating point (open)
+## A native switch leaks with a terminal near ground
 
-At ff transistors with resistors and capacitors high, the model bench's pulse run reached its operating point by gmin stepping with the predriver at mid-rail, 0.99 A from the supply and both pads at 0.94 V. The far end had not left that level when the bit started at 1 ns, so the bench computed a channel resistance of 91 Mohm and stopped. The pulse run is to start from a settled state, with the supplies ramping from zero as in the lane or a settling time that covers the channel's delay.
+With its gate at VSS a native switch is off only while both terminals stay above about 0.5 V. The ladder bench grounded its pads through 25 ohm, and the idle middle path then pulled the ladder centre 419 mV low. The benches now hold idle pads at VDD/2, the idle driver's level, and the sense mux schematic states the requirement. At 0.4 V across an idle switch the leakage is 1.7 nA at tt and 0.33 uA at ff and 125 C.
+
+## Crossed corners: serializer skew at the fast corner, hot and at low supply
+
+At ff transistors, 125 C and 1.71 V the q to q_b skew read 4.53 ps against 3, with rising edges leading by about 4.3 ps. The cross pair's PMOS of 2.8 um had been set to help the rising edge at ff, 1.89 V and -40 C, and at low supply and high temperature it helped too much. At 2.2 um the error is split between that crossing and ss, and the skew is 0.19 to 2.06 ps at every locked and crossed corner (serializer bench with signoff sim at each corner and the crossed-corner script).
+
+## Serializer jitter at the slow corner (open)
+
+At ss the q crossings spread 6.1 ps about the bit grid against the 5 ps of the jitter budget. The bits shown on the falling edge of clk1g came early and carried 4.5 ps of history, because the 4:2 output reaches the last mux only about 90 ps before that edge and the early leg's inner node is left at a level that depends on when the new bit arrived. Clock devices 3% narrower in the early leg put those edges back on the grid but left 6.61 ps, an 18% cut moved them 21 ps late, and moving the splitters ahead of the 4:2 stage gave 7.56 ps (serializer bench by hand at ss). A last stage with no floating inner node is needed.
+
+## Crossed corners: the model's pulse run found a false operating point
+
+At ff transistors with resistors and capacitors high, the model bench's pulse run reached its operating point by gmin stepping with the bench edge shapers near mid-rail, 0.99 A through both sides and both pads at 0.94 V, so the bench read a channel of 91 Mohm. The pulse deck now uses source stepping, and the bench fails unless the pads and the far end hold within 1 mV over the 1 ns before the bit. When the reference-load run was moved into the same ngspice session, the channel cut off by its 1e12 ohm links floated and its operating point fell into ngspice's slow transient fallback, so a load that is cut off is now parked on 50 ohm to ground. The model bench meets its rows at all four crossings.
+
+## The model's offset run read too early or too late
+
+The model now takes the comparators' offsets from a short run at the bench's corner. With the sampler clock running free, a read at 2.0 ns came before the NMOS sampler's output at ss and -40 C, and a read at 2.2 ns fell after a third edge at ff, so every decision read 0. The clock now runs two cycles and stops, and the second decision is read at 2.2 ns as in the sampler bench. The pads also had to sit at VDD/2 through 25 ohm, since a deselected pad at 0 V pulled the sampler input through the native switch.
+
+## The lane's phase change left the phase mux open
+
+In the lane, after the scan gate rose on the new phase code, clk_s gave one pulse at 28.5 ns, skipped the edge at 29.5 ns and ran from 30.5 ns at tt and ss. The lane moved the select 1 ns after the gate fell and stopped the old phase after one falling edge, but the mux's gate synchronizer needs two falling edges of the running phase to close, so the new phase's first pulse passed on the stale enable. The gate now falls 3 ns before the select and the old phase runs until the select moves, as in the phase mux bench, and that bench counts a stale pulse or a missed edge after every restart as a runt (a copy of it with the lane's old timing reads 57 restart faults at tt). In the lane clk_s now stops after the old phase's last pulse near 25.7 ns and rises every nanosecond from 30.6 to 30.9 ns on, with no stale pulse, at tt, ss and ff (lane bench by hand at each corner).
+
+## Predriver nfet on a model bin edge
+
+The predriver's second-stage nfet, 7 um in two fingers, ran under the sign-off's start-up file in the kit's 3 to 5 um bin, since that file bins on the width of a finger. Plain ngspice bins on the total width, which put the device on the top edge of the 5 to 7 um bin, whose Pclm is -0.114 at ff, and its model check stopped the run. The nfet is now 7.2 um in two fingers, in the same bin under the sign-off and in a sound one in plain ngspice, and the stage's delays moved by 0.5 to 1.4 ps (one-cell bench by hand at each corner).

@@ -88,17 +88,17 @@ The first transistor lane was then read as a design review, with its far-end bit
      - The scan sampler answered 1 throughout the lane, 32 of 69 decisions wrong at tt. The lane starts from zero and the ladder's hold capacitors settle in hundreds of nanoseconds through the string, so the ladder sat at 0.1 to 0.3 V during the 98 ns run.
      - blocks ``scan_sampler_errors``
      - The lane starts every node of the ladder's string at its own level, solved from the ladder's netlist as a fraction of VDD, and the hold nodes, references and middle at VDD/2, as they are long before bring-up reaches the scan.
-     - Lane row ``scan_sampler_errors`` at every corner. On the first lane's blocks, by hand at tt: 0 of 69 wrong, ladder middle at 0.934 V during the scan. With the new sampler level the ladder starts settled at every corner (0.86 to 0.98 V during the scan), and the lane runs the scan at the phase code whose sampling instant on the sampler's own clock falls nearest a pad bit's middle and compares each decision with that bit: 0 of 63 wrong at tt, ss and ff (clean-clone run of commit 3893e20).
+     - Lane row ``scan_sampler_errors`` at every corner. On the first lane's blocks, by hand at tt: 0 of 69 wrong, ladder middle at 0.934 V during the scan. With the new sampler level the ladder starts settled at every corner (0.86 to 0.98 V during the scan), and the lane runs the scan at the phase code whose sampling instant on the sampler's own clock falls nearest a pad bit's middle and compares each decision with that bit: 0 of 63 wrong at tt, ss and ff (clean-clone run of commit 3893e20), and 0 of 62, 63 and 63 with the phase change of R5 (clean-clone run of commit 49d9d4a).
    * - R11
      - The scan threshold was compressed away from code 0. With the reference split about the middle, the two pairs balanced at common modes half a threshold apart, and the flip came at 0.81 of the ladder threshold at 100 mV and 0.70 at 200 mV.
      - degrades the voltage scan
      - One-sided reference. The signal pair sees the pad against the ladder middle and the reference pair one tap against the same middle, in both samplers.
-     - StrongARM bench: thresholds within 1.1 mV of 100 and 200 mV (either sign) at every corner. Project row ``scan_threshold`` in its own threshold bench: 0.19, 0.19 and 0.38 half steps at tt, ss and ff (clean-clone run of commit 3893e20). With mismatch the span ends are still off by up to 1.44 half steps (listed).
+     - StrongARM bench: thresholds within 1.1 mV of 100 and 200 mV (either sign) at every corner. Project row ``scan_threshold`` in its own threshold bench: 0.19, 0.19 and 0.38 half steps at tt, ss and ff (clean-clone run of commit 3893e20), and 0.44, 0.44 and 0.31 with the native-switch sense mux (clean-clone run of commit 49d9d4a). With mismatch the span ends are still off by up to 1.44 half steps (listed).
    * - R12
      - The circuits took 0.16 UI of the far-end eye width at ss against 0.026 UI. The post tap was 18 to 26 ps late through a per-leg inverter, P and N were skewed 10 to 12 ps, and the serializer's crossings spread 30 ps at ss.
      - blocks ``eye_width`` after extraction
      - The post inversion comes from the post serializer's complement, with the leg's two tap gates driven by matched in-leg select inverters. The 4:2 stage's clock pair comes from a one-stage splitter, so its outputs settle well before the last stage shows them.
-     - Driver bench row ``tap_delay``: 0.22, 0.28 and 0.19 ps at tt, ss and ff. Serializer bench row ``serializer_jitter``: 3.7, 6.1 and 2.7 ps. The lane's eye width at ss against the 0.70 UI goal is in the README.
+     - Driver bench row ``tap_delay``: 0.16, 0.26 and 0.17 ps at tt, ss and ff. Serializer bench row ``serializer_jitter``: 1.77, 6.61 and 3.38 ps (clean-clone run of commit 49d9d4a), over the budget's 5 ps at ss (listed). The lane's eye width at ss against the 0.70 UI goal is in the README.
    * - R13
      - The lane cost 72 to 79 CPU minutes a corner for 128 bits, and the block benches 165 CPU minutes more, so CI would not fit a 2-core machine.
      - blocks every landing

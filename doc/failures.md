@@ -198,3 +198,8 @@ In the lane, after the scan gate rose on the new phase code, clk_s gave one puls
 ## Predriver nfet on a model bin edge
 
 The predriver's second-stage nfet, 7 um in two fingers, ran under the sign-off's start-up file in the kit's 3 to 5 um bin, since that file bins on the width of a finger. Plain ngspice bins on the total width, which put the device on the top edge of the 5 to 7 um bin, whose Pclm is -0.114 at ff, and its model check stopped the run. The nfet is now 7.2 um in two fingers, in the same bin under the sign-off and in a sound one in plain ngspice, and the stage's delays moved by 0.5 to 1.4 ps (one-cell bench by hand at each corner).
+
+## The model's sampler offsets came from stale ladder switches (open)
+
+The model's offset run put the scan samplers' nominal decision points at +18.5 and -26.5 mV at tt, where the sampler bench's nominal trim finds about 0.4 mV. The offset run's copy of the ladder's output side still had transmission gates to mid and ref, while the ladder cell now has native NMOS switches there, with two dummies on ref that match the sense mux's path to sig. The unmatched paths took about 20 mV of different kickback at the decision. With the cell's switches the offset run gives 0.5 mV or less at every corner, and the ladder cell itself gives +0.3 and -0.2 mV at tt (copies of the offset run by hand). The offset deck is to take its switches from the cell.
+

@@ -203,3 +203,7 @@ The predriver's second-stage nfet, 7 um in two fingers, ran under the sign-off's
 
 The model's offset run put the scan samplers' nominal decision points at +18.5 and -26.5 mV at tt, where the sampler bench's nominal trim finds about 0.4 mV. The offset run's copy of the ladder's output side still had transmission gates to mid and ref, while the ladder cell now has native NMOS switches there, with two dummies on ref that match the sense mux's path to sig. The unmatched paths took about 20 mV of different kickback at the decision. With the cell's switches the offset run gives 0.5 mV or less at every corner, and the ladder cell itself gives +0.3 and -0.2 mV at tt (copies of the offset run by hand). The offset deck is to take its switches from the cell.
 
+## The threshold bench's operating points at ff started from a failed source stepping (open)
+
+With the native-switch sense mux, source stepping fails at ff and -40 C on every run of the threshold bench, and the transient operating point that follows starts from where it stopped. It leaves the ladder taps up to 0.45 mV off their DC levels and moves the upper sampler's trim by one code, and each run costs about 10 CPU s more. On copies of the bench, nodesets of the ladder's hold, ref and sig nodes at each run's levels with rshunt 1e14 let source stepping converge in 33 of 34 runs, put the taps within 1 uV of the ideal ladder and moved the figure by 0.0013 half steps (copies by hand at each corner). The change is not in the bench yet.
+

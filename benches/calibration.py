@@ -141,6 +141,17 @@ def impedance(levels, currents, pull):
 
 # searches
 
+def halve(ask, below, above):
+    """Bisect between a code that asks 0 and one that asks 1 until they are adjacent."""
+    while above - below > 1:
+        middle = (below + above) // 2
+        if ask(middle):
+            above = middle
+        else:
+            below = middle
+    return below, above
+
+
 def find_edge(decide, low, high, guess):
     """Lowest code in low..high + 1 from which decide() returns 1.
 
@@ -183,14 +194,7 @@ def find_edge(decide, low, high, guess):
                 break
         step *= 2
 
-    # halve
-    while above - below > 1:
-        middle = (below + above) // 2
-        if ask(middle):
-            above = middle
-        else:
-            below = middle
-
+    below, above = halve(ask, below, above)
     return above, len(seen)
 
 
@@ -273,14 +277,7 @@ def probe_bracket(decide, steps, aim=None):
             if 0 < point < top:
                 ask(point)
 
-    low, high = 0, top
-    while high - low > 1:
-        middle = (low + high) // 2
-        if ask(middle):
-            high = middle
-        else:
-            low = middle
-    return low, high
+    return halve(ask, 0, top)
 
 
 # ngspice in pipe mode

@@ -493,3 +493,9 @@ def test_impedance_wrong_sign_fails():
 def test_impedance_bad_input(levels, currents, pull):
     with pytest.raises(ValueError):
         calibration.impedance(levels, currents, pull)
+
+
+def test_halve_ends_on_the_two_codes_around_the_flip():
+    assert calibration.halve(lambda code: code >= 37, 0, 64) == (36, 37)
+    assert calibration.halve(lambda code: code >= 1, 0, 64) == (0, 1)
+    assert calibration.halve(lambda code: code >= 64, 0, 64) == (63, 64)

@@ -63,7 +63,7 @@ Severity says what the fault would have done if left in: *blocks* means a row of
      - The calibration comparator's offset is untrimmed and no row includes it. A 20 mV offset at 1.71 V moves the pull-up by 4.7%, and with a full unit of dither (2.5% at N = 40) the stack reaches 11.5%, outside 45 to 55 ohm. The ``zout_calibrated`` row has no mismatch samples, so it would pass anyway.
      - blocks ``zout_calibrated``
      - The calibration comparator is nulled at bring-up with both inputs on VDD/2, as the sampler is trimmed, and the calibration bench also runs with fixed-seed mismatch, holding its worst impedance to 45 to 55 ohm.
-     - Calibration bench rows ``zout_calibrated`` and ``zout_calibrated_mismatch``, and logic bench case ``comparator_null``. The null leaves up to 5.3 mV at ss and -40 C, over the plan's 3 mV (listed).
+     - Calibration bench rows ``zout_calibrated`` and ``zout_calibrated_mismatch``, and logic bench case ``comparator_null``. The null left up to 5.3 mV at ss and -40 C at first, a time-step error, and leaves 1.6 to 2.2 mV at trtol 3 (see R16).
    * - C2
      - The threshold step and span followed the absolute resistance of the ladder, since a bench current flowed through res_high_po segments. With 15% low resistance a step is 10.6 mV, and a 225 mV level reads as 265 mV.
      - degrades the voltage scan
@@ -93,7 +93,7 @@ The first transistor lane was then read as a design review, with its far-end bit
      - The scan threshold was compressed away from code 0. With the reference split about the middle, the two pairs balanced at common modes half a threshold apart, and the flip came at 0.81 of the ladder threshold at 100 mV and 0.70 at 200 mV.
      - degrades the voltage scan
      - One-sided reference. The signal pair sees the pad against the ladder middle and the reference pair one tap against the same middle, in both samplers.
-     - StrongARM bench: thresholds within 1.1 mV of 100 and 200 mV (either sign) at every corner. Project row ``scan_threshold`` in its own threshold bench: 0.19, 0.19 and 0.38 half steps at tt, ss and ff (clean-clone run of commit 3893e20), and 0.44, 0.44 and 0.31 with the native-switch sense mux (clean-clone run of commit 49d9d4a). With mismatch the span ends are still off by up to 1.44 half steps (listed).
+     - StrongARM bench: thresholds within 1.1 mV of 100 and 200 mV (either sign) at every corner. Project row ``scan_threshold`` in its own threshold bench: 0.19, 0.19 and 0.38 half steps at tt, ss and ff (clean-clone run of commit 3893e20), and 0.44, 0.44 and 0.31 with the native-switch sense mux (clean-clone run of commit 49d9d4a). With mismatch the span ends are still off, by up to 0.81 half steps with the native-switch sense mux (threshold deck by hand at tt, seeds 1 and 2; listed).
    * - R12
      - The circuits took 0.16 UI of the far-end eye width at ss against 0.026 UI. The post tap was 18 to 26 ps late through a per-leg inverter, P and N were skewed 10 to 12 ps, and the serializer's crossings spread 30 ps at ss.
      - blocks ``eye_width`` after extraction

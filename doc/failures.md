@@ -107,9 +107,9 @@ On the model's 300 UI waveform, phases near the crossing missed the head of the 
 
 Read 1.2 ns after the 125 MHz clock, one mismatch sample's residual offset read 4.01 mV, and 1.27 mV when read at 3.5 ns. The calibration bench now reads each decision just before the clock falls, and counts decisions whose regeneration pair has not split or disagrees with the latch (none in any run since).
 
-## The comparator null does not carry over fully to the search (open)
+## The comparator null does not carry over fully to the search
 
-After the bring-up null, the comparator's trip in the search configuration is up to 5.3 mV away at ss and -40 C (calibration bench), against the plan's 3 mV, which is about 1.2% of impedance. Capacitance on the comparator's inputs moved it by under 0.3 mV, so the source impedances are not the cause. The cause is not found yet.
+After the bring-up null, the comparator's trip in the search configuration is up to 5.3 mV away at ss and -40 C (calibration bench), against the plan's 3 mV, which is about 1.2% of impedance. Capacitance on the comparator's inputs moved it by under 0.3 mV, so the source impedances are not the cause. The cause was later found in the time step (next entries).
 
 ## The PMOS-input sampler never evaluated
 
@@ -165,7 +165,7 @@ The first driver bench swept N in its outer loop, so between one N and the next 
 
 ## Crossed corners: the samplers in the cold at the slow corner
 
-At ss transistors, -40 C and 1.71 V the NMOS-input StrongARM read 5 of 24 decisions wrong at 1 GHz and the PMOS-input one 6 of 24. A small decision right after a large one of the other sign is not resolved before the clock returns, so the SR latch keeps the old decision. The PMOS cell's regeneration pair had too little gate drive in the cold (a dead band of about 11 mV at 1 GHz), and a low-threshold pair of 2/0.35 um brought it to 0 of 24 with a 625 ps decision (crossed-corner script, StrongARM bench). For the NMOS cell, inputs of 6/0.15 um with a 12 um tail met the row but pushed the scan threshold's span-end error to 0.56 half steps at ss, since the larger pair kicks back harder into the ladder and the sense mux, whose source impedances differ. That change was reverted, and the NMOS row in the cold stays open.
+At ss transistors, -40 C and 1.71 V the NMOS-input StrongARM read 5 of 24 decisions wrong at 1 GHz and the PMOS-input one 6 of 24. A small decision right after a large one of the other sign is not resolved before the clock returns, so the SR latch keeps the old decision. The PMOS cell's regeneration pair had too little gate drive in the cold (a dead band of about 11 mV at 1 GHz), and a low-threshold pair of 2/0.35 um brought it to 0 of 24 with a 625 ps decision (crossed-corner script, StrongARM bench). For the NMOS cell, inputs of 6/0.15 um with a 12 um tail met the row but pushed the scan threshold's span-end error to 0.56 half steps at ss (threshold bench at ss), since the larger pair kicks back harder into the ladder and the sense mux, whose source impedances differ. That change was reverted, and the NMOS row in the cold stays open.
 
 ## The sense mux had a dead zone at mid-rail
 
@@ -173,7 +173,7 @@ The sense mux's transmission gates were nearly off near VDD/2 at ss and -40 C, a
 
 ## A native switch leaks with a terminal near ground
 
-With its gate at VSS a native switch is off only while both terminals stay above about 0.5 V. The ladder bench grounded its pads through 25 ohm, and the idle middle path then pulled the ladder centre 419 mV low. The benches now hold idle pads at VDD/2, the idle driver's level, and the sense mux schematic states the requirement. At 0.4 V across an idle switch the leakage is 1.7 nA at tt and 0.33 uA at ff and 125 C.
+With its gate at VSS a native switch is off only while both terminals stay above about 0.5 V. The ladder bench grounded its pads through 25 ohm, and the idle middle path then pulled the ladder centre 419 mV low. The benches now hold idle pads at VDD/2, the idle driver's level, and the sense mux schematic states the requirement. At 0.4 V across an idle switch the leakage is 1.7 nA at tt and 0.33 uA at ff and 125 C (one-switch runs by hand).
 
 ## Crossed corners: serializer skew at the fast corner, hot and at low supply
 
@@ -189,7 +189,7 @@ At ff transistors with resistors and capacitors high, the model bench's pulse ru
 
 ## The model's offset run read too early or too late
 
-The model now takes the comparators' offsets from a short run at the bench's corner. With the sampler clock running free, a read at 2.0 ns came before the NMOS sampler's output at ss and -40 C, and a read at 2.2 ns fell after a third edge at ff, so every decision read 0. The clock now runs two cycles and stops, and the second decision is read at 2.2 ns as in the sampler bench. The pads also had to sit at VDD/2 through 25 ohm, since a deselected pad at 0 V pulled the sampler input through the native switch.
+The model now takes the comparators' offsets from a short run at the bench's corner. With the sampler clock running free, a read at 2.0 ns came before the NMOS sampler's output at ss and -40 C, and a read at 2.2 ns fell after a third edge at ff, so every decision read 0 (offset run by hand at ss and -40 C and at ff). The clock now runs two cycles and stops, and the second decision is read at 2.2 ns as in the sampler bench. The pads also had to sit at VDD/2 through 25 ohm, since a deselected pad at 0 V pulled the sampler input through the native switch.
 
 ## The lane's phase change left the phase mux open
 

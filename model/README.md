@@ -85,7 +85,7 @@ The offset run bisects the decision points of the calibration comparator and bot
 | `sampler_upper_offset` (NMOS input) | -17.39 | sampler bench, 24 samples: sample 9 at -19.61 mV, against the mean of -2.22 mV |
 | `sampler_lower_offset` (PMOS input) | -35.59 | sampler bench, 24 samples: sample 2 at -41.82 mV, against the mean of -6.23 mV |
 
-A sampler sample's offset is its trim code times the half step less its trimmed residual. The noise figures stay assumed, 0.5 mV rms for the comparator and 1 mV rms for the samplers, since ngspice adds no device noise in a transient.
+These samples were runs of the calibration and sampler benches by hand at tt with the cells before this round's StrongARM and sense mux changes, and each term is taken from the samples' mean, not from the nominal run. A sampler sample's offset is its trim code times the half step less its trimmed residual. The offset run's copy of the ladder's output switches to mid and ref is still the transmission gate that preceded the native switches, and with it the samplers' nominal points come out about 20 mV off: +19.5 and -24.5 mV at tt where the ladder cell itself gives +0.3 and -0.2 mV (copies of the offset run by hand, listed in `signoff/pending`). The noise figures stay assumed, 0.5 mV rms for the comparator and 1 mV rms for the samplers, since ngspice adds no device noise in a transient.
 
 In the drift bench the logic brings the slice up at 25 C and 1.8 V with PRBS31, the background calibration on and de-emphasis k = 17/64. After 256 words the temperature ramps to 125 C and the supply to 1.71 V over 65,536 words, then holds for 512 words, with the far end checked throughout. All four runs use the corner's process:
 

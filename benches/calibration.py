@@ -422,6 +422,70 @@ def sequence_deck(header, kit_cells, netlist, vdd, temp=25.0):
     return "\n".join(lines) + "\n"
 
 
+# failed decisions and steps
+
+def decision_verdict(margin, regen, vdd):
+    """One decision read at its end: whether outp won, whether it is unresolved, and whether the latches disagree.
+
+    margin is outp - outn behind the output latch, which the logic captures,
+    and regen the StrongARM's own lean ob - oa. The decision is unresolved when
+    the latch output is within half the supply of balance, and the latches
+    disagree when the lean has the other sign. A value that is not a finite
+    number raises.
+
+    The lean alone is not the test: at the null's flip the input sits within a
+    fraction of a trim step of the threshold, and the lean is still small at
+    the read while the output latch has already set (0.15 V against 1.71 V at
+    ss and 125 C).
+    """
+    for name, value in (("outp - outn", margin), ("StrongARM lean", regen)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise BenchError(f"unreadable {name} {value!r} in a decision")
+    won = margin > 0
+    unresolved = abs(margin) < 0.5 * vdd
+    disagrees = (regen > 0) != won
+    return won, unresolved, disagrees
+
+
+def whole_figure(found, name, low, high=None):
+    """found[name] as an integer in low..high; a missing, fractional or outlying value raises."""
+    if name not in found:
+        raise BenchError(f"the sequence gave no {name}")
+    value = found[name]
+    number = float(value) if isinstance(value, (bool, int, float)) else math.nan
+    if not math.isfinite(number) or number != round(number) or number < low or high is not None and number > high:
+        raise BenchError(f"unreadable {name} = {value!r}")
+    return int(number)
+
+
+STEPS = (("trim_end", "trim_code", "the comparator null ran to trim"),
+         ("up_end", "code_up", "the pull-up search ran to code"),
+         ("down_end", "code_down", "the pull-down search ran to code"))
+
+
+def sequence_failures(found):
+    """Why one bring-up sequence failed, as plain phrases, or none for a good run.
+
+    A null or search that ends on its range fails, since the code it pins can
+    still give an impedance inside the limits at a slow corner. So does any
+    unresolved decision, and any decision where the output latch and the
+    StrongARM disagree.
+    """
+    failures = []
+    for end, code, phrase in STEPS:
+        if whole_figure(found, end, 0, 1):
+            failures.append(f"{phrase} {whole_figure(found, code, -UNITS, UNITS)}, the end of its range")
+
+    decisions = whole_figure(found, "decisions", 1)
+    unresolved = whole_figure(found, "unresolved_decisions", 0, decisions)
+    disagreements = whole_figure(found, "latch_disagreements", 0, decisions)
+    if unresolved:
+        failures.append(f"{unresolved} of {decisions} decisions were unresolved when read")
+    if disagreements:
+        failures.append(f"the output latch disagreed with the StrongARM in {disagreements} of {decisions} decisions")
+    return failures
+
+
 class Sequence:
     """The bring-up steps on the replica and comparator, one decision a transient."""
 
@@ -459,13 +523,13 @@ class Sequence:
         ], ["margin", "regen", "input", "level", "trim_level", "current", *early])
         self.session.run(["destroy all"])
         found["early"] = [found.pop(name) for name in early]
-        won = found["margin"] > 0
+        won, unresolved, disagrees = decision_verdict(found["margin"], found["regen"], self.vdd)
         self.decisions += 1
-        if abs(found["regen"]) < 0.5 * self.vdd:
-            self.unresolved += 1
-        if (found["regen"] > 0) != won:
-            self.disagreements += 1
-        self.trace.append(f"decision at {label}: {int(won)}, outp - outn {found['margin']:.4f} V, x - half {found['input'] * 1e3:.3f} mV")
+        self.unresolved += unresolved
+        self.disagreements += disagrees
+        notes = ", unresolved" * unresolved + ", latch disagrees" * disagrees
+        self.trace.append(f"decision at {label}: {int(won)}, outp - outn {found['margin']:.4f} V, "
+                          f"x - half {found['input'] * 1e3:.3f} mV{notes}")
         return won, found
 
     def level(self, expression):
@@ -556,7 +620,11 @@ def search(sequence, source, span, guess, start, keep, inverted=False):
 
 
 def run_sequence(sequence, vdd, residual_wanted=True):
-    """Null, pull-up and pull-down searches and the residual, as the logic makes them."""
+    """Null, pull-up and pull-down searches and the residual, as the logic makes them.
+
+    A step that ends on its range or a bad decision raises once all steps have
+    run, so that the message names every failure of the run.
+    """
     results = {}
 
     # null: both signal inputs on VDD/2, the trim walked from 0 to the flip
@@ -619,6 +687,10 @@ def run_sequence(sequence, vdd, residual_wanted=True):
     results["decisions"] = sequence.decisions
     results["unresolved_decisions"] = sequence.unresolved
     results["latch_disagreements"] = sequence.disagreements
+
+    failures = sequence_failures(results)
+    if failures:
+        raise BenchError("the sequence failed, so no impedance is measured: " + "; ".join(failures))
     return results
 
 

@@ -499,3 +499,256 @@ def test_halve_ends_on_the_two_codes_around_the_flip():
     assert calibration.halve(lambda code: code >= 37, 0, 64) == (36, 37)
     assert calibration.halve(lambda code: code >= 1, 0, 64) == (0, 1)
     assert calibration.halve(lambda code: code >= 64, 0, 64) == (63, 64)
+
+
+# failed steps and decisions
+@pytest.mark.parametrize("margin, regen, verdict", [
+    (1.8, 1.8, (True, False, False)),
+    (-1.8, -1.8, (False, False, False)),
+    (1.8, 0.3, (True, False, False)),
+    (-1.8, -0.3, (False, False, False)),
+    (0.4, 1.8, (True, True, False)),
+    (-0.4, -1.8, (False, True, False)),
+    (1.8, -1.8, (True, False, True)),
+    (-1.8, 1.8, (False, False, True)),
+])
+def test_decision_verdict_known(margin, regen, verdict):
+    assert calibration.decision_verdict(margin, regen, 1.8) == verdict
+
+
+def test_decision_verdict_threshold_is_half_the_supply():
+    assert calibration.decision_verdict(0.91, 0.91, 1.8)[1] is False
+    assert calibration.decision_verdict(0.89, 0.91, 1.8)[1] is True
+    assert calibration.decision_verdict(0.91, 0.05, 1.8)[1] is False
+    assert calibration.decision_verdict(-0.89, -1.8, 1.8)[1] is True
+
+
+@pytest.mark.parametrize("margin, regen", [(math.nan, 1.8), (1.8, math.inf), ("1.8", 1.8), (1.8, None), (True, 1.8)])
+def test_decision_verdict_garbled(margin, regen):
+    with pytest.raises(calibration.BenchError, match="unreadable"):
+        calibration.decision_verdict(margin, regen, 1.8)
+
+
+CHECKED = ["code_up", "code_down", "trim_code", "decisions", "unresolved_decisions", "latch_disagreements",
+           "trim_end", "up_end", "down_end"]
+
+
+def logged(name):
+    return calibration.read_figures((CASES / f"calibration_sequence_{name}.log").read_text(), CHECKED)
+
+
+def test_sequence_failures_passes_a_good_run():
+    assert calibration.sequence_failures(logged("clean")) == []
+
+
+def test_sequence_failures_range_end():
+    assert calibration.sequence_failures(logged("range_end")) == ["the pull-up search ran to code 63, the end of its range"]
+
+
+def test_sequence_failures_unresolved():
+    assert calibration.sequence_failures(logged("unresolved")) == ["1 of 16 decisions were unresolved when read"]
+
+
+def test_sequence_failures_latch_disagreement():
+    assert calibration.sequence_failures(logged("disagreement")) == [
+        "the output latch disagreed with the StrongARM in 1 of 16 decisions"]
+
+
+def test_sequence_failures_the_original_case_has_an_unresolved_decision():
+    found = calibration.read_figures((CASES / "calibration_sequence.log").read_text(), CHECKED)
+    assert calibration.sequence_failures(found) == ["1 of 16 decisions were unresolved when read"]
+
+
+@pytest.mark.parametrize("ends, codes, expected", [
+    ((0, 1, 0), (-1, 63, 48), ["the pull-up search ran to code 63, the end of its range"]),
+    ((0, 0, 1), (-1, 51, 63), ["the pull-down search ran to code 63, the end of its range"]),
+    ((0, 1, 0), (-1, 1, 48), ["the pull-up search ran to code 1, the end of its range"]),
+    ((0, 0, 1), (-1, 51, 1), ["the pull-down search ran to code 1, the end of its range"]),
+    ((1, 0, 0), (-32, 51, 48), ["the comparator null ran to trim -32, the end of its range"]),
+    ((1, 0, 0), (31, 51, 48), ["the comparator null ran to trim 31, the end of its range"]),
+    ((1, 1, 1), (-32, 1, 63), ["the comparator null ran to trim -32, the end of its range",
+                               "the pull-up search ran to code 1, the end of its range",
+                               "the pull-down search ran to code 63, the end of its range"]),
+])
+def test_sequence_failures_names_the_step_that_ended(ends, codes, expected):
+    found = logged("clean")
+    found.update(zip(("trim_end", "up_end", "down_end"), ends))
+    found.update(zip(("trim_code", "code_up", "code_down"), codes))
+    assert calibration.sequence_failures(found) == expected
+
+
+@pytest.mark.parametrize("unresolved, disagreements", [(3, 1), (1, 3)])
+def test_sequence_failures_counts_each_kind(unresolved, disagreements):
+    found = dict(logged("clean"), unresolved_decisions=unresolved, latch_disagreements=disagreements)
+    assert calibration.sequence_failures(found) == [
+        f"{unresolved} of 16 decisions were unresolved when read",
+        f"the output latch disagreed with the StrongARM in {disagreements} of 16 decisions"]
+
+
+@pytest.mark.parametrize("name, value", [
+    ("up_end", 0.5), ("down_end", 2), ("trim_end", -1), ("unresolved_decisions", 1.5),
+    ("latch_disagreements", -1), ("unresolved_decisions", 17), ("decisions", 0), ("decisions", math.nan),
+    ("code_down", "48"),
+])
+def test_sequence_failures_garbled_figure(name, value):
+    found = dict(logged("clean"), **{name: value})
+    if name == "code_down":
+        found["down_end"] = 1
+    with pytest.raises(calibration.BenchError, match="unreadable"):
+        calibration.sequence_failures(found)
+
+
+@pytest.mark.parametrize("name", ["trim_end", "up_end", "down_end", "decisions", "unresolved_decisions",
+                                  "latch_disagreements"])
+def test_sequence_failures_missing_figure(name):
+    found = logged("clean")
+    del found[name]
+    with pytest.raises(calibration.BenchError, match=name):
+        calibration.sequence_failures(found)
+
+
+class Deck:
+    """ngspice stand-in for the sequence deck, whose comparator flips at fixed trim and code edges.
+
+    The null's decision is 1 from trim_edge up, the pull-up's from up_edge up,
+    and the pull-down's below down_edge. faults scales outp - outn and the
+    StrongARM's lean of the decision with that index.
+    """
+
+    def __init__(self, trim_edge=-3, up_edge=50, down_edge=47, faults=None):
+        self.trim_edge, self.up_edge, self.down_edge = trim_edge, up_edge, down_edge
+        self.faults = dict(faults or {})
+        self.sources, self.count = {}, 0
+
+    def run(self, commands):
+        for command in commands:
+            match = re.fullmatch(r"alter (\w+) dc=(\S+)", command)
+            if match:
+                self.sources[match.group(1)] = float(match.group(2))
+        return ""
+
+    def values(self, commands, names):
+        self.run(commands)
+        if "margin" in names:
+            return self.decision(names)
+        if "points" in names:
+            return {"points": 2, "level0_0": 5e-5, "level0_1": 1e-3, "level1_0": 0.9, "level1_1": 0.9}
+        return {"level": 0.9}
+
+    def decision(self, names):
+        if self.sources["vnull_level"] > 0.5:
+            won = self.sources["vtrim"] >= self.trim_edge
+        elif self.sources["vsel_level"] < 0.5:
+            won = self.sources["vcode_up"] >= self.up_edge
+        else:
+            won = self.sources["vcode_down"] < self.down_edge
+        margin_scale, regen_scale = self.faults.get(self.count, (1, 1))
+        self.count += 1
+        swing = 1.8 if won else -1.8
+        found = dict.fromkeys(names, 0.0)
+        found.update(margin=swing * margin_scale, regen=swing * regen_scale, level=0.9, current=1e-3)
+        return found
+
+    def close(self):
+        return 0
+
+
+def sequence_on(deck):
+    return calibration.run_sequence(calibration.Sequence(deck, 1.8), 1.8, residual_wanted=False)
+
+
+def test_run_sequence_good():
+    found = sequence_on(Deck())
+    assert (found["trim_code"], found["code_up"], found["code_down"]) == (-4, 49, 46)
+    assert (found["trim_end"], found["up_end"], found["down_end"]) == (False, False, False)
+    assert (found["decisions"], found["null_decisions"]) == (23, 6)
+    assert found["unresolved_decisions"] == found["latch_disagreements"] == 0
+    assert calibration.sequence_failures(found) == []
+
+
+@pytest.mark.parametrize("edges, message, other", [
+    ({"up_edge": 70}, "the pull-up search ran to code 63,", "pull-down"),
+    ({"up_edge": -5}, "the pull-up search ran to code 1,", "pull-down"),
+    ({"down_edge": 70}, "the pull-down search ran to code 63,", "pull-up"),
+    ({"down_edge": -5}, "the pull-down search ran to code 1,", "pull-up"),
+    ({"trim_edge": 40}, "the comparator null ran to trim 31,", "search"),
+    ({"trim_edge": -40}, "the comparator null ran to trim -32,", "search"),
+])
+def test_run_sequence_pinned_step_fails(edges, message, other):
+    with pytest.raises(calibration.BenchError) as failure:
+        sequence_on(Deck(**edges))
+    assert message in str(failure.value)
+    assert other not in str(failure.value)
+
+
+def test_run_sequence_stuck_comparator_fails_every_step():
+    # outp always wins, as with a comparator output stuck high
+    with pytest.raises(calibration.BenchError) as failure:
+        sequence_on(Deck(trim_edge=-99, up_edge=-99, down_edge=99))
+    text = str(failure.value)
+    assert "null ran to trim -32," in text
+    assert "pull-up search ran to code 1," in text
+    assert "pull-down search ran to code 63," in text
+
+
+@pytest.mark.parametrize("faults, message", [
+    ({2: (0.2, 1)}, "1 of 23 decisions were unresolved"),
+    ({0: (0.3, 1), 20: (0.1, 1)}, "2 of 23 decisions were unresolved"),
+    ({3: (1, -1)}, "disagreed with the StrongARM in 1 of 23 decisions"),
+])
+def test_run_sequence_bad_decision_fails(faults, message):
+    with pytest.raises(calibration.BenchError, match=message):
+        sequence_on(Deck(faults=faults))
+
+
+def test_run_sequence_garbled_decision_fails():
+    with pytest.raises(calibration.BenchError, match="unreadable"):
+        sequence_on(Deck(faults={1: (math.nan, 1)}))
+
+
+# the bench as signoff runs it, with a stand-in for ngspice
+def bench(monkeypatch, tmp_path, deck, pad_currents):
+    for name, value in {"SIGNOFF_DIR": tmp_path, "SIGNOFF_HEADER": tmp_path / "header.spice",
+                        "SIGNOFF_NETLIST": tmp_path / "netlist.spice", "SIGNOFF_VDD": "1.8",
+                        "SIGNOFF_TEMP": "125", "PDK_ROOT": tmp_path}.items():
+        monkeypatch.setenv(name, str(value))
+    for name in ("SIGNOFF_SEED", "SPICE_USERINIT_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setattr(calibration, "kit_subckts", lambda library, names: "")
+    monkeypatch.setattr(calibration, "Session", lambda folder, name: deck)
+    simulated = []
+
+    def simulate(folder, name, text):
+        simulated.append(name)
+        return "pad_points = 4\n" + "".join(f"pad_current_{key} = {value}\n" for key, value in pad_currents.items())
+
+    monkeypatch.setattr(calibration, "simulate", simulate)
+    return simulated
+
+
+FIFTY_OHM = {"up_low": (1.8 - 0.875) / 50, "up_high": (1.8 - 0.925) / 50, "down_low": -0.875 / 50, "down_high": -0.925 / 50}
+
+
+def test_bench_prints_the_impedance_of_a_good_run(monkeypatch, tmp_path, capsys):
+    simulated = bench(monkeypatch, tmp_path, Deck(), FIFTY_OHM)
+    assert calibration.main([]) == 0
+    out = capsys.readouterr().out
+    assert simulated == ["impedance"]
+    assert re.findall(r"^zout_ohm = (\S+)$", out, re.M) == ["50.000", "50.000"]
+    assert "search_range_ends = 0" in out
+
+
+@pytest.mark.parametrize("deck, message", [
+    (Deck(up_edge=70), "the pull-up search ran to code 63, the end of its range"),
+    (Deck(down_edge=-5), "the pull-down search ran to code 1, the end of its range"),
+    (Deck(faults={4: (0.2, 1)}), "1 of 27 decisions were unresolved when read"),
+    (Deck(faults={4: (1, -1)}), "the output latch disagreed with the StrongARM in 1 of 27 decisions"),
+])
+def test_bench_prints_no_impedance_for_a_failed_run(monkeypatch, tmp_path, capsys, deck, message):
+    simulated = bench(monkeypatch, tmp_path, deck, FIFTY_OHM)
+    assert calibration.main([]) == 1
+    printed = capsys.readouterr()
+    assert simulated == []
+    assert "zout" not in printed.out
+    assert message in printed.err
+    assert (tmp_path / "decisions.txt").read_text().count("decision at") == deck.count

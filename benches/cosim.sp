@@ -79,7 +79,8 @@ cpost7 post7 0 10f
 .control
 set num_threads=1
 
-* 32 bytes after reset release: 4 zero bytes, then 28 bytes of PRBS7
+* 32 bytes after reset release: 4 lead-in bytes of alternating ones and
+* zeros, then 28 bytes of PRBS7
 let bytes = 32
 let preamble = 4
 let first_edge = 14n
@@ -103,7 +104,11 @@ while k lt count + 7
   let k = k + 1
 end
 let expect_main = vector(count) * 0
-let k = 8 * preamble
+let k = 0
+while k lt 8 * preamble
+  let expect_main[k] = 1 - (k - 2 * floor(k / 2))
+  let k = k + 1
+end
 while k lt count
   let expect_main[k] = seq[k - 8 * preamble + 7]
   let k = k + 1

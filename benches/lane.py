@@ -26,17 +26,32 @@ DECK = ROOT / "benches" / "lane.sp"
 
 # timing of the run
 # The logic's first PRBS7 byte leaves two words after the bench clocks start
-# (reset is released before their first clk250 edge). The run ends once the
-# compared bits and one and a half UI more have reached the far end, which the
-# serializer, driver and channel delay by up to about 7 ns.
+# (reset is released before their first clk250 edge), after alternating ones
+# and zeros. The run ends once the compared bits and one and a half UI more
+# have reached the far end, which the serializer, driver and channel delay by
+# up to about 7 ns.
 START = 2e-9
 LOGIC_WORDS = 2
 PAD_AND_CHANNEL = 7e-9
-COMPARED_WORDS = 8
 
-# bits of the sequence not compared, so the preamble's zero bytes stay out
-SKIPPED = 8
-STOP = START + LOGIC_WORDS * WORD + PAD_AND_CHANNEL + (SKIPPED + COMPARED_WORDS * 16 + 2) * UI
+# The first bits of the sequence are not compared, since the channel's skin
+# and dielectric branches carry the start-up for some time. The model takes
+# its eye on the same bits.
+SKIPPED = model.LANE_SKIPPED_BITS
+COMPARED = model.LANE_COMPARED_BITS
+STOP = START + LOGIC_WORDS * WORD + PAD_AND_CHANNEL + (SKIPPED + COMPARED + 2) * UI
+
+# The sequence starts with six zeros after a zero of the lead-in, and no run
+# of the lead-in is longer than one UI.
+HEAD_LOW = 4 * UI
+
+# edge of the settled reference's ideal driver, 0 to 100%, near the pads' own
+REFERENCE_EDGE = 80e-12
+
+# replica and comparator runs: a word for the calibration to settle, then one
+# word on each branch, as the logic alternates them
+CALIBRATION_SETTLE = WORD
+CALIBRATION_WORDS = 2
 
 # from the code source to the legs' enables, through the bench edge shaper
 LEG_DELAY = 80e-12
@@ -158,6 +173,220 @@ def write_inputs(folder, header, netlist, training, corner):
     ]))
 
 
+def run_deck(folder, deck, log_name):
+    """One ngspice run in its folder; returns its log text and CPU seconds. Any error fails."""
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(spice_init(folder)))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(folder / log_name, "w") as log:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                              env=environment)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = (folder / log_name).read_text(errors="replace")
+    trouble = re.findall(r"(?im)^.*(error|aborted|timestep too small).*$", text)
+    if done.returncode or trouble:
+        raise SystemExit(f"{deck.name} failed (exit {done.returncode}): {trouble[:3]}; see {folder / log_name}")
+    return text, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+
+def code_sources(name, code):
+    return [f"r{name}{index} {name}{index} {'vbench' if index < code else 'vss'} 1k" for index in range(LEGS)]
+
+
+REPLICA_PORTS = " ".join([*(f"up{index}" for index in reversed(range(LEGS))),
+                          *(f"down{index}" for index in reversed(range(LEGS)))])
+
+
+def replica_energy(folder, header, netlist, codes, vdd):
+    """Replica supply energy per bit at the found codes (pJ), from an operating point of each branch."""
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "replica.sp"
+    deck.write_text("\n".join([
+        "Corsift replica at the lane's codes, one branch at a time",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'spice' / 'replica.spice'}",
+        "vreplica supply 0 {vdd}",
+        "vbench vbench 0 {vdd}",
+        "vground vss 0 0",
+        "vselect cal_sel 0 0",
+        "rzq rzq 0 800",
+        *code_sources("up", codes[0]),
+        *code_sources("down", codes[1]),
+        f"xreplica {REPLICA_PORTS} rzq cal_sel cal_x cal_half supply vss replica",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let current_zq = -i(vreplica)",
+        "echo \"replica branch zq = $&current_zq\"",
+        f"alter vselect dc = {vdd}",
+        "op",
+        "let current_pair = -i(vreplica)",
+        "echo \"replica branch pair = $&current_pair\"",
+        ".endc",
+        ".end",
+        "",
+    ]))
+    text, cpu = run_deck(folder, deck, "replica.log")
+    currents = replica_currents(text)
+    power = vdd * 0.5 * (currents["zq"] + currents["pair"])
+    return power * UI * 1e12, currents, cpu
+
+
+def replica_currents(log):
+    """Supply current of each replica branch (A), from the replica run's echo lines."""
+    currents = {}
+    for branch in ("zq", "pair"):
+        found = re.findall(rf"(?m)^replica branch {branch} = (\S+)\s*$", log)
+        if len(found) != 1:
+            raise lanemeas.MeasurementError(f"the replica run printed {len(found)} currents of branch {branch}")
+        try:
+            currents[branch] = float(found[0])
+        except ValueError:
+            raise lanemeas.MeasurementError(f"replica branch {branch} current {found[0]!r} is not a number") from None
+        if not (np.isfinite(currents[branch]) and currents[branch] > 0):
+            raise lanemeas.MeasurementError(f"replica branch {branch} draws {currents[branch]} A, not a positive current")
+    return currents
+
+
+def comparator_energy(folder, header, netlist, codes, vdd):
+    """Calibration comparator supply energy per bit (pJ) over one word on each replica branch, at 125 MHz."""
+    folder.mkdir(parents=True, exist_ok=True)
+    kit_cells = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    stop = START + CALIBRATION_SETTLE + CALIBRATION_WORDS * WORD
+    deck = folder / "comparator.sp"
+    deck.write_text("\n".join([
+        "Corsift calibration comparator at 125 MHz on the replica's node, trim at code 0, null off",
+        f".include {header}",
+        f".include {kit_cells}",
+        f".include {netlist}",
+        f".include {ROOT / 'spice' / 'replica.spice'}",
+        f".include {ROOT / 'spice' / 'calibration.spice'}",
+        f".include {ROOT / 'benches' / 'common' / 'edges.spice'}",
+        f".param start={START}",
+        f".param word={WORD}",
+        "",
+        "* The replica has a supply of its own, so vcomparator carries only the comparator.",
+        "vcomparator supply 0 {vdd}",
+        "vreplica supply_replica 0 {vdd}",
+        "vbench vbench 0 {vdd}",
+        "vground vss 0 0",
+        "",
+        "* comparator clock and branch select, as in the lane",
+        "bclk125s clk125s 0 v={vdd/2}*(1+tanh({1/(3.14159265*1.25e8*30p)}*sin(2*pi*1.25e8*(time-({start+90p+15p})))))",
+        "xclk125e clk125s clk125_bench vbench vss bench_edge",
+        "bsels sels 0 v={vdd/2}*(1+tanh({1/(3.14159265*6.25e7*50p)}*sin(2*pi*6.25e7*(time-({start+word/2+25p})))))",
+        "xsele sels cal_sel vbench vss bench_edge",
+        "",
+        "rzq rzq 0 800",
+        *code_sources("up", codes[0]),
+        *code_sources("down", codes[1]),
+        f"xreplica {REPLICA_PORTS} rzq cal_sel cal_x cal_half supply_replica vss replica",
+        *(f"rcal_{pin} cal_{pin} vss 1k" for pin in ("null", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0")),
+        "xcalibration cal_x cal_half cal_null cal_trim5 cal_trim4 cal_trim3 cal_trim2 cal_trim1 cal_trim0",
+        "+ clk125_bench cal_p cal_n supply vss cal_comparator",
+        "",
+        ".option klu",
+        f".tran 10p {stop:.5e}",
+        ".control",
+        "set num_threads=1",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata comparator.dat i(vcomparator) v(clk125_bench) v(cal_p) v(cal_sel)",
+        ".endc",
+        ".end",
+        "",
+    ]))
+    _, cpu = run_deck(folder, deck, "comparator.log")
+    t, wave = lanemeas.read_wrdata(folder / "comparator.dat", ["supply", "clock", "decision", "select"])
+
+    # both branches must be seen and the comparator must have made its decisions
+    begin, end = START + CALIBRATION_SETTLE, stop
+    edges = lanemeas.crossings(t, wave["clock"], vdd / 2)
+    edges = edges[(edges > begin) & (edges < end)]
+    if edges.size != CALIBRATION_WORDS:
+        raise lanemeas.MeasurementError(f"{edges.size} comparator clock edges in the window, {CALIBRATION_WORDS} wanted")
+    window = (t >= begin) & (t <= end)
+    if np.ptp(wave["select"][window]) < 0.8 * vdd:
+        raise lanemeas.MeasurementError("the replica branch select does not change in the window")
+    bits = CALIBRATION_WORDS * 16
+    return lanemeas.energy_per_bit(t, wave["supply"], vdd, begin, end, bits, sign=-1), cpu
+
+
+# The replica and calibration comparator run apart from the lane deck. They
+# sit on the same ideal supply and drive nothing that the lane measures, and in
+# the lane's transient their 1,411 transistors cost about a quarter of its time.
+def calibration_energy(folder, header, netlist, codes, vdd):
+    """Replica and comparator energy per bit (pJ) from their own runs, with the currents and CPU time printed."""
+    replica, currents, replica_cpu = replica_energy(folder / "replica", header, netlist, codes, vdd)
+    comparator, comparator_cpu = comparator_energy(folder / "comparator", header, netlist, codes, vdd)
+    print(f"replica_current_zq_ma = {currents['zq'] * 1e3:.3f}")
+    print(f"replica_current_pair_ma = {currents['pair'] * 1e3:.3f}")
+    print(f"calibration_cpu_s = {replica_cpu + comparator_cpu:.0f}")
+    return {"replica": replica, "comparator": comparator}
+
+
+def settled_reference(folder, post_fraction):
+    """Far-end crossing offsets of the compared bits after two whole PRBS7 periods from an ideal driver.
+
+    Only the channel and far-end load are simulated, from a 50 ohm source
+    with the pads' 200 fF and the post tap's share, so the offsets carry the
+    channel's own pattern timing and no start-up.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    period = lanemeas.prbs7(127)
+    lead = 2 * 127
+    indices = np.arange(-lead, SKIPPED + COMPARED + 4)
+    bits = period[np.mod(indices, 127)].astype(float)
+    sign = 2 * bits - 1
+    level = (1 - post_fraction) * sign - post_fraction * np.concatenate([[sign[0]], sign[:-1]])
+    origin = START + lead * UI
+    points = [(0.0, level[0])]
+    for index in range(1, level.size):
+        if level[index] != level[index - 1]:
+            boundary = START + index * UI
+            points += [(boundary, level[index - 1]), (boundary + REFERENCE_EDGE, level[index])]
+    stop = START + level.size * UI + PAD_AND_CHANNEL
+    sources = []
+    for side, polarity in (("p", 1), ("n", -1)):
+        pairs = " ".join(f"{time:.6e} {polarity * 0.5 * value:.6f}" for time, value in points)
+        sources += [f"vsource_{side} source_{side} 0 pwl({pairs})",
+                    f"rsource_{side} source_{side} pad_{side} 50",
+                    f"cpad_{side} pad_{side} 0 200f"]
+    deck = folder / "reference.sp"
+    deck.write_text("\n".join([
+        "Corsift settled reference: PRBS7 from an ideal driver through the channel",
+        f".include {ROOT / 'spice' / 'channel.spice'}",
+        f".include {ROOT / 'benches' / 'common' / 'far_end.spice'}",
+        *sources,
+        "xchannel pad_p pad_n far_p far_n channel",
+        "xfar far_p far_n 0 far_end",
+        f".tran 5p {stop:.6e} 0 10p",
+        ".control",
+        "set num_threads=1",
+        "run",
+        "let far = v(far_p) - v(far_n)",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata reference.dat far",
+        ".endc",
+        ".end",
+        "",
+    ]))
+    _, cpu = run_deck(folder, deck, "reference.log")
+    t, wave = lanemeas.read_wrdata(folder / "reference.dat", ["far"])
+    far_zero = sequence_start(t, wave["far"], origin - UI)
+    sent = lanemeas.prbs7(SKIPPED + COMPARED)[SKIPPED:]
+    return lanemeas.crossing_offsets(t, wave["far"], UI, far_zero + (SKIPPED - 0.5) * UI, sent), cpu
+
+
+def reference_offsets(folder, post_fraction):
+    offsets, cpu = settled_reference(folder / "reference", post_fraction)
+    print(f"reference_post_fraction = {post_fraction:.4f}")
+    print(f"reference_cpu_s = {cpu:.0f}")
+    return offsets
+
+
 def simulate(folder):
     vvp = ROOT / "build" / "rtl" / "lane_logic.vvp"
     if not vvp.is_file():
@@ -165,18 +394,11 @@ def simulate(folder):
     link = folder / "lane_logic.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(vvp)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(spice_init(folder)))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", str(DECK)], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=environment)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = (folder / "run.log").read_text(errors="replace")
-    trouble = re.findall(r"(?im)^.*(error|aborted|timestep too small).*$", text)
-    if done.returncode or trouble or not (folder / "lane.dat").is_file():
-        raise SystemExit(f"lane simulation failed (exit {done.returncode}): {trouble[:3]}; see {folder / 'run.log'}")
+    text, cpu = run_deck(folder, DECK, "run.log")
+    if not (folder / "lane.dat").is_file():
+        raise SystemExit(f"lane simulation wrote no lane.dat; see {folder / 'run.log'}")
 
     points, iterations = lanemeas.run_cost(text)
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     return {"time_points": points, "iterations": iterations, "cpu_s": cpu, "rule": rule_values(text)}
 
 
@@ -222,19 +444,29 @@ def sequence_start(t, wave, t_from):
                 break
     if not found:
         raise lanemeas.MeasurementError("the waveform never carries the head of the PRBS7 sequence")
-    return float(np.mean(found))
+
+    # A phase that misses the first period finds the next one, 127 UI on, so
+    # only the phases within one UI of the earliest find count.
+    found = np.array(found)
+    return float(np.mean(found[found < found.min() + UI]))
 
 
-def measure(folder, vdd, corner, codes, rule, stepping, plot=None):
-    """Far-end bits, eye, energy, scan decisions and code step of a run; returns the eye height in mVppd."""
-    names = ["far", "pad", "supply", "scan_p", "clk_s", "scan_word", "clk125", "cal_p", "ladder_mid",
+def measure(folder, vdd, corner, codes, rule, stepping, calibration, reference, plot=None):
+    """Far-end bits, eye, energy, scan decisions and code step of a run; returns the eye height in mVppd.
+
+    calibration holds the replica's and the comparator's energy per bit (pJ)
+    from their own runs, which the energy row includes, and reference the
+    settled crossing offsets of the compared bits.
+    """
+    names = ["far", "pad", "supply", "scan_p", "clk_s", "scan_word", "clk125", "ladder_mid",
              "sampler_clock", "phase_source", "step_enable"]
     t, wave = lanemeas.read_wrdata(folder / "lane.dat", names)
-    compared = COMPARED_WORDS * 16
+    compared = COMPARED
     sent = lanemeas.prbs7(SKIPPED + compared)
 
-    # The logic sends zero bytes after reset and then PRBS7 from the start of a word.
-    # Bit 0 of the sequence frames the words at the pad and the bits at the far end.
+    # The logic sends alternating ones and zeros after reset and then PRBS7 from
+    # the start of a word. Bit 0 of the sequence frames the words at the pad and
+    # the bits at the far end.
     pad_zero = sequence_start(t, wave["pad"], START + 2e-9)
     far_zero = sequence_start(t, wave["far"], pad_zero)
 
@@ -242,27 +474,29 @@ def measure(folder, vdd, corner, codes, rule, stepping, plot=None):
     first = far_zero + SKIPPED * UI
     received = lanemeas.sample_bits(t, wave["far"], UI, 0, t0=first)[:compared]
     if received.size < compared:
-        raise lanemeas.MeasurementError(f"only {received.size} far-end bits after the preamble, {compared} wanted")
+        raise lanemeas.MeasurementError(f"only {received.size} far-end bits after the skipped ones, {compared} wanted")
     errors = int(np.count_nonzero(received != sent[SKIPPED:]))
     eye = lanemeas.eye_opening(t, wave["far"], UI, first - UI / 2, sent[SKIPPED:])
-    energy = lanemeas.energy_per_bit(t, wave["supply"], vdd, first, first + compared * UI, compared, sign=-1)
+    settling = lanemeas.crossing_settling(t, wave["far"], UI, first - UI / 2, sent[SKIPPED:], reference)
+    energy_lane = lanemeas.energy_per_bit(t, wave["supply"], vdd, first, first + compared * UI, compared, sign=-1)
+    energy = energy_lane + calibration["replica"] + calibration["comparator"]
 
     # the deck's phase choice, made again from the waveforms it saw
     after = t >= rule["head_from"]
-    pad_head = lanemeas.crossings(t[after], wave["pad"][after], 0.0)
+    pad_head = lanemeas.rise_after_low(t, wave["pad"], rule["head_from"], HEAD_LOW)
     source = lanemeas.crossings(t[after], wave["phase_source"][after], vdd / 2)
-    if pad_head.size == 0 or source.size == 0:
-        raise lanemeas.MeasurementError("no pad head or running phase edge after the preamble")
+    if source.size == 0:
+        raise lanemeas.MeasurementError("no running phase edge after the lead-in")
     clock = lanemeas.crossings(t, wave["sampler_clock"], vdd / 2)
     clock = clock[clock >= source[0]]
     if clock.size == 0:
         raise lanemeas.MeasurementError("the sampler clock never rises after the running phase")
     # Codes within 1e-3 UI of each other count as one choice, since the deck
     # reads its crossings with ngspice's meas and the rounding may differ.
-    centre, centre_offset = lanemeas.centre_phase(pad_head[0], clock[0], UI, PHASE_STEP, RUNNING_CODE)
+    centre, centre_offset = lanemeas.centre_phase(pad_head, clock[0], UI, PHASE_STEP, RUNNING_CODE)
     chosen = int(rule["centre_code"])
     chosen_instant = clock[0] + (chosen - RUNNING_CODE) * PHASE_STEP
-    _, chosen_offset = lanemeas.centre_phase(pad_head[0], chosen_instant, UI, PHASE_STEP, 0, codes=1)
+    _, chosen_offset = lanemeas.centre_phase(pad_head, chosen_instant, UI, PHASE_STEP, 0, codes=1)
     if chosen != centre and abs(chosen_offset) > abs(centre_offset) + 1e-3:
         raise lanemeas.MeasurementError(f"the run chose phase code {chosen}, the rule gives {centre}")
 
@@ -291,7 +525,15 @@ def measure(folder, vdd, corner, codes, rule, stepping, plot=None):
     print(f"prbs7_bits = {compared}")
     print(f"eye_height_mv = {eye.height_mv:.2f}")
     print(f"eye_width_ui = {eye.width_ui:.4f}")
+    print(f"energy_lane_pj_per_bit = {energy_lane:.3f}")
+    print(f"energy_replica_pj_per_bit = {calibration['replica']:.3f}")
+    print(f"energy_comparator_pj_per_bit = {calibration['comparator']:.3f}")
     print(f"energy_pj_per_bit = {energy:.3f}")
+    print(f"crossing_rise_first_ps = {settling.rise_first_ps:.1f}")
+    print(f"crossing_rise_last_ps = {settling.rise_last_ps:.1f}")
+    print(f"crossing_fall_first_ps = {settling.fall_first_ps:.1f}")
+    print(f"crossing_fall_last_ps = {settling.fall_last_ps:.1f}")
+    print(f"crossing_drift_ps = {settling.drift_ps:.1f}")
     print(f"scan_phase_code = {chosen}")
     print(f"scan_phase_offset_ui = {float(np.mean(offsets)):.3f}")
     print(f"scan_errors = {scan_errors}")
@@ -313,7 +555,7 @@ def measure(folder, vdd, corner, codes, rule, stepping, plot=None):
             raise lanemeas.MeasurementError(f"code step at word {word} bit {bit}, not at the start of word"
                                             f" {model.LANE_STEP_WORD} as in the model")
 
-    title = f"far end at {corner}, {compared} PRBS7 bits, schematic"
+    title = f"far end at {corner}, {compared} settled PRBS7 bits, schematic"
     draw_eye(t, wave["far"], first - UI / 2, compared, plot or folder / "eye.png", title)
     return eye.height_mv
 
@@ -355,14 +597,19 @@ def main():
     parser.add_argument("--plot")
     parser.add_argument("--codes", help="UP,DOWN in place of the training on the model, for a run by hand;"
                         " the pull-up then steps up by one")
-    parser.add_argument("--measure-only", action="store_true", help="measure the waveforms of an earlier run again")
+    parser.add_argument("--measure-only", action="store_true", help="measure the waveforms of an earlier run again;"
+                        " the replica and comparator runs are made again at --codes")
     args = parser.parse_args()
 
     folder, header, netlist, vdd, temp, corner = corner_settings(args)
     if args.measure_only:
-        codes = tuple(int(word) for word in (args.codes or "0,0").split(","))
+        if not args.codes:
+            raise SystemExit("--measure-only needs the run's --codes for the replica and comparator runs")
+        codes = tuple(int(word) for word in args.codes.split(","))
         rule = rule_values((folder / "run.log").read_text(errors="replace"))
-        measure(folder, vdd, corner, codes, rule, stepping_of(folder), args.plot)
+        calibration = calibration_energy(folder, header, netlist, codes, vdd)
+        reference = reference_offsets(folder, post_legs(*codes) / min(codes))
+        measure(folder, vdd, corner, codes, rule, stepping_of(folder), calibration, reference, args.plot)
         return
     if args.codes:
         up, down = (int(word) for word in args.codes.split(","))
@@ -376,8 +623,11 @@ def main():
     codes = (training["code_up"], training["code_down"])
     print(f"background step of the logic: {training['step_code'] or 'none'} {training['step_direction']:+d}")
     write_inputs(folder, header, netlist, training, corner)
+    calibration = calibration_energy(folder, header, netlist, codes, vdd)
+    reference = reference_offsets(folder, training["post_legs"] / min(codes))
     cost = simulate(folder)
-    height = measure(folder, vdd, corner, codes, cost["rule"], step_node(training), args.plot)
+    height = measure(folder, vdd, corner, codes, cost["rule"], step_node(training), calibration, reference,
+                     args.plot)
     if not args.codes:
         print(f"eye_height_model_error_pct = {model.eye_height_model_error_pct(training['eye_height_mv'], height):.2f}")
     print(f"time_points = {cost['time_points']}")

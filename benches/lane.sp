@@ -7,10 +7,8 @@ Corsift lane: PRBS7 from the logic through serializers, drivers, pads and channe
 .include ../spice/clocking.spice
 .include ../spice/serializer.spice
 .include ../spice/driver_side.spice
-.include ../spice/replica.spice
 .include ../spice/channel.spice
 .include ../spice/scan_sampler.spice
-.include ../spice/calibration.spice
 .include common/edges.spice
 .include common/far_end.spice
 
@@ -269,37 +267,17 @@ xdecimator scan_p clk_s clk125_bench restart scan_word supply vss decimator
 .ic v(ladder_ref)={vdd/2} v(ladder_mid)={vdd/2}
 
 * impedance calibration
-* Replica and comparator at 125 MHz, the two branches alternating every word.
-bsels sels 0 v={vdd/2}*(1+tanh({1/(3.14159265*6.25e7*50p)}*sin(2*pi*6.25e7*(time-({start+word/2+25p})))))
-xsele sels cal_sel vbench vss bench_edge
-xreplica
-+ up63 up62 up61 up60 up59 up58 up57 up56 up55 up54 up53 up52 up51 up50 up49 up48
-+ up47 up46 up45 up44 up43 up42 up41 up40 up39 up38 up37 up36 up35 up34 up33 up32
-+ up31 up30 up29 up28 up27 up26 up25 up24 up23 up22 up21 up20 up19 up18 up17 up16
-+ up15 up14 up13 up12 up11 up10 up9 up8 up7 up6 up5 up4 up3 up2 up1 up0
-+ down63 down62 down61 down60 down59 down58 down57 down56 down55 down54 down53 down52 down51 down50 down49 down48
-+ down47 down46 down45 down44 down43 down42 down41 down40 down39 down38 down37 down36 down35 down34 down33 down32
-+ down31 down30 down29 down28 down27 down26 down25 down24 down23 down22 down21 down20 down19 down18 down17 down16
-+ down15 down14 down13 down12 down11 down10 down9 down8 down7 down6 down5 down4 down3 down2 down1 down0
-+ rzq cal_sel cal_x cal_half supply vss replica
-* precision resistor, 50 ohm times the replica scale of 16
-rzq rzq 0 800
-* comparator with its trim at code 0 and the null off, as in traffic
-rcal_null cal_null vss 1k
-rcal_trim5 cal_trim5 vss 1k
-rcal_trim4 cal_trim4 vss 1k
-rcal_trim3 cal_trim3 vss 1k
-rcal_trim2 cal_trim2 vss 1k
-rcal_trim1 cal_trim1 vss 1k
-rcal_trim0 cal_trim0 vss 1k
-xcalibration cal_x cal_half cal_null cal_trim5 cal_trim4 cal_trim3 cal_trim2 cal_trim1 cal_trim0
-+ clk125_bench cal_p cal_n supply vss cal_comparator
+* The replica and calibration comparator are left out of this deck and their
+* energy is taken in runs of their own (benches/lane.py). They are 1,411 of
+* the lane's transistors, sit on the ideal slice supply and drive nothing the
+* lane measures, so here they only cost time: a 16 ns cut of the typical lane
+* took 263 CPU s without them against 345 s with them.
 
 * simulation
 * Bypass skips the evaluation of devices whose terminals have not moved, which
-* most of the replica and ladder are in a run at fixed codes. ngspice never
-* bypasses a device on the first iteration of a time point, so every kit
-* transistor is still evaluated at least once a point.
+* most of the ladder is in a run at fixed codes. ngspice never bypasses a
+* device on the first iteration of a time point, so every kit transistor is
+* still evaluated at least once a point.
 * Newton stops at 100 uV and 1 nA rather than ngspice's 1 uV and 1 pA, which
 * only nodes near ground and devices that are off ever come down to. On a
 * 16 ns cut of the lane this took 27% of the iterations away, and with the
@@ -309,7 +287,7 @@ xcalibration cal_x cal_half cal_null cal_trim5 cal_trim4 cal_trim3 cal_trim2 cal
 
 * Keep only what is measured. Every node of the lane at every step would take
 * gigabytes.
-.save v(far_p) v(far_n) v(pad_p) v(pad_n) i(vslice) v(scan_p) v(clk_s) v(scan_word) v(clk125_bench) v(cal_p)
+.save v(far_p) v(far_n) v(pad_p) v(pad_n) i(vslice) v(scan_p) v(clk_s) v(scan_word) v(clk125_bench)
 .save v(ladder_mid) v(xsampler.clk_n) v(ph4s)
 
 * The step is capped at 10 ps, half the delay of one channel section. With
@@ -340,16 +318,35 @@ set num_threads=1
 stop when time > $&check_time
 run
 
-* The logic sends zeros and then PRBS7, whose first one is bit head_bit, so the
-* pad's first rising crossing after the zeros starts that bit. A meas that
-* fails keeps the value set before it, which stops the run here.
+* The logic sends alternating ones and zeros and then PRBS7, whose first one
+* is bit head_bit after a run of zeros, so the first rising crossing after a
+* low of more than 4 UI starts that bit. A meas that fails keeps the value
+* set before it, which stops the run here.
 let half = vdd/2
 let pad = v(pad_p) - v(pad_n)
 let sampler_clock = v(xsampler.clk_n)
 let pad_head = 0
 let phase_edge = 0
 let sampler_edge = 0
-meas tran pad_head when pad=0 rise=1 from=$&head_from
+let search_from = head_from
+let edges_seen = 0
+while pad_head = 0 & edges_seen < 64
+  let low_from = 0
+  let low_to = 0
+  meas tran low_from when pad=0 fall=1 from=$&search_from
+  if low_from = 0
+    break
+  end
+  meas tran low_to when pad=0 rise=1 from=$&low_from
+  if low_to = 0
+    break
+  end
+  if low_to - low_from > 4*ui
+    let pad_head = low_to
+  end
+  let search_from = low_to
+  let edges_seen = edges_seen + 1
+end
 meas tran phase_edge when v(ph4s)=$&half rise=1 from=$&head_from
 meas tran sampler_edge when sampler_clock=$&half rise=1 from=$&phase_edge
 if pad_head = 0 | phase_edge = 0 | sampler_edge = 0
@@ -422,7 +419,7 @@ let pad = v(pad_p) - v(pad_n)
 let supply = i(vslice)
 set wr_singlescale
 set wr_vecnames
-wrdata lane.dat far pad supply v(scan_p) v(clk_s) v(scan_word) v(clk125_bench) v(cal_p) v(ladder_mid) v(xsampler.clk_n) v(ph4s) v($step_node)
+wrdata lane.dat far pad supply v(scan_p) v(clk_s) v(scan_word) v(clk125_bench) v(ladder_mid) v(xsampler.clk_n) v(ph4s) v($step_node)
 .endc
 
 .end

@@ -12,6 +12,10 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import model  # noqa: E402
+
 RTL = ROOT / "rtl"
 MODEL = ROOT / "model"
 LOGIC_SOURCES = ["lane_pkg.sv", "prbs_gen.sv", "serial_16to8.sv", "tap_map.sv", "bringup_sequencer.sv",
@@ -22,8 +26,8 @@ MODEL_SOURCES = ["slice_params.sv", "driver_side.sv", "calibration.sv", "eye_mon
 BENCH = "tb_corsift_logic.sv"
 
 # The cases run twice: on the bench's own conditions, and on the model's
-# parameters of the typical corner as generated from the block runs.
-TYPICAL = MODEL / "params" / "tt.txt"
+# parameters from the bench's own block runs at the typical corner.
+TYPICAL = {"corner": "tt", "temperature": 25.0, "supply": 1.8}
 
 SAMPLES_PER_UI = 16
 PULSE_UI = 8
@@ -31,8 +35,10 @@ PULSE_UI = 8
 # Conditions of the bench: unit conductances near the driver bench's at
 # typical (48.8 and 48.0 legs for 50 ohm), replica ratios that put the
 # codes near the transistor replica's (50 and 48), drifts that move the
-# codes by several units over the ramp, and comparator and sampler offsets
-# large enough that the null and the trim have work to do.
+# codes by several units over the ramp, comparator and sampler offsets
+# large enough that the null and the trim have work to do, and a held tap
+# with the slow corner's time constant onto the middle (360 ns), where the
+# scan controller's waits bind.
 CONDITIONS = {
     "unit_time": 5e-10,
     "leg_up_base": 1 / (50 * 48.8), "leg_up_t1": -8e-4, "leg_up_t2": 0, "leg_up_s1": 0.5, "leg_up_s2": 0,
@@ -47,6 +53,7 @@ CONDITIONS = {
     "divider_error": 0,
     "comparator_offset": 0.012, "comparator_trim_step": 0.003, "comparator_noise": 0.0005,
     "ladder_units": 304, "ladder_middle": 78, "ladder_top": 156, "ladder_error": 0,
+    "ladder_time_constant": 360e-9,
     "sampler_upper_offset": 0.014, "sampler_lower_offset": -0.009, "sampler_noise": 0.0005,
     "scan_latency_words": 2,
     "load_ohm": 100, "channel_dc_ohm": 6,
@@ -157,17 +164,46 @@ def build(folder):
     return folder / "obj" / "bench"
 
 
+def typical_parameters(folder):
+    """The model's parameters from block runs at typical, made here, and a line on what they hold.
+
+    The bench has no corner of its own, so it builds the typical header
+    from the kit and takes the cells netlisted in build/cells.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        header, netlist = model.hand_inputs(folder, TYPICAL["corner"], TYPICAL["temperature"], TYPICAL["supply"])
+        blocks = model.measure_blocks(folder, header, netlist, TYPICAL["supply"], TYPICAL["temperature"])
+        path = folder / "model_params.txt"
+        model.write_parameters(path, blocks, TYPICAL["corner"])
+    except (model.MeasurementError, OSError) as problem:
+        raise BenchError(f"block runs at typical failed: {problem}") from None
+    offsets = blocks["offsets"]
+    summary = (f"block runs at typical: offsets {offsets['comparator_offset'] * 1e3:+.2f} mV (comparator),"
+               f" {offsets['sampler_upper_offset'] * 1e3:+.2f} and {offsets['sampler_lower_offset'] * 1e3:+.2f} mV"
+               f" (samplers), each with the worst of {len(model.MISMATCH_SEEDS)} mismatch samples, and noise"
+               f" assumed at {model.ASSUMED['comparator_noise'] * 1e3:g} and {model.ASSUMED['sampler_noise'] * 1e3:g}"
+               " mV rms")
+    return path, summary
+
+
 def run(folder):
     """Build once, run on both parameter sets, and add up their cases and failures."""
     folder = Path(folder)
     own = folder / "logic_bench.params"
     own.write_text(parameter_text())
-    if not TYPICAL.is_file():
-        raise BenchError(f"missing model parameters {TYPICAL}")
+    typical, summary = typical_parameters(folder / "typical")
+    for parameters in (own, typical):
+        try:
+            model.check_parameters(parameters)
+        except model.MeasurementError as problem:
+            raise BenchError(str(problem)) from None
     binary = build(folder)
-    report, figures, checks = [], {"failures": 0, "cases": 0}, 0
-    for label, parameters in (("bench", own), ("tt", TYPICAL)):
-        ran = subprocess.run([str(binary), f"+model_params={parameters}", "+model_seed=1"],
+    report, figures, checks = [summary], {"failures": 0, "cases": 0}, 0
+    # Only the bench's own conditions are built to drive the pads past the
+    # ladder's end, so only there must the scan_clipped case clip.
+    for label, parameters, extra in (("bench", own, ["+clip_expected"]), ("tt", typical, [])):
+        ran = subprocess.run([str(binary), f"+model_params={parameters}", "+model_seed=1", *extra],
                              capture_output=True, text=True, timeout=1800, cwd=folder)
         if ran.returncode != 0:
             raise BenchError(f"bench run on {label} parameters failed:\n" + ran.stdout[-4000:] + ran.stderr[-4000:])

@@ -14,7 +14,10 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import jitter_terms  # noqa: E402
+import ladder_settling  # noqa: E402
 import lanemeas  # noqa: E402
 
 LEGS = 64
@@ -41,10 +44,11 @@ SETTLED_V = 1e-3
 # settles within a few UI
 REFERENCE_STOP = BIT_START + 5.0e-9
 
-# The lane's pattern: zero bytes, then PRBS7 from the start of the sequence.
-# The lane compares 128 bits after the first 8 and steps a code at the start
-# of word 4.
-LANE_SKIPPED_BITS = 8
+# The lane's pattern: alternating ones and zeros, then PRBS7 from the start of
+# the sequence. The lane steps a code at the start of word 4 and compares the
+# 128 bits after the first 40, by when the channel's slow skin and dielectric
+# branches have settled from the start-up to within a few ps of crossing time.
+LANE_SKIPPED_BITS = 40
 LANE_COMPARED_BITS = 128
 LANE_STEP_WORD = 4
 
@@ -52,14 +56,13 @@ LANE_STEP_WORD = 4
 # the slow corner.
 DEEMPHASIS_K64 = 17
 
-# Ratios and noise with no bench behind them yet. The noise figures are
-# assumed; ngspice adds no device noise in a transient.
-FIXED = {
+# Noise is assumed, since ngspice adds no device noise in a transient. The
+# ladder's geometry and the scan latency are design values.
+ASSUMED = {
     "comparator_noise": 0.5e-3,
     "sampler_noise": 1.0e-3,
-    "replica_pair_mismatch": 0.0,
-    "divider_error": 0.0,
-    "ladder_error": 0.0,
+}
+FIXED = {
     "ladder_units": 304,
     "ladder_middle": 78,
     "ladder_top": 156,
@@ -70,21 +73,27 @@ FIXED = {
     "zout_max": 75.0,
 }
 
-# Comparator offsets: the nominal decision point comes from the offset run at
-# the bench's corner, and a worst-case mismatch term is added, since a run
-# without mismatch cannot give it. Each term is the sample furthest from the
-# nominal, read from the recorded mismatch runs at tt (volts).
-# calibration comparator: calibration bench, 12 samples at -40 and 125 C,
-# each null's trim level against the nominal run at its temperature; sample 9
-# at 125 C nulled at a trim level of +17.40 mV against -1.74 mV, an offset
-# 19.14 mV lower
-COMPARATOR_MISMATCH = -0.01914
-# NMOS-input sampler: sampler bench, 24 samples, trim code times the half
-# step less the trimmed residual, against the mean of the 24 (-2.22 mV);
-# sample 9 reads -19.61 mV
-SAMPLER_UPPER_MISMATCH = -0.01739
-# PMOS-input sampler: the same 24 samples, mean -6.23 mV; sample 2 reads -41.82 mV
-SAMPLER_LOWER_MISMATCH = -0.03559
+# Every term that the parameter file must carry; a file without one of them
+# is refused rather than run on the reader's defaults.
+PARAMETER_TERMS = (
+    "unit_time",
+    *(f"{name}_{field}" for name in ("leg_up", "leg_down", "replica_up_scale", "replica_down_scale")
+      for field in ("base", "t1", "t2", "s1", "s2")),
+    "channel_dc_ohm", "comparator_offset", "comparator_trim_step", "sampler_upper_offset",
+    "sampler_lower_offset", "replica_pair_mismatch", "divider_error", "ladder_error",
+    "ladder_time_constant", *ASSUMED, *FIXED, "pulse_samples",
+)
+
+# Mismatch set: the offset deck and the replica deck at these fixed seeds,
+# each run one sample of the kit's mismatch. Each comparator's offset is its
+# nominal decision point plus the sample furthest from it, and the replica
+# pair mismatch and divider error are the worst of the same samples. Eight
+# samples cost about 60 CPU s at tt, and their worst is roughly the 89th
+# percentile of the offset's magnitude, not a 3 sigma bound.
+MISMATCH_SEEDS = tuple(range(1, 9))
+
+# ladder taps of the ladder error: the scan span's ends at zero trim
+LADDER_ERROR_TAPS = (6, 150)
 
 # offset run: decision window of each bisection step, first window and steps
 # The samplers' first decision out of the operating point is weak, so the
@@ -100,18 +109,21 @@ OFFSET_STEPS = 7
 TRIM_PROBE_CODE = 16
 OFFSET_COMPARATORS = ("comparator", "sampler_upper", "sampler_lower")
 
-# jitter generation: assumptions until the clocking and serializer benches give them
+# jitter generation: the clock's random jitter and the supply ripple are
+# assumed, and the other terms come from the jitter run at the corner
 CLOCK_RJ_RMS_PS = 2.0
 SUPPLY_RIPPLE_MVPP = 20.0
-SUPPLY_PS_PER_MV = 0.5
-DCD_PS = 5.0
-SERIALIZER_DDJ_PS = 5.0
 HIGH_PASS_HZ = 2e9 / 1667
 BER = 1e-12
 
 
 # leaf cells of the block runs, as the bench's entry in signoff/lane.toml lists them
-MODEL_CELLS = ("driver_leg", "predriver", "esd_pad", "cal_trim", "strongarm", "strongarm_pmos", "sense_mux")
+MODEL_CELLS = ("mux2_latch", "clock_buffer", "splitter", "cross_pair",
+               "driver_leg", "predriver", "esd_pad", "cal_trim", "strongarm", "strongarm_pmos", "sense_mux",
+               "ladder")
+
+# ports of the ladder cell's output side in the offset deck
+LADDER_OUTPUT_PORTS = ("lower", "upper", "s_t[7]", "s_b[7]", "ref", "mid", "center", "vdd", "vss")
 
 
 class MeasurementError(Exception):
@@ -368,17 +380,47 @@ def corner_settings(args):
     supply = float(os.environ.get("SIGNOFF_VDD", args.vdd))
     temperature = float(os.environ.get("SIGNOFF_TEMP", args.temp))
     corner = os.environ.get("SIGNOFF_CORNER", args.corner)
-    if not header:
-        header = folder / "header.spice"
-        library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
-        header.write_text(f".lib {library} {args.corner}\n.temp {temperature}\n.param vdd={supply}\n")
-    if not netlist:
-        cells = [ROOT / "build" / "cells" / f"{name}.spice" for name in MODEL_CELLS]
-        if not all(cell.is_file() for cell in cells):
-            raise MeasurementError("leaf cell netlists missing in build/cells: run make cells")
-        netlist = folder / "cells.spice"
-        netlist.write_text("".join(cell.read_text() for cell in cells))
+    if not header or not netlist:
+        header, netlist = hand_inputs(folder, args.corner, temperature, supply)
     return folder, Path(header).resolve(), Path(netlist).resolve(), supply, temperature, corner
+
+
+def hand_inputs(folder, corner, temperature, supply):
+    """Header and cell netlist for runs outside the sign-off: the kit's corner and the cells in build/cells."""
+    header = folder / "header.spice"
+    header.write_text(kit_header(corner, temperature, supply))
+    cells = [ROOT / "build" / "cells" / f"{name}.spice" for name in MODEL_CELLS]
+    if not all(cell.is_file() for cell in cells):
+        raise MeasurementError("leaf cell netlists missing in build/cells: run make cells")
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join(cell.read_text() for cell in cells))
+    return header.resolve(), netlist.resolve()
+
+
+def check_parameters(path):
+    """Fails unless a parameter file names its corner and carries every term of PARAMETER_TERMS, each once."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"parameter file {path} is missing")
+    seen = set()
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if not fields or fields[0].startswith("#") or fields[0] == "sample":
+            continue
+        if len(fields) != 2:
+            raise MeasurementError(f"{path}:{number}: expected a name and a value, got {line!r}")
+        if fields[0] in seen:
+            raise MeasurementError(f"{path}:{number}: {fields[0]} given twice")
+        if fields[0] != "corner":
+            try:
+                if not math.isfinite(float(fields[1])):
+                    raise ValueError
+            except ValueError:
+                raise MeasurementError(f"{path}:{number}: bad value in {line!r}") from None
+        seen.add(fields[0])
+    missing = [name for name in ("corner", *PARAMETER_TERMS) if name not in seen]
+    if missing:
+        raise MeasurementError(f"{path} has no {', '.join(missing)}")
 
 
 def run_ngspice(folder, name, text):
@@ -475,6 +517,190 @@ def kit_cells(names, path):
         blocks.append(match.group(0))
     Path(path).write_text("\n".join(blocks) + "\n")
     return Path(path)
+
+
+# --- netlists and headers ---------------------------------------------------------
+
+def subckt_elements(text, name):
+    """Ports and element lines of subcircuit NAME in a netlist, continuation lines joined."""
+    ports, elements, inside, found, current = [], [], False, False, None
+    for raw in text.splitlines():
+        stripped = raw.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if current is not None:
+                current.append(stripped[1:].strip())
+            continue
+        fields = stripped.split()
+        keyword = fields[0].lower()
+        current = None
+        if keyword == ".subckt":
+            if inside:
+                raise MeasurementError(f"subcircuit {name} is not closed before the next one")
+            inside = len(fields) > 1 and fields[1].lower() == name.lower()
+            if inside:
+                if found:
+                    raise MeasurementError(f"subcircuit {name} is defined twice")
+                found = True
+                ports = fields[2:]
+                current = ports
+        elif keyword == ".ends":
+            inside = False
+        elif inside and not keyword.startswith("."):
+            elements.append([stripped])
+            current = elements[-1]
+    if not found:
+        raise MeasurementError(f"subcircuit {name} is not in the netlist")
+    if inside:
+        raise MeasurementError(f"subcircuit {name} has no .ends")
+    return " ".join(ports).split(), [" ".join(parts) for parts in elements]
+
+
+def element_nodes(line):
+    """Nodes and the model or subcircuit name of one element line."""
+    fields = line.split()
+    kind = fields[0][0].lower()
+    if kind in "rcl":
+        if len(fields) < 4:
+            raise MeasurementError(f"short element line {line!r}")
+        return fields[1:3], None
+    if kind == "x":
+        named = next((index for index, field in enumerate(fields) if "=" in field), len(fields))
+        if named < 3:
+            raise MeasurementError(f"short instance line {line!r}")
+        return fields[1:named - 1], fields[named - 1].lower()
+    raise MeasurementError(f"element {fields[0]} of kind {kind!r} is not expected in a cell")
+
+
+def ladder_output(text):
+    """The ladder cell's output side as subcircuit ladder_output, and the string's unit and length.
+
+    The cut keeps, line for line, the devices on the channel paths from ref
+    and mid back to the held tap and center (the output switches, their
+    dummies and any series devices), every device on the held tap (the hold
+    capacitor and the last stage of the tap mux), and the capacitors on
+    center. The rest of the mux is static through a decision and is left
+    out. Returns the subcircuit text, the string unit's model and
+    parameters, and the number of units.
+    """
+    _, elements = subckt_elements(text, "ladder")
+    devices, units, unit = [], 0, None
+    for line in elements:
+        nodes, model = element_nodes(line)
+        nodes = [node.lower() for node in nodes]
+        if model and "res_high_po" in model:
+            units += 1
+            if "center" in nodes:
+                unit = line.split(maxsplit=len(nodes) + 1)[-1]
+            continue
+        channel = [nodes[0], nodes[2]] if model and "fet" in model else nodes
+        devices.append((line, nodes, model, channel))
+    if unit is None or units != FIXED["ladder_units"]:
+        raise MeasurementError(f"the ladder cell has {units} string units, not {FIXED['ladder_units']},"
+                               " or none on its center")
+
+    # output side: from ref and mid along device channels, up to the held tap and center
+    stops = {"hold", "center", "vdd", "vss"}
+    inner, frontier = set(), {"ref", "mid"}
+    while frontier:
+        inner |= frontier
+        frontier = {node for _, _, _, channel in devices if set(channel) & frontier
+                    for node in channel} - stops - inner
+    kept = [(line, nodes) for line, nodes, model, _ in devices
+            if set(nodes) & (inner | {"hold"}) or ("center" in nodes and (model is None or "cap" in model))]
+
+    reached = {node for _, nodes in kept for node in nodes} - inner - {"hold"}
+    expected = set(LADDER_OUTPUT_PORTS) - {"ref", "mid"}
+    if reached != expected or not {"ref", "mid"} <= inner:
+        raise MeasurementError(f"the ladder cell's output side reaches {sorted(reached ^ expected)} besides"
+                               f" the nodes that the offset deck connects, {sorted(LADDER_OUTPUT_PORTS)}")
+    lines = [f".subckt ladder_output {' '.join(LADDER_OUTPUT_PORTS)}", *(line for line, _ in kept),
+             ".ends ladder_output"]
+    return "\n".join(lines) + "\n", unit, units
+
+
+def resistor_string(text, subckt, node):
+    """The resistor string through NODE of a subcircuit, from its supply to its ground, as subcircuit 'divider'.
+
+    Every resistor reached from NODE without passing vdd or vss is kept, with
+    the capacitors on the nodes reached.
+    """
+    _, elements = subckt_elements(text, subckt)
+    parsed = [(line, [name.lower() for name in nodes], model) for line, (nodes, model)
+              in ((line, element_nodes(line)) for line in elements)]
+    supplies = {"vdd", "vss"}
+    reached, frontier, kept = set(), {node}, []
+    while frontier:
+        reached |= frontier
+        following = set()
+        for line, nodes, model in parsed:
+            if model and model.startswith("sky130_fd_pr__res") and set(nodes[:2]) & frontier and line not in kept:
+                kept.append(line)
+                following |= set(nodes[:2]) - supplies - reached
+        frontier = following
+    touched = {name for _, nodes, model in parsed if model and model.startswith("sky130_fd_pr__res")
+               and set(nodes[:2]) & reached for name in nodes[:2]}
+    if not supplies <= touched:
+        raise MeasurementError(f"the string through {node} in {subckt} does not run from vdd to vss")
+    kept += [line for line, nodes, model in parsed if model is None and line[0].lower() == "c"
+             and set(nodes) & reached]
+    return "\n".join([f".subckt divider {node} vdd vss", *kept, ".ends divider"]) + "\n"
+
+
+def library_section(corner):
+    """Lines of the kit library's CORNER section with absolute includes, as signoff's header has them."""
+    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    match = re.search(rf"(?ms)^\.lib {re.escape(corner)}\s*$(.*?)^\.endl {re.escape(corner)}\s*$",
+                      library.read_text())
+    if not match:
+        raise MeasurementError(f"no section {corner} in {library}")
+    lines = []
+    for line in match.group(1).splitlines():
+        include = re.fullmatch(r"\s*\.include\s+(\S+)\s*", line)
+        lines.append(f".include {library.parent / include.group(1)}" if include else line)
+    return [line for line in lines if line.strip() and not line.lstrip().startswith("*")]
+
+
+def kit_header(corner, temperature, supply):
+    """A corner's header in the form signoff writes, for runs outside the sign-off."""
+    return "\n".join([f"* {corner}", *library_section(corner), ".option seed=1", f".temp {temperature:g}",
+                      f".param vdd={supply:g}"]) + "\n"
+
+
+def mismatch_header(text, seed):
+    """The corner's header with the kit's mismatch on and the given seed.
+
+    A header that calls the kit library is expanded first. Without exactly
+    one '.param MC_MM_SWITCH=0' line no mismatch sample can be made, and the
+    run fails.
+    """
+    lines = []
+    for line in text.splitlines():
+        call = re.fullmatch(r"\s*\.lib\s+\S+\s+(\w+)\s*", line, flags=re.IGNORECASE)
+        lines += library_section(call.group(1)) if call else [line]
+    switches = [index for index, line in enumerate(lines)
+                if re.fullmatch(r"\s*\.param\s+mc_mm_switch\s*=\s*0\s*", line, flags=re.IGNORECASE)]
+    if len(switches) != 1:
+        raise MeasurementError(f"the header has {len(switches)} lines '.param MC_MM_SWITCH=0', not one,"
+                               " so no mismatch sample can be made from it")
+    lines[switches[0]] = ".param MC_MM_SWITCH=1"
+    seeded = [index for index, line in enumerate(lines)
+              if re.match(r"\s*\.options?\s.*\bseed\s*=", line, flags=re.IGNORECASE)]
+    if len(seeded) > 1:
+        raise MeasurementError("the header sets the seed twice")
+    if seeded:
+        lines[seeded[0]] = re.sub(r"(?i)\bseed\s*=\s*\S+", f"seed={seed}", lines[seeded[0]])
+    else:
+        lines.append(f".option seed={seed}")
+    return "\n".join(lines) + "\n"
+
+
+def worst_deviation(samples, nominal):
+    """The signed deviation from the nominal of the sample furthest from it."""
+    if not samples:
+        raise MeasurementError("no mismatch samples")
+    return max((sample - nominal for sample in samples), key=abs)
 
 
 def pulse_deck(header, netlist, cells, code_up, code_down, reference=False):
@@ -599,14 +825,24 @@ def read_pulse(path, nodes=("far_p", "far_n", "pad_p", "pad_n")):
     return (data[:, 0], *(data[:, column] for column in range(1, len(nodes) + 1)))
 
 
-def offset_deck(header, netlist, cells):
+def series_units(name, unit, count):
+    """Subcircuit NAME, ports a b vss, of COUNT string units in series."""
+    nodes = ["a", *(f"n{index}" for index in range(1, count)), "b"]
+    return [f".subckt {name} a b vss",
+            *(f"xunit{index} {nodes[index]} {nodes[index + 1]} vss {unit}" for index in range(count)),
+            f".ends {name}"]
+
+
+def offset_deck(header, netlist, cells, ladder, probe=True):
     """Decision points of the calibration comparator and both scan samplers, bisected together.
 
     Each step is one short transient from a DC-settled input. The samplers
     sit as the bring-up trim has them, the sense mux on the ladder middle,
-    and the tap is moved. An operating point at trim code TRIM_PROBE_CODE
-    gives the calibration trim step.
+    and the tap is moved. LADDER is the ladder cell's output side, its string
+    unit and unit count, from ladder_output. With probe set, an operating
+    point at trim code TRIM_PROBE_CODE gives the calibration trim step.
     """
+    ladder, unit, units = ladder
     lines = [
         "model comparator offsets",
         f".include {header}",
@@ -647,30 +883,20 @@ def offset_deck(header, netlist, cells):
         "vpad pad_source 0 {vdd/2}",
         "rpad pad_source pad 25",
         "",
-        "* The ladder's output side as the ladder cell has it: the string's middle on",
-        "* its capacitor, one tap through its switch onto the hold capacitor, and the",
-        "* always-on switches to mid and ref. The string is its Thevenin source, a",
-        "* quarter of 304 units of 299 ohm at tt.",
-        ".subckt ladder_output tap_source middle_source center mid ref vdd vss",
-        "rcenter middle_source center 22.7k",
-        "xccenter center vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 mf=3 m=3",
-        "rtap tap_source tap 22.7k",
-        "xtap_n tap vdd hold vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29",
-        "xtap_p hold vss tap vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29",
-        "xchold hold vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 mf=1 m=1",
-        "xmref_n hold vdd ref vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145",
-        "xmref_p ref vss hold vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725",
-        "xmmid_n center vdd mid vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145",
-        "xmmid_p mid vss center vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725",
-        "cref ref vss 5f",
-        "cmid mid vss 5f",
-        ".ends ladder_output",
+        "* The ladder's output side, cut from the ladder cell. The string is its",
+        "* Thevenin source at the middle, a quarter of its units in series.",
+        ladder.rstrip("\n"),
+        *series_units("string_middle", unit, units // 4),
         "vmid middle_source 0 {vdd/2}",
     ]
     for name, lower in (("upper", 0), ("lower", 1)):
         lines += [
             f"vtap_{name} tap_{name}_source 0 {{vdd/2}}",
-            f"xladder_{name} tap_{name}_source middle_source center_{name} mid_{name} ref_{name} supply 0 ladder_output",
+            f"xstring_tap_{name} tap_{name}_source tap_{name} 0 string_middle",
+            f"xstring_center_{name} middle_source center_{name} 0 string_middle",
+            "* The tap is below 128, so the last mux stage passes lower. Its off side",
+            "* sees the same tap.",
+            f"xladder_{name} tap_{name} tap_{name} 0 supply ref_{name} mid_{name} center_{name} supply 0 ladder_output",
             f"xmux_{name} pad pad center_{name} sel_middle sel_pad sig_{name} supply 0 sense_mux",
             f"rlower_{name} lower_{name} {'vbench' if lower else '0'} 1k",
             f"xsampler_{name} sig_{name} mid_{name} ref_{name} clk_scan lower_{name} out_{name} supply 0 scan_sampler",
@@ -688,23 +914,24 @@ def offset_deck(header, netlist, cells):
         ".control",
         "set num_threads=1",
         "",
-        "* trim level at the probe code, then code 0 for the decisions",
     ]
-    for bit in range(6):
-        if (TRIM_PROBE_CODE >> bit) & 1:
-            lines.append(f"alter vtrim{bit} = $&vdd_run")
+    if probe:
+        lines.append("* trim level at the probe code, then code 0 for the decisions")
+        lines += [f"alter vtrim{bit} = $&vdd_run" for bit in range(6) if (TRIM_PROBE_CODE >> bit) & 1]
+        lines += [
+            "op",
+            "let probe_level = v(xcomparator.refn) - v(xcomparator.refp)",
+            'set probe_seen = "$&probe_level"',
+            "destroy all",
+            *(f"alter vtrim{bit} = 0" for bit in range(6) if (TRIM_PROBE_CODE >> bit) & 1),
+            "op",
+            "let zero_level = v(xcomparator.refn) - v(xcomparator.refp)",
+            'set zero_seen = "$&zero_level"',
+            "destroy all",
+            'echo "offset_trim_level $probe_seen $zero_seen"',
+            "",
+        ]
     lines += [
-        "op",
-        "let probe_level = v(xcomparator.refn) - v(xcomparator.refp)",
-        'set probe_seen = "$&probe_level"',
-        "destroy all",
-        *(f"alter vtrim{bit} = 0" for bit in range(6) if (TRIM_PROBE_CODE >> bit) & 1),
-        "op",
-        "let zero_level = v(xcomparator.refn) - v(xcomparator.refp)",
-        'set zero_seen = "$&zero_level"',
-        "destroy all",
-        'echo "offset_trim_level $probe_seen $zero_seen"',
-        "",
         "* Each comparator decides 1 when its input, plus its offset, is above zero:",
         "* x - half for the calibration comparator, middle - tap for the samplers.",
         f"let span = {OFFSET_SPAN}",
@@ -792,21 +1019,160 @@ def parse_trim_step(text, code=TRIM_PROBE_CODE):
     return step
 
 
-def measure_offsets(folder, header, netlist):
-    """Nominal comparator offsets and the calibration trim step at the corner, with the mismatch terms added."""
+def kit_cells_for(folder, netlist):
+    """The kit's standard cells that the netlist and the scan sampler use, with the inverters of the benches."""
     used = set(re.findall(r"sky130_fd_sc_hd__\w+", Path(netlist).read_text()
                           + (ROOT / "spice" / "scan_sampler.spice").read_text()))
-    cells = kit_cells(sorted(used | {f"sky130_fd_sc_hd__inv_{size}" for size in (1, 2, 4, 8, 16)}),
-                      folder / "offset_cells.spice")
-    text = run_ngspice(folder, "offsets", offset_deck(header, netlist, cells))
+    return kit_cells(sorted(used | {f"sky130_fd_sc_hd__inv_{size}" for size in (1, 2, 4, 8, 16)}),
+                     folder / "offset_cells.spice")
+
+
+def mismatch_headers(folder, header):
+    """One header a seed of the mismatch set, written into the run folder."""
+    text = Path(header).read_text()
+    paths = []
+    for seed in MISMATCH_SEEDS:
+        path = folder / f"header_seed{seed}.spice"
+        path.write_text(mismatch_header(text, seed))
+        paths.append(path)
+    return paths
+
+
+def measure_offsets(folder, header, netlist, cells, headers):
+    """Nominal comparator offsets and the calibration trim step at the corner, and each one's mismatch term.
+
+    The offset run is repeated on each mismatch header, and the term is the
+    sample furthest from the nominal decision point.
+    """
+    ladder = ladder_output(Path(netlist).read_text())
+    text = run_ngspice(folder, "offsets", offset_deck(header, netlist, cells, ladder))
     nominal = parse_offsets(text)
+    samples = {name: [] for name in OFFSET_COMPARATORS}
+    for seed, path in zip(MISMATCH_SEEDS, headers):
+        found = parse_offsets(run_ngspice(folder, f"offsets_seed{seed}",
+                                          offset_deck(path, netlist, cells, ladder, probe=False)))
+        for name in OFFSET_COMPARATORS:
+            samples[name].append(found[name])
+    mismatch = {name: worst_deviation(samples[name], nominal[name]) for name in OFFSET_COMPARATORS}
     return {
         "nominal": nominal,
-        "comparator_offset": nominal["comparator"] + COMPARATOR_MISMATCH,
+        "mismatch": mismatch,
+        "samples": samples,
+        "comparator_offset": nominal["comparator"] + mismatch["comparator"],
         "comparator_trim_step": parse_trim_step(text),
-        "sampler_upper_offset": nominal["sampler_upper"] + SAMPLER_UPPER_MISMATCH,
-        "sampler_lower_offset": nominal["sampler_lower"] + SAMPLER_LOWER_MISMATCH,
+        "sampler_upper_offset": nominal["sampler_upper"] + mismatch["sampler_upper"],
+        "sampler_lower_offset": nominal["sampler_lower"] + mismatch["sampler_lower"],
     }
+
+
+def replica_deck(header, divider, count):
+    """Two pull-up replicas of COUNT units each and the VDD/2 divider, at one operating point."""
+    lines = [
+        "model replica pair and divider",
+        f".include {header}",
+        f".include {ROOT / 'spice' / 'replica.spice'}",
+        divider.rstrip("\n"),
+        ".csparam vdd_run={vdd}",
+        "",
+        "vsupply supply 0 {vdd}",
+        "",
+        "* The pull-up replica held against the precision resistor and the one held",
+        "* against the pull-down, at the same code and both at VDD/2. Each unit's",
+        "* gate is low, as its NAND drives it when enabled.",
+        "vpair_a pair_a 0 {vdd/2}",
+        "vpair_b pair_b 0 {vdd/2}",
+        *(f"xunit_a{index} 0 pair_a supply 0 replica_pull_up" for index in range(count)),
+        *(f"xunit_b{index} 0 pair_b supply 0 replica_pull_up" for index in range(count)),
+        "",
+        "* the replica's own divider",
+        "xdivider half supply 0 divider",
+        "",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let pair_mismatch = i(vpair_b)/i(vpair_a) - 1",
+        "let divider_error = v(half)/(vdd_run/2) - 1",
+        'echo "replica_pair $&pair_mismatch $&divider_error"',
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def parse_replica(text):
+    """Pair mismatch and divider error, as fractions, from a replica run."""
+    found = re.findall(r"(?m)^replica_pair (\S+) (\S+)\s*$", text)
+    if len(found) != 1:
+        raise MeasurementError(f"the replica run printed {len(found)} result lines, not one")
+    try:
+        values = [float(value) for value in found[0]]
+    except ValueError:
+        raise MeasurementError(f"bad replica result {found[0]!r}") from None
+    if not all(math.isfinite(value) and abs(value) < 0.05 for value in values):
+        raise MeasurementError(f"replica pair mismatch {values[0]:g} or divider error {values[1]:g} is not plausible")
+    return {"replica_pair_mismatch": values[0], "divider_error": values[1]}
+
+
+def measure_replica(folder, header, code, headers):
+    """Replica pair mismatch and divider error at the code, nominal plus the worst of the mismatch set."""
+    divider = resistor_string((ROOT / "spice" / "replica.spice").read_text(), "replica", "half")
+    nominal = parse_replica(run_ngspice(folder, "replica", replica_deck(header, divider, code)))
+    samples = {name: [] for name in nominal}
+    for seed, path in zip(MISMATCH_SEEDS, headers):
+        found = parse_replica(run_ngspice(folder, f"replica_seed{seed}", replica_deck(path, divider, code)))
+        for name in nominal:
+            samples[name].append(found[name])
+    mismatch = {name: worst_deviation(samples[name], nominal[name]) for name in nominal}
+    return {"nominal": nominal, "mismatch": mismatch, "samples": samples,
+            **{name: nominal[name] + mismatch[name] for name in nominal}}
+
+
+def ladder_deck(header, netlist, cells):
+    """The whole ladder cell at the taps of LADDER_ERROR_TAPS, one operating point each."""
+    lines = [
+        "model ladder taps",
+        f".include {header}",
+        f".include {cells}",
+        f".include {netlist}",
+        ".csparam vdd_run={vdd}",
+        "",
+        "vsupply supply 0 {vdd}",
+        *(f"vbit{bit} tap{bit} 0 0" for bit in range(8)),
+        "xladder " + " ".join(f"tap{bit}" for bit in reversed(range(8))) + " ref mid center supply 0 ladder",
+        "",
+        ".control",
+        "set num_threads=1",
+    ]
+    for tap in LADDER_ERROR_TAPS:
+        lines += [f"alter vbit{bit} = {'$&vdd_run' if (tap >> bit) & 1 else '0'}" for bit in range(8)]
+        lines += ["op", "let threshold = v(ref) - v(mid)", f'echo "ladder_tap {tap} $&threshold"', "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def parse_ladder(text, supply):
+    """Gain error of the ladder, the tap furthest from its ideal share of the supply.
+
+    A tap t is ideally (t - middle) supply / units from the middle; the error
+    is the tap's threshold over that, less one.
+    """
+    found = {}
+    for tap, value in re.findall(r"(?m)^ladder_tap (\S+) (\S+)\s*$", text):
+        try:
+            tap, value = int(tap), float(value)
+        except ValueError:
+            raise MeasurementError(f"bad ladder tap line {tap} {value}") from None
+        if tap in found:
+            raise MeasurementError(f"ladder tap {tap} printed twice")
+        found[tap] = value
+    if sorted(found) != sorted(LADDER_ERROR_TAPS):
+        raise MeasurementError(f"ladder taps {sorted(found)} printed, {list(LADDER_ERROR_TAPS)} expected")
+    errors = [found[tap] / ((tap - FIXED["ladder_middle"]) * supply / FIXED["ladder_units"]) - 1
+              for tap in LADDER_ERROR_TAPS]
+    worst = max(errors, key=abs)
+    if abs(worst) > 0.1:
+        raise MeasurementError(f"ladder error of {worst * 100:.1f}% is not plausible")
+    return worst
 
 
 def measure_blocks(folder, header, netlist, supply, temperature, reference=False):
@@ -822,12 +1188,18 @@ def measure_blocks(folder, header, netlist, supply, temperature, reference=False
     leg_down, error_down = fit_drift(tables[1])
     replica_up, error_replica_up = fit_drift({key: tables[0][key] / tables[2][key] for key in points})
     replica_down, error_replica_down = fit_drift({key: tables[1][key] / tables[3][key] for key in points})
-    offsets = measure_offsets(folder, header, netlist)
 
     g_up = drift(leg_up, temperature, supply)
     g_down = drift(leg_down, temperature, supply)
     code_up = min(LEGS, max(1, round(1 / (TARGET_OHM * g_up))))
     code_down = min(LEGS, max(1, round(1 / (TARGET_OHM * g_down))))
+
+    # comparators, replica pair, divider and ladder, nominal and the mismatch set
+    headers = mismatch_headers(folder, header)
+    offset_cells = kit_cells_for(folder, netlist)
+    offsets = measure_offsets(folder, header, netlist, offset_cells, headers)
+    replica = measure_replica(folder, header, code_up, headers)
+    ladder_error = parse_ladder(run_ngspice(folder, "ladder", ladder_deck(header, netlist, offset_cells)), supply)
 
     cells = kit_cells(["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4"], folder / "kit_cells.spice")
     run_ngspice(folder, "pulse", pulse_deck(header, netlist, cells, code_up, code_down, reference))
@@ -854,13 +1226,14 @@ def measure_blocks(folder, header, netlist, supply, temperature, reference=False
         "leg_up": leg_up, "leg_down": leg_down,
         "replica_up_scale": replica_up, "replica_down_scale": replica_down,
         "fit_error_pct": max(error_up, error_down, error_replica_up, error_replica_down),
-        "offsets": offsets,
+        "offsets": offsets, "replica": replica, "ladder_error": ladder_error,
         "code_up": code_up, "code_down": code_down,
         "channel_dc_ohm": channel_ohm,
         "pulse_far": far_whole, "pulse_pad": pad_whole,
         "far_share": far_share, "pad_share": pad_share, "far_tail_ui": far_tail,
         "far_peak": float(far_pulse.max()),
     }
+    blocks["ladder_time_constant"] = ladder_settling.measure(folder, header, netlist, offset_cells, run_ngspice)
     if reference:
         blocks["reference"] = reference_blocks(folder / "reference.dat", blocks, supply, temperature)
     return blocks
@@ -903,12 +1276,19 @@ def write_parameters(path, blocks, corner, reference=False):
     lines.append(f"channel_dc_ohm {blocks['channel_dc_ohm']:.6g}")
     offsets = blocks["offsets"]
     lines.append("# comparator offsets: nominal decision points from the offset run at this corner plus the")
-    lines.append("# worst mismatch terms of the recorded mismatch samples; trim step from the same run")
+    lines.append(f"# sample furthest from them in {len(MISMATCH_SEEDS)} mismatch samples, trim step from the same run")
     for name in ("comparator_offset", "comparator_trim_step", "sampler_upper_offset", "sampler_lower_offset"):
         lines.append(f"{name} {offsets[name]:.6g}")
-    lines.append("# noise and ratios with no bench behind them yet (see benches/model.py)")
-    for name, value in FIXED.items():
-        lines.append(f"{name} {value:g}")
+    lines.append("# replica pair mismatch and divider error, nominal plus the worst of the same samples,")
+    lines.append("# and the ladder's gain error at the scan span's ends")
+    for name in ("replica_pair_mismatch", "divider_error"):
+        lines.append(f"{name} {blocks['replica'][name]:.6g}")
+    lines.append(f"ladder_error {blocks['ladder_error']:.6g}")
+    lines.append(f"ladder_time_constant {blocks['ladder_time_constant']:.6g}")
+    lines.append("# assumed noise, since a transient has no device noise")
+    lines += [f"{name} {value:g}" for name, value in ASSUMED.items()]
+    lines.append("# design values")
+    lines += [f"{name} {value:g}" for name, value in FIXED.items()]
     lines.append(f"pulse_samples {blocks['pulse_far'].size}")
     lines += [f"sample pulse_far {index} {value:.9g}" for index, value in enumerate(blocks["pulse_far"])]
     lines += [f"sample pulse_pad {index} {value:.9g}" for index, value in enumerate(blocks["pulse_pad"])]
@@ -925,6 +1305,7 @@ DRIFT_FIGURES = ["bringup_words", "code_up_bringup", "code_down_bringup", "code_
 
 def run_drift(folder, parameters, seed, deemphasis, name):
     """The logic on the model through bring-up and the ramp; writes NAME.log, NAME_trace.txt and NAME_ties.txt."""
+    check_parameters(parameters)
     binary = ROOT / "build" / "model" / "drift" / "Vdrift_bench"
     if not binary.is_file():
         raise MeasurementError(f"{binary} is missing: run make model")
@@ -997,6 +1378,7 @@ def run_train(folder, parameters, temperature, supply, seed, scan=False):
 
     Writes train.log and train_wave.txt and returns the bench's figures and output.
     """
+    check_parameters(parameters)
     binary = ROOT / "build" / "model" / "train" / "Vtrain_bench"
     if not binary.is_file():
         raise MeasurementError(f"{binary} is missing: run make model")
@@ -1336,7 +1718,16 @@ def main():
         reference_plain_dj = pad_jitter(folder / "reference_plain_ties.txt")
         reference_tap_removed_dj, tap_shift = pad_jitter_tap_removed(folder / "reference_ties.txt")
 
-        others = (CLOCK_RJ_RMS_PS, SUPPLY_RIPPLE_MVPP * SUPPLY_PS_PER_MV, DCD_PS, SERIALIZER_DDJ_PS)
+        # duty cycle, serializer jitter and supply sensitivity from one run of the
+        # clock buffers, both serializers and a cut of both sides at the corner
+        jitter_kit = kit_cells(["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4"], folder / "jitter_kit_cells.spice")
+        try:
+            measured = jitter_terms.measure(folder, header, jitter_kit, netlist, supply, blocks["code_up"],
+                                            blocks["code_down"], run_ngspice)
+        except jitter_terms.MeasurementError as problem:
+            raise MeasurementError(f"jitter run: {problem}") from None
+        ripple_ps = SUPPLY_RIPPLE_MVPP * abs(measured["supply_ps_per_mv"])
+        others = (CLOCK_RJ_RMS_PS, ripple_ps, measured["dcd_ps"], measured["serializer_ddj_ps"])
         jitter_ps = total_jitter(reference_dj, *others)
         reference_plain_ps = total_jitter(reference_plain_dj, *others)
         tap_removed_ps = total_jitter(reference_tap_removed_dj, *others)
@@ -1347,7 +1738,7 @@ def main():
         draw_trace(trace, folder / "training_trace.png", title)
         if args.plot:
             draw_trace(trace, args.plot, title)
-    except (MeasurementError, OSError) as problem:
+    except (MeasurementError, ladder_settling.MeasurementError, jitter_terms.MeasurementError, OSError) as problem:
         print(f"model bench failed: {problem}", file=sys.stderr)
         return 1
 
@@ -1361,7 +1752,20 @@ def main():
     print(f"comparator_nominal_offset_mv = {nominal['comparator'] * 1e3:.2f}")
     print(f"sampler_upper_nominal_offset_mv = {nominal['sampler_upper'] * 1e3:.2f}")
     print(f"sampler_lower_nominal_offset_mv = {nominal['sampler_lower'] * 1e3:.2f}")
+    mismatch = blocks["offsets"]["mismatch"]
+    print(f"mismatch_samples = {len(MISMATCH_SEEDS)}")
+    print(f"comparator_mismatch_mv = {mismatch['comparator'] * 1e3:.2f}")
+    print(f"sampler_upper_mismatch_mv = {mismatch['sampler_upper'] * 1e3:.2f}")
+    print(f"sampler_lower_mismatch_mv = {mismatch['sampler_lower'] * 1e3:.2f}")
+    print(f"comparator_offset_mv = {blocks['offsets']['comparator_offset'] * 1e3:.2f}")
+    print(f"sampler_upper_offset_mv = {blocks['offsets']['sampler_upper_offset'] * 1e3:.2f}")
+    print(f"sampler_lower_offset_mv = {blocks['offsets']['sampler_lower_offset'] * 1e3:.2f}")
     print(f"comparator_trim_step_mv = {blocks['offsets']['comparator_trim_step'] * 1e3:.3f}")
+    print(f"replica_pair_mismatch_pct = {blocks['replica']['replica_pair_mismatch'] * 100:.4f}")
+    print(f"divider_error_pct = {blocks['replica']['divider_error'] * 100:.4f}")
+    print(f"ladder_error_pct = {blocks['ladder_error'] * 100:.4f}")
+    print(f"comparator_noise_assumed_mv_rms = {ASSUMED['comparator_noise'] * 1e3:g}")
+    print(f"sampler_noise_assumed_mv_rms = {ASSUMED['sampler_noise'] * 1e3:g}")
     print(f"channel_dc_ohm = {blocks['channel_dc_ohm']:.2f}")
     print(f"pulse_peak_fraction = {blocks['far_peak']:.4f}")
     print(f"pulse_window_share = {blocks['far_share']:.4f}")
@@ -1376,6 +1780,8 @@ def main():
     print(f"train_code_down = {trained['code_down']}")
     print(f"train_post_legs = {trained['post_legs']}")
     print(f"train_post_legs_stepped = {trained['post_legs_stepped']}")
+    print(f"train_trim_upper = {trained['trim_upper']}")
+    print(f"train_trim_lower = {trained['trim_lower']}")
     print(f"train_step_code = {STEP_NUMBERS[trained['step_code']]}")
     print(f"train_step_direction = {trained['step_direction']}")
     print(f"model_eye_height_mv = {trained['eye_height_mv']:.2f}")
@@ -1404,9 +1810,18 @@ def main():
     print(f"jitter_model_dj_channel_deemphasis_ps = {channel_dj_deemphasis:.3f}")
     print(f"jitter_clock_rj_assumed_ps_rms = {CLOCK_RJ_RMS_PS:g}")
     print(f"jitter_supply_ripple_assumed_mvpp = {SUPPLY_RIPPLE_MVPP:g}")
-    print(f"jitter_supply_assumed_ps_per_mv = {SUPPLY_PS_PER_MV:g}")
-    print(f"jitter_dcd_assumed_ps = {DCD_PS:g}")
-    print(f"jitter_serializer_ddj_assumed_ps = {SERIALIZER_DDJ_PS:g}")
+    print("jitter terms from the run of the clock buffers, both serializers and a cut of both sides at the"
+          " corner: duty-cycle distortion and serializer data-dependent jitter on q - q_b over one pattern"
+          f" period, supply sensitivity of the bench clock to pad delay from a {-jitter_terms.STEP_MV:g} mV drop"
+          " of the slice supply")
+    print(f"jitter_dcd_ps = {measured['dcd_ps']:.3f}")
+    print(f"jitter_serializer_ddj_ps = {measured['serializer_ddj_ps']:.3f}")
+    print(f"jitter_serializer_spread_ps = {measured['serializer_spread_ps']:.3f}")
+    print(f"jitter_serializer_q_spread_ps = {measured['q_spread_ps']:.3f}")
+    print(f"jitter_supply_ps_per_mv = {measured['supply_ps_per_mv']:.4f}")
+    print(f"jitter_supply_serializer_ps_per_mv = {measured['supply_serializer_ps_per_mv']:.4f}")
+    print(f"jitter_supply_ripple_ps = {ripple_ps:.2f}")
+    print(f"jitter_run_cpu_s = {measured['cpu_s']:.1f}")
     print(f"jitter_gen_ps = {reference_plain_ps:.2f}")
     print(f"jitter_gen_uipp = {reference_plain_ps * 1e-12 / UI:.4f}")
     print(f"jitter_gen_deemphasis_uipp = {jitter_ps * 1e-12 / UI:.4f}")

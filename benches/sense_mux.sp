@@ -18,13 +18,17 @@ vpadn spadn 0 dc {vcm - 0.3}
 rpadn spadn pad_n 25
 cpadn pad_n 0 200f
 
+* The middle path's signal is put in series with the ladder's middle, whose
+* 6 pF hold is an AC ground at these frequencies.
+vmiddle mux_mid center dc 0 ac 0
+
 * select bits
 vsel1 ssel1 0 0
 xsel1 ssel1 sel1 vbench 0 bench_edge
 vsel0 ssel0 0 0
 xsel0 ssel0 sel0 vbench 0 bench_edge
 
-xmux mux_p pad_n center sel1 sel0 sig vdd 0 sense_mux
+xmux mux_p pad_n mux_mid sel1 sel0 sig vdd 0 sense_mux
 
 * ladder at the middle tap, index 78
 xt7 0 tap7 vbench 0 bench_edge
@@ -70,18 +74,33 @@ let sel2_error_mv = $error2
 let sel3_error_mv = $error3
 print sel0_error_mv sel1_error_mv sel2_error_mv sel3_error_mv
 
-* pad_p selected: gain to the sampler input and load on the pad, at the low
-* and high pad levels and at mid-rail, where a transmission gate is weakest
+* pad_p selected, at the levels an SST side reaches: VDD/4 and 3VDD/4 at
+* 50 ohm, 45/190 and 145/190 of VDD at 45 ohm, and VDD/2, with pad_n at the
+* complement
 alter vsel1 = 0
 alter vsel0 = 0
 set bandwidth = 1e3
 set load_worst = 0
-foreach index 1 2 3
-  let pad_level = vdd_run/2 + 0.3*($index - 2)
+foreach index 1 2 3 4 5
+  let fraction = 0.5
+  if $index = 1
+    let fraction = 45/190
+  end
+  if $index = 2
+    let fraction = 1/4
+  end
+  if $index = 4
+    let fraction = 3/4
+  end
+  if $index = 5
+    let fraction = 145/190
+  end
+  let pad_level = vdd_run*fraction
+  let other_level = vdd_run - pad_level
   alter vpadp dc = $&pad_level
+  alter vpadn dc = $&other_level
   ac dec 40 10meg 100g
   let gain = vdb(sig) - vdb(pad_p)
-  meas ac gain_at_1g_$index find gain at=1g
   meas ac corner_$index when gain=-3 fall=1
   let load = imag(i(vsensep)/v(pad_p))/(2*pi*frequency)
   meas ac load_on_$index find load at=1g
@@ -96,18 +115,50 @@ foreach index 1 2 3
   end
   destroy all
 end
+
+* ladder middle selected, as in the trim, with the pads idle at VDD/4 and 3VDD/4
+let pad_level = vdd_run/4
+let other_level = 3*vdd_run/4
+alter vpadp dc = $&pad_level
+alter vpadn dc = $&other_level
+alter vsel1 = $&vdd_run
+alter @vpadp[acmag] = 0
+alter @vmiddle[acmag] = 1
+ac dec 40 10meg 100g
+let gain = vdb(sig) - vdb(mux_mid)
+meas ac corner_middle when gain=-3 fall=1
+let middle_ghz = corner_middle/1e9
+print middle_ghz
+if middle_ghz < $bandwidth
+  set bandwidth = "$&middle_ghz"
+end
+destroy all
+alter @vmiddle[acmag] = 0
+alter @vpadp[acmag] = 1
+alter vsel1 = 0
+
 let bandwidth_ghz = $bandwidth
 let pad_load_on_ff = $load_worst
 print bandwidth_ghz pad_load_on_ff
 
-* pad_n selected: what the idle switch leaves on pad_p at the high level
-let pad_level = vdd_run/2 + 0.3
-alter vpadp dc = $&pad_level
+* pad_n selected: what the idle switch leaves on pad_p, worst of its two levels
 alter vsel0 = $&vdd_run
-ac dec 40 10meg 100g
-let load = imag(i(vsensep)/v(pad_p))/(2*pi*frequency)
-meas ac load_off find load at=1g
-let pad_load_off_ff = load_off*1e15
+set load_off = 0
+foreach quarter 1 3
+  let pad_level = vdd_run*$quarter/4
+  let other_level = vdd_run - pad_level
+  alter vpadp dc = $&pad_level
+  alter vpadn dc = $&other_level
+  ac dec 40 10meg 100g
+  let load = imag(i(vsensep)/v(pad_p))/(2*pi*frequency)
+  meas ac load_idle_$quarter find load at=1g
+  let load_idle_ff = load_idle_$quarter*1e15
+  if load_idle_ff > $load_off
+    set load_off = "$&load_idle_ff"
+  end
+  destroy all
+end
+let pad_load_off_ff = $load_off
 print pad_load_off_ff
 
 * kickback of the clocked sampler, peak to peak over two cycles

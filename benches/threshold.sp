@@ -1,11 +1,12 @@
 Scan sampler: trimmed threshold over the scan span against the ladder
 .param vdd=1.8
-.param vcm={vdd/2}
 .csparam vdd_run={vdd}
 .options klu bypass=1
-* Source stepping in place of gmin stepping: at ff, -40 C, gmin stepping ended
-* on a false operating point with the ladder's middle 39 mV low.
-.options gminsteps=0
+* No gmin or source stepping. At ff, -40 C, gmin stepping ended on a false
+* operating point with the ladder's middle 39 mV low, and with the sampler and
+* the decimator together source stepping fails at ff and takes minutes before
+* ngspice falls back to its transient operating point anyway.
+.options gminsteps=0 srcsteps=0
 .include $ROOT/benches/common/edges.spice
 .include $ROOT/spice/scan_sampler.spice
 
@@ -13,10 +14,14 @@ vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 
 * pads: 50 ohm driver against the 50 ohm line, 200 fF of pad and ESD
-vpadp spadp 0 {vcm}
+* An idle pad carries 1010 data at the driver's levels with de-emphasis off,
+* VDD/4 and 3VDD/4 at the corner's supply, with 100 ps edges at 0.3, 0.8, 1.3
+* and 1.8 ns, and is low at both decisions. The scanned pad holds its trial
+* level.
+vpadp spadp 0 pulse({vdd/4} {3*vdd/4} 0.25n 100p 100p 0.4n 1n)
 rpadp spadp pad_p 25
 cpadp pad_p 0 200f
-vpadn spadn 0 {vcm}
+vpadn spadn 0 pulse({3*vdd/4} {vdd/4} 0.25n 100p 100p 0.4n 1n)
 rpadn spadn pad_n 25
 cpadn pad_n 0 200f
 
@@ -68,10 +73,12 @@ xdecimator out clk clk_word restart kept vdd 0 decimator
 .control
 set num_threads=1
 let half_step = vdd_run/304
-let half_supply = vdd_run/2
+let pad_low = vdd_run/4
+let pad_high = 3*vdd_run/4
 let code100 = floor(0.1/(2*half_step) + 0.5)
 let code200 = floor(0.2/(2*half_step) + 0.5)
 let worst_error = 0
+let worst_ratio_error = 0
 let worst_offset = 0
 let failed = 0
 
@@ -85,7 +92,8 @@ foreach lower 0 1
 
   * trim with the sense mux on the ladder middle, as the scan controller does
   alter vsel1 = $&vdd_run
-  alter vpadp = $&half_supply
+  alter @vpadp[pulse] = [ $&pad_low $&pad_high 0.25n 100p 100p 0.4n 1n ]
+  alter @vpadn[pulse] = [ $&pad_high $&pad_low 0.25n 100p 100p 0.4n 1n ]
   let trial = 0
   let first = 1
   let searching = 1
@@ -122,6 +130,7 @@ foreach lower 0 1
 
   * scan codes on this sampler's side: 0, nearest 100 mV, nearest 200 mV, span end
   alter vsel1 = 0
+  alter @vpadn[pulse] = [ $&pad_high $&pad_low 0.75n 100p 100p 0.4n 1n ]
   let sign = 1 - 2*$lower
   let offset_at_zero = 0
   let estimate = half_step/2
@@ -144,10 +153,13 @@ foreach lower 0 1
     end
 
     * Halve a one-half-step window about the tap plus the offset found at
-    * zero. The tap and the middle are read from the first run's operating
-    * point. When every decision in a window agrees, its edge is tried, and
-    * the window moves on if the flip lies beyond it.
+    * zero, down to 1/32 of a half step, so that a figure moves in steps of
+    * 0.03 half steps against the limit of 0.5. The tap and the middle are
+    * read from the first run's operating point. When every decision in a
+    * window agrees, its edge is tried, and the window moves on if the flip
+    * lies beyond it.
     let tap_level = vdd_run*(74 + 78 + trim + 2*code)/304
+    let tap_ratio = tap_level
     let measured = 0
     let centre = tap_level + estimate
     let found = 0
@@ -157,9 +169,9 @@ foreach lower 0 1
       let high = centre + half_step/2
       let ones = 0
       let zeros = 0
-      while high - low > 0.15*half_step
+      while high - low > 0.05*half_step
         let pad_level = (low + high)/2
-        alter vpadp = $&pad_level
+        alter @vpadp[pulse] = [ $&pad_level $&pad_level 0.25n 100p 100p 10n 20n ]
         tran 20p 2.2n
         let last = v(out)[length(v(out)) - 1]
         let tap_now = v(ref)[0]
@@ -196,7 +208,7 @@ foreach lower 0 1
         let edge = centre - half_step/2
       end
       if ones*zeros = 0
-        alter vpadp = $&edge
+        alter @vpadp[pulse] = [ $&edge $&edge 0.25n 100p 100p 10n 20n ]
         tran 20p 2.2n
         let last = v(out)[length(v(out)) - 1]
         set decision = "$&last"
@@ -221,8 +233,22 @@ foreach lower 0 1
     end
     let flip = (low + high)/2
     let offset = flip - tap_level
+    let drift = tap_level - tap_ratio
+
+    * Held taps with the scanned pad low, where its idle middle path leaks
+    * from the ladder's middle. A pad spends about half its time there, and
+    * the hold and the middle settle over about 150 ns, far slower than a
+    * bit, so a transient of a few bits cannot show it.
+    alter @vpadp[pulse] = [ $&pad_low $&pad_low 0.25n 100p 100p 10n 20n ]
+    op
+    let tap_low_now = v(ref)
+    set tap_low = "$&tap_low_now"
+    destroy all
+    let drift_low = $tap_low - tap_ratio
     if $step = 0
       let offset_at_zero = offset
+      let drift_at_zero = drift
+      let drift_low_at_zero = drift_low
       let estimate = offset
       let trimmed_mv = (flip - middle)*1e3
       print trimmed_mv
@@ -231,13 +257,25 @@ foreach lower 0 1
       end
     end
 
-    * the ladder's threshold between the same taps
+    * The held taps, read at the operating point, against the ladder's ratio
+    * between the same taps. Leakage into the ladder shows here and not in
+    * the error against the held taps.
     let error = offset - offset_at_zero
+    let ratio_error = error + drift - drift_at_zero
+    let ratio_error_low = error + drift_low - drift_low_at_zero
     let threshold_mv = (flip - middle)*1e3
     let ladder_mv = (tap_level - middle)*1e3
-    print code threshold_mv ladder_mv
+    let tap_shift_mv = (drift - drift_at_zero)*1e3
+    let tap_shift_low_mv = (drift_low - drift_low_at_zero)*1e3
+    print code threshold_mv ladder_mv tap_shift_mv tap_shift_low_mv
     if abs(error) > worst_error
       let worst_error = abs(error)
+    end
+    if abs(ratio_error) > worst_ratio_error
+      let worst_ratio_error = abs(ratio_error)
+    end
+    if abs(ratio_error_low) > worst_ratio_error
+      let worst_ratio_error = abs(ratio_error_low)
     end
   end
 end
@@ -245,11 +283,21 @@ end
 * A trim off its range or a flip never found reads as 1 V.
 if failed > 0
   let worst_error = 1
+  let worst_ratio_error = 1
 end
-let threshold_error_half_steps = worst_error/half_step
-let threshold_error_mv = worst_error*1e3
+
+* The row takes the worse of the two, since a leak that moves the held taps
+* moves the threshold the scan reports.
+let worst = worst_error
+if worst_ratio_error > worst
+  let worst = worst_ratio_error
+end
+let threshold_error_half_steps = worst/half_step
+let threshold_error_mv = worst*1e3
+let held_error_half_steps = worst_error/half_step
+let ratio_error_half_steps = worst_ratio_error/half_step
 let offset_trimmed_mv = worst_offset
-print threshold_error_half_steps threshold_error_mv offset_trimmed_mv
+print threshold_error_half_steps threshold_error_mv held_error_half_steps ratio_error_half_steps offset_trimmed_mv
 rusage all
 .endc
 .end

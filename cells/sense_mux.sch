@@ -87,8 +87,8 @@ model=nfet_03v3_nvt
 spiceprefix=X
 }
 C {lab_pin.sym} 820 -300 0 0 {name=l1 lab=vss}
-T {Native NMOS alone, so the path conducts over the whole pad range at every corner. 2 um keeps about 3 GHz at ss for 24 fF on the selected pad.} 740 -260 0 0 0.2 0.2 {}
-T {Its threshold is near zero, so with the gate at vss it is off only while both terminals stay above about 0.5 V (0.3 uA of leakage at 0.4 V, ff and 125 C). The scan relies on the driver holding both pads above that.} 740 -220 0 0 0.2 0.2 {}
+T {Native NMOS alone, so the path conducts over the whole pad range at every corner. 2 um keeps 2.5 GHz at ss up to 3VDD/4 for 24 fF on the selected pad.} 740 -260 0 0 0.2 0.2 {}
+T {Its threshold is near zero, so with the gate at vss it is off only while both terminals stay above about 0.5 V. An idle pad reaches VDD/4 on every transition bit, where it leaks 0.35 uA at ff and 125 C. A standard-threshold device in series stops that but loses the mid-rail at ss and -40 C.} 740 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 800 -100 0 0 {name=M3
 L=0.5
 W=2

@@ -134,3 +134,103 @@ The first transistor lane was then read as a design review, with its far-end bit
      - degrades, blocks the ``pad_n`` scan
      - The logic inverts ``pad_n`` decisions on entry and freezes the checker unless the sampler is on ``pad_p`` at the eye centre.
      - Logic bench case ``scan_pad_n``.
+
+Third round
+-----------
+
+The trained slice was read again as a design review after the clean-clone run of commit 34ac26e. The findings below were met rows that stood on a condition the chip never meets, figures taken from constants or an earlier run, a bench that printed a pass from a failed search, and a leg that had to change before it is drawn. The covering runs are ``signoff sim`` runs of one bench at one corner, made while the fix was built, unless the row names the clean-clone run. A row that says *open* is listed in ``signoff/pending`` with its best figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R20
+     - The ladder settles with a time constant of 150 to 390 ns behind its 2 pF holds, while the scan controller discarded 8 words (64 ns) and then counted, so trims and scan points were decided on a moving tap.
+     - blocks ``sampler_offset`` as the chip runs it
+     - Every trim step and scan point waits for the ladder. SCAN_SETTLE (register 13, reset 0x5a28) holds 1.28 us after a move of one code or less and 2.88 us after a larger one, counted from the tap's arrival, which is the slowest settling to a tenth of a half step at ss plus about a fifth. TIMEOUT's reset went to 0x4000 to cover the slowest trim. The model's held tap follows the selected tap with the ladder's time constant, taken from a walked transient of the ladder cell at the model bench's corner (288 ns at tt).
+     - Ladder bench row ``ladder_settling_code``: 0.056, 0.020 and 0.001 half steps at ss, tt and ff after one code (limit 0.1). Logic bench cases ``scan_serpentine_and_wait`` and ``trim_before_settling``. With the wait set to 0 the trims landed 2 half steps past the settled ones on the bench's conditions.
+   * - R21
+     - The calibration bench printed an impedance from a search that ran to its range end, and at ss and 125 C code 63 gives about 47 ohm, inside the limits.
+     - blocks the honesty of ``zout_calibrated``
+     - A null or search that ends on its range, a decision whose output latch is unresolved when read, or a decision where the output latch and the StrongARM disagree fails the run, which then prints no impedance and exits with what failed. The StrongARM's own lean is not the test of resolution, because at the null's flip it was still 0.15 V at the read at ss and 125 C while the output latch had set.
+     - ``tests/test_calibration.py``: searches pinned at either end, a stuck comparator, single unresolved and disagreeing decisions, through the sequence and the bench's main on a stand-in for ngspice. Calibration bench at tt, ss and ff with the 12 mismatch samples: no failed run, ``zout_calibrated`` 49.75 to 53.63 ohm and ``zout_calibrated_mismatch`` 48.78 to 53.67 ohm.
+   * - R22
+     - Of the jitter estimate only 0.29 ps came from the model. Duty-cycle distortion, serializer data-dependent jitter and the supply sensitivity were constants.
+     - degrades ``jitter_generation``
+     - One transient at the model bench's corner runs the clock buffers, both serializers and a cut of both driver sides (root and eight branch pre-drivers, eight legs, pad and a far-end load scaled to the side's time constant) on a 128-bit pattern with a 30 mV drop of the slice supply. It gives the distortion (even against odd bits), the data-dependent jitter and the delay's sensitivity to the supply. Only the clock's 2 ps rms and the 20 mVpp ripple stay assumed and are printed beside the figure. The cut matched both whole sides at ss within 0.01% on the sensitivity and 0.1 ps on the delay.
+     - Model bench at tt, ss and ff: 0.17, 1.68 and 0.42 ps of distortion, 1.28, 3.68 and 1.48 ps of data-dependent jitter, 0.60, 0.79 and 0.43 ps/mV. ``jitter_generation`` 0.084, 0.099 and 0.078 UI, ``jitter_generation_deemphasis`` 0.088, 0.105 and 0.081 UI. ``tests/test_jitter_terms.py``. The sensitivity is over the plan's 0.5 ps/mV at tt and ss (listed).
+   * - R23
+     - The logic bench read a committed parameter file made before the last sampler change, the offsets' mismatch terms were constants from earlier cells, and the replica pair, divider and ladder errors were fixed at zero. The offset run's copy of the ladder's output switches predated the native switches and put the samplers' nominal points at +19.5 and -24.5 mV.
+     - degrades every model row and the codes the lane uses
+     - The offset run cuts the ladder's output side from the cell's own netlist. The offsets' mismatch terms, the replica pair mismatch and the divider error are the worst of 8 seeded mismatch samples run in the bench's own run, and the ladder error comes from the whole ladder at the span's ends. The noise stays assumed and is printed as such. The logic bench makes its own block runs at typical, ``model/params/`` is gone, and the benches refuse a parameter file with a missing, repeated or garbled term.
+     - Model bench at tt, ss and ff: nominal sampler points within 0.5 mV, mismatch terms +23.0, +10.0 and +32.0 mV at tt. Logic bench: 0 failures in 42 cases on both parameter sets. Tests of the parameter check and of the ladder cut against a changed cell.
+   * - R24
+     - The leg's gate drive is lopsided, so a pad rises 53 ps later than it falls at tt and 85 ps at ss.
+     - degrades the scan's phase reading and the output common mode
+     - See the driver entry below.
+     - Driver bench row ``edge_balance``.
+   * - R25
+     - The tap delay was measured with every leg on one tap, a state the tap map never makes, while a pass-gate tap select hangs each leg's load on the branch it selects.
+     - degrades ``eye_width``
+     - See the driver entry below.
+     - Driver bench row ``tap_delay_map``.
+   * - R26
+     - The sense mux bench held the pad at VDD/2 and VDD/2 +- 0.3 V, while a transition bit reaches 3VDD/4, where the native switch keeps the least overdrive.
+     - minor
+     - The bench takes the worst of five pad levels from 45/190 to 145/190 of VDD and the middle path. The native switch alone holds 2 GHz, so no PMOS was added.
+     - Sense mux bench row ``sense_mux_bandwidth``: 3.83, 2.46 and 5.99 GHz at tt, ss and ff, always worst at 145/190 of VDD, and 2.46 to 5.99 GHz at the four crossings.
+   * - R27
+     - An idle native switch leaks while its pad is at VDD/4, which every transition bit reaches, and the threshold bench held idle pads at VDD/2.
+     - degrades the threshold
+     - The threshold bench toggles the pads at VDD/4 and 3VDD/4 during the trim and keeps the idle pad toggling in the scan, reads the held taps with the scanned pad low, and takes the worse of the errors against the held taps and against the ladder's ratio.
+     - Threshold bench row ``scan_threshold``: 0.42, 0.42 and 0.30 half steps at tt, ss and ff. At ff, 125 C and 1.71 V it reads 0.81 (open).
+   * - R28
+     - A retrain kept the background loop's run length, direction and votes, and a loop that drifted 11 codes before the retrain froze 5 units from its new code.
+     - blocks drift tracking after a retrain
+     - The loop's state clears where the pull-down step converges and the bring-up codes are taken.
+     - Logic bench case ``retrain_with_drift`` on both parameter sets, and a unit test in which the review's case reaches 61 unfrozen where it froze at 59 before.
+   * - R29
+     - The scan's first-match search over 128 latencies rippled from ``scan_bit`` through about 70 gate levels.
+     - blocks ``flow_setup_slack``
+     - A seven-level tree of pairs, which keeps the timing of every decision. Yosys with ``read_slang`` finds 33 gate levels from ``scan_bit`` against 130, and no latch.
+     - Logic bench figures unchanged. Setup slack is the flow's row (open): an unplaced, unbuffered estimate with OpenSTA on the kit's ss 1.60 V 100 C library gives -18.7 ns, 13.5 ns of it one unbuffered fan-out of 179.
+   * - R30
+     - The PRBS checker stopped counting once it lost lock, so a dead link read a small error count.
+     - degrades the self-test
+     - The checker counts on after a loss of lock while it searches, and STATUS bit 14 holds a sticky lost-lock bit until PRBS_ERRORS is written. A register of zeros counts as a wrong prediction, since the old checker locked on a stuck-low input.
+     - Logic bench cases ``pulldown_failure``, ``trim_fails_at_its_ends``, ``trim_timeout`` and ``checker_dead_link`` (953 of 1,002 words counted on a stuck line, 505 on random decisions, bit set).
+   * - R31
+     - ``.ci/run`` stopped with HOME unset or empty under ``set -u``.
+     - minor
+     - A temporary home when none is given.
+     - The clean-clone run of this round with HOME unset, and the install and build steps with HOME empty.
+   * - R32
+     - The lane read its far-end eye while the channel still settled from a zero preamble, 45 ps late rising and 39 ps early falling in the first third of the compared bits.
+     - degrades the eye rows
+     - The lane logic sends alternating ones and zeros from reset until its first generated byte, and the lane and the model compare the 128 bits after the first 40 of the sequence. Each far-end edge is timed against the same edge of a settled reference (the same bits from an ideal 50 ohm driver through the channel after two PRBS7 periods), since on a settled PRBS7 window the thirds' mean crossings differ by 7 to 39 ps from the pattern alone.
+     - Lane row ``far_end_settled``: 2.9 ps at tt (rising 2.2 and 5.1 ps, falling -1.1 and -1.2 ps in the first and last third) and 1.8 ps at ss. The old window on the same tt waveforms gives 8.7 ps.
+   * - R33
+     - The new checks would break the CPU budget if every one ran in full at every corner.
+     - blocks every landing on a 2-core machine
+     - Settling checked once a corner on the worst moves, the tap delay at eight map states, the mismatch terms from 8 samples in the model bench, and the replica and calibration comparator out of the lane's transient (their energy from an operating point and a comparator transient in the lane bench's own run).
+     - CPU time of each bench in the README, from the clean-clone run.
+   * - R34
+     - The settling wait covered one code but the scan jumped the span, and a column that returned from +400 to -400 mV still had 38 mV left.
+     - degrades the scan and the checker
+     - The tap walks one code a word and never jumps, so even the scan's turn and stop move through the ladder one code at a time. The walk goes up a column and back down through zero, and the long wait covers the turn, the scan's start and stop, the trim's start and the change of sampler.
+     - Ladder bench row ``ladder_settling_jump``: 0.031, 0.002 and 0.003 half steps at ss, tt and ff for the turn from 156 to 76 and the stop from 0 to 78 (limit 0.1). The same moves as direct jumps missed at tt (0.197).
+   * - R35
+     - The checker's lock detector ran through a scan, so with R30's sticky bit every scan in traffic would read as a dead link.
+     - blocks the scan-in-traffic case
+     - While the scan holds the sampler, the checker's lock, search and count hold and its reference steps on. Only a live checker sets the lost bit, and a scan that ends on a different centre restarts the checker without setting it.
+     - Logic bench case ``scan_in_traffic``: 0 errors, 0 unlocked words and no lost bit on both parameter sets.
+   * - R36
+     - A T-switch parked at VDD/2 still leaks from the park, and the locked ff corner is cold, so the hot leak is seen at no locked corner.
+     - degrades the threshold
+     - A standard-threshold NMOS in series on each idle path, with the ladder's ref path matched, stops the leak (0.37 half steps at ff and 125 C) but gave 1.42 GHz on the middle path at ss and -40 C and 84 fF on the selected pad, so it was not taken (open).
+     - Crossed-corner threshold run at ff, 125 C and 1.71 V: 0.81 half steps against the ladder's ratio and 0.36 against the held taps.

@@ -101,6 +101,8 @@ module corsift_model
   int          wave_down;
   int          wave_post;
   bit          scan_queue [8];
+  real         held_threshold;
+  bit          ladder_ready;
 
   function automatic void violation(string what);
     violations++;
@@ -136,6 +138,8 @@ module corsift_model
     scan_bit = 0;
     pending_cal = 0;
     held_scan = 0;
+    held_threshold = 0.0;
+    ladder_ready = 0;
     started = 0;
     word_bit = -1;
     last_word_bit = -1;
@@ -358,6 +362,17 @@ module corsift_model
       zout_highest = (z_down > zout_highest) ? z_down : zout_highest;
     end
 
+    // Held ladder tap, a byte at a time. It starts settled on the first tap
+    // selected, as the chip's ladder has settled long before the trim.
+    begin
+      automatic real target = eye_monitor::threshold(tap_index, ladder_middle, ladder_units, supply, ladder_error);
+      if (!ladder_ready)
+        held_threshold = target;
+      else
+        held_threshold = eye_monitor::settle(held_threshold, target, 8.0 * unit_time, ladder_time_constant);
+      ladder_ready = 1;
+    end
+
     // eight bits, bit 0 first
     legs = count_legs(word_up, word_down, word_tap);
     wave_up   = code_up;
@@ -396,7 +411,7 @@ module corsift_model
         automatic real    pad_p = pad_p_ring[int'(sample % PAD_RING)];
         automatic real    pad_n = pad_n_ring[int'(sample % PAD_RING)];
         automatic real    level = eye_monitor::sensed(sense_sel, pad_p, pad_n, supply);
-        automatic real    limit = eye_monitor::threshold(tap_index, ladder_middle, ladder_units, supply, ladder_error);
+        automatic real    limit = held_threshold;
         automatic real    offset = sampler_lower ? sampler_lower_offset : sampler_upper_offset;
         if (last_word_bit >= 0 && phase_gate && discard_words == 0)
           held_scan = eye_monitor::decide(level, limit, offset, gaussian(sampler_noise));

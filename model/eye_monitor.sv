@@ -17,6 +17,11 @@ package eye_monitor;
     endcase
   endfunction
 
+  // The held tap follows the selected one with the ladder's time constant.
+  function automatic real settle(real held, real target, real elapsed, real time_constant);
+    return target + (held - target) * $exp(-elapsed / time_constant);
+  endfunction
+
   function automatic bit decide(real input_level, real threshold_level, real offset, real noise);
     return (input_level + offset + noise) > threshold_level;
   endfunction

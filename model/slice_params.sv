@@ -46,6 +46,7 @@ package slice_params;
   int     ladder_middle = 78;
   int     ladder_top = 156;
   real    ladder_error = 0.0;
+  real    ladder_time_constant = 0.0;
   real    sampler_upper_offset = 0.0;
   real    sampler_lower_offset = 0.0;
   real    sampler_noise = 0.0;
@@ -151,6 +152,7 @@ package slice_params;
         "ladder_middle":         ladder_middle = int'(value);
         "ladder_top":            ladder_top = int'(value);
         "ladder_error":          ladder_error = value;
+        "ladder_time_constant":  ladder_time_constant = value;
         "sampler_upper_offset":  sampler_upper_offset = value;
         "sampler_lower_offset":  sampler_lower_offset = value;
         "sampler_noise":         sampler_noise = value;
@@ -194,6 +196,8 @@ package slice_params;
       $fatal(1, "slice_params: %s: comparator trim step %g V is outside (0, 3 mV]", path, comparator_trim_step);
     if (scan_latency_words < 0 || scan_latency_words > 7)
       $fatal(1, "slice_params: %s: scan latency of %0d words is outside 0 to 7", path, scan_latency_words);
+    if (ladder_time_constant <= 0.0 || ladder_time_constant > 10e-6)
+      $fatal(1, "slice_params: %s: ladder time constant %g s is missing or outside (0, 10 us]", path, ladder_time_constant);
     if (ladder_top != 2 * ladder_middle || ladder_units <= ladder_top)
       $fatal(1, "slice_params: %s: ladder of %0d units with middle %0d and top %0d", path, ladder_units, ladder_middle, ladder_top);
   endfunction

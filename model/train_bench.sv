@@ -50,7 +50,7 @@ module train_bench;
     .*
   );
 
-  // lane pattern: the transistor lane's own data path, zero bytes in reset
+  // lane pattern: the transistor lane's own data path, alternating bits in reset
   logic       lane_rst = 1'b1;
   logic [7:0] lane_main;
   logic [7:0] lane_post;
@@ -213,7 +213,7 @@ module train_bench;
         automatic bit finished = 0;
         write(REG_SCAN_WINDOW, 16'h4000 | 16'(phase << 4) | 16'(phase));
         write(REG_CONTROL, control | (16'h0001 << CONTROL_SCAN));
-        for (int poll = 0; poll < 200 && !finished; poll++) begin
+        for (int poll = 0; poll < 640 && !finished; poll++) begin
           repeat (61) @(posedge clk_word);
           read(REG_STATUS, status);
           finished = !status[11] && status[12];

@@ -65,6 +65,7 @@ module corsift_logic
   logic [15:0] scan_window;
   logic [15:0] scan_dwell;
   logic [15:0] timeout;
+  logic [15:0] scan_settle;
   logic        write_code_up;
   logic        write_code_down;
   logic        write_trim;
@@ -96,9 +97,12 @@ module corsift_logic
   logic        scan_empty;
   logic [15:0] scan_result;
   logic [15:0] scan_centre;
+  logic        centred;
+  logic        recentred;
   logic        at_centre;
   logic        decision;
   logic        locked;
+  logic        lost;
   logic [15:0] prbs_errors;
   logic [15:0] word;
   source_t     source;
@@ -119,15 +123,21 @@ module corsift_logic
   logic in_traffic;
   logic step_done;
   logic step_fail;
-  logic checking;
+  logic checker_run;
+  logic checker_live;
 
   assign in_trim    = (step == STEP_TRIM);
   assign in_traffic = (step == STEP_TRAFFIC);
   assign step_done  = in_trim ? trim_done : cal_done;
   assign step_fail  = in_trim ? trim_fail : cal_fail;
-  assign checking   = in_traffic && at_centre && (sense_sel == SENSE_PAD_P);
 
-  assign status = {2'b00, scan_empty, scan_done, scan_busy, locked, stopped, frozen,
+  // The checker holds while the scan has the sampler away from the centre
+  // of pad_p, and starts over when the scan moves the centre, since the
+  // kept bit may have moved with it.
+  assign checker_run  = in_traffic && centred && !recentred;
+  assign checker_live = checker_run && at_centre && (sense_sel == SENSE_PAD_P);
+
+  assign status = {1'b0, lost, scan_empty, scan_done, scan_busy, locked, stopped, frozen,
                    calibrated, failed_timeout, failed_step, step};
 
   register_block registers (
@@ -142,6 +152,7 @@ module corsift_logic
     .scan_window           (scan_window),
     .scan_dwell            (scan_dwell),
     .timeout               (timeout),
+    .scan_settle           (scan_settle),
     .write_code_up         (write_code_up),
     .write_code_down       (write_code_down),
     .write_trim            (write_trim),
@@ -215,6 +226,7 @@ module corsift_logic
     .word_sent     (word),
     .window        (scan_window),
     .dwell         (scan_dwell),
+    .settle        (scan_settle),
     .write_trim    (write_trim),
     .wdata         (bus_wdata),
     .sense_sel     (sense_sel),
@@ -232,6 +244,8 @@ module corsift_logic
     .scan_empty    (scan_empty),
     .result        (scan_result),
     .centre        (scan_centre),
+    .centred       (centred),
+    .recentred     (recentred),
     .at_centre     (at_centre),
     .decision      (decision)
   );
@@ -239,11 +253,13 @@ module corsift_logic
   prbs_checker prbs_check (
     .clk      (clk_word),
     .rst      (rst_word),
-    .check    (checking),
+    .run      (checker_run),
+    .live     (checker_live),
     .received (decision),
     .source   (source),
     .clear    (clear_errors),
     .locked   (locked),
+    .lost     (lost),
     .errors   (prbs_errors)
   );
 

@@ -7,6 +7,7 @@
 // traffic the two branches alternate every word and a code moves one unit
 // when 12 of 16 decisions of its branch agree; the loop freezes when a code
 // reaches 16 units from its bring-up value, 0 or 64, or 16 moves one way.
+// Every bring-up restarts the loop's window, run and votes on its own codes.
 module impedance_cal
   import lane_pkg::*;
 #(
@@ -206,6 +207,13 @@ module impedance_cal
             calibrated <= 1'b1;
             base_up    <= code_up;
             base_down  <= code_down;
+
+            // A retrain with the background bit left on would otherwise
+            // carry the old run and votes onto the new codes.
+            run_down   <= '0;
+            run_length <= '0;
+            vote_count <= '0;
+            vote_above <= '0;
           end
         end else if (step == STEP_PULLUP) begin
           code_up <= cal_above ? code_up - 7'd1 : code_up + 7'd1;

@@ -13,7 +13,8 @@
 // | 1    | STATUS          | r      | 0x0000 | 2:0 step, 5:3 failed step, 6 failed by time-out, 7 calibration|
 // |      |                 |        |        | done, 8 calibration frozen, 9 loop stopped by a code write,   |
 // |      |                 |        |        | 10 checker locked, 11 scan busy, 12 scan done, 13 scan found  |
-// |      |                 |        |        | no open phase; steps as step_t below                          |
+// |      |                 |        |        | no open phase, 14 checker lost its lock since PRBS_ERRORS was |
+// |      |                 |        |        | last written (sticky); steps as step_t below                  |
 // | 2    | DEEMPHASIS      | rw     | 0x0000 | 5:0 post-tap fraction k in 64ths                              |
 // | 3    | CODE_UP         | rw     | 0x0000 | 6:0 pull-up code, 0 to 64; a write stops the background loop  |
 // |      |                 |        |        | until CONTROL bit 3 is cleared and set again                  |
@@ -25,11 +26,23 @@
 // | 8    | SCAN_RESULT     | r      | 0x0000 | 6:0 eye height (threshold codes with no error), 10:7 width    |
 // |      |                 |        |        | (phase codes keeping one bit), 14:11 centre offset (signed    |
 // |      |                 |        |        | codes), 15 clipped                                            |
-// | 9    | PRBS_ERRORS     | r, w0  | 0x0000 | saturating error count of the checker; any write clears it    |
-// | 10   | TIMEOUT         | rw     | 0x1000 | time-out of each bring-up step, in words                      |
+// | 9    | PRBS_ERRORS     | r, w0  | 0x0000 | saturating error count of the checker, counted on after a     |
+// |      |                 |        |        | loss of lock; any write clears it and STATUS bit 14           |
+// | 10   | TIMEOUT         | rw     | 0x4000 | time-out of each bring-up step, in words                      |
 // | 11   | COMPARATOR_TRIM | rw     | 0x0000 | 5:0 calibration comparator trim, signed                       |
 // | 12   | SCAN_CENTRE     | r      | 0x0000 | 3:0 centre phase, 10:4 bit compared at the centre, 16 j + i   |
 // |      |                 |        |        | for bit i of the word sent j words back                       |
+// | 13   | SCAN_SETTLE     | rw     | 0x5a28 | ladder settling before decisions count, in units of 4 words:  |
+// |      |                 |        |        | 7:0 after a move of one code or less, 15:8 after a larger one |
+//
+// The scan controller walks the ladder tap one code a word and waits from
+// its arrival. The held tap settles slowest onto the middle, with a time
+// constant of about 390 ns at ss. SCAN_SETTLE's reset values are the slow
+// corner's times to a tenth of a half step plus a fifth: 1.06 us after one
+// code (40 units, 1.28 us) and 2.39 us after the largest move the controller
+// makes, the turn of a clipped column from the ladder top to code -1 (90
+// units, 2.88 us). TIMEOUT covers the slowest trim at these waits, both
+// samplers stepped to the ends of their range (about 12,200 words).
 package lane_pkg;
 
   // data source select
@@ -64,6 +77,7 @@ package lane_pkg;
   localparam logic [3:0] REG_TIMEOUT         = 4'd10;
   localparam logic [3:0] REG_COMPARATOR_TRIM = 4'd11;
   localparam logic [3:0] REG_SCAN_CENTRE     = 4'd12;
+  localparam logic [3:0] REG_SCAN_SETTLE     = 4'd13;
 
   // CONTROL fields
   localparam int CONTROL_ENABLE     = 0;

@@ -17,6 +17,7 @@ module register_block
   output logic [15:0] scan_window,
   output logic [15:0] scan_dwell,
   output logic [15:0] timeout,
+  output logic [15:0] scan_settle,
 
   // write strobes of registers held elsewhere
   output logic        write_code_up,
@@ -62,6 +63,7 @@ module register_block
       REG_TIMEOUT:         read_value = timeout;
       REG_COMPARATOR_TRIM: read_value = {10'd0, comparator_trim};
       REG_SCAN_CENTRE:     read_value = scan_centre;
+      REG_SCAN_SETTLE:     read_value = scan_settle;
       default:             read_value = '0;
     endcase
   end
@@ -72,7 +74,8 @@ module register_block
       fraction    <= '0;
       scan_window <= 16'h40f0;
       scan_dwell  <= 16'h0040;
-      timeout     <= 16'h1000;
+      timeout     <= 16'h4000;
+      scan_settle <= 16'h5a28;
       bus_rdata   <= '0;
     end else begin
       bus_rdata <= read_value;
@@ -83,6 +86,7 @@ module register_block
           REG_SCAN_WINDOW: scan_window <= {1'b0, bus_wdata[14:0]};
           REG_SCAN_DWELL:  scan_dwell  <= bus_wdata;
           REG_TIMEOUT:     timeout     <= bus_wdata;
+          REG_SCAN_SETTLE: scan_settle <= bus_wdata;
           default: ;
         endcase
     end

@@ -7,6 +7,13 @@
 // of the word history that the decisions match at threshold zero, and then
 // walks the threshold up and down from zero in the middle of the longest run
 // of codes that keep one bit. Decisions taken on pad_n are inverted on entry.
+// The walk is serpentine: up the column to its upper edge, then back down
+// through zero to the lower edge. The ladder tap never jumps. It walks one
+// code a word toward the point's tap, and no decision counts until it has
+// arrived and settled, for the short wait of SCAN_SETTLE after a move of one
+// code or less and the long one after any larger move (trim start, sampler
+// change, scan start and stop, and the turn of the walk). A scan that ends
+// on another centre pulses recentred, since the kept bit may have moved.
 module scan_controller
   import lane_pkg::*;
 #(
@@ -25,6 +32,7 @@ module scan_controller
   input  logic [15:0]        word_sent,
   input  logic [15:0]        window,
   input  logic [15:0]        dwell,
+  input  logic [15:0]        settle,
   input  logic               write_trim,
   input  logic [15:0]        wdata,
   output logic [1:0]         sense_sel,
@@ -42,6 +50,8 @@ module scan_controller
   output logic               scan_empty,
   output logic [15:0]        result,
   output logic [15:0]        centre,
+  output logic               centred,
+  output logic               recentred,
   output logic               at_centre,
   output logic               decision
 );
@@ -73,7 +83,9 @@ module scan_controller
   logic                  found;
   logic [INDEX_BITS-1:0] found_index;
 
-  logic [3:0]        discard;
+  logic [10:0]       discard;
+  logic [10:0]       wait_step;
+  logic [10:0]       wait_jump;
   logic              valid;
   logic [15:0]       count;
   logic [15:0]       tally;
@@ -130,6 +142,8 @@ module scan_controller
   logic              trimming;
   logic signed [9:0] offset;
   logic signed [9:0] tap_raw;
+  logic [7:0]        tap_target;
+  logic              tap_arrived;
   logic [3:0]        step_next;
   logic [3:0]        difference;
   logic [1:0]        pad_sense;
@@ -137,11 +151,16 @@ module scan_controller
   logic signed [7:0] centre_offset;
   logic [7:0]        height;
 
+  // words before decisions count: pipeline, then the ladder in units of 4 words
+  assign wait_step = 11'(DISCARD_WORDS + 1) + {1'b0, settle[7:0], 2'b00};
+  assign wait_jump = 11'(DISCARD_WORDS + 1) + {1'b0, settle[15:8], 2'b00};
+
   // decisions
   assign pad_sense = scan_pad ? SENSE_PAD_N : SENSE_PAD_P;
   assign decision  = scan_bit ^ (sense_sel == SENSE_PAD_N);
   assign valid     = (discard == 0);
   assign at_centre = (state == IDLE) && centre_found && valid;
+  assign centred   = centre_found;
 
   assign code_wide  = 8'(code);
   assign limit_wide = $signed({1'b0, limit});
@@ -155,19 +174,40 @@ module scan_controller
     else
       offset = 10'(code) * 10'sd2 + 10'(trim_upper);
     tap_raw = $signed({2'b00, LADDER_MIDDLE}) + offset;
+    if (tap_raw < 0)
+      tap_target = 8'd0;
+    else if (tap_raw > $signed({2'b00, LADDER_TOP}))
+      tap_target = LADDER_TOP;
+    else
+      tap_target = tap_raw[7:0];
   end
+  assign tap_arrived = (tap_index == tap_target);
 
   // candidate latencies
   assign mismatch_next = mismatch | ({CANDIDATES{decision}} ^ history);
-  always_comb begin
-    found       = 1'b0;
-    found_index = '0;
-    for (int index = CANDIDATES - 1; index >= 0; index--)
-      if (!mismatch_next[index]) begin
-        found       = 1'b1;
-        found_index = INDEX_BITS'(index);
+
+  // The lowest matching candidate is taken by a tree of pairs, seven levels
+  // from scan_bit, since a priority chain over 128 candidates misses the
+  // word clock at the slow corner.
+  for (genvar level = 0; level <= INDEX_BITS; level++) begin : search
+    localparam int NODES = CANDIDATES >> level;
+    logic [NODES-1:0]                 hit;
+    logic [NODES-1:0][INDEX_BITS-1:0] lowest;
+    if (level == 0) begin : leaves
+      assign hit = ~mismatch_next;
+      for (genvar leaf = 0; leaf < NODES; leaf++) begin : leaf_index
+        assign lowest[leaf] = INDEX_BITS'(leaf);
       end
+    end else begin : pairs
+      for (genvar node = 0; node < NODES; node++) begin : pair
+        assign hit[node]    = search[level-1].hit[2*node] || search[level-1].hit[2*node+1];
+        assign lowest[node] = search[level-1].hit[2*node] ? search[level-1].lowest[2*node] :
+                                                            search[level-1].lowest[2*node+1];
+      end
+    end
   end
+  assign found       = search[INDEX_BITS].hit[0];
+  assign found_index = search[INDEX_BITS].lowest[0];
 
   // point bookkeeping
   assign point_decisions   = (dwell == 16'd0) ? 16'd1 : dwell;
@@ -267,20 +307,25 @@ module scan_controller
       scan_empty    <= 1'b0;
       result        <= '0;
       centre        <= '0;
+      recentred     <= 1'b0;
     end else begin
       history   <= {history[CANDIDATES-17:0], word_sent};
       trim_done <= 1'b0;
       trim_fail <= 1'b0;
-      if (discard != 0)
-        discard <= discard - 4'd1;
+      recentred <= 1'b0;
 
-      // ladder tap and sampler of the present point, saturated at the ends
-      if (tap_raw < 0)
-        tap_index <= 8'd0;
-      else if (tap_raw > $signed({2'b00, LADDER_TOP}))
-        tap_index <= LADDER_TOP;
+      // A tap that jumps across the ladder keeps moving for microseconds
+      // after the hold has settled, likely from the mux's deselected inner
+      // nodes, so the tap walks one code a word. The wait only runs once it
+      // has arrived.
+      if (discard != 0 && tap_arrived)
+        discard <= discard - 11'd1;
+      if ({1'b0, tap_index} + 9'd2 < {1'b0, tap_target})
+        tap_index <= tap_index + 8'd2;
+      else if ({1'b0, tap_index} > {1'b0, tap_target} + 9'd2)
+        tap_index <= tap_index - 8'd2;
       else
-        tap_index <= tap_raw[7:0];
+        tap_index <= tap_target;
       sampler_lower <= trimming ? sampler : (code < 0);
 
       // decision count of the present point
@@ -298,7 +343,7 @@ module scan_controller
         code          <= '0;
         sense_sel     <= pad_sense;
         decim_restart <= 1'b0;
-        discard       <= 4'(DISCARD_WORDS + 1);
+        discard       <= wait_jump;
 
       end else case (state)
 
@@ -312,6 +357,7 @@ module scan_controller
             centre_found <= 1'b0;
             target       <= phase_sel;
             resume       <= TRIM_POINT;
+            discard      <= wait_jump;
             state        <= STEP_CLOSE;
           end else if (scan_start) begin
             window_first  <= window[3:0];
@@ -334,17 +380,18 @@ module scan_controller
             mismatch      <= '0;
             target        <= window[3:0];
             resume        <= LATENCY;
+            discard       <= wait_jump;
             state         <= STEP_CLOSE;
           end else if (sense_sel != pad_sense) begin
             sense_sel <= pad_sense;
-            discard   <= 4'(DISCARD_WORDS + 1);
+            discard   <= 11'(DISCARD_WORDS + 1);
           end
         end
 
         // sampler trim, one sampler after the other
         TRIM_POINT:
           if (last_decision) begin
-            discard <= 4'(DISCARD_WORDS + 1);
+            discard <= wait_step;
             if (first_point) begin
               first_point <= 1'b0;
               reference   <= majority;
@@ -355,6 +402,7 @@ module scan_controller
                 trim_upper <= reference ? trial[5:0] : 6'(trial + 7'sd1);
               else
                 trim_lower <= reference ? trial[5:0] : 6'(trial + 7'sd1);
+              discard <= wait_jump;
               if (sampler == 1'b0) begin
                 sampler     <= 1'b1;
                 trial       <= '0;
@@ -369,6 +417,7 @@ module scan_controller
               trim_fail <= 1'b1;
               trimming  <= 1'b0;
               sense_sel <= pad_sense;
+              discard   <= wait_jump;
               state     <= IDLE;
             end else
               trial <= reference ? trial + 7'sd1 : trial - 7'sd1;
@@ -394,9 +443,11 @@ module scan_controller
           decim_restart <= 1'b1;
           state         <= STEP_DONE;
         end
+        // a ladder wait still running is kept
         STEP_DONE: begin
           decim_restart <= 1'b0;
-          discard       <= 4'(DISCARD_WORDS);
+          if (discard <= 11'(DISCARD_WORDS))
+            discard <= 11'(DISCARD_WORDS);
           count         <= '0;
           tally         <= '0;
           mismatch      <= '0;
@@ -414,7 +465,7 @@ module scan_controller
                 latency  <= found_index;
                 code     <= 7'sd1;
                 going_up <= 1'b1;
-                discard  <= 4'(DISCARD_WORDS + 1);
+                discard  <= wait_step;
                 state    <= LEVEL;
               end else begin
                 latency <= found_index;
@@ -457,10 +508,10 @@ module scan_controller
           end
         end
 
-        // threshold walk from zero, up then down
+        // threshold walk from zero, up the column and back down
         LEVEL:
           if (last_decision) begin
-            discard <= 4'(DISCARD_WORDS + 1);
+            discard <= wait_step;
             if (going_up) begin
               if (point_open) begin
                 upper <= code;
@@ -468,14 +519,17 @@ module scan_controller
                   clipped  <= 1'b1;
                   going_up <= 1'b0;
                   code     <= -7'sd1;
+                  discard  <= wait_jump;
                 end else if (code_wide >= limit_wide || code == 7'sd63) begin
                   going_up <= 1'b0;
                   code     <= -7'sd1;
+                  discard  <= wait_jump;
                 end else
                   code <= code + 7'sd1;
               end else begin
                 going_up <= 1'b0;
                 code     <= -7'sd1;
+                discard  <= wait_jump;
               end
             end else begin
               if (point_open) begin
@@ -503,9 +557,10 @@ module scan_controller
             result[15]    <= clipped;
           end
           centre       <= {5'd0, 7'(latency), phase_sel};
+          recentred    <= centre_found && (centre != {5'd0, 7'(latency), phase_sel});
           centre_found <= !scan_empty;
           code         <= '0;
-          discard      <= 4'(DISCARD_WORDS + 1);
+          discard      <= wait_jump;
           busy         <= 1'b0;
           scan_done    <= 1'b1;
           state        <= IDLE;
@@ -514,9 +569,11 @@ module scan_controller
         default: state <= IDLE;
       endcase
 
+      // a written trim moves the tap
       if (write_trim) begin
         trim_upper <= wdata[5:0];
         trim_lower <= wdata[13:8];
+        discard    <= wait_jump;
       end
     end
   end

@@ -40,6 +40,23 @@ module tb_corsift_logic;
 
   corsift_logic dut (.*);
 
+  // faults between the model and the logic
+  logic cal_above_model;
+  logic scan_bit_model;
+  logic pulldown_open  = 1'b0;
+  logic sampler_stuck  = 1'b0;
+  logic stuck_level    = 1'b0;
+  logic sampler_random = 1'b0;
+  logic [31:0] noise_state = 32'h2545f491;
+
+  always @(posedge clk_word)
+    noise_state <= {noise_state[30:0], noise_state[31] ^ noise_state[21] ^ noise_state[1] ^ noise_state[0]};
+
+  // An open pull-down replica leaves its node at the top, so the
+  // comparator reads above on that branch.
+  assign cal_above = cal_above_model || (pulldown_open && cal_branch);
+  assign scan_bit  = sampler_stuck ? stuck_level : sampler_random ? noise_state[31] : scan_bit_model;
+
   // the slice's model and its conditions
   real    temperature = 25.0;
   real    supply      = 1.8;
@@ -66,14 +83,14 @@ module tb_corsift_logic;
     .cal_branch    (cal_branch),
     .cal_null      (cal_null),
     .cal_trim      (cal_trim),
-    .cal_above     (cal_above),
+    .cal_above     (cal_above_model),
     .sense_sel     (sense_sel),
     .tap_index     (tap_index),
     .sampler_lower (sampler_lower),
     .phase_sel     (phase_sel),
     .phase_gate    (phase_gate),
     .decim_restart (decim_restart),
-    .scan_bit      (scan_bit),
+    .scan_bit      (scan_bit_model),
     .temperature   (temperature),
     .supply        (supply),
     .rzq_open      (rzq_open),
@@ -277,6 +294,88 @@ module tb_corsift_logic;
     tap_last  = tap;
   end
 
+  // The ladder tap walks one code a word, and a decision counts only once
+  // the tap has rested for SCAN_SETTLE's wait after its last move: the short
+  // one after a move of one code or less, else the long one. The threshold
+  // points of a scan are kept in order with the rest before each.
+  localparam int DISCARD_WORDS = 8;
+  localparam int POINTS = 256;
+  logic [7:0] tap_previous = 8'd78;
+  int         tap_from     = 78;
+  int         tap_rested   = 1000000;
+  int         move_size    = 0;
+  int         rest_needed;
+  logic       counted;
+  logic       counted_last = 1'b0;
+  logic       recording    = 1'b0;
+  int         point_count  = 0;
+  int         point_code [POINTS];
+  int         point_rest [POINTS];
+  int         point_move [POINTS];
+
+  always @(negedge clk_word) begin
+    if (rst) begin
+      tap_previous = tap_index;
+      tap_from     = tap_index;
+      tap_rested   = 1000000;
+      move_size    = 0;
+      counted_last = 1'b0;
+    end else begin
+      if (tap_index != tap_previous) begin
+        expect_true(tap_index == tap_previous + 8'd2 || tap_index == tap_previous - 8'd2 ||
+                    tap_index == tap_previous + 8'd1 || tap_index == tap_previous - 8'd1,
+                    "tap moved more than one code in a word");
+        if (tap_rested > 0)
+          tap_from = tap_previous;
+        tap_rested = 0;
+        move_size  = (tap_index > tap_from) ? tap_index - tap_from : tap_from - tap_index;
+      end else if (tap_rested < 1000000)
+        tap_rested++;
+      tap_previous = tap_index;
+
+      // counting states TRIM_POINT, LATENCY and LEVEL
+      counted = dut.scan.valid && (dut.scan.state == 4'd1 || dut.scan.state == 4'd7 || dut.scan.state == 4'd9);
+      rest_needed = 4 * ((move_size > 2) ? int'(dut.registers.scan_settle[15:8]) : int'(dut.registers.scan_settle[7:0]));
+      if (counted)
+        expect_true(tap_rested >= rest_needed, "decision counted before the ladder settled");
+      if (recording && counted && !counted_last && dut.scan.state == 4'd9 && point_count < POINTS) begin
+        point_code[point_count] = int'(dut.scan.code);
+        point_rest[point_count] = tap_rested;
+        point_move[point_count] = move_size;
+        point_count++;
+      end
+      counted_last = counted;
+    end
+  end
+
+  // The loop's run, direction and votes must be clear where a bring-up
+  // takes its codes, whatever came before it.
+  int bringups_taken = 0;
+  int stale_loop     = 0;
+  always @(negedge clk_word)
+    if (!rst && dut.calibration.done && dut.step == STEP_PULLDOWN) begin
+      bringups_taken++;
+      if (dut.calibration.run_length != '0 || dut.calibration.run_down != '0 ||
+          dut.calibration.vote_count != '0 || dut.calibration.vote_above != '0)
+        stale_loop++;
+    end
+
+  // words with the checker unlocked, and code moves of the loop
+  int  unlocked_words = 0;
+  int  loop_moves     = 0;
+  int  word_count     = 0;
+  logic [6:0] code_up_last = '0;
+  logic [6:0] code_down_last = '0;
+  always @(negedge clk_word) begin
+    word_count++;
+    if (!dut.locked)
+      unlocked_words++;
+    if (dut.in_traffic && (dut.code_up != code_up_last || dut.code_down != code_down_last))
+      loop_moves++;
+    code_up_last   = dut.code_up;
+    code_down_last = dut.code_down;
+  end
+
   // extremes of the ladder tap, for the clipped case
   int tap_highest = 0;
   int tap_lowest  = 156;
@@ -302,6 +401,17 @@ module tb_corsift_logic;
   int          width_p;
   int          code;
   real         target_db;
+  int          upper_points;
+  int          lower_points;
+  int          trim_upper_settled;
+  int          trim_lower_settled;
+  int          trim_upper_early;
+  int          trim_lower_early;
+  int          first_word;
+  int          words_counted;
+  int          moves_before;
+  logic [15:0] centre_before;
+  logic [15:0] centre_after;
 
   task automatic read_codes(output int code_up, output int code_down);
     logic [15:0] register;
@@ -356,6 +466,30 @@ module tb_corsift_logic;
                 "lower sampler trim off the flip");
     close_case("sampler_trim", failed_before);
 
+    // the same trim with no ladder wait lands past the flip, as the model's
+    // held tap lags the trial
+    failed_before = failures;
+    read(REG_TRIM, value);
+    trim_upper_settled = $signed(value[5:0]);
+    trim_lower_settled = $signed(value[13:8]);
+    restart_logic();
+    write(REG_SCAN_SETTLE, 16'h0000);
+    bring_up(16'h0009, reached);
+    read(REG_TRIM, value);
+    trim_upper_early = $signed(value[5:0]);
+    trim_lower_early = $signed(value[13:8]);
+    $display("  trims with no ladder wait %0d upper, %0d lower, against %0d and %0d", trim_upper_early,
+             trim_lower_early, trim_upper_settled, trim_lower_settled);
+    expect_true(reached, "no traffic with no ladder wait");
+    if ((trim_upper_settled < 0 ? -trim_upper_settled : trim_upper_settled) >=
+        (trim_lower_settled < 0 ? -trim_lower_settled : trim_lower_settled))
+      expect_true(trim_upper_settled > 0 ? trim_upper_early > trim_upper_settled : trim_upper_early < trim_upper_settled,
+                  "upper trim not past the settled one");
+    else
+      expect_true(trim_lower_settled > 0 ? trim_lower_early > trim_lower_settled : trim_lower_early < trim_lower_settled,
+                  "lower trim not past the settled one");
+    close_case("trim_before_settling", failed_before);
+
     // step time-out
     failed_before = failures;
     restart_logic();
@@ -377,6 +511,55 @@ module tb_corsift_logic;
     expect_true(base_up == 0, "pull-up code not pinned at 0");
     rzq_open = 1'b0;
     close_case("open_resistor_at_bringup", failed_before);
+
+    // open pull-down replica: the pull-down search runs to its top
+    failed_before = failures;
+    restart_logic();
+    pulldown_open = 1'b1;
+    write(REG_CONTROL, 16'h0009);
+    wait_step(STEP_FAILED, 8000, reached);
+    read(REG_STATUS, status);
+    expect_true(reached && status[5:3] == STEP_PULLDOWN && !status[6] && !status[7],
+                "open pull-down replica not failed in the pull-down step");
+    read_codes(base_up, base_down);
+    $display("  pull-down replica open: codes %0d up, %0d down", base_up, base_down);
+    expect_true(base_down == 64, "pull-down code not pinned at its top");
+    expect_true(base_up >= balance_up() - 1.5 && base_up <= balance_up() + 1.5, "pull-up code lost");
+    pulldown_open = 1'b0;
+    close_case("pulldown_failure", failed_before);
+
+    // sampler stuck high, then low: the trim runs to each end of its range
+    failed_before = failures;
+    for (int level = 1; level >= 0; level--) begin
+      restart_logic();
+      sampler_stuck = 1'b1;
+      stuck_level   = 1'(level);
+      tap_highest   = 0;
+      tap_lowest    = 156;
+      write(REG_CONTROL, 16'h0009);
+      wait_step(STEP_FAILED, 12000, reached);
+      read(REG_STATUS, status);
+      $display("  sampler stuck %0d: trim failed %0d, tap %0d to %0d", level, reached, tap_lowest, tap_highest);
+      expect_true(reached && status[5:3] == STEP_TRIM && !status[6] && status[7],
+                  "stuck sampler not failed in the trim");
+      if (level == 1)
+        expect_true(tap_highest == 78 + 31 && tap_lowest == 78, "trim did not stop at its top");
+      else
+        expect_true(tap_lowest == 78 - 32 && tap_highest == 78, "trim did not stop at its bottom");
+    end
+    sampler_stuck = 1'b0;
+    close_case("trim_fails_at_its_ends", failed_before);
+
+    // The trim waits out the ladder for over 1,100 words, so a time-out of
+    // 800 passes the null and both searches and stops the trim.
+    failed_before = failures;
+    restart_logic();
+    write(REG_TIMEOUT, 16'd800);
+    bring_up(16'h0009, reached);
+    read(REG_STATUS, status);
+    expect_true(status[2:0] == STEP_FAILED && status[5:3] == STEP_TRIM && status[6] && status[7],
+                "no time-out in the trim");
+    close_case("trim_timeout", failed_before);
 
     // scan of pad_p inside the span, 17/64 de-emphasis
     failed_before = failures;
@@ -409,7 +592,11 @@ module tb_corsift_logic;
     expect_true(!status[10], "checker locked on pad_n");
     close_case("scan_pad_n", failed_before);
 
-    // no de-emphasis and every leg on: the pad levels pass the ladder's end
+    // No de-emphasis and every leg on. On the bench's own conditions the pad
+    // levels pass the ladder's end, so the scan must clip (+clip_expected).
+    // On parameters from block runs the pad may stop just inside the end,
+    // depending on the samplers' offsets, so there the flag must only agree
+    // with the tap's reach.
     failed_before = failures;
     write(REG_CONTROL, 16'h0009);
     write(REG_DEEMPHASIS, 16'd0);
@@ -419,8 +606,11 @@ module tb_corsift_logic;
     tap_lowest  = 156;
     scan(40000, result, finished);
     report_scan(result);
-    expect_true(finished && result[15], "clipped flag not raised");
-    expect_true(tap_highest == 156 || tap_lowest == 0, "tap did not reach the ladder end");
+    expect_true(finished, "scan with every leg on did not finish");
+    expect_true(result[15] == (tap_highest == 156 || tap_lowest == 0),
+                "clipped flag disagrees with the tap reaching the ladder end");
+    if ($test$plusargs("clip_expected"))
+      expect_true(result[15], "clipped flag not raised");
     close_case("scan_clipped", failed_before);
 
     // scan during PRBS7 traffic, checker at zero errors
@@ -435,19 +625,102 @@ module tb_corsift_logic;
     words(2000);
     read(REG_STATUS, status);
     read(REG_PRBS_ERRORS, value);
-    expect_true(status[10] && value == 0, "checker not locked at zero errors before the scan");
+    expect_true(status[10] && !status[14] && value == 0, "checker not locked at zero errors before the scan");
+    read(REG_SCAN_CENTRE, centre_before);
+    unlocked_words = 0;
     write(REG_CONTROL, 16'h0019);
     words(300);
     read(REG_STATUS, status);
-    expect_true(status[11] && !status[10], "checker still running while the scan moves the sampler");
+    expect_true(status[11] && !dut.checker_live, "checker live while the scan moves the sampler");
+    expect_true(status[10] && !status[14], "checker lock not held while the scan moves the sampler");
     scan(40000, result, finished);
     read(REG_PRBS_ERRORS, value);
     expect_true(finished && value == 0, "errors counted through the scan");
     words(2000);
     read(REG_STATUS, status);
     read(REG_PRBS_ERRORS, value);
+    read(REG_SCAN_CENTRE, centre_after);
+    $display("  centre %03x before the scan and %03x after, checker unlocked for %0d words", centre_before,
+             centre_after, unlocked_words);
     expect_true(status[10] && value == 0, "checker not locked at zero errors after the scan");
+    expect_true(!status[14], "lost-lock bit set by the scan");
+    if (centre_after == centre_before)
+      expect_true(unlocked_words == 0, "checker dropped its lock through a scan that kept the centre");
     close_case("scan_in_traffic", failed_before);
+
+    // Dead and noisy link after the lock: the checker counts on and keeps
+    // the lost bit. On a stuck line nearly every word counts, and on random
+    // decisions about half.
+    failed_before = failures;
+    write(REG_PRBS_ERRORS, 16'd0);
+    first_word    = word_count;
+    sampler_stuck = 1'b1;
+    stuck_level   = 1'b0;
+    words(1000);
+    read(REG_PRBS_ERRORS, value);
+    words_counted = word_count - first_word;
+    read(REG_STATUS, status);
+    $display("  stuck line: %0d errors in %0d words, locked %0d, lost %0d", value, words_counted, status[10], status[14]);
+    expect_true(!status[10] && status[14], "lost-lock bit not set on a dead link");
+    expect_true(value >= 0.85 * words_counted && value <= words_counted, "errors on a dead link off the word count");
+    write(REG_PRBS_ERRORS, 16'd0);
+    read(REG_STATUS, status);
+    expect_true(!status[14], "lost-lock bit not cleared by a write of PRBS_ERRORS");
+    sampler_stuck  = 1'b0;
+    sampler_random = 1'b1;
+    write(REG_PRBS_ERRORS, 16'd0);
+    first_word = word_count;
+    words(1000);
+    read(REG_PRBS_ERRORS, value);
+    words_counted = word_count - first_word;
+    $display("  random decisions: %0d errors in %0d words", value, words_counted);
+    expect_true(value >= 0.4 * words_counted && value <= 0.6 * words_counted, "errors on random decisions off half the words");
+    sampler_random = 1'b0;
+    words(2000);
+    write(REG_PRBS_ERRORS, 16'd0);
+    words(1000);
+    read(REG_STATUS, status);
+    read(REG_PRBS_ERRORS, value);
+    expect_true(status[10] && !status[14] && value == 0, "checker not back at zero errors on the restored link");
+    close_case("checker_dead_link", failed_before);
+
+    // serpentine walk at the waits of SCAN_SETTLE, here shorter than at reset
+    failed_before = failures;
+    write(REG_SCAN_SETTLE, 16'h2014);
+    read(REG_SCAN_SETTLE, value);
+    expect_true(value == 16'h2014, "SCAN_SETTLE not read back");
+    point_count = 0;
+    recording   = 1'b1;
+    scan(40000, result, finished);
+    recording   = 1'b0;
+    report_scan(result);
+    expect_true(finished && int'(result[6:0]) >= height_p - 2 && int'(result[6:0]) <= height_p + 2,
+                "height moved with the shorter waits");
+    upper_points = 0;
+    lower_points = 0;
+    for (int k = 0; k < point_count; k++) begin
+      if (point_code[k] > 0) begin
+        expect_true(lower_points == 0 && point_code[k] == k + 1, "upper half not walked up from code 1");
+        expect_true(point_move[k] <= 2 && point_rest[k] == 4 * 20 + DISCARD_WORDS + 1,
+                    "upper point not one code on after the short wait");
+        upper_points++;
+      end else begin
+        expect_true(point_code[k] == -1 - lower_points, "lower half not walked down from code -1");
+        if (lower_points == 0)
+          expect_true(point_move[k] > 2 && point_rest[k] == 4 * 32 + DISCARD_WORDS + 1,
+                      "turn not followed by the long wait");
+        else
+          expect_true(point_move[k] <= 2 && point_rest[k] == 4 * 20 + DISCARD_WORDS + 1,
+                      "lower point not one code on after the short wait");
+        lower_points++;
+      end
+    end
+    $display("  %0d points up and %0d down, waits of %0d and %0d words after the tap arrived", upper_points,
+             lower_points, 4 * 20 + DISCARD_WORDS + 1, 4 * 32 + DISCARD_WORDS + 1);
+    expect_true(upper_points >= 3 && lower_points >= 3 && upper_points + lower_points == point_count,
+                "walk too short to show its order");
+    write(REG_SCAN_SETTLE, 16'h5a28);
+    close_case("scan_serpentine_and_wait", failed_before);
 
     // N moves under a fixed k: d follows, de-emphasis held
     failed_before = failures;
@@ -531,6 +804,49 @@ module tb_corsift_logic;
     expect_true(height_p == code && width_p == value, "codes moved after the freeze");
     rzq_open = 1'b0;
     close_case("resistor_lost_in_traffic", failed_before);
+
+    // Retrain on a warm die with the background loop left on: cold bring-up,
+    // drift of several codes, a second bring-up, then more drift the same way.
+    failed_before = failures;
+    restart_logic();
+    write(REG_DEEMPHASIS, 16'd17);
+    temperature = -40.0;
+    supply      = 1.89;
+    bring_up(16'h000b, reached);
+    read_codes(base_up, base_down);
+    for (int step = 0; step <= 80; step++) begin
+      temperature = -40.0 + step;
+      supply      = 1.89 - 0.001125 * step;
+      words(100);
+    end
+    read_codes(code, value);
+    $display("  -40 C bring-up at %0d up, %0d down; at 40 C the loop holds %0d up, %0d down", base_up, base_down,
+             code, value);
+    expect_true(code >= balance_up() - 2.0 && code <= balance_up() + 2.0, "loop did not follow the first drift");
+    write(REG_CONTROL, 16'h000a);
+    words(4);
+    bring_up(16'h000b, reached);
+    read_codes(base_up, base_down);
+    moves_before = loop_moves;
+    for (int step = 0; step <= 85; step++) begin
+      temperature = 40.0 + step;
+      supply      = 1.80 - 0.00105 * step;
+      words(100);
+    end
+    words(1000);
+    read_codes(code, value);
+    read(REG_STATUS, status);
+    $display("  retrain at 40 C: %0d up, %0d down; at 125 C %0d up, %0d down after %0d moves, frozen %0d",
+             base_up, base_down, code, value, loop_moves - moves_before, status[8]);
+    expect_true(reached && !status[8], "loop frozen after the retrain");
+    expect_true(stale_loop == 0 && bringups_taken >= 2, "loop state kept through a bring-up");
+    expect_true(loop_moves - moves_before >= 3, "loop did not track after the retrain");
+    expect_true(code >= balance_up() - 2.0 && code <= balance_up() + 2.0, "pull-up off the balance after the retrain");
+    expect_true(zout_up(code) >= 45.0 && zout_up(code) <= 55.0 && zout_down(value) >= 45.0 && zout_down(value) <= 55.0,
+                "impedance after the retrain");
+    temperature = 25.0;
+    supply      = 1.8;
+    close_case("retrain_with_drift", failed_before);
 
     // checks at every word
     failed_before = failures;

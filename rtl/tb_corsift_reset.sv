@@ -4,7 +4,7 @@
 module tb_corsift_reset;
   import lane_pkg::*;
 
-  parameter int WORDS = 1500;
+  parameter int WORDS = 3000;
 
   logic        clk250    = 1'b0;
   logic        clk_word  = 1'b0;
@@ -106,7 +106,7 @@ module tb_corsift_reset;
     write(REG_CONTROL, 16'h0009);
     for (int word = 0; word < WORDS; word++) begin
       @(negedge clk_word);
-      bus_addr = 4'(word % 13);
+      bus_addr = 4'(word % 14);
     end
     write(REG_CONTROL, 16'h0019);
     repeat (WORDS) @(posedge clk_word);

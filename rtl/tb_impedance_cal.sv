@@ -1,6 +1,7 @@
 `timescale 1ns / 1ps
 
-// Calibration against fixed balance codes, then fixed background vote patterns
+// Calibration against fixed balance codes, then fixed background vote
+// patterns, with a second bring-up after RETRAIN_MOVES moves if it is set
 module tb_impedance_cal;
   import lane_pkg::*;
 
@@ -11,6 +12,8 @@ module tb_impedance_cal;
   parameter int SWITCH_MOVES = 1000;
   parameter int ABOVE_LATER  = 12;
   parameter int WRITE_WORD   = 0;
+  parameter int RETRAIN_MOVES      = 0;
+  parameter int BALANCE_UP_RETRAIN = 45;
   parameter int WORDS        = 3000;
 
   logic              clk = 1'b0;
@@ -33,6 +36,7 @@ module tb_impedance_cal;
   int                seen [2] = '{0, 0};
   int                moves = 0;
   int                above_up = ABOVE_UP;
+  int                balance_up = BALANCE_UP;
   logic [6:0]        last_up;
   logic [6:0]        last_down;
 
@@ -66,7 +70,7 @@ module tb_impedance_cal;
     if (cal_null)
       cal_above <= (OFFSET + cal_trim) > 0;
     else if (step != STEP_TRAFFIC)
-      cal_above <= cal_branch ? (code_down < BALANCE_DOWN) : (code_up > BALANCE_UP);
+      cal_above <= cal_branch ? (code_down < BALANCE_DOWN) : (code_up > balance_up);
     else begin
       cal_above <= (seen[cal_branch] % 16) < (cal_branch ? 8 : above_up);
       seen[cal_branch]++;
@@ -83,8 +87,7 @@ module tb_impedance_cal;
     $display("step %0d %s trim %0d up %0d down %0d", next, fail ? "fail" : "done", cal_trim, code_up, code_down);
   endtask
 
-  initial begin
-    #10 rst = 1'b0;
+  task automatic bring_up();
     run_step(STEP_NULL);
     run_step(STEP_PULLUP);
     run_step(STEP_PULLDOWN);
@@ -93,6 +96,11 @@ module tb_impedance_cal;
     step_start = 1'b1;
     @(negedge clk);
     step_start = 1'b0;
+  endtask
+
+  initial begin
+    #10 rst = 1'b0;
+    bring_up();
     last_up   = code_up;
     last_down = code_down;
     for (int word = 0; word < WORDS; word++) begin
@@ -102,6 +110,11 @@ module tb_impedance_cal;
         $display("move %0d up %0d down %0d frozen %0d", word, code_up, code_down, frozen);
         if (moves == SWITCH_MOVES)
           above_up = ABOVE_LATER;
+        if (moves == RETRAIN_MOVES) begin
+          // background left on through the second bring-up
+          balance_up = BALANCE_UP_RETRAIN;
+          bring_up();
+        end
       end
       last_up   = code_up;
       last_down = code_down;

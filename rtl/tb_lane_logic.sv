@@ -1,6 +1,6 @@
 `timescale 1ns / 1ps
 
-// Prints every byte after reset release for tests/test_rtl.py to check.
+// Prints the bytes held in reset and every byte after its release for tests/test_rtl.py to check.
 module tb_lane_logic;
   import lane_pkg::*;
 
@@ -33,6 +33,7 @@ module tb_lane_logic;
     #0.5;
     if ($isunknown(data)) unknowns++;
     repeat (3) @(posedge clk250);
+    $display("reset %02x %02x", data[7:0], data[15:8]);
     #1 rst = 1'b0;
     for (int index = 0; index < BYTES; index++) begin
       @(posedge clk250);

@@ -301,6 +301,83 @@ def eye_opening(t, v, ui, t0, bits, points=256):
     return Eye(float(height[best] * 1e3), phase, width)
 
 
+# edge timing
+
+def crossing_offsets(t, v, ui, t0, bits):
+    """Offsets from their bit boundary of the 0 V crossings between unequal neighbouring bits.
+
+    bits[k] is sent in the UI that starts at t0 + k ui, so the edge into bit k
+    belongs at t0 + k ui. Each edge is the crossing in its own direction
+    nearest that boundary within half a UI. Returns the boundary indices and
+    offsets (s) of the rising edges, then those of the falling edges. An edge
+    that never crosses is an error.
+    """
+    t, v = _waveform(t, v)
+    ui = _positive(ui, "UI")
+    bits = _bit_array(bits)
+    if bits.all() or not bits.any():
+        raise MeasurementError("edges need both ones and zeros")
+    if t0 + 0.5 * ui < t[0] or t0 + (bits.size - 0.5) * ui > t[-1]:
+        raise MeasurementError(f"edges need the waveform from {t0 + 0.5 * ui} to {t0 + (bits.size - 0.5) * ui} s")
+
+    found = {True: ([], []), False: ([], [])}
+    for rising in (True, False):
+        times = crossings(t, v, 0.0, rising=rising)
+        for k in np.flatnonzero(np.diff(bits.astype(int)) == (1 if rising else -1)) + 1:
+            boundary = t0 + k * ui
+            near = times[np.abs(times - boundary) <= 0.5 * ui]
+            if near.size == 0:
+                kind = "rising" if rising else "falling"
+                raise MeasurementError(f"no {kind} crossing within half a UI of the edge into bit {k}")
+            found[rising][0].append(int(k))
+            found[rising][1].append(float(near[np.argmin(np.abs(near - boundary))] - boundary))
+    return tuple(np.array(part) for rising in (True, False) for part in found[rising])
+
+
+class Settling(NamedTuple):
+    rise_first_ps: float
+    rise_last_ps: float
+    fall_first_ps: float
+    fall_last_ps: float
+    drift_ps: float
+
+
+def crossing_settling(t, v, ui, t0, bits, reference):
+    """Mean crossing offsets of rising and falling edges in the first and last third of the bits (ps).
+
+    A lossy channel moves each crossing by tens of ps with the bits before it,
+    so the thirds of a settled PRBS7 window differ by more than the start-up
+    does. Each edge is therefore timed against the same edge of a settled
+    reference, given as crossing_offsets of the same bits, less that
+    reference's mean offset in its direction. drift_ps is the larger change
+    from the first third to the last, of the rising and of the falling edges.
+    """
+    bits = _bit_array(bits)
+    if bits.size < 6:
+        raise MeasurementError(f"{bits.size} bits give no thirds to compare")
+    measured = crossing_offsets(t, v, ui, t0, bits)
+    if len(reference) != 4:
+        raise MeasurementError("the reference must hold rising and falling edges and their offsets")
+    first, last = bits.size / 3, 2 * bits.size / 3
+    means = []
+    for at, offsets, reference_at, reference_offsets, kind in (
+            (measured[0], measured[1], reference[0], reference[1], "rising"),
+            (measured[2], measured[3], reference[2], reference[3], "falling")):
+        reference_at = np.asarray(reference_at)
+        reference_offsets = np.asarray(reference_offsets, dtype=float)
+        if reference_at.shape != at.shape or np.any(reference_at != at) or reference_offsets.shape != at.shape:
+            raise MeasurementError(f"the reference's {kind} edges are not those of the bits")
+        if not np.all(np.isfinite(reference_offsets)):
+            raise MeasurementError(f"the reference's {kind} offsets are not finite")
+        relative = offsets - (reference_offsets - np.mean(reference_offsets))
+        for inside, third in ((at < first, "first"), (at >= last, "last")):
+            if not np.any(inside):
+                raise MeasurementError(f"no {kind} edge in the {third} third of the bits")
+            means.append(float(np.mean(relative[inside])) * 1e12)
+    drift = max(abs(means[1] - means[0]), abs(means[3] - means[2]))
+    return Settling(*means, drift)
+
+
 # energy
 
 def energy_per_bit(t, i_supply, vdd, t_start, t_stop, bits, *, sign):
@@ -367,6 +444,26 @@ def count_decisions(t, v_out, t_clock_edges, delay, threshold, expected):
         raise MeasurementError(
             f"{decisions.size} clock edges but {expected.size} expected bits")
     return int(np.count_nonzero(decisions != expected)), int(decisions.size)
+
+
+def rise_after_low(t, v, t_from, low):
+    """First rising 0 V crossing after t_from that ends a low lasting more than `low` seconds.
+
+    The low starts at a falling crossing after t_from, so a waveform that is
+    already low at t_from does not count from there.
+    """
+    t, v = _waveform(t, v)
+    low = _positive(low, "low time")
+    after = t >= t_from
+    if np.count_nonzero(after) < 2:
+        raise MeasurementError(f"the waveform ends before {t_from} s")
+    rises = crossings(t[after], v[after], 0.0, rising=True)
+    falls = crossings(t[after], v[after], 0.0, rising=False)
+    for rise in rises:
+        before = falls[falls < rise]
+        if before.size and rise - before[-1] > low:
+            return float(rise)
+    raise MeasurementError(f"no low of more than {low} s ends in a rising crossing after {t_from} s")
 
 
 # scan sampler phase and code step

@@ -7,9 +7,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lanemeas import (MeasurementError, align_and_compare, centre_phase, count_decisions, crossings,
-                      energy_per_bit, eye_opening, prbs7, prbs31, read_decisions,
-                      read_wrdata, run_cost, sample_bits, slot_bits, step_place, string_levels)
+from lanemeas import (MeasurementError, align_and_compare, centre_phase, count_decisions, crossing_offsets,
+                      crossing_settling, crossings, energy_per_bit, eye_opening, prbs7, prbs31, read_decisions,
+                      read_wrdata, rise_after_low, run_cost, sample_bits, slot_bits, step_place, string_levels)
 
 UI = 500e-12
 CASES = Path(__file__).resolve().parent / "cases"
@@ -555,3 +555,134 @@ def test_step_node_is_the_bit_that_moves(code, direction, node, rising):
 
 def test_step_node_none_without_a_step():
     assert lane.step_node({"code_up": 50, "code_down": 47, "step_code": None, "step_direction": 0}) is None
+
+
+# far-end edge timing
+
+def edge_delays(bits, rise_delay, fall_delay):
+    """Delay of the edge into each bit, by its direction."""
+    bits = np.asarray(bits, dtype=int)
+    change = np.concatenate([[0], np.diff(bits)])
+    return np.where(change > 0, rise_delay, np.where(change < 0, fall_delay, 0.0))
+
+
+def test_crossing_offsets_known_delays():
+    bits = prbs7(60)
+    delays = edge_delays(bits, 30e-12, -20e-12)
+    t, v = nrz(2.0 * bits - 1, delays=delays)
+    rise_at, rise, fall_at, fall = crossing_offsets(t, v, UI, 0.0, bits)
+    assert rise_at.tolist() == (np.flatnonzero(np.diff(bits.astype(int)) == 1) + 1).tolist()
+    assert fall_at.tolist() == (np.flatnonzero(np.diff(bits.astype(int)) == -1) + 1).tolist()
+    assert rise == pytest.approx(np.full(rise.size, 30e-12), abs=1e-15)
+    assert fall == pytest.approx(np.full(fall.size, -20e-12), abs=1e-15)
+
+
+def test_crossing_offsets_bad_input_raises():
+    bits = prbs7(40)
+    t, v = nrz(2.0 * bits - 1)
+    with pytest.raises(MeasurementError):
+        crossing_offsets(t, v, UI, 0.0, np.ones(40))
+    with pytest.raises(MeasurementError):
+        crossing_offsets(t, v, UI, 10 * UI, bits)
+    # a bit flipped inside a run asks for edges the waveform does not have
+    inside_run = next(k for k in range(1, bits.size - 1) if bits[k - 1] == bits[k] == bits[k + 1])
+    wrong = bits.copy()
+    wrong[inside_run] ^= 1
+    with pytest.raises(MeasurementError):
+        crossing_offsets(t, v, UI, 0.0, wrong)
+    with pytest.raises(MeasurementError):
+        crossing_offsets(t, np.full(t.size, np.nan), UI, 0.0, bits)
+
+
+def settling_case(first_rise, first_fall, bits=None):
+    """Edges late by first_rise and first_fall in the first third of 128 bits, on time after."""
+    bits = prbs7(128) if bits is None else bits
+    delays = np.where(np.arange(bits.size) < bits.size / 3, 1.0, 0.0) * edge_delays(bits, first_rise, first_fall)
+    t, v = nrz(2.0 * bits - 1, delays=delays)
+    return t, v, bits
+
+
+def on_time_reference(bits, rise=0.0, fall=0.0):
+    t, v = nrz(2.0 * bits - 1, delays=edge_delays(bits, rise, fall))
+    return crossing_offsets(t, v, UI, 0.0, bits)
+
+
+def test_crossing_settling_known_start_up():
+    t, v, bits = settling_case(45e-12, -39e-12)
+    result = crossing_settling(t, v, UI, 0.0, bits, on_time_reference(bits))
+    assert result.rise_first_ps == pytest.approx(45.0, abs=0.01)
+    assert result.fall_first_ps == pytest.approx(-39.0, abs=0.01)
+    assert result.rise_last_ps == pytest.approx(0.0, abs=0.01)
+    assert result.fall_last_ps == pytest.approx(0.0, abs=0.01)
+    assert result.drift_ps == pytest.approx(45.0, abs=0.01)
+
+
+@pytest.mark.parametrize("rise, fall, drift", [(3e-12, -8e-12, 8.0), (-8e-12, 3e-12, 8.0)])
+def test_crossing_settling_takes_the_larger_direction(rise, fall, drift):
+    t, v, bits = settling_case(rise, fall)
+    assert crossing_settling(t, v, UI, 0.0, bits, on_time_reference(bits)).drift_ps == pytest.approx(drift, abs=0.01)
+
+
+def test_crossing_settling_removes_the_reference_pattern():
+    # a settled lane with the reference's own pattern timing and a fixed delay reads no drift
+    bits = prbs7(128)
+    pattern = np.where(np.arange(bits.size) < bits.size / 3, 20e-12, -5e-12)
+    changed = edge_delays(bits, 1.0, 1.0) != 0
+    t, v = nrz(2.0 * bits - 1, delays=np.where(changed, pattern + 7e-12, 0.0))
+    reference_t, reference_v = nrz(2.0 * bits - 1, delays=np.where(changed, pattern, 0.0))
+    reference = crossing_offsets(reference_t, reference_v, UI, 0.0, bits)
+    result = crossing_settling(t, v, UI, 0.0, bits, reference)
+    assert result.drift_ps == pytest.approx(0.0, abs=0.01)
+    without = crossing_settling(t, v, UI, 0.0, bits, on_time_reference(bits))
+    assert without.drift_ps > 5.0
+
+
+def test_crossing_settling_bad_reference_raises():
+    t, v, bits = settling_case(10e-12, -10e-12)
+    reference = on_time_reference(bits)
+    with pytest.raises(MeasurementError):
+        crossing_settling(t, v, UI, 0.0, bits, reference[:3])
+    with pytest.raises(MeasurementError):
+        crossing_settling(t, v, UI, 0.0, bits, on_time_reference(prbs7(128, seed=0x3F)))
+    with pytest.raises(MeasurementError):
+        crossing_settling(t, v, UI, 0.0, bits, (reference[0], np.full(reference[1].size, np.nan), *reference[2:]))
+    with pytest.raises(MeasurementError):
+        crossing_settling(t, v, UI, 0.0, bits[:5], on_time_reference(bits[:5]))
+
+
+def test_rise_after_low_finds_the_head_after_the_lead_in():
+    lead_in = np.array([1, 0] * 12)
+    bits = np.concatenate([lead_in, prbs7(40)])
+    t, v = nrz(2.0 * bits - 1)
+    head = lead_in.size + int(np.argmax(prbs7(40)))
+    assert rise_after_low(t, v, 0.0, 4 * UI) == pytest.approx(head * UI, abs=1e-15)
+
+    # a low that starts before t_from is not counted from there
+    assert rise_after_low(t, v, (head - 3) * UI, 2 * UI) > head * UI
+
+
+def test_rise_after_low_none_raises():
+    t, v = nrz(2.0 * np.array([1, 0] * 20) - 1)
+    with pytest.raises(MeasurementError):
+        rise_after_low(t, v, 0.0, 4 * UI)
+    with pytest.raises(MeasurementError):
+        rise_after_low(t, v, t[-1] + UI, 4 * UI)
+
+
+# lane bench: replica currents from its run
+
+def test_replica_currents_from_the_log():
+    currents = lane.replica_currents((CASES / "lane_replica.log").read_text())
+    assert currents == {"zq": pytest.approx(1.17185e-3), "pair": pytest.approx(1.15831e-3)}
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "replica branch zq = 0.00117185\n",
+    "replica branch zq = 0.00117185\nreplica branch pair = lots\n",
+    "replica branch zq = -0.00117185\nreplica branch pair = 0.00115831\n",
+    "replica branch zq = 0.00117185\nreplica branch zq = 0.00117185\nreplica branch pair = 0.00115831\n",
+], ids=["empty", "one branch", "garbled", "negative", "twice"])
+def test_replica_currents_missing_or_garbled_raise(text):
+    with pytest.raises(MeasurementError):
+        lane.replica_currents(text)

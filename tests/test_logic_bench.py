@@ -121,3 +121,34 @@ def test_reset_bench_finds_an_output_left_unknown(tmp_path):
     count, names, status = reset.run(tmp_path, [ROOT / "rtl" / name for name in reset.SOURCES])
     assert (count, names) == (0, [])
     assert status & 0x7 == 5 and status & 0x80 and status & 0x1000
+
+
+# parameter files of the two passes
+
+def test_parameter_text_carries_every_term(tmp_path):
+    path = tmp_path / "logic_bench.params"
+    path.write_text(logic.parameter_text())
+    logic.model.check_parameters(path)
+
+
+@pytest.mark.parametrize("term", ["sampler_lower_offset", "divider_error", "ladder_error", "comparator_noise"])
+def test_run_refuses_typical_parameters_with_a_missing_term(tmp_path, monkeypatch, term):
+    typical = tmp_path / "typical.txt"
+    lines = [line for line in logic.parameter_text().splitlines() if not line.startswith(term + " ")]
+    typical.write_text("\n".join(lines) + "\n")
+    built = []
+    monkeypatch.setattr(logic, "typical_parameters", lambda folder: (typical, "block runs at typical"))
+    monkeypatch.setattr(logic, "build", lambda folder: built.append(folder))
+    with pytest.raises(logic.BenchError, match=term):
+        logic.run(tmp_path)
+    assert not built
+
+
+def test_run_refuses_a_failed_block_run(tmp_path, monkeypatch):
+    def fail(*arguments, **options):
+        raise logic.model.MeasurementError("offsets: ngspice exit 1")
+
+    monkeypatch.setattr(logic.model, "measure_blocks", fail)
+    monkeypatch.setattr(logic.model, "hand_inputs", lambda folder, *values: (folder / "h", folder / "c"))
+    with pytest.raises(logic.BenchError, match="block runs at typical failed"):
+        logic.run(tmp_path)

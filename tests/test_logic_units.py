@@ -117,16 +117,22 @@ def test_decimated_prbs_keeps_its_recurrence():
     assert not all(bits[n] == bits[n - 3] ^ bits[n - 31] for n in range(31, 200))
 
 
-def run_checker(tmp_path, source, rows):
+def run_checker(tmp_path, source, rows, lost=False):
+    """Locked and error count after each word; rows are (run, live, bit) or (run, live, clear, bit).
+
+    With lost set, each word's sticky lost-lock bit is returned between the two.
+    """
     stream = tmp_path / "stream.txt"
-    stream.write_text("".join(f"{check} {bit}\n" for check, bit in rows))
+    rows = [row if len(row) == 4 else (row[0], row[1], 0, row[2]) for row in rows]
+    stream.write_text("".join(" ".join(map(str, row)) + "\n" for row in rows))
     lines = simulate(tmp_path, "tb_prbs_checker", ["lane_pkg.sv", "prbs_checker.sv", "tb_prbs_checker.sv"],
                      parameters=[("SOURCE", source)], plusargs=[f"+stream={stream}"])
     result = []
     for line in lines:
         fields = line.split()
-        assert fields[0] == "word" and len(fields) == 4, line
-        result.append((int(fields[2]), int(fields[3])))
+        assert fields[0] == "word" and len(fields) == 5, line
+        locked, sticky, errors = int(fields[2]), int(fields[3]), int(fields[4])
+        result.append((locked, sticky, errors) if lost else (locked, errors))
     assert len(result) == len(rows)
     return result
 
@@ -140,7 +146,7 @@ def test_checker_locks_and_counts_planted_errors(tmp_path, source, order, tap, p
     bits = decimated(order, tap, words, 3)
     for index in planted:
         bits[index] ^= 1
-    result = run_checker(tmp_path, source, [(1, bit) for bit in bits])
+    result = run_checker(tmp_path, source, [(1, 1, bit) for bit in bits])
     first_lock = next(index for index, (locked, _) in enumerate(result) if locked)
     assert order + 60 <= first_lock <= order + 70
     assert all(locked for locked, _ in result[first_lock:])
@@ -151,26 +157,95 @@ def test_checker_locks_and_counts_planted_errors(tmp_path, source, order, tap, p
         assert counts[index] == counts[index - 1] + 1
 
 
-def test_checker_holds_count_while_frozen_and_relocks(tmp_path):
+def test_checker_holds_through_a_scan_with_its_reference_stepping(tmp_path):
     words = 700
     bits = decimated(7, 6, words, 9)
     bits[150] ^= 1
-    rows = [(1, bit) for bit in bits]
-    # sampler away from the centre: decisions are garbage and must not count
+    rows = [(1, 1, bit) for bit in bits]
+    # sampler away from the centre: decisions are garbage and must not count,
+    # drop the lock or set the lost bit
     generator = random.Random(7)
     for index in range(300, 400):
-        rows[index] = (0, generator.randint(0, 1))
-    result = run_checker(tmp_path, 0, rows)
-    assert result[299] == (1, 1)
-    assert all(errors == 1 for _, errors in result[300:400])
-    assert not any(locked for locked, _ in result[300:400])
-    assert result[-1] == (1, 1)
+        rows[index] = (1, 0, generator.randint(0, 1))
+    result = run_checker(tmp_path, 0, rows, lost=True)
+    assert result[299] == (1, 0, 1)
+    assert all(row == (1, 0, 1) for row in result[300:400])
+    # the reference kept stepping, so the stream picks up with no error
+    assert all(row == (1, 0, 1) for row in result[400:])
+
+
+def test_checker_frozen_reference_would_slip(tmp_path):
+    # the same scan with the decisions of the frozen words missing from the
+    # stream: a reference that stepped sees a slip, loses the lock and keeps
+    # counting
+    bits = decimated(7, 6, 700, 9)
+    rows = [(1, 1, bit) for bit in bits[:300]] + [(1, 0, 0)] * 100 + [(1, 1, bit) for bit in bits[300:600]]
+    result = run_checker(tmp_path, 0, rows, lost=True)
+    assert result[399] == (1, 0, 0)
+    assert result[-1][1] == 1 and result[-1][2] >= 16
+
+
+def test_checker_starts_over_when_run_drops(tmp_path):
+    bits = decimated(7, 6, 700, 4)
+    generator = random.Random(5)
+    rows = [(1, 1, bit) for bit in bits]
+    for index in range(300, 400):
+        rows[index] = (0, 0, generator.randint(0, 1))
+    result = run_checker(tmp_path, 0, rows, lost=True)
+    assert result[299] == (1, 0, 0)
+    assert all(row == (0, 0, 0) for row in result[300:400])
+    relock = next(index for index in range(400, 700) if result[index][0])
+    assert 400 + 7 + 60 <= relock <= 400 + 7 + 70
+    assert result[-1] == (1, 0, 0)
+
+
+@pytest.mark.parametrize("link, low, high", [
+    ("stuck_low", 0.95, 1.0), ("stuck_high", 0.95, 1.0), ("random", 0.42, 0.58),
+])
+def test_checker_counts_on_a_dead_link(tmp_path, link, low, high):
+    # Locked on good data, then the link dies at word 300. Every word after
+    # the lock drops counts on a stuck link, and about half on random bits.
+    bits = decimated(7, 6, 300, 2)
+    generator = random.Random(11)
+    dead = {"stuck_low": lambda: 0, "stuck_high": lambda: 1, "random": lambda: generator.randint(0, 1)}[link]
+    rows = [(1, 1, bit) for bit in bits] + [(1, 1, dead()) for _ in range(1700)]
+    result = run_checker(tmp_path, 0, rows, lost=True)
+    assert result[299] == (1, 0, 0)
+    dropped = next(index for index in range(300, 2000) if not result[index][0])
+    assert dropped < 300 + 2 * 64
+    assert all(sticky for _, sticky, _ in result[dropped:])
+    assert not any(locked for locked, _, _ in result[dropped:])
+    counted = result[-1][2] - result[dropped][2]
+    assert low * (1999 - dropped) <= counted <= high * (1999 - dropped)
+
+
+def test_checker_lost_bit_cleared_by_a_write(tmp_path):
+    bits = decimated(7, 6, 900, 6)
+    generator = random.Random(13)
+    rows = [(1, 1, 0, bit) for bit in bits[:300]]
+    rows += [(1, 1, 0, generator.randint(0, 1)) for _ in range(200)]
+    rows += [(1, 1, 0, bit) for bit in bits[500:700]]
+    rows += [(1, 1, 1, bits[700])] + [(1, 1, 0, bit) for bit in bits[701:]]
+    result = run_checker(tmp_path, 0, rows, lost=True)
+    assert result[499][1] == 1 and result[499][2] > 50
+    # relocked on good data, still sticky until the write
+    assert result[699][0] == 1 and result[699][1] == 1
+    assert result[700] == (1, 0, 0)
+    assert result[-1] == (1, 0, 0)
+
+
+def test_checker_never_locks_on_a_stuck_input_before_its_first_lock(tmp_path):
+    for bit in (0, 1):
+        result = run_checker(tmp_path, 0, [(1, 1, bit)] * 400, lost=True)
+        assert result[-1] == (0, 0, 0)
+    result = run_checker(tmp_path, 1, [(1, 1, 0)] * 400, lost=True)
+    assert result[-1] == (0, 0, 0)
 
 
 def test_checker_finds_no_lock_on_a_wrong_sequence(tmp_path):
     # the reciprocal polynomial and random bits never lock a PRBS7 checker
     generator = random.Random(3)
-    rows = [(1, bit) for bit in prbs(7, 1, 300)] + [(1, generator.randint(0, 1)) for _ in range(300)]
+    rows = [(1, 1, bit) for bit in prbs(7, 1, 300)] + [(1, 1, generator.randint(0, 1)) for _ in range(300)]
     result = run_checker(tmp_path, 0, rows)
     assert not any(locked for locked, _ in result)
     assert result[-1][1] == 0
@@ -179,10 +254,10 @@ def test_checker_finds_no_lock_on_a_wrong_sequence(tmp_path):
 def test_checker_drops_lock_on_a_slip(tmp_path):
     bits = decimated(7, 6, 600, 0)
     slipped = bits[:300] + decimated(7, 6, 600, 8)[300:]
-    result = run_checker(tmp_path, 0, [(1, bit) for bit in slipped])
-    assert result[299][0] == 1
-    assert not all(locked for locked, _ in result[300:420])
-    assert result[-1][0] == 1
+    result = run_checker(tmp_path, 0, [(1, 1, bit) for bit in slipped], lost=True)
+    assert result[299][:2] == (1, 0)
+    assert not all(locked for locked, _, _ in result[300:420])
+    assert result[-1][:2] == (1, 1)
 
 
 # calibration vote
@@ -236,6 +311,20 @@ def test_sixteen_moves_one_way_freeze_inside_the_window(tmp_path):
     assert end["up"] == base + 3 - 16
 
 
+def test_retrain_restarts_the_loop_on_its_new_codes(tmp_path):
+    # The loop drifts 11 codes up, a second bring-up with the background
+    # bit on takes code 54, and the drift goes on for 7 more moves. A run
+    # carried over from before the retrain froze the loop at 59.
+    steps, moves, end = run_calibration(tmp_path, BALANCE_UP=43, ABOVE_UP=4, RETRAIN_MOVES=11,
+                                        BALANCE_UP_RETRAIN=54, SWITCH_MOVES=18, ABOVE_LATER=8)
+    assert [step[0] for step in steps] == [1, 2, 3, 1, 2, 3]
+    assert steps[1][3] == 43 and steps[4][3] == 54
+    ups = [up for _, up, _, _ in moves]
+    assert ups == list(range(44, 55)) + list(range(55, 62))
+    assert not any(frozen for *_, frozen in moves)
+    assert end["frozen"] == 0 and end["up"] == 61
+
+
 def test_code_write_stops_the_loop(tmp_path):
     steps, moves, end = run_calibration(tmp_path, ABOVE_UP=12, WRITE_WORD=100)
     assert end["stopped"] == 1 and end["up"] == 40 and end["frozen"] == 0
@@ -247,7 +336,7 @@ def test_checker_count_saturates(tmp_path):
     # past 65535 errors and must stop there.
     lines = simulate(tmp_path, "tb_prbs_checker", ["lane_pkg.sv", "prbs_checker.sv", "tb_prbs_checker.sv"],
                      plusargs=["+flip_every=5", "+words=330000"])
-    assert lines == ["word 330000 1 65535"]
+    assert lines == ["word 330000 1 0 65535"]
     lines = simulate(tmp_path, "tb_prbs_checker", ["lane_pkg.sv", "prbs_checker.sv", "tb_prbs_checker.sv"],
                      plusargs=["+flip_every=5", "+words=20000"])
-    assert lines == [f"word 20000 1 {len(range(205, 20000, 5))}"]
+    assert lines == [f"word 20000 1 0 {len(range(205, 20000, 5))}"]

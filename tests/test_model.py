@@ -168,7 +168,7 @@ def test_missing_parameters_stop_the_model(model, tmp_path):
 
 # training bench: the logic's bring-up on the typical parameters, then the lane pattern
 TRAIN = ROOT / "build" / "model" / "train" / "Vtrain_bench"
-TYPICAL = ROOT / "model" / "params" / "tt.txt"
+TYPICAL = CASES / "model_params_typical.txt"
 
 
 @pytest.fixture(scope="module")
@@ -196,13 +196,15 @@ def test_training_steps_one_code_at_the_word_asked(trainer, tmp_path, step_word)
 
     rows = read_wave(tmp_path / "wave.txt")
     bits = [int(row[7]) for row in rows[::16]]
-    # PRBS7 from 0x7f, b[n] = b[n-7] xor b[n-6], after the zero bytes
+    # PRBS7 from 0x7f, b[n] = b[n-7] xor b[n-6], after the lane logic's lead-in
+    # of alternating ones and zeros
     sequence = [1] * 7
     for _ in range(64):
         sequence.append(sequence[-7] ^ sequence[-6])
-    start = bits.index(1) - sequence[7:].index(1)
-    assert bits[start:start + 64] == sequence[7:]
-    assert not any(bits[:start])
+    start = next(slot for slot in range(len(bits) - 64) if bits[slot:slot + 64] == sequence[7:])
+    lead_in = bits[:start]
+    assert len(lead_in) >= 16 and lead_in[-1] == 0
+    assert all(lead_in[slot] != lead_in[slot + 1] for slot in range(len(lead_in) - 1))
     codes = [(row[4], row[5]) for row in rows[::16]]
     changed = [slot for slot in range(1, len(codes)) if codes[slot] != codes[slot - 1]]
     assert changed == [start + 16 * step_word]

@@ -1,5 +1,6 @@
 import importlib.util
 import math
+import os
 from pathlib import Path
 
 import numpy as np
@@ -403,26 +404,323 @@ def test_parse_trim_step_rejects(text):
         bench.parse_trim_step(text)
 
 
-def test_measure_offsets_adds_the_mismatch_terms(tmp_path, monkeypatch):
+def offset_log(comparator, upper, lower, trim=True):
+    """Offset run output whose last windows put each comparator at the offsets given (V)."""
+    lines = ["offset_trim_level 0.0284503 -5.77193E-11"] if trim else []
+    for name, offset in (("comparator", comparator), ("sampler_upper", upper), ("sampler_lower", lower)):
+        lines.append(f"offset_window {name} {-offset - 0.5e-3:.6g} {-offset + 0.5e-3:.6g}")
+    return "\n".join(lines) + "\n"
+
+
+CELL = ROOT / "build" / "cells" / "ladder.spice"
+UNIT = "sky130_fd_pr__res_high_po_5p73 L=4 mult=1 m=1"
+
+
+def small_ladder(extra=""):
+    """A ladder of the cell's ports and unit count with a known output side."""
+    nodes = [f"n{index}" for index in range(305)]
+    nodes[152] = "center"
+    string = [f"XR{index} {nodes[index]} {nodes[index + 1]} vss {UNIT}" for index in range(304)]
+    return "\n".join([
+        ".subckt ladder tap[7] tap[6] tap[5] tap[4] tap[3] tap[2] tap[1] tap[0] ref mid center vdd vss",
+        *string,
+        "XMtree center s_t[0] lower vss sky130_fd_pr__nfet_01v8 L=0.15 W=1",
+        "XMlast lower s_b[7] hold vss sky130_fd_pr__nfet_01v8 L=0.15 W=1",
+        "XMoff upper s_t[7] hold vss sky130_fd_pr__nfet_01v8 L=0.15 W=1",
+        "XChold hold vss sky130_fd_pr__cap_mim_m3_1 W=31 L=31",
+        "XCcenter center vss sky130_fd_pr__cap_mim_m3_1 W=31 L=31",
+        "XMseries hold vdd inner vss sky130_fd_pr__nfet_01v8 L=0.15 W=16",
+        "XMnative inner vdd ref vss sky130_fd_pr__nfet_03v3_nvt L=0.5 W=2",
+        "XMmid center vdd mid vss sky130_fd_pr__nfet_03v3_nvt L=0.5 W=2",
+        "Cref ref vss 5f",
+        *([extra] if extra else []),
+        ".ends",
+    ]) + "\n"
+
+
+def ladder_cell():
+    assert CELL.is_file(), "build/cells/ladder.spice is missing: run make cells"
+    return CELL.read_text()
+
+
+def test_measure_offsets_adds_the_worst_sample(tmp_path, monkeypatch):
+    # nominal 0.5, 7.5 and -12.5 mV; the samples lie on both sides of it, in both orders
+    samples = [(3.5e-3, 1.5e-3, -30.5e-3), (-4.5e-3, 20.5e-3, 1.5e-3), (0.5e-3, -3.5e-3, -14.5e-3)]
+    logs = {"offsets": offset_log(0.5e-3, 7.5e-3, -12.5e-3)}
+    logs.update({f"offsets_seed{seed}": offset_log(*values, trim=False)
+                 for seed, values in zip(bench.MISMATCH_SEEDS, samples)})
+    decks = {}
+
+    def run(folder, name, text):
+        decks[name] = text
+        return logs[name]
+
     netlist = tmp_path / "cells.spice"
-    netlist.write_text("* no kit cells\n")
-    monkeypatch.setattr(bench, "kit_cells", lambda names, path: Path(path))
-    monkeypatch.setattr(bench, "run_ngspice", lambda folder, name, text: (CASES / "model_offsets.log").read_text())
-    found = bench.measure_offsets(tmp_path, tmp_path / "header.spice", netlist)
-    assert found["comparator_offset"] == pytest.approx(0.5e-3 + bench.COMPARATOR_MISMATCH)
-    assert found["sampler_upper_offset"] == pytest.approx(7.5e-3 + bench.SAMPLER_UPPER_MISMATCH)
-    assert found["sampler_lower_offset"] == pytest.approx(-12.5e-3 + bench.SAMPLER_LOWER_MISMATCH)
+    netlist.write_text(ladder_cell())
+    monkeypatch.setattr(bench, "MISMATCH_SEEDS", bench.MISMATCH_SEEDS[:3])
+    monkeypatch.setattr(bench, "run_ngspice", run)
+    headers = [tmp_path / f"header_seed{seed}.spice" for seed in bench.MISMATCH_SEEDS]
+    found = bench.measure_offsets(tmp_path, tmp_path / "header.spice", netlist, tmp_path / "kit.spice", headers)
+    assert found["mismatch"]["comparator"] == pytest.approx(-5.0e-3, abs=1e-9)
+    assert found["mismatch"]["sampler_upper"] == pytest.approx(13.0e-3, abs=1e-9)
+    assert found["mismatch"]["sampler_lower"] == pytest.approx(-18.0e-3, abs=1e-9)
+    assert found["comparator_offset"] == pytest.approx(-4.5e-3, abs=1e-9)
+    assert found["sampler_upper_offset"] == pytest.approx(20.5e-3, abs=1e-9)
+    assert found["sampler_lower_offset"] == pytest.approx(-30.5e-3, abs=1e-9)
     assert found["comparator_trim_step"] == pytest.approx(1.778e-3, rel=1e-3)
+    # each sample runs on its own header and skips the trim probe
+    for seed, header in zip(bench.MISMATCH_SEEDS, headers):
+        assert f".include {header}\n" in decks[f"offsets_seed{seed}"]
+        assert "offset_trim_level" not in decks[f"offsets_seed{seed}"]
+    assert "offset_trim_level" in decks["offsets"]
+
+
+def test_measure_offsets_fails_on_a_stuck_sample(tmp_path, monkeypatch):
+    logs = {"offsets": offset_log(0.5e-3, 7.5e-3, -12.5e-3)}
+    stuck = (CASES / "model_offsets_stuck.log").read_text()
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(ladder_cell())
+    monkeypatch.setattr(bench, "run_ngspice", lambda folder, name, text: logs.get(name, stuck))
+    with pytest.raises(bench.MeasurementError):
+        bench.measure_offsets(tmp_path, tmp_path / "header.spice", netlist, tmp_path / "kit.spice",
+                              [tmp_path / "header_seed1.spice"])
+
+
+@pytest.mark.parametrize("samples, nominal, worst", [
+    ([3.0, -5.0], 0.0, -5.0), ([-5.0, 3.0], 0.0, -5.0), ([5.0, -3.0], 0.0, 5.0), ([-3.0, 5.0], 0.0, 5.0),
+    ([1.0, 2.0], 1.5, -0.5), ([12.0, 9.0], 10.0, 2.0)])
+def test_worst_deviation(samples, nominal, worst):
+    assert bench.worst_deviation(samples, nominal) == pytest.approx(worst)
+
+
+def test_worst_deviation_needs_samples():
+    with pytest.raises(bench.MeasurementError):
+        bench.worst_deviation([], 0.0)
 
 
 def test_offset_deck_bisects_every_comparator():
-    deck = bench.offset_deck("header.spice", "cells.spice", "kit.spice")
+    ladder = bench.ladder_output(ladder_cell())
+    deck = bench.offset_deck("header.spice", "cells.spice", "kit.spice", ladder)
     assert f"while step < {bench.OFFSET_STEPS}" in deck
     for source in ("vx", "vtap_upper", "vtap_lower"):
         assert f"alter {source} = $&" in deck
     # trim probe code 16 sets bit 4 alone
     assert "alter vtrim4 = $&vdd_run" in deck
     assert all(f"alter vtrim{bit} = $&vdd_run" not in deck for bit in (0, 1, 2, 3, 5))
+    # the cell's own output side, fed through a quarter of the string
+    assert ladder[0] in deck
+    assert deck.count("sky130_fd_pr__res_high_po_5p73 L=4 mult=1 m=1") == 76
+    assert deck.count(" 0 string_middle\n") == 4
+    plain = bench.offset_deck("header.spice", "cells.spice", "kit.spice", ladder, probe=False)
+    assert "offset_trim_level" not in plain and "alter vtrim4" not in plain
+    assert f"while step < {bench.OFFSET_STEPS}" in plain
+
+
+# netlist cuts
+def test_ladder_output_of_a_known_cell():
+    cut, unit, units = bench.ladder_output(small_ladder())
+    lines = cut.splitlines()
+    assert lines[0] == ".subckt ladder_output lower upper s_t[7] s_b[7] ref mid center vdd vss"
+    assert lines[-1] == ".ends ladder_output"
+    # the tree switch on center and the string stay out
+    assert [line.split()[0] for line in lines[1:-1]] == ["XMlast", "XMoff", "XChold", "XCcenter", "XMseries",
+                                                          "XMnative", "XMmid", "Cref"]
+    assert (unit, units) == (UNIT, 304)
+
+
+def test_ladder_output_is_the_cells_own():
+    text = ladder_cell()
+    cut, unit, units = bench.ladder_output(text)
+    _, elements = bench.subckt_elements(text, "ladder")
+    kept = cut.splitlines()[1:-1]
+    assert all(line in elements for line in kept)
+    names = {line.split()[0] for line in kept}
+    assert {"XXChold", "XXCcenter", "XMref_n", "XMmid_n", "XMdummy1_n", "XMdummy2_n", "Cref", "Cmid"} <= names
+    # every device of the cell on ref, mid or the held tap is in the cut
+    for line in elements:
+        nodes, _ = bench.element_nodes(line)
+        if {"ref", "mid", "hold"} & {node.lower() for node in nodes}:
+            assert line in kept
+    assert (unit, units) == (UNIT, 304)
+
+
+def test_ladder_output_rejects_a_changed_cell():
+    text = small_ladder()
+    shorter = text.replace(f"XR5 n5 n6 vss {UNIT}\n", "", 1)
+    assert shorter != text
+    with pytest.raises(bench.MeasurementError, match="303 string units"):
+        bench.ladder_output(shorter)
+    with pytest.raises(bench.MeasurementError, match="bias"):
+        bench.ladder_output(small_ladder("XMleak ref bias hold vss sky130_fd_pr__nfet_01v8 L=0.15 W=1"))
+    with pytest.raises(bench.MeasurementError, match="not in the netlist"):
+        bench.ladder_output(text.replace(".subckt ladder ", ".subckt ladder_old "))
+    assert bench.ladder_output(ladder_cell())
+
+
+def test_subckt_elements_joins_continuations():
+    text = (".subckt other a b\nR1 a b 1k\n.ends\n"
+            ".subckt pair a\n+ b vdd vss\nXM1 a g\n+ b vss sky130_fd_pr__nfet_01v8 L=0.15\n+ W=1\n* note\nC1 a vss 1f\n.ends\n")
+    ports, elements = bench.subckt_elements(text, "pair")
+    assert ports == ["a", "b", "vdd", "vss"]
+    assert elements == ["XM1 a g b vss sky130_fd_pr__nfet_01v8 L=0.15 W=1", "C1 a vss 1f"]
+    assert bench.element_nodes(elements[0]) == (["a", "g", "b", "vss"], "sky130_fd_pr__nfet_01v8")
+    assert bench.element_nodes(elements[1]) == (["a", "vss"], None)
+
+
+@pytest.mark.parametrize("text", ["", ".subckt pair a b\nC1 a b 1f\n", ".subckt pair a b\n.ends\n.subckt pair a b\n.ends\n",
+                                  ".subckt pair a b\nM1 a b 0 0 nmos\n.ends\n"])
+def test_subckt_elements_rejects(text):
+    with pytest.raises(bench.MeasurementError):
+        _, elements = bench.subckt_elements(text, "pair")
+        for line in elements:
+            bench.element_nodes(line)
+
+
+def test_resistor_string_is_the_replicas_divider():
+    divider = bench.resistor_string((ROOT / "spice" / "replica.spice").read_text(), "replica", "half")
+    lines = divider.splitlines()
+    assert lines[0] == ".subckt divider half vdd vss" and lines[-1] == ".ends divider"
+    names = sorted(line.split()[0] for line in lines[1:-1])
+    assert names == sorted([f"xupper{index}" for index in range(1, 9)] + [f"xlower{index}" for index in range(1, 9)]
+                           + ["cwire_half"])
+
+
+def test_resistor_string_must_reach_both_rails():
+    text = (".subckt cell half vdd vss\nxr1 vdd half vss sky130_fd_pr__res_high_po_1p41 L=8\n"
+            "xr2 half open vss sky130_fd_pr__res_high_po_1p41 L=8\n.ends\n")
+    with pytest.raises(bench.MeasurementError, match="vdd to vss"):
+        bench.resistor_string(text, "cell", "half")
+
+
+# headers
+def test_mismatch_header_switches_mismatch_on():
+    text = (CASES / "model_header.spice").read_text()
+    header = bench.mismatch_header(text, 7)
+    assert ".param MC_MM_SWITCH=1\n" in header and "MC_MM_SWITCH=0" not in header
+    assert ".option seed=7 reltol=1e-3\n" in header
+    assert header.replace(".param MC_MM_SWITCH=1", ".param MC_MM_SWITCH=0").replace("seed=7", "seed=1") == text
+    unseeded = bench.mismatch_header(text.replace(".option seed=1 reltol=1e-3\n", ""), 3)
+    assert unseeded.endswith(".option seed=3\n")
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace(".param MC_MM_SWITCH=0\n", ""),
+    lambda text: text.replace(".param MC_MM_SWITCH=0\n", ".param MC_MM_SWITCH=0\n.param MC_MM_SWITCH=0\n"),
+    lambda text: text.replace(".param MC_MM_SWITCH=0\n", ".param MC_MM_SWITCH=1\n"),
+    lambda text: text + ".options seed=4\n",
+    lambda text: "",
+])
+def test_mismatch_header_rejects(change):
+    with pytest.raises(bench.MeasurementError):
+        bench.mismatch_header(change((CASES / "model_header.spice").read_text()), 2)
+
+
+# replica pair, divider and ladder
+def test_parse_replica():
+    found = bench.parse_replica((CASES / "model_replica.log").read_text())
+    assert found["replica_pair_mismatch"] == pytest.approx(-7.93433e-05)
+    assert found["divider_error"] == pytest.approx(0.00307446)
+
+
+@pytest.mark.parametrize("text", [(CASES / "model_replica_garbled.log").read_text(), "",
+                                  (CASES / "model_replica.log").read_text() * 2, "replica_pair 0.2 0\n"])
+def test_parse_replica_rejects(text):
+    with pytest.raises(bench.MeasurementError):
+        bench.parse_replica(text)
+
+
+def test_measure_replica_adds_the_worst_sample(tmp_path, monkeypatch):
+    logs = {"replica": "replica_pair 0 0.001\n", "replica_seed1": "replica_pair 0.002 0.004\n",
+            "replica_seed2": "replica_pair -0.003 -0.001\n"}
+    decks = {}
+
+    def run(folder, name, text):
+        decks[name] = text
+        return logs[name]
+
+    monkeypatch.setattr(bench, "MISMATCH_SEEDS", (1, 2))
+    monkeypatch.setattr(bench, "run_ngspice", run)
+    found = bench.measure_replica(tmp_path, "header.spice", 48, ["seed1.spice", "seed2.spice"])
+    assert found["replica_pair_mismatch"] == pytest.approx(-0.003)
+    assert found["divider_error"] == pytest.approx(0.004)
+    assert decks["replica"].count("replica_pull_up") == 2 * 48
+    assert ".include seed2.spice" in decks["replica_seed2"]
+
+
+def test_parse_ladder_takes_the_worst_tap():
+    assert bench.parse_ladder((CASES / "model_ladder.log").read_text(), 1.8) == pytest.approx(0.005, abs=1e-6)
+    # at half the supply the same taps are twice their share
+    assert bench.parse_ladder((CASES / "model_ladder.log").read_text(), 1.71) == pytest.approx(
+        -0.4284474 / (-72 * 1.71 / 304) - 1, abs=1e-9)
+
+
+@pytest.mark.parametrize("text", [(CASES / "model_ladder_short.log").read_text(), "",
+                                  (CASES / "model_ladder.log").read_text() + "ladder_tap 6 -0.43\n",
+                                  (CASES / "model_ladder.log").read_text().replace("0.4253", "x"),
+                                  (CASES / "model_ladder.log").read_text().replace("0.4253", "0.8526")])
+def test_parse_ladder_rejects(text):
+    with pytest.raises(bench.MeasurementError):
+        bench.parse_ladder(text, 1.8)
+
+
+def test_ladder_deck_selects_each_tap():
+    deck = bench.ladder_deck("header.spice", "cells.spice", "kit.spice")
+    # tap 6 is bits 1 and 2, tap 150 bits 1, 2, 4 and 7
+    first, second = deck.split('echo "ladder_tap 6 $&threshold"')
+    assert all(f"alter vbit{bit} = $&vdd_run" in first for bit in (1, 2))
+    assert all(f"alter vbit{bit} = 0" in first for bit in (0, 3, 4, 5, 6, 7))
+    assert all(f"alter vbit{bit} = $&vdd_run" in second for bit in (1, 2, 4, 7))
+    assert all(f"alter vbit{bit} = 0" in second for bit in (0, 3, 5, 6))
+    assert "xladder tap7 tap6 tap5 tap4 tap3 tap2 tap1 tap0 ref mid center supply 0 ladder" in deck
+
+
+# parameter file
+def fake_blocks():
+    fit = {"base": 4e-4, "t1": -5e-4, "t2": 1e-6, "s1": 0.07, "s2": -0.1}
+    pulse = np.zeros(4 * bench.SAMPLES_PER_UI)
+    pulse[bench.SAMPLES_PER_UI:2 * bench.SAMPLES_PER_UI] = 1.0
+    return {"leg_up": fit, "leg_down": fit, "replica_up_scale": fit, "replica_down_scale": fit,
+            "channel_dc_ohm": 12.9, "ladder_error": -4e-6, "ladder_time_constant": 3.6e-7,
+            "offsets": {"comparator_offset": -0.004, "comparator_trim_step": 1.778e-3,
+                        "sampler_upper_offset": 0.013, "sampler_lower_offset": -0.021},
+            "replica": {"replica_pair_mismatch": -8e-5, "divider_error": 0.003},
+            "pulse_far": pulse, "pulse_pad": pulse}
+
+
+def test_written_parameters_carry_every_term(tmp_path):
+    path = tmp_path / "params.txt"
+    bench.write_parameters(path, fake_blocks(), "tt")
+    bench.check_parameters(path)
+    text = path.read_text()
+    assert "\nladder_error -4e-06\n" in text and "\ndivider_error 0.003\n" in text
+    assert "\nsampler_lower_offset -0.021\n" in text
+
+
+@pytest.mark.parametrize("term", ["corner", *bench.PARAMETER_TERMS])
+def test_check_parameters_refuses_a_missing_term(tmp_path, term):
+    path = tmp_path / "params.txt"
+    bench.write_parameters(path, fake_blocks(), "tt")
+    lines = [line for line in path.read_text().splitlines() if line.split()[0] != term]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(bench.MeasurementError, match=term):
+        bench.check_parameters(path)
+
+
+@pytest.mark.parametrize("change", [lambda text: text.replace("\nladder_error -4e-06\n", "\nladder_error x\n"),
+                                    lambda text: text + "divider_error 0\n",
+                                    lambda text: text.replace("\nrzq_ohm 800\n", "\nrzq_ohm 800 ohm\n"),
+                                    lambda text: text.replace("\nzout_min 35\n", "\nzout_min nan\n")])
+def test_check_parameters_refuses_a_garbled_file(tmp_path, change):
+    path = tmp_path / "params.txt"
+    bench.write_parameters(path, fake_blocks(), "tt")
+    path.write_text(change(path.read_text()))
+    with pytest.raises(bench.MeasurementError):
+        bench.check_parameters(path)
+
+
+def test_check_parameters_refuses_a_missing_file(tmp_path):
+    with pytest.raises(bench.MeasurementError, match="missing"):
+        bench.check_parameters(tmp_path / "none.txt")
 
 
 # pulse run
@@ -510,3 +808,16 @@ def test_high_pass_matches_the_recursion():
     for index in range(1, edges.size):
         expected[index] = a ** int(edges[index] - edges[index - 1]) * expected[index - 1] + a * (errors[index] - errors[index - 1])
     assert np.allclose(bench.high_pass(edges, errors, 1.2e6), expected, rtol=1e-9, atol=1e-9)
+
+
+def test_mismatch_header_expands_a_library_call():
+    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    header = bench.mismatch_header(f".lib {library} tt\n.option seed=1\n.temp 25\n.param vdd=1.8\n", 5)
+    lines = header.splitlines()
+    assert lines[0] == ".param MC_MM_SWITCH=1"
+    assert f".include {library.parent}/continuous/parameters_fet_tt.spice" in lines
+    assert ".option seed=5" in lines and ".lib" not in header
+    typical = bench.kit_header("tt", 25, 1.8)
+    assert typical.startswith("* tt\n.param MC_MM_SWITCH=0\n")
+    assert bench.mismatch_header(typical, 5) == typical.replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1").replace(
+        "seed=1", "seed=5")

@@ -87,7 +87,7 @@ Leaf cells are xschem schematics in `cells/`, drawn with wires and with the reas
 | `cross_pair` | xschem | a b vdd vss | weak cross-coupled inverters that hold q and q_b together |
 | `clocking` | SPICE | clk250_in clk500_in clk1g_in clk1g_b_in clk250 clk500 clk1g clk1g_b vdd vss | clock buffers shared by both serializers |
 | `serializer` | SPICE | d[7:0] clk250 clk500 clk1g clk1g_b q q_b vdd vss | 8:4 at 250 MHz, 4:2 at 500 MHz, two matched 2:1 muxes at 1 GHz for q and q_b |
-| `driver_leg` | xschem | d_main d_post tap up down pad vdd vss | one SST unit with its own pull-up and pull-down enables; d_post arrives inverted |
+| `driver_leg` | xschem | d_main d_post tap up down pad vdd vss | one SST unit with its own pull-up and pull-down enables and a static tap select; d_post arrives inverted |
 | `predriver` | xschem | in out vdd vss | one node of the fan-out tree to the legs |
 | `driver_side` | SPICE | d_main d_post tap[63:0] up[63:0] down[63:0] pad vdd vss | 64 legs, fan-out, pad wiring, pad and ESD |
 | `esd_pad` | xschem | pad vdd vss | kit diodes and pad plate, 200 fF |
@@ -103,9 +103,11 @@ Leaf cells are xschem schematics in `cells/`, drawn with wires and with the reas
 | `decimator` | xschem | d clk_s clk_word restart q vdd vss | keeps every eighth decision for the word clock |
 | `channel` | SPICE | in_p in_n out_p out_n | host trace and connector, our own RLGC model |
 
+Each leg picks its tap with one tristate inverter a stream, so a pre-driver branch carries the same eight legs' gates whatever the tap map sets, and the tap delay is measured at eight states that the map makes, where d crosses a branch. The leg's NAND and NOR are sized so that each pad's mean rising and falling crossings lie within 5 ps at ss and tt, where the first leg rose 53 to 85 ps later than it fell and left both pads low for that long at every transition.
+
 The post tap's inversion comes from the post serializer's complementary output, so main and post reach the pad through the same gates. Side P takes the main serializer's `q` and the post serializer's `q_b`, side N the main `q_b` and the post `q`. Each side's tap delay then carries the skew between `q` and `q_b`, which the matched last-stage pair and the cross-coupled tie hold under 3 ps.
 
-The scan sampler compares the sensed pad with the ladder middle on its signal pair and one ladder tap with the same middle on its reference pair, so at the flip both pairs carry the same two voltages and the threshold is the tap's offset from the middle. Thresholds below the middle are taken by the PMOS-input sampler, which keeps its gain there. The sense mux and the ladder's output switches are single native NMOS devices, whose threshold near 0 V lets them conduct over the whole pad range at every corner and temperature. With its gate low a native switch is off only while both terminals stay above about 0.5 V, which the driver's levels keep during a scan, so the benches hold an idle pad at VDD/2 and never at ground. The ladder is a string from VDD to VSS, so every tap is a fixed fraction of the supply at every process corner (see `doc/design_review.rst`, cases C2 and R18).
+The scan sampler compares the sensed pad with the ladder middle on its signal pair and one ladder tap with the same middle on its reference pair, so at the flip both pairs carry the same two voltages and the threshold is the tap's offset from the middle. Thresholds below the middle are taken by the PMOS-input sampler, which keeps its gain there. The sense mux and the ladder's output switches are single native NMOS devices, whose threshold near 0 V lets them conduct over the whole pad range at every corner and temperature. With its gate low a native switch is off only while both terminals stay above about 0.5 V. An idle pad reaches VDD/4 on every transition bit, where its switch leaks, so the threshold bench drives the pads at the driver's levels. At ff, 125 C and 1.71 V the idle middle path moves the held taps by up to 2.56 mV (crossed corners, listed). The ladder is a string from VDD to VSS, so every tap is a fixed fraction of the supply at every process corner (see `doc/design_review.rst`, cases C2 and R18).
 
 ## Logic
 
@@ -114,36 +116,39 @@ The logic in `rtl/` is synthesisable SystemVerilog, one module a file, under the
 | Register | Address | Contents |
 |---|---|---|
 | CONTROL | 0 | enable, data source (PRBS7, PRBS31, word), background calibration, scan start, scan pad |
-| STATUS | 1 | step, failed step, time-out, calibration done and frozen, loop stopped by a code write, checker locked, scan busy and done |
+| STATUS | 1 | step, failed step, time-out, calibration done and frozen, loop stopped by a code write, checker lost lock (sticky), checker locked, scan busy and done |
 | DEEMPHASIS | 2 | post-tap fraction k in 64ths |
 | CODE_UP, CODE_DOWN | 3, 4 | calibration codes; a write stops the background loop |
 | TRIM | 5 | trims of the two samplers, signed half steps |
 | SCAN_WINDOW, SCAN_DWELL | 6, 7 | phase and threshold limits, decisions per point |
 | SCAN_RESULT | 8 | eye height in codes, width in phase codes, centre offset, clipped flag |
-| PRBS_ERRORS | 9 | saturating error count |
-| TIMEOUT | 10 | time-out of each bring-up step in words |
+| PRBS_ERRORS | 9 | saturating error count, counted on after a loss of lock; a write clears it and the lost-lock bit |
+| TIMEOUT | 10 | time-out of each bring-up step in words (0x4000 at reset) |
 | COMPARATOR_TRIM | 11 | calibration comparator trim, signed |
 | SCAN_CENTRE | 12 | centre phase and the bit compared there |
+| SCAN_SETTLE | 13 | ladder settling before decisions count, in units of 4 words: after a move of one code or less, and after a larger one |
 
-In the background the calibration alternates the two replica branches every word and moves a code by one unit only when at least 12 of 16 decisions agree, and only at a word boundary. Moves stay within 16 units of the bring-up code, and reaching that window, code 0 or 64, or 16 steps one way freezes the codes and raises a STATUS flag. The tap map sets d = round(kN/64) legs on the post tap, capped so that N - 2d stays at least 18, again at every code step on the same word boundary.
+In the background the calibration alternates the two replica branches every word and moves a code by one unit only when at least 12 of 16 decisions agree, and only at a word boundary. Moves stay within 16 units of the bring-up code, and reaching that window, code 0 or 64, or 16 steps one way freezes the codes and raises a STATUS flag. The tap map sets d = round(kN/64) legs on the post tap, capped so that N - 2d stays at least 18, again at every code step on the same word boundary. A second bring-up clears the background loop's run, direction and votes where it takes its new codes.
+
+The scan controller walks the ladder tap one code a word, up one phase column and back down through zero, and counts no decision until the tap has arrived and settled for SCAN_SETTLE's wait. The reset waits (1.28 us after one code, 2.88 us after a larger move) are the slowest settling to a tenth of a half step at ss plus about a fifth, and the sampler trim at bring-up waits in the same way. The PRBS checker counts on after it loses lock and holds a sticky lost-lock bit in STATUS until PRBS_ERRORS is written. While the scan holds the sampler away from the centre of `pad_p`, the checker's lock, search and count hold while its reference keeps stepping, and a scan that ends on another centre restarts it without setting the bit. The scan's latency search over 128 candidates is a tree of pairs, 33 gate levels deep from `scan_bit`.
 
 The transistor lane co-simulates the generator and 16:8 stage (`rtl/lane_logic.sv`) in Icarus through ngspice's `d_cosim`, and its bytes reach the serializers through kit inverters with real edges. The whole logic runs on the real-number model in Verilator for the logic bench and the drift ramp.
 
 ## Model
 
-The real-number model in `model/` is SystemVerilog with assertions, built with Verilator. Each side is a Thevenin source whose pull-up and pull-down conductances follow the codes, temperature and supply, the replica carries its measured ratio to the array, the comparator and samplers their offsets and noise, and the channel is a pulse response at 1/16 UI from a transient of the transistor driver sides, pads and channel. The `model` bench (`benches/model.py`) measures those parameters at its corner through the corner's header and netlist, brings the logic up on the model, runs the drift ramp from 25 C and 1.8 V to 125 C and 1.71 V over 2^20 PRBS31 bits with the background loop on, and estimates jitter generation through the 1.2 MHz high-pass. The offsets of the calibration comparator and the two samplers come from a short decision run of each at the bench's corner, plus a worst-case mismatch term taken from the recorded mismatch samples, and their noise is assumed (ngspice adds no device noise in a transient). The samplers' nominal points from that run are about 20 mV off, because its copy of the ladder's output switches predates the native switches (listed). `model/README.md` gives the equations and what each figure means. The training trace is in `doc/training_trace.png` (`make trace`) and a margin scan of `pad_p` on the model in `doc/margin_scan.png` (`make margin`).
+The real-number model in `model/` is SystemVerilog with assertions, built with Verilator. Each side is a Thevenin source whose pull-up and pull-down conductances follow the codes, temperature and supply, the replica carries its measured ratio to the array, the comparator and samplers their offsets and noise, and the channel is a pulse response at 1/16 UI from a transient of the transistor driver sides, pads and channel. The `model` bench (`benches/model.py`) measures those parameters at its corner through the corner's header and netlist, brings the logic up on the model, runs the drift ramp from 25 C and 1.8 V to 125 C and 1.71 V over 2^20 PRBS31 bits with the background loop on, and estimates jitter generation through the 1.2 MHz high-pass. The offsets of the calibration comparator and the two samplers come from a short decision run of each at the bench's corner, against the ladder cell's own output side cut from the netlist, plus the sample furthest from it among eight seeded mismatch samples run there. The replica pair mismatch and the divider error come from the same samples, the ladder's gain error from the whole ladder at the corner, and the ladder's time constant from a walked settling run of the ladder cell. The noise is assumed (ngspice adds no device noise in a transient) and printed as such. The logic bench makes its own block runs at typical for its second pass, and no committed parameter file feeds a row. `model/README.md` gives the equations and what each figure means. The training trace is in `doc/training_trace.png` (`make trace`) and a margin scan of `pad_p` on the model in `doc/margin_scan.png` (`make margin`).
 
-Jitter generation is taken at the pads into the far-end load alone, with the post tap off, and assumes 2 ps rms of clock random jitter, 20 mVpp of supply ripple at 0.5 ps/mV, 5 ps of duty-cycle distortion and 5 ps of serializer data-dependent jitter. With the post tap on, an edge that starts from the de-emphasized level crosses 0 V 12 to 25 ps earlier than one from the full level. That shift is the tap's own deterministic pre-distortion, which the channel takes back out, so as in the usual practice of measuring transmitter jitter with de-emphasis de-embedded, the project row `jitter_generation_deemphasis` times each edge against the mean of the edges from its own starting level. The raw figure, with the shift left in, is printed as well.
+Jitter generation is taken at the pads into the far-end load alone, with the post tap off, and assumes 2 ps rms of clock random jitter and 20 mVpp of supply ripple. The duty-cycle distortion, the serializer's data-dependent jitter and the supply sensitivity of the delay from the bench clock to the pads come from one transient at the bench's corner, of the clock buffers, both serializers and a cut of both driver sides on a 128-bit pattern with a 30 mV supply step (`benches/jitter_terms.py`). With the post tap on, an edge that starts from the de-emphasized level crosses 0 V 12 to 25 ps earlier than one from the full level. That shift is the tap's own deterministic pre-distortion, which the channel takes back out, so as in the usual practice of measuring transmitter jitter with de-emphasis de-embedded, the project row `jitter_generation_deemphasis` times each edge against the mean of the edges from its own starting level. The raw figure, with the shift left in, is printed as well.
 
 ## Calibration
 
 The pull-up replica is balanced against the 800 ohm bench precision resistor (50 ohm times the scale of 16) at VDD/2, then the pull-down replica against a second pull-up replica carrying the found code, as in the DDR ZQ scheme. Only the branch being compared conducts. The calibration comparator (`cal_comparator`) compares the selected replica node with VDD/2 from a kit divider at 125 MHz.
 
-The comparator's own offset is nulled at bring-up. `cal_null` puts both signal inputs on VDD/2, and the logic steps the 6-bit trim, which moves the reference pair by a tap of a small ratio string about VDD/2 (1.62 to 1.89 mV a step), until the decision flips. The calibration bench (`benches/calibration.py`) runs the null and both searches on transistors, one short transient a decision, at -40 and 125 C at every corner and with 12 fixed-seed mismatch samples, and then measures one driver side's impedance at the found codes. An operating point at code 32 predicts the flip, a few decisions around it find it, and the bench maps it to the code that the logic's search (from code 32 to its fourth reversal) ends on. The decision transients run at a truncation tolerance of 3, since at the default the trip moved by 1.7 mV in opposite directions in the null and search configurations (calibration bench by hand at ss and -40 C).
+The comparator's own offset is nulled at bring-up. `cal_null` puts both signal inputs on VDD/2, and the logic steps the 6-bit trim, which moves the reference pair by a tap of a small ratio string about VDD/2 (1.62 to 1.89 mV a step), until the decision flips. The calibration bench (`benches/calibration.py`) runs the null and both searches on transistors, one short transient a decision, at -40 and 125 C at every corner and with 12 fixed-seed mismatch samples, and then measures one driver side's impedance at the found codes. An operating point at code 32 predicts the flip, a few decisions around it find it, and the bench maps it to the code that the logic's search (from code 32 to its fourth reversal) ends on. The decision transients run at a truncation tolerance of 3, since at the default the trip moved by 1.7 mV in opposite directions in the null and search configurations (calibration bench by hand at ss and -40 C). A null or search that ends on its range, an output latch still unresolved at the read, or a decision where the output latch and the StrongARM disagree fails the bench, which then prints no impedance.
 
 ## Lane bench
 
-`benches/lane.sp` is the lane deck. `benches/lane.py` trains the logic on the model at the corner's own temperature and supply (`benches/model.py`), writes the corner, the codes that the logic found and the ladder's starting levels into the run folder, runs the deck and measures it. PRBS7 goes through serializers, drivers, pads and channel to the far end. Once the logic's first bytes have crossed the channel, the bench compares 128 far-end bits with the sequence in a 94 ns run, and steps the code that the logic's background loop would move next by one unit at a word boundary part-way through. It prints the far-end eye, the energy per bit of the slice supply, the decisions of the scan sampler on `pad_p` at threshold code 0, and the model's eye error against the transistors. Bench clocks and data are shaped by kit inverters on a supply of their own, so the slice supply carries only the slice's current. The bench clocks are sine sources squared by a tanh before the shapers, which gives the same 30 ps edges with no simulator breakpoints.
+`benches/lane.sp` is the lane deck. `benches/lane.py` trains the logic on the model at the corner's own temperature and supply (`benches/model.py`), writes the corner, the codes that the logic found and the ladder's starting levels into the run folder, runs the deck and measures it. PRBS7 goes through serializers, drivers, pads and channel to the far end. The logic sends alternating ones and zeros from reset and PRBS7 from the start of its third word, so the line carries balanced data from its first byte. The channel's skin and dielectric branches still carry the start-up for some tens of nanoseconds, so the bench compares the 128 far-end bits after the first 40 of the sequence in a 110 ns run, and the model takes its eye on the same bits. Each far-end edge is also timed against the same edge of a settled reference (the same bits from an ideal 50 ohm driver through the channel after two PRBS7 periods), and the project row `far_end_settled` holds the change of the mean rising and falling offsets from the first to the last third of the compared bits within 5 ps. The bench steps the code that the logic's background loop would move next by one unit at a word boundary part-way through. The replica and the calibration comparator are not in the lane deck, because they drive nothing the lane measures and cost a quarter of its time. Their energy comes from an operating point of each replica branch at the found codes and a 26 ns comparator transient at 125 MHz on the replica's node, each in the bench's own run, and is added to the lane's. It prints the far-end eye, the energy per bit of the slice supply, the decisions of the scan sampler on `pad_p` at threshold code 0, and the model's eye error against the transistors. Bench clocks and data are shaped by kit inverters on a supply of their own, so the slice supply carries only the slice's current. The bench clocks are sine sources squared by a tanh before the shapers, which gives the same 30 ps edges with no simulator breakpoints.
 
 The run stops once, 26 ns in, to place the scan and the code step from its own waveforms. The scan runs at the phase code whose sampling instant, taken on the sampler's own clock behind its gating, falls nearest the middle of a pad bit, and each decision is compared with the pad bit that holds that instant. The code step is placed on the boundary of word 4 at the pad from the pad's first crossing, and the script checks that it landed there.
 

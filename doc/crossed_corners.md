@@ -32,6 +32,8 @@ Left out: the whole lane (about half an hour of CPU a run), the logic benches `r
 
 Each cell gives signoff's verdict on the row at that crossing and its worst figure there, in the row's unit. "not measured" marks a run that gave no figure, which counts as a miss.
 
+The sense mux row and the threshold row at ff_hot come from later runs of the same script on the same cells, after the two benches moved to the pads' real levels: the sense mux bench now takes the worst of five pad levels from 45/190 to 145/190 of VDD and the middle path, and the threshold bench drives the idle pad with the driver's levels and also reads the held taps with the scanned pad low. The other threshold cells are from the earlier benches.
+
 | Bench | Row | Limit | ss_cold | ff_hot | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|
 | channel | channel_loss | at least 14, at most 14.5 dB | met, 14.25 | met, 14.25 | met, 14.25 | met, 14.25 |
@@ -43,8 +45,8 @@ Each cell gives signoff's verdict on the row at that crossing and its worst figu
 | strongarm | comparator_errors_1g_pmos | at most 0 decisions | met, 0 | met, 0 | met, 0 | met, 0 |
 | ladder | ladder_step | at most 12.5 mV | met, 11.25 | met, 11.25 | met, 11.25 | met, 12.43 |
 | ladder | ladder_span | at least 400 mV | met, 405 | met, 405 | met, 405 | met, 447.6 |
-| sense_mux | sense_mux_bandwidth | at least 2 GHz | met, 5.191 | met, 3.926 | met, 3.001 | met, 7.752 |
-| threshold | scan_threshold | at most 0.5 half steps | **not measured** | met, 0.3135 | met, 0.4378 | met, 0.3134 |
+| sense_mux | sense_mux_bandwidth | at least 2 GHz | met, 3.788 | met, 3.375 | met, 2.456 | met, 5.988 |
+| threshold | scan_threshold | at most 0.5 half steps | **not measured** | **missed**, 0.8148 | met, 0.4378 | met, 0.3134 |
 | phase_mux | phase_runts | at most 0 pulses | met, 0 | met, 0 | met, 0 | met, 0 |
 | phase_mux | phase_codes | at least 16 codes | met, 16 | met, 16 | met, 16 | met, 16 |
 | decimator | decimator_errors | at most 0 decisions | met, 0 | met, 0 | met, 0 | met, 0 |
@@ -71,6 +73,8 @@ Every run below was read from its own log and folder under `build/crossed/final/
 
 **Scan threshold at ss_cold (`scan_threshold`, not measured).** With the scan sampler and the decimator together, neither Newton nor source stepping finds the operating point at -40 C, and every run falls back to ngspice's transient operating point, which takes minutes a run and leaves the ladder's held tap about 2.2 mV below VDD/2. The bench did not finish within signoff's 30 minutes (1,804 CPU s). The sense mux's dead zone, one of the two causes found in the first set, is gone.
 
+**Scan threshold at ff_hot (`scan_threshold`, 0.81 half steps).** With its gate at VSS the native middle path of the sense mux leaks about 0.35 uA from the ladder's middle whenever the scanned pad sits at VDD/4, and the held taps then move against the ladder's ratio by up to 2.56 mV at the span end. Against the held taps alone the bench gives 0.36 half steps. A standard-threshold device in series with each path and the same devices in the ladder's ref switch brought it to 0.37 half steps, but cut the sense mux bandwidth at ss_cold to 1.42 GHz, so the cells stay native (the list of design failures has the runs).
+
 The PMOS StrongARM (6 of 24 in the first set) now meets its row here with a low-threshold regeneration pair of 2/0.35 um, the sense mux (0.82 GHz) meets with native NMOS switches, the serializer's skew hot at ff (4.53 ps) meets with the cross pair's PMOS at 2.2 um, and the model bench at ff with high passives gives its figures since its pulse run starts from a settled state. `doc/failures.md` has each case.
 
 ## The run
@@ -85,7 +89,7 @@ build/venv/bin/python scripts/crossed_corners.py --table-only --out build/crosse
 
 The ss_cold and ff_hot runs started at about 23:10 UTC on 2026-12-20, before that commit was made, on a working tree whose cells and benches were already the commit's (each run's `run.json` lists the files that differed from the commit before it), and the other two crossings ran from 00:24 UTC, partly beside the clean-clone CI run and two small runs by hand.
 
-CPU time of the runs in the table, by bench and crossing (8,698 CPU s in all):
+CPU time of the runs in the table, by bench and crossing (8,611 CPU s in all):
 
 | Bench | ss_cold | ff_hot | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|
@@ -93,8 +97,8 @@ CPU time of the runs in the table, by bench and crossing (8,698 CPU s in all):
 | legs | 46 CPU s | 37 CPU s | 50 CPU s | 40 CPU s |
 | strongarm | 59 CPU s | 65 CPU s | 92 CPU s | 110 CPU s |
 | ladder | 132 CPU s | 49 CPU s | 54 CPU s | 130 CPU s |
-| sense_mux | 53 CPU s | 53 CPU s | 55 CPU s | 68 CPU s |
-| threshold | 1804 CPU s | 167 CPU s | 166 CPU s | 404 CPU s |
+| sense_mux | 40 CPU s | 31 CPU s | 33 CPU s | 34 CPU s |
+| threshold | 1804 CPU s | 171 CPU s | 166 CPU s | 404 CPU s |
 | phase_mux | 70 CPU s | 75 CPU s | 94 CPU s | 93 CPU s |
 | decimator | 27 CPU s | 26 CPU s | 28 CPU s | 39 CPU s |
 | driver | 451 CPU s | 424 CPU s | 601 CPU s | 1199 CPU s |

@@ -26,16 +26,12 @@ ccentre centre 0 10p
 * itself; mode = 0 holds P high with the previous bit high, the de-emphasized
 * state. The pattern starts only when the tap delay sets its delay, because its
 * edges would otherwise put breakpoints all through the de-emphasis sweep.
-* mode = 2 plays 1100 on main and its complement one UI later on post, so
-* main and post edges take turns and each can be timed at the pad.
 vmode mode 0 0
 vpattern pattern 0 pulse(0 {vdd} 1 30p 30p 470p 1n)
-vrun run 0 pulse(0 {vdd} 1 30p 30p 970p 2n)
-vrun_late run_late 0 pulse(0 {vdd} 1 30p 30p 970p 2n)
-bsource_p_main source_p_main 0 v = v(mode) > 1.5 ? v(run) : v(mode) > 0.5 ? v(pattern) : {vdd}
-bsource_p_post source_p_post 0 v = v(mode) > 1.5 ? {vdd} - v(run_late) : v(mode) > 0.5 ? v(pattern) : 0
-bsource_n_main source_n_main 0 v = v(mode) > 1.5 ? {vdd} - v(run) : v(mode) > 0.5 ? {vdd} - v(pattern) : 0
-bsource_n_post source_n_post 0 v = v(mode) > 1.5 ? v(run_late) : v(mode) > 0.5 ? {vdd} - v(pattern) : {vdd}
+bsource_p_main source_p_main 0 v = v(mode) > 0.5 ? v(pattern) : {vdd}
+bsource_p_post source_p_post 0 v = v(mode) > 0.5 ? v(pattern) : 0
+bsource_n_main source_n_main 0 v = v(mode) > 0.5 ? {vdd} - v(pattern) : 0
+bsource_n_post source_n_post 0 v = v(mode) > 0.5 ? {vdd} - v(pattern) : {vdd}
 xedge_p_main source_p_main p_main vbench 0 bench_edge
 xedge_p_post source_p_post p_post vbench 0 bench_edge
 xedge_n_main source_n_main n_main vbench 0 bench_edge
@@ -44,14 +40,13 @@ xedge_n_post source_n_post n_post vbench 0 bench_edge
 * codes
 * N legs enabled both ways and the d lowest of them on the post tap. They stand
 * for the calibration logic and the tap map. sweep = 0 holds N and d at the
-* fixed values, sweep = 1 plays the de-emphasis sweep and sweep = 2 the
-* tap-map states of the edge run, both from the included sources. Each enable
-* takes 100 ps to move.
+* fixed values, sweep = 1 plays the de-emphasis sweep from the included sweep
+* sources. Each enable takes 100 ps to move.
 vsweep sweep 0 0
 vlegs_fixed legs_fixed 0 48
 vpost_fixed post_fixed 0 0
-bcode_n code_n 0 v = v(sweep) > 1.5 ? v(legs_taps) : v(sweep) > 0.5 ? v(legs_sweep) : v(legs_fixed)
-bcode_d code_d 0 v = v(sweep) > 1.5 ? v(post_taps) : v(sweep) > 0.5 ? v(post_sweep) : v(post_fixed)
+bcode_n code_n 0 v = v(sweep) > 0.5 ? v(legs_sweep) : v(legs_fixed)
+bcode_d code_d 0 v = v(sweep) > 0.5 ? v(post_sweep) : v(post_fixed)
 bup0 up[0] 0 v = {vdd}*min(max(v(code_n) - 0, 0), 1)
 bup1 up[1] 0 v = {vdd}*min(max(v(code_n) - 1, 0), 1)
 bup2 up[2] 0 v = {vdd}*min(max(v(code_n) - 2, 0), 1)
@@ -447,25 +442,5 @@ let skew[3] = abs(post_n_fall - $main_n_fall)
 let tap_skew_ps = vecmax(skew)*1e12
 let main_delay_ps = $main_p_rise*1e12
 print main_delay_ps tap_skew_ps
-
-* edges and tap delay at the map's own states
-* Eight (N, d) states of the tap map, each held 3.5 ns with 1100 running. The
-* waveforms go to a file for benches/driver_edges.py, which times every data
-* edge and post step at each pad against the side's inputs.
-alter vsweep dc=2
-alter vmode dc=2
-let run = vector(7)
-let run[1] = $supply_volts
-let run[2] = 0.5e-9
-let run[3] = 30e-12
-let run[4] = 30e-12
-let run[5] = 970e-12
-let run[6] = 2e-9
-alter @vrun[pulse] = run
-let run[2] = 1e-9
-alter @vrun_late[pulse] = run
-save v(p_main) v(p_post) v(n_main) v(n_post) v(pad_p) v(pad_n) v(supply) v(code_n) v(code_d)
-tran 5p 29n
-wrdata driver_edges.txt v(p_main) v(p_post) v(n_main) v(n_post) v(pad_p) v(pad_n) v(supply) v(code_n) v(code_d)
 .endc
 .end

@@ -125,12 +125,3 @@ bpost_sweep post_sweep 0 v = 0
 + +1*min(max((time - 2.418e-07)/1e-10, 0), 1) +1*min(max((time - 2.425e-07)/1e-10, 0), 1) +1*min(max((time - 2.432e-07)/1e-10, 0), 1)
 + +1*min(max((time - 2.439e-07)/1e-10, 0), 1) +1*min(max((time - 2.446e-07)/1e-10, 0), 1) +1*min(max((time - 2.453e-07)/1e-10, 0), 1)
 + +1*min(max((time - 2.46e-07)/1e-10, 0), 1)
-* 8 tap-map states for the edge run, each from 1 ns + 3.5 ns times its index, read from
-* 750 ps after its change for 2 ns.
-blegs_taps legs_taps 0 v = 40
-+ +4*min(max((time - 8e-09)/1e-10, 0), 1) +4*min(max((time - 1.15e-08)/1e-10, 0), 1) +4*min(max((time - 1.5e-08)/1e-10, 0), 1)
-+ +4*min(max((time - 1.85e-08)/1e-10, 0), 1) +4*min(max((time - 2.2e-08)/1e-10, 0), 1)
-bpost_taps post_taps 0 v = 1
-+ +7*min(max((time - 4.5e-09)/1e-10, 0), 1) +1*min(max((time - 8e-09)/1e-10, 0), 1) +4*min(max((time - 1.15e-08)/1e-10, 0), 1)
-+ +3*min(max((time - 1.5e-08)/1e-10, 0), 1) +1*min(max((time - 1.85e-08)/1e-10, 0), 1) +3*min(max((time - 2.2e-08)/1e-10, 0), 1)
-+ +1*min(max((time - 2.55e-08)/1e-10, 0), 1)

@@ -172,13 +172,13 @@ The trained slice was read again as a design review after the clean-clone run of
    * - R24
      - The leg's gate drive is lopsided, so a pad rises 53 ps later than it falls at tt and 85 ps at ss.
      - degrades the scan's phase reading and the output common mode
-     - See the driver entry below.
-     - Driver bench row ``edge_balance``.
+     - Open. A leg with its NAND and NOR resized (NAND p 5, n 3.5 + 3.5 um, NOR p 5.5 + 5.5, n 1.8 um) and a small restore inverter balanced the edges within 4.7 ps at ss and 2.0 ps at tt, but its driver bench could not start its transient at ff, so it is kept apart (listed).
+     - Driver bench with the new leg at ss and tt by signoff sim: each pad's mean rising and falling crossings within 4.73 and 2.05 ps, against 85 and 53 ps for the leg in the slice.
    * - R25
      - The tap delay was measured with every leg on one tap, a state the tap map never makes, while a pass-gate tap select hangs each leg's load on the branch it selects.
      - degrades ``eye_width``
-     - See the driver entry below.
-     - Driver bench row ``tap_delay_map``.
+     - Open. A static tap select, one tristate inverter a stream driven from two equal inverters, keeps each branch's load at eight legs' gates whatever the split. It is kept apart with the leg above (listed).
+     - Driver bench with the new leg at ss and tt by signoff sim: tap delay within 2.07 and 2.14 ps of 1 UI over eight map states from (40, 1) to (60, 21).
    * - R26
      - The sense mux bench held the pad at VDD/2 and VDD/2 +- 0.3 V, while a transition bit reaches 3VDD/4, where the native switch keeps the least overdrive.
      - minor

@@ -36,31 +36,3 @@ def test_steps_rebuild_every_state_in_its_slot():
             settled = driver_sweep.FIRST + index * driver_sweep.HOLD - 1e-12
             code = order[0][column] + sum(size for start, size in changes if start + driver_sweep.RAMP <= settled)
             assert code == state[column]
-
-
-def test_tap_states_are_the_maps_own():
-    for legs, post in driver_sweep.TAP_STATES:
-        assert 40 <= legs <= 60
-        assert any(driver_sweep.tap_map(legs, fraction) == post for fraction in range(64))
-    posts = {post for _, post in driver_sweep.TAP_STATES}
-    assert {8, 9, 16, 17} <= posts
-    assert (60, 21) in driver_sweep.TAP_STATES
-
-
-def test_tap_map_caps_and_rounds():
-    assert driver_sweep.tap_map(48, 17) == 13
-    assert driver_sweep.tap_map(40, 63) == 11
-    assert driver_sweep.tap_map(60, 63) == 21
-    assert driver_sweep.tap_map(44, 0) == 0
-
-
-def test_tap_windows_fit_their_slots_and_the_run():
-    windows = driver_sweep.tap_windows()
-    changes = sorted({start for column in (0, 1) for start, _ in driver_sweep.tap_steps(column)})
-    for index, (_, _, start, stop) in enumerate(windows):
-        slot = driver_sweep.TAP_FIRST + index * driver_sweep.TAP_SLOT
-        assert start >= slot + driver_sweep.RAMP
-        assert all(change <= slot + 1e-15 or change >= stop + 0.7e-9 for change in changes)
-    finish = driver_sweep.TAP_FIRST + len(windows) * driver_sweep.TAP_SLOT
-    deck = (ROOT / "benches" / "driver.sp").read_text()
-    assert f"tran 5p {finish * 1e9:g}n" in deck

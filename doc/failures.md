@@ -199,28 +199,31 @@ In the lane, after the scan gate rose on the new phase code, clk_s gave one puls
 
 The predriver's second-stage nfet, 7 um in two fingers, ran under the sign-off's start-up file in the kit's 3 to 5 um bin, since that file bins on the width of a finger. Plain ngspice bins on the total width, which put the device on the top edge of the 5 to 7 um bin, whose Pclm is -0.114 at ff, and its model check stopped the run. The nfet is now 7.2 um in two fingers, in the same bin under the sign-off and in a sound one in plain ngspice, and the stage's delays moved by 0.5 to 1.4 ps (one-cell bench by hand at each corner).
 
-## The model's sampler offsets came from stale ladder switches (open)
+## The model's sampler offsets came from stale ladder switches
 
-The model's offset run put the scan samplers' nominal decision points at +18.5 and -26.5 mV at tt, where the sampler bench's nominal trim finds about 0.4 mV. The offset run's copy of the ladder's output side still had transmission gates to mid and ref, while the ladder cell now has native NMOS switches there, with two dummies on ref that match the sense mux's path to sig. The unmatched paths took about 20 mV of different kickback at the decision. With the cell's switches the offset run gives 0.5 mV or less at every corner, and the ladder cell itself gives +0.3 and -0.2 mV at tt (copies of the offset run by hand). The offset deck is to take its switches from the cell.
+The model's offset run put the scan samplers' nominal decision points at +18.5 and -26.5 mV at tt, where the sampler bench's nominal trim finds about 0.4 mV. The offset run's copy of the ladder's output side still had transmission gates to mid and ref, while the ladder cell now has native NMOS switches there, with two dummies on ref that match the sense mux's path to sig. The unmatched paths took about 20 mV of different kickback at the decision. With the cell's switches the offset run gives 0.5 mV or less at every corner, and the ladder cell itself gives +0.3 and -0.2 mV at tt (copies of the offset run by hand). The offset deck now cuts the ladder's output side from the cell's own netlist, and its nominal points sit within 0.5 mV at every corner (model bench at tt, ss and ff by signoff sim).
 
-## The threshold bench's operating points at ff started from a failed source stepping (open)
+## The threshold bench's operating points at ff started from a failed source stepping
 
-With the native-switch sense mux, source stepping fails at ff and -40 C on every run of the threshold bench, and the transient operating point that follows starts from where it stopped. It leaves the ladder taps up to 0.45 mV off their DC levels and moves the upper sampler's trim by one code, and each run costs about 10 CPU s more. On copies of the bench, nodesets of the ladder's hold, ref and sig nodes at each run's levels with rshunt 1e14 let source stepping converge in 33 of 34 runs, put the taps within 1 uV of the ideal ladder and moved the figure by 0.0013 half steps (copies by hand at each corner). The change is not in the bench yet.
+With the native-switch sense mux, source stepping fails at ff and -40 C on every run of the threshold bench, and the transient operating point that follows starts from where it stopped. It leaves the ladder taps up to 0.45 mV off their DC levels and moves the upper sampler's trim by one code, and each run costs about 10 CPU s more. On copies of the bench, nodesets of the ladder's hold, ref and sig nodes at each run's levels with rshunt 1e14 let source stepping converge in 33 of 34 runs, put the taps within 1 uV of the ideal ladder and moved the figure by 0.0013 half steps (copies by hand at each corner). The bench now runs with srcsteps=0, so every ff run goes straight to the transient operating point, which leaves the held taps within 0.05 mV of the ladder's ratio (threshold bench at ff by signoff sim, listed as threshold_operating_point).
 
 
 ## A ladder tap that jumped across the ladder kept moving for microseconds
 
 With the scan controller's waits first sized by the hold's time constant alone, the tap jumped straight from one end of a column to the other. After a jump from index 0 to the middle the held tap overshot by 1.2 mV at tt and came back over about 6 us (0.19 half steps left at the end of a 2.88 us wait, ladder bench at tt with the tap bits stepped at once). The tail outlasts the hold's own settling by far, and it was gone when the same move walked one code a word (0.0012 half steps left at the end of the same wait), so we take it to come from the mux's deselected inner nodes, which keep the voltage of the taps they last carried and leak into the selected path. The controller's tap now walks one code a word and its waits start when the tap arrives.
 
-## The clipped scan case missed on the model's typical parameters (open)
+## The clipped scan case missed on the model's typical parameters
 
-The logic bench now runs its second pass on parameters from its own block runs at typical, with each offset's mismatch term taken from eight seeded samples. There the PMOS sampler's offset is +32.5 mV and the bring-up trim lands at +6 half steps. In the case `scan_clipped` (64 legs each way, no de-emphasis) the pad's low level then lies just inside the end of the trimmed span, so the scan walk closes at code -39 with the tap at index 6, and neither the clipped flag nor the ladder's end is reached (2 failures, logic bench at tt by signoff sim). The same case passes on the bench's own conditions and on the same parameters with the samplers' offsets at -17.5 and -27.5 mV (trims -2 and -4), and it misses with the upper one at +9.5 mV and the lower one at +20, +25 and +30 mV (the bench's binary by hand on edited copies of the parameter file). The case needs a pad level that passes the ladder's end by more than the trim range.
+The logic bench now runs its second pass on parameters from its own block runs at typical, with each offset's mismatch term taken from eight seeded samples. There the PMOS sampler's offset is +32.5 mV and the bring-up trim lands at +6 half steps. In the case `scan_clipped` (64 legs each way, no de-emphasis) the pad's low level then lies just inside the end of the trimmed span, so the scan walk closes at code -39 with the tap at index 6, and neither the clipped flag nor the ladder's end is reached (2 failures, logic bench at tt by signoff sim). The same case passes on the bench's own conditions and on the same parameters with the samplers' offsets at -17.5 and -27.5 mV (trims -2 and -4), and it misses with the upper one at +9.5 mV and the lower one at +20, +25 and +30 mV (the bench's binary by hand on edited copies of the parameter file). Pushing both trims outward does not help, since the tap index at the flip follows the pad level less the offset whatever the trim. Only the bench's own conditions are built to drive the pads past the ladder's end, so the case now demands the clip there (`+clip_expected`) and, on both parameter sets, a clipped flag that agrees with the tap reaching the ladder's end. The logic bench then passed with 0 failures (signoff sim).
 
 ## The lane read its eye while the channel settled from the preamble
 
 The lane logic sent zero bytes for about 18 ns before PRBS7, and the lane compared its bits from the ninth bit of the sequence on. The channel's skin and dielectric branches, whose slowest corners sit near 10 MHz, were still charged towards the low level, so in the first third of the compared bits the far-end rising crossings came about 45 ps late and the falling ones 39 ps early at tt, and the eye rows read a start-up transient (R32). The lane logic now sends alternating ones and zeros from reset until its first generated byte, and the lane and the model compare the 128 bits after the first 40 of the sequence. We sized the 40 bits on the channel alone, driven from an ideal 50 ohm source: after the lead-in its crossings came within about 5 ps of those of a settled PRBS7 by 48 ns and within 2.5 ps by 60 ns (hand runs). The same runs showed that the mean crossing offsets of the first and last thirds of a settled 128-bit PRBS7 window differ by 7 to 39 ps with the window's start, from the pattern alone, so the lane times each far-end edge against the same edge of a settled ideal-driver reference. At tt the mean offset now moves by 2.9 ps from the first third to the last, and the eye is 314.1 mVppd and 0.737 UI, against 288.5 mVppd and 0.634 UI before (lane at tt by signoff sim). Measured from the ninth bit as before, the same waveforms give 8.7 ps, so the row still sees the lead-in's own start-up (lane at tt by hand, which gave the same figures).
 
 ## A tristate tap select put one pad's edges 25 ps apart from the other's
+
+This and the next entry were met on a leg with a static tap select, which is kept apart from the slice until its driver bench runs at ff (listed as leg_tap_select).
+
 
 The first static tap select had each stream's tristate inverter with its enables on the rails and its data devices next to `data_b`. With the post tap idle, its data devices still hung the inner node of whichever half they left on, so `data_b` shared charge with a node whose level depended on the idle stream's static bit, which is the complement on side N of what it is on side P. Pad P's rising and falling delays then differed by 54 ps and pad N's by 30 ps at ss (48 legs, 1010, a cut of the driver bench by hand). The enables now sit next to `data_b` and the data devices on the rails, so an idle stream only adds the fixed drain of an off enable, and both pads read alike to 0.1 ps.
 

@@ -561,11 +561,15 @@ module tb_corsift_logic;
                 "no time-out in the trim");
     close_case("trim_timeout", failed_before);
 
-    // scan of pad_p inside the span, 17/64 de-emphasis
+    // Scan of pad_p inside the span, 17/64 de-emphasis. 128 decisions a point
+    // take in every PRBS7 pattern, so the heights of pad_p and pad_n compare
+    // the same worst case; with 64 they moved by up to 3 codes with the model's
+    // noise seed.
     failed_before = failures;
     restart_logic();
     write(REG_DEEMPHASIS, 16'd17);
     bring_up(16'h0009, reached);
+    write(REG_SCAN_DWELL, 16'd128);
     tap_highest = 0;
     tap_lowest  = 156;
     scan(40000, result, finished);
@@ -591,6 +595,7 @@ module tb_corsift_logic;
     read(REG_STATUS, status);
     expect_true(!status[10], "checker locked on pad_n");
     close_case("scan_pad_n", failed_before);
+    write(REG_SCAN_DWELL, 16'd64);
 
     // No de-emphasis and every leg on. On the bench's own conditions the pad
     // levels pass the ladder's end, so the scan must clip (+clip_expected).

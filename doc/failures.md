@@ -242,3 +242,7 @@ We tried a standard-threshold NMOS of 16 um in series with each sense mux path, 
 ## A stuck-low sampler locked the PRBS checker
 
 The checker loads its register from the received decisions, and a register of zeros predicts zeros. With the scan stream stuck at 0, the checker locked at word 70 and read zero errors from then on (unit checker bench in Icarus, 400 words of zeros), so a dead sampler or a quiet pad read as a clean link. No PRBS7 or PRBS31 stream holds 7 or 31 zeros in a row, so a register of zeros now counts as a wrong prediction. The checker then never locks on a stuck input, and after a loss of lock it counts every word of a stuck line (953 errors in 1,002 words in the logic bench's `checker_dead_link` case).
+
+## The pad_n scan's height moved with the model's noise seed
+
+On the model's parameters from the typical block runs of this sign-off, the logic bench's `scan_pad_n` case read pad_n 3 codes below pad_p (35 against 38), over its tolerance of 2, while seeds 2 and 3 of the model's noise gave 35 and 36, and 37 and 37 (clean-clone run of commit 3e34877 and the bench's binary by hand). At 64 decisions a point the decimated stream does not take in every PRBS7 pattern, so the edge each scan finds depends on which patterns fall in its dwell. The two pad scans now run at 128 decisions a point, and the three seeds gave 36 and 35, 35 and 35, and 36 and 35 codes (the bench's binary by hand on the same parameters).

@@ -21,34 +21,36 @@ Corsift is a 2 Gb/s NRZ transmitter slice for SKY130 at 1.8 V, designed at trans
 
 Every figure below is from a schematic simulation (no block is drawn yet) in ngspice with the kit's models, or from the real-number model where the row says so. The sign-off is `signoff run signoff/lane.toml`, and only its verdict SIGNOFF PASS is signed off. Today the rows that are not met yet stand in `signoff/pending`, with their reasons and best figures.
 
-The figures come from one run of `.ci/run` on a clean clone of this tree (commit 49d9d4a, started 2026-12-20 at 23:39 UTC), which ended SIGNOFF OPEN with every row met but the three rows of the logic's flow, not built yet. Since that commit only `signoff/pending` (items with no colon), the README and `doc/` changed. It ran at the three locked corners: tt (1.8 V, 25 C), ss (1.71 V, 125 C, high resistance and capacitance) and ff (1.89 V, -40 C, low resistance and capacitance). The lane runs on the codes that the logic found on the model at the same corner, and compares 128 PRBS7 bits at each corner. A short transient proves no low error rate, and ngspice adds no device noise in a transient.
+The figures come from one run of `.ci/run` on a clean clone of this tree with HOME unset (commit 3e34877, started 2026-12-21 at 07:52 UTC). It ran at the three locked corners: tt (1.8 V, 25 C), ss (1.71 V, 125 C, high resistance and capacitance) and ff (1.89 V, -40 C, low resistance and capacitance). Every row was met but the three rows of the logic's flow, not built yet, and `logic_failures`, where the case `scan_pad_n` read pad_n 3 codes below pad_p on the model's typical parameters. That case now scans at 128 decisions a point and passes on the same parameters (the bench's binary by hand, see `doc/failures.md`). The far-end settling row at ff printed 5.0 ps to one decimal and so passed, but measured again to 0.01 ps on the same waveforms it reads 5.05 ps, and it is listed. The lane runs on the codes that the logic found on the model at the same corner, and compares 128 PRBS7 bits at each corner. A short transient proves no low error rate, and ngspice adds no device noise in a transient.
 
 | Figure | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
 | Far-end PRBS7 errors, lane | 0 in at least 127 bits | 0 in 128 | 0 in 128 | 0 in 128 | met |
-| Far-end eye height, lane (mVppd) | at least 150 | 288.5 | 290.2 | 310.6 | met |
-| Far-end eye width at 0 V, lane (UI) | at least 0.6 | 0.634 | 0.700 | 0.643 | met |
-| Energy of the slice supply, lane (pJ/bit) | at most 30 at tt | 20.8 | 20.2 | 22.0 | met |
-| Model eye height against the lane (%) | at most 20 | 5.0 | 3.2 | 5.0 | met |
+| Far-end eye height, lane (mVppd) | at least 150 | 315.2 | 313.0 | 338.6 | met |
+| Far-end eye width at 0 V, lane (UI) | at least 0.6 | 0.738 | 0.793 | 0.745 | met |
+| Energy of the slice supply, lane with the replica and comparator runs (pJ/bit) | at most 30 at tt | 20.37 | 19.58 | 21.61 | met |
+| Model eye height against the lane (%) | at most 20 | 0.34 | 1.01 | 1.45 | met |
+| Far-end crossing drift, first to last third of the compared bits, project row (ps) | at most 5 | 2.9 | 1.3 | 5.05 | listed at ff |
 | Codes the logic found on the model, up and down | | 50, 47 | 60, 59 | 42, 38 | |
-| Scan sampler errors on pad_p, code 0, eye centre, lane | 0 | 0 of 62 | 0 of 63 | 0 of 63 | met |
+| Scan sampler errors on pad_p, code 0, eye centre, lane | 0 | 0 of 78 | 0 of 79 | 0 of 79 | met |
 | De-emphasis reached over the tap map, N 40 to 60 (dB) | at least 6 | 6.67 | 6.67 | 6.67 | met |
 | Largest de-emphasis step (dB) | at most 1.1 | 0.917 | 0.920 | 0.919 | met |
 | Return loss at the pad to 1 GHz, at the corner's 50 ohm legs (dB), stretch | at least 16 | 19.4 (49 legs) | 19.0 (59) | 20.0 (41) | printed |
 | Impedance after calibration, -40 and 125 C (ohm) | 45 to 55 | 49.8 to 52.4 | 49.7 to 52.1 | 50.6 to 53.6 | met |
 | Same, 12 mismatch samples at tt, both temperatures (ohm) | 45 to 55 | 49.1 to 52.5 | | | met |
 | Scan sampler offset after the trim, 24 mismatch samples (mV) | at most 12 | 6.29 | | | met |
-| Drift ramp impedance, model (ohm) | 45 to 55 | 48.0 to 51.5 | 47.9 to 51.0 | 48.1 to 52.2 | met |
+| Drift ramp impedance, model (ohm) | 45 to 55 | 47.8 to 51.4 | 47.7 to 51.3 | 48.0 to 52.8 | met |
 | Drift ramp PRBS31 errors, model | 0 in at least 10^6 bits | 0 in 1,056,784 | 0 in 1,056,784 | 0 in 1,056,784 | met |
-| Jitter generation, model estimate (UIpp) | at most 0.15 | 0.097 | 0.097 | 0.097 | met |
-| Same with the post tap on at k = 17/64, tap's own shift removed, project row (UIpp) | at most 0.15 | 0.101 | 0.104 | 0.100 | met |
-| Same with the shift left in, printed (UIpp) | | 0.152 | 0.183 | 0.140 | |
-| Logic bench failures and cases | 0, at least 6 | 0, 28 | | | met |
+| Jitter generation, model estimate (UIpp) | at most 0.15 | 0.084 | 0.099 | 0.078 | met |
+| Same with the post tap on at k = 17/64, tap's own shift removed, project row (UIpp) | at most 0.15 | 0.087 | 0.105 | 0.081 | met |
+| Same with the shift left in, printed (UIpp) | | 0.138 | 0.186 | 0.120 | |
+| Measured jitter terms: duty-cycle distortion, serializer jitter (ps), supply sensitivity (ps/mV) | | 0.17, 1.28, 0.60 | 1.68, 3.68, 0.79 | 0.42, 1.48, 0.43 | |
+| Logic bench failures and cases | 0, at least 6 | 1, 42 | | | missed, mended after the run |
 | Logic outputs unknown after reset | 0 | 0 | | | met |
 | Channel loss at 1 GHz (dB) | 14 to 14.5 | 14.25 | | | met |
 | Channel pulse against inverse FFT of S21 (%) | at most 5 | 0.16 | | | met |
 
-The jitter figure is the pads' jitter into the far-end load alone, with the post tap off, through the 1.2 MHz high-pass at 1e-12, assuming 2 ps rms of clock random jitter and 20 mVpp of supply ripple at 0.5 ps/mV (see Model). The scan in the lane runs at the phase code whose sampling instant falls nearest a pad bit's middle (codes 7, 0 and 7 at tt, ss and ff; at tt codes 0 and 7 fall within 1 ps of each other, so a small numerical change can flip the choice, with 0 errors either way). The sampler offset deck trims each of the two samplers as the scan controller does, against a cut of the ladder near its middle built from the same kit parts, since the whole 157-tap ladder costs about 17 s a sample to read (sampler bench by hand); the threshold bench keeps the whole ladder.
+The jitter figure is the pads' jitter into the far-end load alone, with the post tap off, through the 1.2 MHz high-pass at 1e-12, assuming 2 ps rms of clock random jitter and 20 mVpp of supply ripple (see Model). The duty-cycle distortion, the serializer's data-dependent jitter and the supply sensitivity are measured at each corner. The scan in the lane runs at the phase code whose sampling instant falls nearest a pad bit's middle (codes 7, 0 and 7 at tt, ss and ff). The sampler offset deck trims each of the two samplers as the scan controller does, against a cut of the ladder near its middle built from the same kit parts, since the whole 157-tap ladder costs about 17 s a sample to read (sampler bench by hand); the threshold bench keeps the whole ladder.
 
 The project's own block rows, from the same run:
 
@@ -64,12 +66,13 @@ The project's own block rows, from the same run:
 | PMOS-input StrongARM errors at 1 GHz | 0 | 0 | 0 | 0 | met |
 | Ladder step of one scan code (mV) | at most 12.5 | 11.84 | 11.25 | 12.43 | met |
 | Ladder span with zero trim (mV) | at least 400 | 426 | 405 | 448 | met |
-| Scan threshold against the ladder (half steps) | at most 0.5 | 0.44 | 0.44 | 0.31 | met |
-| Sense mux bandwidth, worst of three pad levels (GHz) | at least 2 | 4.87 | 3.00 | 7.75 | met |
+| Ladder tap error after the wait, one code and largest moves (half steps) | at most 0.1 | 0.015, 0.002 | 0.051, 0.018 | 0.001, 0.003 | met |
+| Scan threshold against the ladder, pads at the driver's levels (half steps) | at most 0.5 | 0.42 | 0.42 | 0.30 | met |
+| Sense mux bandwidth, worst of five pad levels from 45/190 to 145/190 of VDD and the middle path (GHz) | at least 2 | 3.83 | 2.46 | 5.99 | met |
 | Phase mux runt pulses over 16 codes | 0 | 0 | 0 | 0 | met |
 | Decimator errors (24 words) | 0 | 0 | 0 | 0 | met |
 
-The lane's eye at typical, from the same run, is in `doc/eye_typical.png`, the channel's loss in `doc/channel_loss.png`, the model's training trace in `doc/training_trace.png` and its margin scan in `doc/margin_scan.png`. The eye width at ss, 0.700 UI, just meets the 0.70 UI goal that the plan set before extraction (0.705 UI in the run of commit 3893e20, before the sense mux, serializer and predriver changes). The planted faults (a pull-down resistor of the wrong width in a leg, a replica drawn at fifteen times the leg resistor, and leg enables clocked off the word boundary) are each caught by their row.
+The lane's eye at typical, from the same run, is in `doc/eye_typical.png`, the channel's loss in `doc/channel_loss.png`, the model's training trace in `doc/training_trace.png` and its margin scan in `doc/margin_scan.png`. The eye width at ss, 0.793 UI on the settled bits, meets the 0.70 UI goal that the plan set before extraction, where the run of commit 49d9d4a read 0.700 UI on bits that still carried the start-up. The planted faults (a pull-down resistor of the wrong width in a leg, a replica drawn at fifteen times the leg resistor, and leg enables clocked off the word boundary) are each caught by their row.
 
 The lane's ngspice run took 2,037 CPU s at tt in that run (1,864 at ss, 2,103 at ff), with 9,549 time points and 37,059 iterations at tt, against 3,329 CPU s, 13,806 points and 81,416 iterations in the clean-clone run of commit 7df8572, and 72 to 79 CPU minutes for the first lane at a 5 ps step. The same lane at tt took 1,498 CPU s, and the whole bench 1,579 CPU s (26.3 minutes), when it ran by hand with only the other two lanes and two small runs beside it, so a run's CPU time depends on how many others share the machine. The plan's 30 minutes for the whole bench is met by hand but not inside CI (listed). The whole `.ci/run` took 57 min 6 s on 8 cores and 256 CPU minutes (15,124 s user and 218 s system), against 52 min 56 s and 265 CPU minutes for commit 3893e20. The block benches cut in this round (phase mux, serializer, decimator, StrongARM, ladder and the calibration set, by about 2,200 CPU s together when each was run by hand) are offset by slower runs under load and by the threshold bench, whose operating points now fall back at ff. Two crossed-corner runs and two small runs by hand shared the machine in the last 12 minutes of that CI run. That meets the plan's 60 minutes on 8 cores but not its 200 CPU minutes, so a 2-core machine would need about 128 minutes against the 120-minute cut (listed).
 

@@ -72,11 +72,33 @@ The project's own block rows, from the same run:
 | Phase mux runt pulses over 16 codes | 0 | 0 | 0 | 0 | met |
 | Decimator errors (24 words) | 0 | 0 | 0 | 0 | met |
 
-The lane's eye at typical, from the same run, is in `doc/eye_typical.png`, the channel's loss in `doc/channel_loss.png`, the model's training trace in `doc/training_trace.png` and its margin scan in `doc/margin_scan.png`. The eye width at ss, 0.793 UI on the settled bits, meets the 0.70 UI goal that the plan set before extraction, where the run of commit 49d9d4a read 0.700 UI on bits that still carried the start-up. The planted faults (a pull-down resistor of the wrong width in a leg, a replica drawn at fifteen times the leg resistor, and leg enables clocked off the word boundary) are each caught by their row.
+The lane's eye at typical, from the same run, is in `doc/eye_typical.png`, the channel's loss in `doc/channel_loss.png`, the model's training trace in `doc/training_trace.png` and its margin scan in `doc/margin_scan.png`, both remade at typical by `make trace` and `make margin` on the tree of commit 53ae06c (427 and 478 CPU s). The eye width at ss, 0.793 UI on the settled bits, meets the 0.70 UI goal that the plan set before extraction, where the run of commit 49d9d4a read 0.700 UI on bits that still carried the start-up. The planted faults (a pull-down resistor of the wrong width in a leg, a replica drawn at fifteen times the leg resistor, and leg enables clocked off the word boundary) are each caught by their row.
 
-The lane's ngspice run took 2,037 CPU s at tt in that run (1,864 at ss, 2,103 at ff), with 9,549 time points and 37,059 iterations at tt, against 3,329 CPU s, 13,806 points and 81,416 iterations in the clean-clone run of commit 7df8572, and 72 to 79 CPU minutes for the first lane at a 5 ps step. The same lane at tt took 1,498 CPU s, and the whole bench 1,579 CPU s (26.3 minutes), when it ran by hand with only the other two lanes and two small runs beside it, so a run's CPU time depends on how many others share the machine. The plan's 30 minutes for the whole bench is met by hand but not inside CI (listed). The whole `.ci/run` took 57 min 6 s on 8 cores and 256 CPU minutes (15,124 s user and 218 s system), against 52 min 56 s and 265 CPU minutes for commit 3893e20. The block benches cut in this round (phase mux, serializer, decimator, StrongARM, ladder and the calibration set, by about 2,200 CPU s together when each was run by hand) are offset by slower runs under load and by the threshold bench, whose operating points now fall back at ff. Two crossed-corner runs and two small runs by hand shared the machine in the last 12 minutes of that CI run. That meets the plan's 60 minutes on 8 cores but not its 200 CPU minutes, so a 2-core machine would need about 128 minutes against the 120-minute cut (listed).
+The lane's ngspice run took 1,222 CPU s at tt in that run (1,126 at ss, 1,323 at ff), with 11,399 time points and 44,837 iterations at tt in a 110 ns run, against 2,037 CPU s, 9,549 points and 37,059 iterations in a 94 ns run of commit 49d9d4a, which still carried the replica and the calibration comparator. Their runs of their own now take 72 to 81 CPU s a corner and the settled reference 44 to 53 s. The whole `.ci/run` took 48 min 10 s on 8 cores and 214 CPU minutes (12,501 s user and 315 s system), against 57 min 6 s and 256 CPU minutes for commit 49d9d4a, so a 2-core machine would need about 107 minutes against the 120-minute cut. The plan's 200 CPU minutes is not met yet (listed). The runs of each bench took, in seconds of wall time from the first to the last file of each run folder, with six runs at once:
 
-The crossed corners (ss transistors cold, ff transistors hot at low supply, and passives against transistors) are run outside CI by `make crossed`, and `doc/crossed_corners.md` has the results with the committed cells. In the cold at ss the NMOS-input StrongARM still misses its 1 GHz row and the threshold bench gives no figure; each stands in `signoff/pending` with its cause and the attempts made.
+| Bench | Runs | Time (s) |
+|---|---|---|
+| lane | 3 | 4,843 |
+| model | 3 | 1,476 |
+| driver | 3 | 1,302 |
+| calibration | 30 | 810 |
+| threshold | 3 | 768 |
+| sampler | 24 | 363 |
+| logic | 1 | 326 |
+| ladder | 3 | 290 |
+| serializer | 3 | 207 |
+| phase mux | 3 | 189 |
+| StrongARM | 3 | 140 |
+| sense mux | 3 | 135 |
+| legs | 6 | 119 |
+| decimator | 3 | 70 |
+| channel | 1 | 40 |
+| reset | 1 | 4 |
+| planted faults | 3 | 850 |
+
+Each run is one single-threaded ngspice or Verilator process, so these times are close to its CPU time on a loaded machine.
+
+The crossed corners (ss transistors cold, ff transistors hot at low supply, and passives against transistors) are run outside CI by `make crossed`, and `doc/crossed_corners.md` has the results. Since the last whole crossed run, the sense mux and threshold benches were run again at the crossings with their new pad levels, and the other benches were not. In the cold at ss the NMOS-input StrongARM still misses its 1 GHz row and the threshold bench gives no figure, and at ff, 125 C and 1.71 V the idle sense mux switches move the threshold by 0.81 half steps; each stands in `signoff/pending` with its cause and the attempts made.
 
 ## Blocks
 

@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := $(patsubst cells/%.sch,build/cells/%.spice,$(wildcard cells/*.sch))
 export HOME := $(if $(wildcard $(HOME)),$(HOME),/tmp)
 
-.PHONY: all setup venv cells rtl model trace margin lane budget crossed test clean
+.PHONY: all setup venv cells rtl model trace margin lane budget crossed deemphasis-map test clean
 
 all: cells rtl model
 
@@ -54,6 +54,11 @@ budget: setup
 # each block's bench at the crossed corners, outside CI (about 4 CPU hours, two runs at once)
 crossed: setup cells rtl model
 	$(PYTHON) scripts/crossed_corners.py
+
+# de-emphasis over the whole tap map at tt, to show which states the driver
+# bench's cut keeps, outside CI (about 10 CPU minutes)
+deemphasis-map: setup cells
+	$(PYTHON) scripts/deemphasis_map.py
 
 # A lane run holds 4.8 GB and a driver, model or calibration run up to 2.2 GB,
 # so six runs at once keep three lanes and three more inside 24 GB.

@@ -164,7 +164,11 @@ xdriver d_main d_post
 + down[63] down[62] down[61] down[60] down[59] down[58] down[57] down[56] down[55] down[54] down[53] down[52] down[51] down[50] down[49] down[48] down[47] down[46] down[45] down[44] down[43] down[42] down[41] down[40] down[39] down[38] down[37] down[36] down[35] down[34] down[33] down[32] down[31] down[30] down[29] down[28] down[27] down[26] down[25] down[24] down[23] down[22] down[21] down[20] down[19] down[18] down[17] down[16] down[15] down[14] down[13] down[12] down[11] down[10] down[9] down[8] down[7] down[6] down[5] down[4] down[3] down[2] down[1] down[0]
 + pad supply 0 driver_side
 
-.option klu bypass=1
+* 1 Tohm from every node to ground (rshunt) gives the inner node of each
+* tristate's off stream a path, so the operating points do not end in the
+* false solution that ngspice's gmin stepping finds for the static tap select
+* at ff (see benches/driver_bench.spice); it draws at most 1.9 pA a node.
+.option klu bypass=1 rshunt=1e12
 
 .control
 set num_threads=1

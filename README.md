@@ -112,7 +112,7 @@ Leaf cells are xschem schematics in `cells/`, drawn with wires and with the reas
 | `cross_pair` | xschem | a b vdd vss | weak cross-coupled inverters that hold q and q_b together |
 | `clocking` | SPICE | clk250_in clk500_in clk1g_in clk1g_b_in clk250 clk500 clk1g clk1g_b vdd vss | clock buffers shared by both serializers |
 | `serializer` | SPICE | d[7:0] clk250 clk500 clk1g clk1g_b q q_b vdd vss | 8:4 at 250 MHz, 4:2 at 500 MHz, two matched 2:1 muxes at 1 GHz for q and q_b |
-| `driver_leg` | xschem | d_main d_post tap up down pad vdd vss | one SST unit with its own pull-up and pull-down enables; d_post arrives inverted |
+| `driver_leg` | xschem | d_main d_post tap up down pad vdd vss | one SST unit with its own pull-up and pull-down enables and a static tap select; d_post arrives inverted |
 | `predriver` | xschem | in out vdd vss | one node of the fan-out tree to the legs |
 | `driver_side` | SPICE | d_main d_post tap[63:0] up[63:0] down[63:0] pad vdd vss | 64 legs, fan-out, pad wiring, pad and ESD |
 | `esd_pad` | xschem | pad vdd vss | kit diodes and pad plate, 200 fF |
@@ -127,6 +127,8 @@ Leaf cells are xschem schematics in `cells/`, drawn with wires and with the reas
 | `phase_mux` | xschem | ph[15:0] sel[3:0] gate clk_s vdd vss | glitch-free choice of one of sixteen phases |
 | `decimator` | xschem | d clk_s clk_word restart q vdd vss | keeps every eighth decision for the word clock |
 | `channel` | SPICE | in_p in_n out_p out_n | host trace and connector, our own RLGC model |
+
+Each leg picks its tap with one tristate inverter a stream, so a pre-driver branch carries the same eight legs' gates whatever the tap map sets, and the tap delay is measured at eight states that the map makes, where d crosses a branch. The leg's NAND and NOR are sized so that the pad's mean rising and falling crossings lie within 5 ps at every corner, where the first leg rose 53 to 85 ps later than it fell and left both pads low for that long at every transition. Its stacks leave nodes that only off devices hold, on which ngspice's gmin stepping at ff ended in a false operating point, so the driver, edge and legs benches tie every node to ground through 1 Tohm (see `doc/failures.md`).
 
 The post tap's inversion comes from the post serializer's complementary output, so main and post reach the pad through the same gates. Side P takes the main serializer's `q` and the post serializer's `q_b`, side N the main `q_b` and the post `q`. Each side's tap delay then carries the skew between `q` and `q_b`, which the matched last-stage pair and the cross-coupled tie hold under 3 ps.
 
@@ -192,6 +194,7 @@ Required tools, all on the machine image: ngspice 45 with the Icarus shim, xsche
 | `make margin` | the model's margin scan of `pad_p` at typical, `doc/margin_scan.png` |
 | `make budget` | the numpy de-emphasis and eye budget on the project channel |
 | `make crossed` | each block's bench at the crossed corners, outside CI, table in `build/crossed/table.md` |
+| `make deemphasis-map` | de-emphasis over the whole tap map at typical, outside CI, table in `doc/deemphasis_map.md` |
 | `make test` | the unit tests, then `signoff run -j 6 signoff/lane.toml` |
 
 `make test` is the test command, and `.ci/run` installs what it needs and runs it on a clean clone. The sign-off runs six simulations at once, because a lane holds 4.8 GB and three of them beside three driver-sized runs fill the machine's 24 GB. `scripts/ngsim DECK` runs a block bench by hand at typical.
@@ -202,4 +205,5 @@ Required tools, all on the machine image: ngspice 45 with the Icarus shim, xsche
 - `doc/failures.md`: design failures met so far, with cause and fix.
 - `doc/crossed_corners.md`: each block's bench at the crossings of process, temperature, supply and passives that the locked corners leave out.
 - `doc/budget.md`: the de-emphasis choice and the eye budget on our channel.
+- `doc/deemphasis_map.md`: de-emphasis over the whole tap map on transistors at typical, which shows the states that the driver bench keeps are the ones that bind.
 - `model/README.md`: the model's equations, ports and figures.

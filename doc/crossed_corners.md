@@ -30,36 +30,38 @@ Left out: the whole lane (about half an hour of CPU a run), the logic benches `r
 
 ## Results
 
-Each cell gives signoff's verdict on the row at that crossing and its worst figure there, in the row's unit. "not measured" marks a run that gave no figure, which counts as a miss.
-
-The sense mux row and the threshold row at ff_hot come from later runs of the same script on the same cells, after the two benches moved to the pads' real levels: the sense mux bench now takes the worst of five pad levels from 45/190 to 145/190 of VDD and the middle path, and the threshold bench drives the idle pad with the driver's levels and also reads the held taps with the scanned pad low. The other threshold cells are from the earlier benches.
+Each cell gives signoff's verdict on the row at that crossing and its worst figure there, in the row's unit. "not measured" marks a run that gave no figure, which counts as a miss. Every bench ran on the cells of this tree, with the leg's static tap select, and the driver's edge rows come from their own bench, `driver_edges`.
 
 | Bench | Row | Limit | ss_cold | ff_hot | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|
 | channel | channel_loss | at least 14, at most 14.5 dB | met, 14.25 | met, 14.25 | met, 14.25 | met, 14.25 |
 | channel | channel_pulse | at most 5 % | met, 0.163 | met, 0.163 | met, 0.163 | met, 0.163 |
-| legs | legs_50_up | at least 40, at most 60 legs | met, 58.76 | met, 42.37 | met, 43.03 | met, 57.98 |
-| legs | legs_50_down | at least 40, at most 60 legs | met, 59.2 | met, 40.77 | met, 40.98 | met, 58.39 |
+| legs | legs_50_up | at least 40, at most 60 legs | met, 58.76 | met, 42.37 | met, 43.02 | met, 57.98 |
+| legs | legs_50_down | at least 40, at most 60 legs | met, 59.2 | met, 40.77 | met, 40.97 | met, 58.39 |
 | strongarm | comparator_errors_125m | at most 0 decisions | met, 0 | met, 0 | met, 0 | met, 0 |
 | strongarm | comparator_errors_1g | at most 0 decisions | **missed**, 5 | met, 0 | met, 0 | met, 0 |
 | strongarm | comparator_errors_1g_pmos | at most 0 decisions | met, 0 | met, 0 | met, 0 | met, 0 |
-| ladder | ladder_step | at most 12.5 mV | met, 11.25 | met, 11.25 | met, 11.25 | met, 12.43 |
-| ladder | ladder_span | at least 400 mV | met, 405 | met, 405 | met, 405 | met, 447.6 |
+| ladder | ladder_step | at most 12.5 mV | **not measured** | met, 11.25 | met, 11.25 | met, 12.43 |
+| ladder | ladder_settling_jump | at most 0.1 half steps | **not measured** | met, 0.003093 | met, 0.001013 | met, 0.004825 |
+| ladder | ladder_settling_code | at most 0.1 half steps | **not measured** | met, 0.001564 | met, 0.01397 | met, 0.008814 |
+| ladder | ladder_span | at least 400 mV | **not measured** | met, 405 | met, 405 | met, 447.6 |
 | sense_mux | sense_mux_bandwidth | at least 2 GHz | met, 3.788 | met, 3.375 | met, 2.456 | met, 5.988 |
-| threshold | scan_threshold | at most 0.5 half steps | **not measured** | **missed**, 0.8148 | met, 0.4378 | met, 0.3134 |
+| threshold | scan_threshold | at most 0.5 half steps | **not measured** | **missed**, 0.8148 | met, 0.4392 | met, 0.3317 |
 | phase_mux | phase_runts | at most 0 pulses | met, 0 | met, 0 | met, 0 | met, 0 |
 | phase_mux | phase_codes | at least 16 codes | met, 16 | met, 16 | met, 16 | met, 16 |
 | decimator | decimator_errors | at most 0 decisions | met, 0 | met, 0 | met, 0 | met, 0 |
-| driver | deemphasis_range | at least 6 dB | met, 6.665 | met, 6.657 | met, 6.655 | met, 6.681 |
-| driver | deemphasis_step | at most 1.1 dB | met, 0.92 | met, 0.9155 | met, 0.9274 | met, 0.9228 |
-| driver | return_loss | at least 16 dB | met, 18.81 | met, 20.17 | met, 19.36 | met, 19.32 |
-| driver | tap_delay | at most 3 ps | met, 0.3359 | met, 0.1659 | met, 0.2947 | met, 0.1772 |
+| driver | deemphasis_range | at least 6 dB | met, 6.664 | met, 6.665 | met, 6.653 | met, 6.678 |
+| driver | deemphasis_step | at most 1.1 dB | met, 0.9194 | met, 0.9213 | met, 0.9225 | met, 0.9247 |
+| driver | return_loss | at least 16 dB | met, 18.81 | met, 20.18 | met, 19.36 | met, 19.32 |
+| driver_edges | tap_delay | at most 3 ps | met, 0.2298 | met, 0.1864 | met, 0.1994 | met, 0.1745 |
+| driver_edges | tap_delay_map | at most 3 ps | **missed**, 4.485 | met, 2.585 | **missed**, 4.543 | met, 1.38 |
+| driver_edges | edge_balance | at most 10 ps | met, 9.657 | **missed**, 11.57 | met, 6.197 | met, 2.565 |
 | calibration | zout_calibrated | at least 45, at most 55 ohm | met, 52.1 | met, 52.74 | met, 53.37 | met, 52.6 |
-| model | drift_zout | at least 45, at most 55 ohm | met, 47.75 | met, 52.37 | met, 47.35 | met, 48.38 |
-| model | drift_prbs31_errors | at most 0 bits | met, 0 | met, 0 | met, 0 | met, 0 |
-| model | drift_prbs31_bits | at least 1e+06 bits | met, 1.057e+06 | met, 1.057e+06 | met, 1.057e+06 | met, 1.057e+06 |
-| model | jitter_generation | at most 0.15 UI | met, 0.097 | met, 0.0969 | met, 0.0973 | met, 0.0967 |
-| model | jitter_generation_deemphasis | at most 0.15 UI | met, 0.1006 | met, 0.1025 | met, 0.1046 | met, 0.0995 |
+| model | drift_zout | at least 45, at most 55 ohm | **not measured** | met, 52.07 | met, 47.23 | met, 48.34 |
+| model | drift_prbs31_errors | at most 0 bits | **not measured** | met, 0 | met, 0 | met, 0 |
+| model | drift_prbs31_bits | at least 1e+06 bits | **not measured** | met, 1.057e+06 | met, 1.057e+06 | met, 1.057e+06 |
+| model | jitter_generation | at most 0.15 UI | **not measured** | met, 0.0817 | met, 0.1016 | met, 0.0794 |
+| model | jitter_generation_deemphasis | at most 0.15 UI | **not measured** | met, 0.0848 | met, 0.1047 | met, 0.082 |
 | serializer | serializer_errors | at most 0 bits | met, 0 | met, 0 | met, 0 | met, 0 |
 | serializer | clock_duty | at least 49.5, at most 50.5 % | met, 50 | met, 50.01 | met, 50.01 | met, 50.02 |
 | serializer | serializer_skew | at most 3 ps | met, 1.863 | met, 2.056 | met, 2.035 | met, 1.716 |
@@ -67,41 +69,48 @@ The sense mux row and the threshold row at ff_hot come from later runs of the sa
 
 ## Misses and their causes
 
-Every run below was read from its own log and folder under `build/crossed/final/`.
+Every run below was read from its own log and folder under `build/crossed/`. In short, at the crossings on the cells of this tree the NMOS StrongARM at ss_cold, the ladder, the threshold and the model at ss_cold, the threshold at ff_hot, the leg's tap delay at both slow crossings and its edge balance at ff_hot fail; every other row is met. Each miss is listed in `signoff/pending`.
 
-**NMOS StrongARM at ss_cold (`comparator_errors_1g`, 5 of 24).** A small decision right after a large one of the other sign is not resolved before the clock returns, and the SR latch keeps the old decision. At ss, -40 C and 1.71 V the input pair at VDD/2 has little overdrive and the regeneration time constant is about 60 ps, so a 2 mV decision ends about 280 ps after a 200 mV one (dead band of about 1.45 mV at 1 GHz on a slow ramp, cut-down bench by hand). Input devices of 6/0.15 um with a 12 um tail met the row here and at every locked corner, but the larger pair kicked back harder into the ladder and the sense mux, whose source impedances differ, and the scan threshold's span-end error rose to 0.56 half steps at ss. Inputs of 5/0.15 and 4/0.15 um with the same tail gave 4 and 5 of 24. The cell is as before, and the row needs a faster output latch or a preamplifier. Note that the decimator takes each decision at the next rising edge of `clk_s`, 1 ns after the sampling edge, so the bench's read point is earlier than the block's own consumer.
+**NMOS StrongARM at ss_cold (`comparator_errors_1g`, 5 of 24).** A small decision right after a large one of the other sign is not resolved before the clock returns, and the SR latch keeps the old decision. At ss, -40 C and 1.71 V the input pair at VDD/2 has little overdrive and the regeneration time constant is about 60 ps, so a faster output latch or a preamplifier is needed (listed with its three attempts).
 
-**Scan threshold at ss_cold (`scan_threshold`, not measured).** With the scan sampler and the decimator together, neither Newton nor source stepping finds the operating point at -40 C, and every run falls back to ngspice's transient operating point, which takes minutes a run and leaves the ladder's held tap about 2.2 mV below VDD/2. The bench did not finish within signoff's 30 minutes (1,804 CPU s). The sense mux's dead zone, one of the two causes found in the first set, is gone.
+**Ladder and model at ss_cold (no figure).** After ngspice's true gmin stepping one code's DC threshold reads about 39 steps off, and in the settling transient the held tap is still 25 half steps from its settled level at the end of the jump wait. The model bench's walked settling run of the ladder ends with the tap 38% of its move away after 3.6 us, so the model bench stops there before its drift and jitter runs. 1 Tohm from every node to ground made the operating points converge but read a span of -148 mV, since at -40 C the hold nodes are held by less leakage than that. The earlier run, before the ladder bench had its walked settling transient, met the static rows there. The cause is not found yet.
 
-**Scan threshold at ff_hot (`scan_threshold`, 0.81 half steps).** With its gate at VSS the native middle path of the sense mux leaks about 0.35 uA from the ladder's middle whenever the scanned pad sits at VDD/4, and the held taps then move against the ladder's ratio by up to 2.56 mV at the span end. Against the held taps alone the bench gives 0.36 half steps. A standard-threshold device in series with each path and the same devices in the ladder's ref switch brought it to 0.37 half steps, but cut the sense mux bandwidth at ss_cold to 1.42 GHz, so the cells stay native (the list of design failures has the runs).
+**Scan threshold at ss_cold (not measured).** Every operating point falls back to ngspice's transient operating point, and the run had not finished after its 30 minutes (1,561 CPU s).
 
-The PMOS StrongARM (6 of 24 in the first set) now meets its row here with a low-threshold regeneration pair of 2/0.35 um, the sense mux (0.82 GHz) meets with native NMOS switches, the serializer's skew hot at ff (4.53 ps) meets with the cross pair's PMOS at 2.2 um, and the model bench at ff with high passives gives its figures since its pulse run starts from a settled state. `doc/failures.md` has each case.
+**Scan threshold at ff_hot (`scan_threshold`, 0.81 half steps).** With its gate at VSS the native middle path of the sense mux leaks about 0.35 uA from the ladder's middle whenever the scanned pad sits at VDD/4, and the held taps then move against the ladder's ratio by up to 2.56 mV at the span end. A standard-threshold device in series with each path and the same devices in the ladder's ref switch brought it to 0.37 half steps, but cut the sense mux bandwidth at ss_cold to 1.42 GHz, so the cells stay native (the list of design failures has the runs).
+
+**Tap delay at ss_cold and ss_rc_low (`tap_delay_map`, 4.49 and 4.54 ps).** With slow transistors at 1.71 V the post steps reach the pad 4.5 ps off 1 UI at some map states, against 2.15 ps at the locked ss, at both temperatures. No change has been tried yet.
+
+**Edge balance at ff_hot (`edge_balance`, 11.57 ps).** The restore inverter between the tap select and the NAND and NOR balances the stacked NMOS of those gates against its own PMOS at the three locked corners (2.04 to 4.63 ps). Fast transistors at 125 C and 1.71 V upset that balance by 11.6 ps, and ss_cold by 9.7 ps. No change has been tried yet.
 
 ## The run
 
-The set was run by `scripts/crossed_corners.py` on the tree of commit 49d9d4a, two simulations at a time, with
+The set was run by `scripts/crossed_corners.py` on the working tree that became the commit of this page, with the leg's static tap select, two simulations at a time in each of several invocations, beside hand runs of the lane and the driver benches:
 
 ```
-build/venv/bin/python scripts/crossed_corners.py --jobs 2 --crossing ss_cold --crossing ff_hot --out build/crossed/final
-build/venv/bin/python scripts/crossed_corners.py --jobs 2 --crossing ss_rc_low --crossing ff_rc_high --out build/crossed/final
-build/venv/bin/python scripts/crossed_corners.py --table-only --out build/crossed/final
+build/venv/bin/python scripts/crossed_corners.py --jobs 2 --crossing ss_cold --crossing ff_hot --bench ... (every bench but driver and driver_edges)
+build/venv/bin/python scripts/crossed_corners.py --jobs 2 --crossing ss_rc_low --crossing ff_rc_high --bench ... (the same)
+build/venv/bin/python scripts/crossed_corners.py --jobs 2 --bench driver --bench driver_edges --crossing ss_cold --crossing ff_hot
+build/venv/bin/python scripts/crossed_corners.py --jobs 2 --bench driver --bench driver_edges --crossing ss_rc_low --crossing ff_rc_high
+build/venv/bin/python scripts/crossed_corners.py --table-only
 ```
 
-The ss_cold and ff_hot runs started at about 23:10 UTC on 2026-12-20, before that commit was made, on a working tree whose cells and benches were already the commit's (each run's `run.json` lists the files that differed from the commit before it), and the other two crossings ran from 00:24 UTC, partly beside the clean-clone CI run and two small runs by hand.
+The runs started between 11:22 and 11:49 UTC on 2026-12-21 and ended at 12:30 UTC, but for the last ladder run at ss_cold. The ladder at ss_cold ran once more through the script with 1 Tohm to ground on every node, and then again without it, which is the bench of this tree and the run in the table. Up to twelve simulations ran at once, so the CPU times below are inflated against a quiet machine.
 
-CPU time of the runs in the table, by bench and crossing (8,611 CPU s in all):
+CPU time of the runs in the table, by bench and crossing (12513 CPU s in all):
 
 | Bench | ss_cold | ff_hot | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|
-| channel | 64 CPU s | 63 CPU s | 111 CPU s | 105 CPU s |
-| legs | 46 CPU s | 37 CPU s | 50 CPU s | 40 CPU s |
-| strongarm | 59 CPU s | 65 CPU s | 92 CPU s | 110 CPU s |
-| ladder | 132 CPU s | 49 CPU s | 54 CPU s | 130 CPU s |
-| sense_mux | 40 CPU s | 31 CPU s | 33 CPU s | 34 CPU s |
-| threshold | 1804 CPU s | 171 CPU s | 166 CPU s | 404 CPU s |
-| phase_mux | 70 CPU s | 75 CPU s | 94 CPU s | 93 CPU s |
-| decimator | 27 CPU s | 26 CPU s | 28 CPU s | 39 CPU s |
-| driver | 451 CPU s | 424 CPU s | 601 CPU s | 1199 CPU s |
-| calibration | 73 CPU s | 70 CPU s | 88 CPU s | 80 CPU s |
-| model | 196 CPU s | 228 CPU s | 202 CPU s | 203 CPU s |
-| serializer | 138 CPU s | 138 CPU s | 84 CPU s | 93 CPU s |
+| channel | 108 CPU s | 108 CPU s | 107 CPU s | 110 CPU s |
+| legs | 61 CPU s | 72 CPU s | 62 CPU s | 78 CPU s |
+| strongarm | 117 CPU s | 113 CPU s | 113 CPU s | 120 CPU s |
+| ladder | 257 CPU s | 137 CPU s | 127 CPU s | 246 CPU s |
+| sense_mux | 84 CPU s | 72 CPU s | 72 CPU s | 86 CPU s |
+| threshold | 1561 CPU s | 317 CPU s | 350 CPU s | 602 CPU s |
+| phase_mux | 138 CPU s | 126 CPU s | 125 CPU s | 135 CPU s |
+| decimator | 47 CPU s | 44 CPU s | 48 CPU s | 48 CPU s |
+| driver | 185 CPU s | 175 CPU s | 185 CPU s | 309 CPU s |
+| driver_edges | 402 CPU s | 410 CPU s | 467 CPU s | 386 CPU s |
+| calibration | 91 CPU s | 104 CPU s | 96 CPU s | 92 CPU s |
+| model | 520 CPU s | 952 CPU s | 801 CPU s | 917 CPU s |
+| serializer | 158 CPU s | 154 CPU s | 154 CPU s | 166 CPU s |

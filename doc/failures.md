@@ -222,9 +222,6 @@ The lane logic sent zero bytes for about 18 ns before PRBS7, and the lane compar
 
 ## A tristate tap select put one pad's edges 25 ps apart from the other's
 
-This and the next entry were met on a leg with a static tap select, which is kept apart from the slice until its driver bench runs at ff (listed as leg_tap_select).
-
-
 The first static tap select had each stream's tristate inverter with its enables on the rails and its data devices next to `data_b`. With the post tap idle, its data devices still hung the inner node of whichever half they left on, so `data_b` shared charge with a node whose level depended on the idle stream's static bit, which is the complement on side N of what it is on side P. Pad P's rising and falling delays then differed by 54 ps and pad N's by 30 ps at ss (48 legs, 1010, a cut of the driver bench by hand). The enables now sit next to `data_b` and the data devices on the rails, so an idle stream only adds the fixed drain of an off enable, and both pads read alike to 0.1 ps.
 
 The same select also made the balance of rising and falling edges move with the corner. Its stacked NMOS is much slower at ss and 125 C than at ff and -40 C, where the stacked PMOS changes less, so in the first sizings the balance moved by 21 to 41 ps between ss and ff. We moved delay from the stages whose rising path is NMOS (the tristate and the NAND and NOR) to the small restore inverter between them, whose rising path is PMOS, until the corners came within 7 ps of each other (the same cut at ss, tt and ff).
@@ -232,6 +229,10 @@ The same select also made the balance of rising and falling edges move with the 
 ## One inverter on the tap select made the post path's edges lopsided
 
 With only `tap_b` from an inverter and `tap` straight from the logic, the post tristate's PMOS enable hung on that small inverter while the main one's hung on the logic. Each `data_b` edge kicked `tap_b` through the enables' gates, so with all 48 legs on post pad P rose 9 ps earlier and fell 12 ps later than with all on main (driver bench at ss by signoff sim, `tap_skew_ps` 12.27 against 3). A second equal inverter now gives `tap_buf`, and each stream's enables take one output of each inverter, so both streams are held alike. In a cut of the same bench the rising and falling edges of the two taps then agree within 0.6 ps at ss.
+
+## The static tap select's operating point at ff was false
+
+With the static tap select in the leg, the driver bench stopped at ff on 'Timestep too small' 0.1 ps into its tap delay transient, in the pad's ESD diode. ngspice's dynamic gmin stepping failed there and its true gmin stepping reported success on a point that solves nothing: every node of the legs sat near mid-rail, the bench's own input inverters too (p_main at 0.87 V with its source at 0 V), and each tristate's off stream left an inner node held by off devices alone. The de-emphasis sweep had started from the same kind of point and recovered within its first state by luck, and an AC analysis from such a point read a return loss of 2.5 dB. Skipping gmin stepping, source stepping or both, or 50 gmin steps, fell through to ngspice's transient operating point of 10 us, which had not ended after 4.5 CPU minutes; device bypass off took the same path (copies of the bench at ff by hand). A transient operating point of 2 ns in 10 ps steps (optran) gave a point still settling at ff (return loss 7.6 dB) and a point with a pad at -9,817 V at tt (copies by hand). 1 Tohm from every node to ground (`rshunt`) gives the floating nodes a path: the operating point then converges in dynamic gmin stepping within seconds at ff and the return loss reads 19.98 dB there (driver bench at ff by signoff sim). The tie matters at tt as well, where the operating point converged without it: the whole-map de-emphasis run read the largest step as 0.941 dB and the smallest range as 6.664 dB without the tie and 0.920 and 6.670 dB with it, against 0.918 and 6.671 dB from the driver bench's cut (make deemphasis-map and the driver bench at tt by signoff sim), since the inner nodes that only off devices hold keep through the transient whatever level the operating point gave them. The driver benches and the legs bench carry it; it draws at most 1.9 pA a node, and the legs bench's figures at ff moved by 0.007 legs with it. The ladder bench does not: there 1 Tohm is more than the leakage that holds its hold nodes at -40 C, and the span read -148 mV at ss, -40 C and 1.71 V (crossed-corner script). The model bench's jitter run at ff still starts from a point of true gmin stepping, with its measured edges from about 6 ns on; its figure at ff moved from 0.078 to 0.079 UI with the new leg (model bench at ff by signoff sim), and it is not yet tied like the driver benches. The lane starts from zero with its supplies ramping and has no operating point.
 
 ## Idle native switches leak at the pad's low level (open)
 

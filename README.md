@@ -130,6 +130,8 @@ Leaf cells are xschem schematics in `cells/`, drawn with wires and with the reas
 
 Each leg picks its tap with one tristate inverter a stream, so a pre-driver branch carries the same eight legs' gates whatever the tap map sets, and the tap delay is measured at eight states that the map makes, where d crosses a branch. The leg's NAND and NOR are sized so that the pad's mean rising and falling crossings lie within 5 ps at every corner, where the first leg rose 53 to 85 ps later than it fell and left both pads low for that long at every transition. Its stacks leave nodes that only off devices hold, on which ngspice's gmin stepping at ff ended in a false operating point, so the driver, edge and legs benches tie every node to ground through 1 Tohm (see `doc/failures.md`).
 
+Two benches measure the driver sides. `benches/driver.sp` holds both sides and the far end's centre-tapped load in the de-emphasized state and reads the de-emphasis from one transient through the states that bind, d = 0 and the two largest d at each N from 40 to 60 (`make deemphasis-map` reads the whole map of 352 states at typical and shows that the largest step and the largest de-emphasis of every N sit at its largest d, `doc/deemphasis_map.md`), then the return loss at the legs nearest 50 ohm. `benches/driver_edges.sp` runs side P alone into the far end's Thevenin load, whose side N would repeat it 2 UI later on its pattern, through every leg on the main tap, every leg on the post tap and eight states of the tap map, and `benches/driver_edges.py` times each data edge and post step at the pad.
+
 The post tap's inversion comes from the post serializer's complementary output, so main and post reach the pad through the same gates. Side P takes the main serializer's `q` and the post serializer's `q_b`, side N the main `q_b` and the post `q`. Each side's tap delay then carries the skew between `q` and `q_b`, which the matched last-stage pair and the cross-coupled tie hold under 3 ps.
 
 The scan sampler compares the sensed pad with the ladder middle on its signal pair and one ladder tap with the same middle on its reference pair, so at the flip both pairs carry the same two voltages and the threshold is the tap's offset from the middle. Thresholds below the middle are taken by the PMOS-input sampler, which keeps its gain there. The sense mux and the ladder's output switches are single native NMOS devices, whose threshold near 0 V lets them conduct over the whole pad range at every corner and temperature. With its gate low a native switch is off only while both terminals stay above about 0.5 V. An idle pad reaches VDD/4 on every transition bit, where its switch leaks, so the threshold bench drives the pads at the driver's levels. At ff, 125 C and 1.71 V the idle middle path moves the held taps by up to 2.56 mV (crossed corners, listed). The ladder is a string from VDD to VSS, so every tap is a fixed fraction of the supply at every process corner (see `doc/design_review.rst`, cases C2 and R18).

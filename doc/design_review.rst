@@ -217,8 +217,8 @@ The trained slice was read again as a design review after the clean-clone run of
    * - R33
      - The new checks would break the CPU budget if every one ran in full at every corner.
      - blocks every landing on a 2-core machine
-     - Settling checked once a corner on the worst moves, the tap delay at eight map states, the mismatch terms from 8 samples in the model bench, and the replica and calibration comparator out of the lane's transient (their energy from an operating point and a comparator transient in the lane bench's own run).
-     - Run time of each bench in the README, from the clean-clone run of commit 3e34877: 214 CPU minutes in 48 min 10 s (open against 200). The driver bench's cut to the binding states is not made yet.
+     - Settling checked once a corner on the worst moves, the tap delay at eight map states, the mismatch terms from 8 samples in the model bench, and the replica and calibration comparator out of the lane's transient (their energy from an operating point and a comparator transient in the lane bench's own run). The driver bench's de-emphasis sweep holds the 63 states that bind in 84 slots in place of 352 (``make deemphasis-map`` shows on the whole map at tt that they bind), and the edge run is its own bench with side P alone into the far end's Thevenin load.
+     - Run time of each bench in the README. The static tap select made every run that holds a leg dearer: the lane's ngspice run took 2,002 CPU s at tt in the clean-clone run of commit e6474a8 against 1,222 for the old leg, so CI stays over the plan's 200 CPU minutes (listed as ``ci_time`` with the run's figures). The driver benches took 601 and 1,152 s of run time over the three corners there, against 1,302 s for the old leg's single driver bench.
    * - R34
      - The settling wait covered one code but the scan jumped the span, and a column that returned from +400 to -400 mV still had 38 mV left.
      - degrades the scan and the checker

@@ -21,36 +21,36 @@ Corsift is a 2 Gb/s NRZ transmitter slice for SKY130 at 1.8 V, designed at trans
 
 Every figure below is from a schematic simulation (no block is drawn yet) in ngspice with the kit's models, or from the real-number model where the row says so. The sign-off is `signoff run signoff/lane.toml`, and only its verdict SIGNOFF PASS is signed off. Today the rows that are not met yet stand in `signoff/pending`, with their reasons and best figures.
 
-The figures come from one run of `.ci/run` on a clean clone of this tree with HOME unset (commit 3e34877, started 2026-12-21 at 07:52 UTC). It ran at the three locked corners: tt (1.8 V, 25 C), ss (1.71 V, 125 C, high resistance and capacitance) and ff (1.89 V, -40 C, low resistance and capacitance). Every row was met but the three rows of the logic's flow, not built yet, and `logic_failures`, where the case `scan_pad_n` read pad_n 3 codes below pad_p on the model's typical parameters. That case now scans at 128 decisions a point and passes on the same parameters (the bench's binary by hand, see `doc/failures.md`). The far-end settling row at ff printed 5.0 ps to one decimal and so passed, but measured again to 0.01 ps on the same waveforms it reads 5.05 ps, and it is listed. The lane runs on the codes that the logic found on the model at the same corner, and compares 128 PRBS7 bits at each corner. A short transient proves no low error rate, and ngspice adds no device noise in a transient.
+The figures come from one run of `.ci/run` on a clean clone of this tree with HOME unset (commit e6474a8, started 2026-12-21 at 12:58 UTC), the first with the leg's static tap select. It ran at the three locked corners: tt (1.8 V, 25 C), ss (1.71 V, 125 C, high resistance and capacitance) and ff (1.89 V, -40 C, low resistance and capacitance). Every row of the specification and of the project was met but the three rows of the logic's flow, not built yet, and the sign-off stopped on its goals check, whose one goal named the edge balance's bench figure instead of its row (`spec.edge_balance`); the next commit names the row, and its own clean-clone run is given below the tables. The benches are deterministic, and the lane's and the driver benches' figures there matched those of hand runs of the same benches to the last digit printed. The lane runs on the codes that the logic found on the model at the same corner, and compares 128 PRBS7 bits at each corner. A short transient proves no low error rate, and ngspice adds no device noise in a transient.
 
 | Figure | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
 | Far-end PRBS7 errors, lane | 0 in at least 127 bits | 0 in 128 | 0 in 128 | 0 in 128 | met |
-| Far-end eye height, lane (mVppd) | at least 150 | 315.2 | 313.0 | 338.6 | met |
-| Far-end eye width at 0 V, lane (UI) | at least 0.6 | 0.738 | 0.793 | 0.745 | met |
-| Energy of the slice supply, lane with the replica and comparator runs (pJ/bit) | at most 30 at tt | 20.37 | 19.58 | 21.61 | met |
-| Model eye height against the lane (%) | at most 20 | 0.34 | 1.01 | 1.45 | met |
-| Far-end crossing drift, first to last third of the compared bits, project row (ps) | at most 5 | 2.9 | 1.3 | 5.05 | listed at ff |
+| Far-end eye height, lane (mVppd) | at least 150 | 326.0 | 334.8 | 343.8 | met |
+| Far-end eye width at 0 V, lane (UI) | at least 0.6 | 0.741 | 0.793 | 0.748 | met |
+| Energy of the slice supply, lane with the replica and comparator runs (pJ/bit) | at most 30 at tt | 25.80 | 24.87 | 27.37 | met |
+| Model eye height against the lane (%) | at most 20 | 2.23 | 1.39 | 3.08 | met |
+| Far-end crossing drift, first to last third of the compared bits, project row (ps) | at most 5 | 2.84 | 1.87 | 4.90 | met |
 | Codes the logic found on the model, up and down | | 50, 47 | 60, 59 | 42, 38 | |
-| Scan sampler errors on pad_p, code 0, eye centre, lane | 0 | 0 of 78 | 0 of 79 | 0 of 79 | met |
+| Scan sampler errors on pad_p, code 0, eye centre, lane | 0 | 0 of 79 | 0 of 79 | 0 of 78 | met |
 | De-emphasis reached over the tap map, N 40 to 60 (dB) | at least 6 | 6.67 | 6.67 | 6.67 | met |
-| Largest de-emphasis step (dB) | at most 1.1 | 0.917 | 0.920 | 0.919 | met |
+| Largest de-emphasis step (dB) | at most 1.1 | 0.918 | 0.918 | 0.919 | met |
 | Return loss at the pad to 1 GHz, at the corner's 50 ohm legs (dB), stretch | at least 16 | 19.4 (49 legs) | 19.0 (59) | 20.0 (41) | printed |
-| Impedance after calibration, -40 and 125 C (ohm) | 45 to 55 | 49.8 to 52.4 | 49.7 to 52.1 | 50.6 to 53.6 | met |
-| Same, 12 mismatch samples at tt, both temperatures (ohm) | 45 to 55 | 49.1 to 52.5 | | | met |
+| Impedance after calibration, -40 and 125 C (ohm) | 45 to 55 | 49.7 to 52.4 | 49.7 to 52.1 | 50.6 to 53.6 | met |
+| Same, 12 mismatch samples at tt, both temperatures (ohm) | 45 to 55 | 49.2 to 52.4 | | | met |
 | Scan sampler offset after the trim, 24 mismatch samples (mV) | at most 12 | 6.29 | | | met |
 | Drift ramp impedance, model (ohm) | 45 to 55 | 47.8 to 51.4 | 47.7 to 51.3 | 48.0 to 52.8 | met |
 | Drift ramp PRBS31 errors, model | 0 in at least 10^6 bits | 0 in 1,056,784 | 0 in 1,056,784 | 0 in 1,056,784 | met |
-| Jitter generation, model estimate (UIpp) | at most 0.15 | 0.084 | 0.099 | 0.078 | met |
-| Same with the post tap on at k = 17/64, tap's own shift removed, project row (UIpp) | at most 0.15 | 0.087 | 0.105 | 0.081 | met |
-| Same with the shift left in, printed (UIpp) | | 0.138 | 0.186 | 0.120 | |
-| Measured jitter terms: duty-cycle distortion, serializer jitter (ps), supply sensitivity (ps/mV) | | 0.17, 1.28, 0.60 | 1.68, 3.68, 0.79 | 0.42, 1.48, 0.43 | |
-| Logic bench failures and cases | 0, at least 6 | 1, 42 | | | missed, mended after the run |
+| Jitter generation, model estimate (UIpp) | at most 0.15 | 0.086 | 0.102 | 0.079 | met |
+| Same with the post tap on at k = 17/64, tap's own shift removed, project row (UIpp) | at most 0.15 | 0.089 | 0.104 | 0.082 | met |
+| Same with the shift left in, printed (UIpp) | | 0.133 | 0.145 | 0.119 | |
+| Measured jitter terms: duty-cycle distortion, serializer jitter (ps), supply sensitivity (ps/mV) | | 0.17, 1.28, 0.65 | 1.68, 3.68, 0.85 | 0.42, 1.48, 0.46 | |
+| Logic bench failures and cases | 0, at least 6 | 0, 42 | | | met |
 | Logic outputs unknown after reset | 0 | 0 | | | met |
 | Channel loss at 1 GHz (dB) | 14 to 14.5 | 14.25 | | | met |
 | Channel pulse against inverse FFT of S21 (%) | at most 5 | 0.16 | | | met |
 
-The jitter figure is the pads' jitter into the far-end load alone, with the post tap off, through the 1.2 MHz high-pass at 1e-12, assuming 2 ps rms of clock random jitter and 20 mVpp of supply ripple (see Model). The duty-cycle distortion, the serializer's data-dependent jitter and the supply sensitivity are measured at each corner. The scan in the lane runs at the phase code whose sampling instant falls nearest a pad bit's middle (codes 7, 0 and 7 at tt, ss and ff). The sampler offset deck trims each of the two samplers as the scan controller does, against a cut of the ladder near its middle built from the same kit parts, since the whole 157-tap ladder costs about 17 s a sample to read (sampler bench by hand); the threshold bench keeps the whole ladder.
+The jitter figure is the pads' jitter into the far-end load alone, with the post tap off, through the 1.2 MHz high-pass at 1e-12, assuming 2 ps rms of clock random jitter and 20 mVpp of supply ripple (see Model). The duty-cycle distortion, the serializer's data-dependent jitter and the supply sensitivity are measured at each corner. The scan in the lane runs at the phase code whose sampling instant falls nearest a pad bit's middle (codes 1, 2 and 0 at tt, ss and ff). The sampler offset deck trims each of the two samplers as the scan controller does, against a cut of the ladder near its middle built from the same kit parts, since the whole 157-tap ladder costs about 17 s a sample to read (sampler bench by hand); the threshold bench keeps the whole ladder.
 
 The project's own block rows, from the same run:
 
@@ -60,7 +60,10 @@ The project's own block rows, from the same run:
 | Last-stage clock duty cycle (%) | 49.5 to 50.5 | 50.01 | 50.01 | 50.02 | met |
 | q to q_b skew (ps) | at most 3 | 0.19 | 2.03 | 1.72 | met |
 | Serializer data-dependent jitter (ps) | at most 10 | 1.77 | 6.61 | 3.38 | met |
-| Post path against main path through a side (ps) | at most 3 | 0.16 | 0.26 | 0.17 | met |
+| Post path against main path through a side, every leg on one tap (ps) | at most 3 | 0.17 | 0.19 | 0.16 | met |
+| Tap delay against 1 UI at eight tap-map states (ps) | at most 3 | 2.09 | 2.15 | 1.65 | met |
+| Mean rising against mean falling pad crossing at the same states (ps) | at most 10, goal 5 | 2.04 | 4.63 | 3.95 | met |
+| Pad common-mode swing at a transition, printed (mV) | | 139 | 62 | 150 | |
 | Legs for 50 ohm, up and down, -40 and 125 C | 40 to 60 | 46.8 to 52.3 | 52.7 to 59.2 | 40.5 to 45.4 | met |
 | StrongARM errors at 125 MHz and 1 GHz (24 decisions each) | 0 | 0, 0 | 0, 0 | 0, 0 | met |
 | PMOS-input StrongARM errors at 1 GHz | 0 | 0 | 0 | 0 | met |
@@ -72,29 +75,32 @@ The project's own block rows, from the same run:
 | Phase mux runt pulses over 16 codes | 0 | 0 | 0 | 0 | met |
 | Decimator errors (24 words) | 0 | 0 | 0 | 0 | met |
 
-The lane's eye at typical, from the same run, is in `doc/eye_typical.png`, the channel's loss in `doc/channel_loss.png`, the model's training trace in `doc/training_trace.png` and its margin scan in `doc/margin_scan.png`, both remade at typical by `make trace` and `make margin` on the tree of commit 53ae06c (427 and 478 CPU s). The eye width at ss, 0.793 UI on the settled bits, meets the 0.70 UI goal that the plan set before extraction, where the run of commit 49d9d4a read 0.700 UI on bits that still carried the start-up. The planted faults (a pull-down resistor of the wrong width in a leg, a replica drawn at fifteen times the leg resistor, and leg enables clocked off the word boundary) are each caught by their row.
+The lane's eye at typical, from the same run, is in `doc/eye_typical.png`, the channel's loss in `doc/channel_loss.png`, the model's training trace in `doc/training_trace.png` and its margin scan in `doc/margin_scan.png`, both made at typical by `make trace` and `make margin` on the tree of commit 53ae06c (427 and 478 CPU s), before the leg's static tap select. The eye width at ss, 0.793 UI on the settled bits, meets the 0.70 UI goal that the plan set before extraction. With the static tap select the eye grew by 5.2 to 21.8 mV at each corner, and the energy by 5.3 to 5.8 pJ/bit, since the select and its restore inverter toggle in all 64 legs of a side whatever their enables (20.37 pJ/bit at tt for the old leg in the clean-clone run of commit 3e34877). The planted faults (a pull-down resistor of the wrong width in a leg, a replica drawn at fifteen times the leg resistor, and leg enables clocked off the word boundary) are each caught by their row.
 
-The lane's ngspice run took 1,222 CPU s at tt in that run (1,126 at ss, 1,323 at ff), with 11,399 time points and 44,837 iterations at tt in a 110 ns run, against 2,037 CPU s, 9,549 points and 37,059 iterations in a 94 ns run of commit 49d9d4a, which still carried the replica and the calibration comparator. Their runs of their own now take 72 to 81 CPU s a corner and the settled reference 44 to 53 s. The whole `.ci/run` took 48 min 10 s on 8 cores and 214 CPU minutes (12,501 s user and 315 s system), against 57 min 6 s and 256 CPU minutes for commit 49d9d4a, so a 2-core machine would need about 107 minutes against the 120-minute cut. The plan's 200 CPU minutes is not met yet (listed). The runs of each bench took, in seconds of wall time from the first to the last file of each run folder, with six runs at once:
+The lane's ngspice run took 2,002 CPU s at tt in that run (1,936 at ss, 2,050 at ff), with 11,541 time points and 45,426 iterations at tt in a 110 ns run, against 1,222 CPU s and 44,837 iterations with the old leg in the clean-clone run of commit 3e34877: the static tap select adds 768 transistors to the lane and about 60% to the time of an iteration. That `.ci/run` took 1 h 22 min 48 s on 8 cores and 354 CPU minutes (20,822 s user and 421 s system), against 48 min 10 s and 214 CPU minutes for commit 3e34877: its sign-off's spec checks took 3,151 s alone on the machine, and its planted faults 1,690 s, most of it beside the first half hour of the next commit's clean-clone run. A clean-clone run of the next commit, 5f5632e, which names the goal's row and adds one README paragraph, started at 13:58 UTC with HOME unset, beside the first run's planted faults for its first 22 minutes: its pytest passed (2,362), its lock check passed, its spec checks ended OPEN with 46 of 49 items passed in 3,184 s (only the three flow rows failed) and its goals check passed; its planted faults were still running when this page was written, so its verdict and total time are not given here. The plan's 200 CPU minutes is not met (listed). The runs of each bench took, in seconds of wall time from the first to the last file of each run folder, with six runs at once, in the run of commit e6474a8:
 
 | Bench | Runs | Time (s) |
 |---|---|---|
-| lane | 3 | 4,843 |
-| model | 3 | 1,476 |
-| driver | 3 | 1,302 |
-| calibration | 30 | 810 |
-| threshold | 3 | 768 |
-| sampler | 24 | 363 |
-| logic | 1 | 326 |
-| ladder | 3 | 290 |
-| serializer | 3 | 207 |
-| phase mux | 3 | 189 |
-| StrongARM | 3 | 140 |
-| sense mux | 3 | 135 |
-| legs | 6 | 119 |
-| decimator | 3 | 70 |
-| channel | 1 | 40 |
-| reset | 1 | 4 |
-| planted faults | 3 | 850 |
+| lane | 3 | 8,379 |
+| model | 3 | 2,478 |
+| calibration | 30 | 1,247 |
+| driver_edges | 3 | 1,152 |
+| threshold | 3 | 971 |
+| sampler | 24 | 844 |
+| driver | 3 | 601 |
+| logic | 1 | 555 |
+| ladder | 3 | 428 |
+| serializer | 3 | 336 |
+| strongarm | 3 | 305 |
+| phase mux | 3 | 239 |
+| sense mux | 3 | 183 |
+| legs | 6 | 162 |
+| channel | 1 | 95 |
+| decimator | 3 | 91 |
+| reset | 1 | 8 |
+| planted faults | 3 | 1,690 |
+
+Benches that hold no leg took longer too than in the run of commit 3e34877 (the sampler 844 s against 363, the logic 555 against 326, the StrongARM 305 against 140), so part of the rise is the machine's, not the leg's.
 
 Each run is one single-threaded ngspice or Verilator process, so these times are close to its CPU time on a loaded machine.
 

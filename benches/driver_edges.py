@@ -18,7 +18,6 @@ import driver_sweep  # noqa: E402
 
 UI = 500e-12
 COLUMNS = ("p_main", "p_post", "pad_p", "supply", "code_n", "code_d")
-SIDES = (("pad_p", "p_main", "p_post"),)
 # side N repeats side P this much later on the 1100 pattern
 N_SHIFT = 2 * UI
 
@@ -123,9 +122,8 @@ def measure(time, waves, windows):
         for name, expected in (("code_n", legs), ("code_d", post)):
             if np.any(np.abs(waves[name][span] - expected) > 1e-6):
                 raise MeasurementError(f"{name} is not {expected} through the span from {start * 1e9:.3f} ns")
-        row = {"legs": legs, "post": post}
-        for pad, main, post_input in SIDES:
-            row[pad] = pad_edges(time, waves[pad], waves[main], waves[post_input], half, start, stop)
+        row = {"legs": legs, "d": post}
+        row.update(pad_edges(time, waves["pad_p"], waves["p_main"], waves["p_post"], half, start, stop))
         common = common_mode(time, waves["pad_p"], start, stop)
         row["common_mode"] = float(common.mean())
         row["common_mode_swing"] = float(common.max() - common.min())
@@ -135,8 +133,8 @@ def measure(time, waves, windows):
 
 def worst(report):
     """Largest rise against fall imbalance, tap delay error and common-mode swing."""
-    edge_skew = max(abs(row[pad]["rise"] - row[pad]["fall"]) for row in report for pad, _, _ in SIDES)
-    tap_error = max(abs(row[pad]["post"] - row[pad]["main"]) for row in report for pad, _, _ in SIDES)
+    edge_skew = max(abs(row["rise"] - row["fall"]) for row in report)
+    tap_error = max(abs(row["post"] - row["main"]) for row in report)
     swing = max(row["common_mode_swing"] for row in report)
     return edge_skew, tap_error, swing
 
@@ -151,13 +149,9 @@ def main():
         return 1
 
     for row in report:
-        line = [f"N {row['legs']} d {row['post']}:"]
-        for pad, _, _ in SIDES:
-            edges = row[pad]
-            line.append(f"{pad} rise {edges['rise'] * 1e12:.1f} fall {edges['fall'] * 1e12:.1f} "
-                        f"main {edges['main'] * 1e12:.1f} post {edges['post'] * 1e12:.1f} ps,")
-        line.append(f"common mode {row['common_mode']:.4f} V, swing {row['common_mode_swing'] * 1e3:.1f} mV")
-        print(" ".join(line))
+        print(f"N {row['legs']} d {row['d']}: pad_p rise {row['rise'] * 1e12:.1f} fall {row['fall'] * 1e12:.1f} "
+              f"main {row['main'] * 1e12:.1f} post {row['post'] * 1e12:.1f} ps, "
+              f"common mode {row['common_mode']:.4f} V, swing {row['common_mode_swing'] * 1e3:.1f} mV")
     edge_skew, tap_error, swing = worst(report)
     print("assumed: the post stream reaches each side exactly 1 UI (500 ps) after the main stream, "
           "as the post serializer sends it, so the tap delay is 1 UI plus the post path less the main path")

@@ -67,15 +67,20 @@ def states():
     return order
 
 
-def steps(column, order=None):
-    """Start time and size of every change of one code."""
-    order = states() if order is None else order
-    changes = []
-    for index in range(1, len(order)):
-        size = order[index][column] - order[index - 1][column]
+def changes(timed, column):
+    """Start time and size of every change of one code over (start, N, d) states."""
+    found = []
+    for (_, *before), (start, *after) in zip(timed, timed[1:]):
+        size = after[column] - before[column]
         if size:
-            changes.append((FIRST + (index - 1) * HOLD, size))
-    return changes
+            found.append((start, size))
+    return found
+
+
+def steps(column, order=None):
+    """Changes of one code over sweep states, each held HOLD from FIRST."""
+    order = states() if order is None else order
+    return changes([(FIRST + (index - 1) * HOLD, *state) for index, state in enumerate(order)], column)
 
 
 def tap_map(legs, fraction):
@@ -102,14 +107,8 @@ def program():
 
 
 def tap_steps(column):
-    """Start time and size of every change of one code in the edge run."""
-    order = program()
-    changes = []
-    for (_, *before), (start, *after) in zip(order, order[1:]):
-        size = after[column] - before[column]
-        if size:
-            changes.append((start, size))
-    return changes
+    """Changes of one code in the edge run."""
+    return changes(program(), column)
 
 
 def source(name, node, column, first, changes):

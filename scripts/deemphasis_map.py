@@ -17,12 +17,13 @@ import os
 import re
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "scripts"))
 import driver_sweep  # noqa: E402
+from crossed_corners import tree_state  # noqa: E402
 
 STATE_LINE = re.compile(r"^map_state\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 
@@ -109,7 +110,7 @@ def run_map(folder):
                       'include = "signoff/lane.toml"\n\n[[bench]]\nname = "driver_map"\n'
                       'deck = "benches/driver_map.sp"\nminutes = 30\n')
     out = folder / "signoff"
-    started = time.process_time()
+    before = os.times()
     command = ["signoff", "sim", str(config.relative_to(ROOT)), "driver_map", "--corner", "tt",
                "--samples", "0", "-j", "1", "--out", str(out.relative_to(ROOT))]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -117,8 +118,8 @@ def run_map(folder):
     if not log.is_file():
         raise MapError(f"no run log {log}; signoff said: {done.stdout[-2000:]}{done.stderr[-2000:]}")
     text = log.read_text(errors="replace")
-    used = time.process_time() - started + sum(getattr(os.times(), name)
-                                               for name in ("children_user", "children_system"))
+    after = os.times()
+    used = after.children_user - before.children_user + after.children_system - before.children_system
     return text, used
 
 
@@ -132,8 +133,9 @@ def main():
     except MapError as error:
         print(f"deemphasis map: {error}", file=sys.stderr)
         return 1
-    run = (f"driver_map at tt by signoff sim, {datetime.date.today().isoformat()}, "
-           f"{used:.0f} CPU s")
+    head, changed = tree_state()
+    tree = f"tree {head}" + (f" with {len(changed)} changed files" if changed else "")
+    run = f"driver_map at tt by signoff sim on the {tree}, {datetime.date.today().isoformat()}, {used:.0f} CPU s"
     binds = write(table, Path(args.out), run)
     print(f"deemphasis map: {'the largest d binds at every N' if binds else 'a state off the largest d binds'}; "
           f"{run}; table in {args.out}")

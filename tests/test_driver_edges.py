@@ -56,10 +56,10 @@ def test_known_delays_are_read_back():
     time, waves = synthetic()
     report = driver_edges.measure(time, waves, WINDOWS)
     for row in report:
-        assert row["pad_p"]["rise"] == pytest.approx(0.46e-9, abs=0.3e-12)
-        assert row["pad_p"]["fall"] == pytest.approx(0.47e-9, abs=0.3e-12)
-        assert row["pad_p"]["post"] == pytest.approx(0.472e-9, abs=0.3e-12)
-        assert row["pad_p"]["main"] == pytest.approx(0.465e-9, abs=0.3e-12)
+        assert row["rise"] == pytest.approx(0.46e-9, abs=0.3e-12)
+        assert row["fall"] == pytest.approx(0.47e-9, abs=0.3e-12)
+        assert row["post"] == pytest.approx(0.472e-9, abs=0.3e-12)
+        assert row["main"] == pytest.approx(0.465e-9, abs=0.3e-12)
     edge_skew, tap_error, _ = driver_edges.worst(report)
     assert edge_skew == pytest.approx(10e-12, abs=0.5e-12)
     assert tap_error == pytest.approx(7e-12, abs=0.5e-12)
@@ -68,7 +68,7 @@ def test_known_delays_are_read_back():
 def test_a_late_post_tap_and_a_swapped_edge_are_seen():
     time, waves = synthetic(rise=0.47e-9, fall=0.46e-9, post=0.49e-9)
     report = driver_edges.measure(time, waves, WINDOWS)
-    assert report[0]["pad_p"]["rise"] > report[0]["pad_p"]["fall"]
+    assert report[0]["rise"] > report[0]["fall"]
     edge_skew, tap_error, _ = driver_edges.worst(report)
     assert edge_skew == pytest.approx(10e-12, abs=0.5e-12)
     assert tap_error == pytest.approx(25e-12, abs=0.5e-12)
@@ -78,8 +78,8 @@ def test_a_late_post_tap_and_a_swapped_edge_are_seen():
 def test_the_worst_state_is_taken_in_either_order(first, second):
     time, waves = synthetic(rise=first, fall=0.465e-9, later_rise=second)
     report = driver_edges.measure(time, waves, WINDOWS)
-    assert report[0]["pad_p"]["rise"] == pytest.approx(first, abs=0.3e-12)
-    assert report[1]["pad_p"]["rise"] == pytest.approx(second, abs=0.3e-12)
+    assert report[0]["rise"] == pytest.approx(first, abs=0.3e-12)
+    assert report[1]["rise"] == pytest.approx(second, abs=0.3e-12)
     edge_skew, _, _ = driver_edges.worst(report)
     assert edge_skew == pytest.approx(12e-12, abs=0.5e-12)
 

@@ -234,6 +234,14 @@ With only `tap_b` from an inverter and `tap` straight from the logic, the post t
 
 With the static tap select in the leg, the driver bench stopped at ff on 'Timestep too small' 0.1 ps into its tap delay transient, in the pad's ESD diode. ngspice's dynamic gmin stepping failed there and its true gmin stepping reported success on a point that solves nothing: every node of the legs sat near mid-rail, the bench's own input inverters too (p_main at 0.87 V with its source at 0 V), and each tristate's off stream left an inner node held by off devices alone. The de-emphasis sweep had started from the same kind of point and recovered within its first state by luck, and an AC analysis from such a point read a return loss of 2.5 dB. Skipping gmin stepping, source stepping or both, or 50 gmin steps, fell through to ngspice's transient operating point of 10 us, which had not ended after 4.5 CPU minutes; device bypass off took the same path (copies of the bench at ff by hand). A transient operating point of 2 ns in 10 ps steps (optran) gave a point still settling at ff (return loss 7.6 dB) and a point with a pad at -9,817 V at tt (copies by hand). 1 Tohm from every node to ground (`rshunt`) gives the floating nodes a path: the operating point then converges in dynamic gmin stepping within seconds at ff and the return loss reads 19.98 dB there (driver bench at ff by signoff sim). The tie matters at tt as well, where the operating point converged without it: the whole-map de-emphasis run read the largest step as 0.941 dB and the smallest range as 6.664 dB without the tie and 0.920 and 6.670 dB with it, against 0.918 and 6.671 dB from the driver bench's cut (make deemphasis-map and the driver bench at tt by signoff sim), since the inner nodes that only off devices hold keep through the transient whatever level the operating point gave them. The driver benches and the legs bench carry it; it draws at most 1.9 pA a node, and the legs bench's figures at ff moved by 0.007 legs with it. The ladder bench does not: there 1 Tohm is more than the leakage that holds its hold nodes at -40 C, and the span read -148 mV at ss, -40 C and 1.71 V (crossed-corner script). The model bench's jitter run at ff still starts from a point of true gmin stepping, with its measured edges from about 6 ns on; its figure at ff moved from 0.078 to 0.079 UI with the new leg (model bench at ff by signoff sim), and it is not yet tied like the driver benches. The lane starts from zero with its supplies ramping and has no operating point.
 
+## The tap delay paired a pad crossing with the wrong input edge
+
+In the first edge run of the new driver bench the tap delay was read as the first pad crossing after 50 ps before the input edge, for both the input and the pad. At ff the pad's delay is 0.39 ns, so the pad's crossing from the input edge 0.5 ns earlier still fell after that point, and the falling delay read -614 ps (driver bench at ff by signoff sim). Each pad crossing is now the first after its own input edge, which holds while the delay is under 1 ns (0.39 to 0.60 ns at the corners), and the pattern's post edges end 1 ns before the next mode starts.
+
+## The edge balance goal named a bench figure
+
+The goal of 5 ps on the edge balance named the bench's figure, `driver_edges.edge_skew_ps`, while signoff judges goals on the rows' figures (`spec.NAME`). `signoff validate` accepted it, and the clean-clone run of commit e6474a8 ended SIGNOFF FAIL on its goals check alone, with every row met but the listed ones. The goal now names `spec.edge_balance`, and the clean-clone run of commit 5f5632e passed its goals check.
+
 ## Idle native switches leak at the pad's low level (open)
 
 An SST side at 50 ohm reaches VDD/4 on every transition bit, while a native switch with its gate at VSS is off only while both terminals stay above about 0.5 V. At ff, 125 C and 1.71 V one sense mux switch passes 0.35 uA with a terminal at VDD/4 and 0.55 uA at 0.405 V (one-switch runs by hand). The idle middle path draws that current from the ladder's middle while the scanned pad is low, and the held taps then move against the ladder's ratio by up to 2.56 mV at the span end. The threshold bench now drives the idle pad with the driver's levels and also reads the held taps with the scanned pad low, and it gives 0.81 half steps at that crossing against the ladder's ratio and 0.36 against the held taps (threshold bench with the crossed-corner script). At the locked corners it gives 0.42, 0.30 and 0.42 half steps at tt, ff and ss.

@@ -77,7 +77,7 @@ The project's own block rows, from the same run:
 
 The lane's eye at typical, from the same run, is in `doc/eye_typical.png`, the channel's loss in `doc/channel_loss.png`, the model's training trace in `doc/training_trace.png` and its margin scan in `doc/margin_scan.png`, both made at typical by `make trace` and `make margin` on the tree of commit 53ae06c (427 and 478 CPU s), before the leg's static tap select. The eye width at ss, 0.793 UI on the settled bits, meets the 0.70 UI goal that the plan set before extraction. With the static tap select the eye grew by 5.2 to 21.8 mV at each corner, and the energy by 5.3 to 5.8 pJ/bit, since the select and its restore inverter toggle in all 64 legs of a side whatever their enables (20.37 pJ/bit at tt for the old leg in the clean-clone run of commit 3e34877). The planted faults (a pull-down resistor of the wrong width in a leg, a replica drawn at fifteen times the leg resistor, and leg enables clocked off the word boundary) are each caught by their row.
 
-The lane's ngspice run took 2,002 CPU s at tt in that run (1,936 at ss, 2,050 at ff), with 11,541 time points and 45,426 iterations at tt in a 110 ns run, against 1,222 CPU s and 44,837 iterations with the old leg in the clean-clone run of commit 3e34877: the static tap select adds 768 transistors to the lane and about 60% to the time of an iteration. That `.ci/run` took 1 h 22 min 48 s on 8 cores and 354 CPU minutes (20,822 s user and 421 s system), against 48 min 10 s and 214 CPU minutes for commit 3e34877: its sign-off's spec checks took 3,151 s alone on the machine, and its planted faults 1,690 s, most of it beside the first half hour of the next commit's clean-clone run. A clean-clone run of the next commit, 5f5632e, which names the goal's row and adds one README paragraph, started at 13:58 UTC with HOME unset, beside the first run's planted faults for its first 22 minutes: its pytest passed (2,362), its lock check passed, its spec checks ended OPEN with 46 of 49 items passed in 3,184 s (only the three flow rows failed) and its goals check passed; its planted faults were still running when this page was written, so its verdict and total time are not given here. The plan's 200 CPU minutes is not met (listed). The runs of each bench took, in seconds of wall time from the first to the last file of each run folder, with six runs at once, in the run of commit e6474a8:
+The lane's ngspice run took 2,002 CPU s at tt in that run (1,936 at ss, 2,050 at ff), with 11,541 time points and 45,426 iterations at tt in a 110 ns run, against 1,222 CPU s and 44,837 iterations with the old leg in the clean-clone run of commit 3e34877: the static tap select adds 768 transistors to the lane and about 60% to the time of an iteration. That `.ci/run` took 1 h 22 min 48 s on 8 cores and 354 CPU minutes (20,822 s user and 421 s system), against 48 min 10 s and 214 CPU minutes for commit 3e34877: its sign-off's spec checks took 3,151 s alone on the machine, and its planted faults 1,690 s, most of it beside the first half hour of the next commit's clean-clone run. A clean-clone run of the next commit, 5f5632e, which names the goal's row and adds one README paragraph, started at 13:58 UTC with HOME unset, beside the first run's planted faults for its first 22 minutes: its pytest passed (2,362), its lock check passed, its spec checks ended OPEN with 46 of 49 items passed in 3,184 s (only the three flow rows failed) and its goals check passed; its three planted faults were caught in 1,384 s, and it ended SIGNOFF OPEN with exit 0 in 1 h 18 min 18 s, 20,540 s user and 378 s system (349 CPU minutes). The plan's 200 CPU minutes is not met (listed). The runs of each bench took, in seconds of wall time from the first to the last file of each run folder, with six runs at once, in the run of commit e6474a8:
 
 | Bench | Runs | Time (s) |
 |---|---|---|

@@ -2,7 +2,7 @@
 
 Written by scripts/deemphasis_map.py (make deemphasis-map) from one run of benches/driver_map.sp on transistors at tt; do not edit by hand.
 
-Run: driver_map at tt by signoff sim, 2026-12-21, 652 CPU s.
+Run: driver_map at tt by signoff sim on the tree 14e273e, 2026-12-21, 645 CPU s.
 
 The driver bench reads its de-emphasis rows at d = 0 and the two largest d of each N. In this run the largest de-emphasis and the largest step of every N sit at its largest d, so those states bind.
 

@@ -63,7 +63,7 @@ EARLY_LIMIT = 0.3
 AIMS = 2
 
 # files the decks include beside the cells, and the capture flops' input
-BENCH_FILES = [ROOT / "spice" / name for name in ("replica.spice", "calibration.spice", "driver_side.spice")]
+BENCH_FILES = [ROOT / "spice" / name for name in ("replica.spice", "calibration.spice")]
 BENCH_FILES.append(ROOT / "benches" / "common" / "edges.spice")
 CAPTURE_CELL = "sky130_fd_sc_hd__inv_1"
 KIT_CELL = re.compile(r"\bsky130_fd_sc_hd__\w+")
@@ -706,7 +706,6 @@ def impedance_deck(header, kit_cells, netlist, vdd, code_up, code_down, temp=25.
         f".include {header}",
         f".include {kit_cells}",
         f".include {netlist}",
-        f".include {ROOT / 'spice' / 'driver_side.spice'}",
         f".include {ROOT / 'benches' / 'common' / 'edges.spice'}",
         "",
         "vsupply supply 0 {vdd}",
@@ -752,9 +751,12 @@ def corner_settings(args):
         library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
         header.write_text(f".lib {library} {args.corner}\n.option seed=1\n.temp {args.temp}\n.param vdd={vdd}\n")
     if not netlist:
-        cells = sorted((ROOT / "build" / "cells").glob("*.spice"))
-        if not cells:
-            raise BenchError("no leaf cell netlists in build/cells: run make cells")
+        # the drawn side from its extraction, every other leaf from its schematic
+        drawn = ROOT / "build" / "extracted" / "driver_side.spice"
+        cells = [cell for cell in sorted((ROOT / "build" / "cells").glob("*.spice")) if cell.name != drawn.name]
+        if not cells or not drawn.is_file():
+            raise BenchError("leaf cell netlists missing in build/cells or build/extracted: run make all")
+        cells.append(drawn)
         netlist = folder / "cells.spice"
         netlist.write_text("".join(cell.read_text() for cell in cells))
     return folder, Path(header), Path(netlist), vdd, temp

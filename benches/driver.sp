@@ -1,6 +1,5 @@
 Driver sides: de-emphasis and return loss
 .include $ROOT/benches/common/edges.spice
-.include $ROOT/spice/driver_side.spice
 .include $ROOT/benches/driver_sweep.spice
 .include $ROOT/benches/driver_codes.spice
 .include $ROOT/benches/driver_bench.spice

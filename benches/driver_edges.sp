@@ -1,6 +1,5 @@
 Driver side: tap delay and edge balance at the tap map's own states
 .include $ROOT/benches/common/edges.spice
-.include $ROOT/spice/driver_side.spice
 .include $ROOT/benches/driver_program.spice
 .include $ROOT/benches/driver_codes.spice
 

@@ -1,6 +1,5 @@
 Driver sides: de-emphasis over the whole tap map
 .include $ROOT/benches/common/edges.spice
-.include $ROOT/spice/driver_side.spice
 .include $ROOT/benches/driver_map_sweep.spice
 .include $ROOT/benches/driver_codes.spice
 .include $ROOT/benches/driver_bench.spice

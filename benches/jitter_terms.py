@@ -166,7 +166,7 @@ def deck(header, kit, netlist, code_up, code_down, latency, full_sides=False):
     step_at = step_time(latency)
     includes = ["spice/clocking.spice", "spice/serializer.spice", "benches/common/edges.spice"]
     if full_sides:
-        includes += ["spice/driver_side.spice", "benches/common/far_end.spice"]
+        includes += ["benches/common/far_end.spice"]
     lines = [
         "jitter terms: clock buffers, serializers and " + ("both driver sides" if full_sides else "a cut of both driver sides"),
         f".include {header}",

@@ -45,8 +45,9 @@ STOP = START + LOGIC_WORDS * WORD + PAD_AND_CHANNEL + (SKIPPED + COMPARED + 2) *
 # of the lead-in is longer than one UI.
 HEAD_LOW = 4 * UI
 
-# edge of the settled reference's ideal driver, 0 to 100%, near the pads' own
-REFERENCE_EDGE = 80e-12
+# settled reference: periods of the lane's pad waveform played, and their resampling step
+REFERENCE_PERIODS = 4
+REFERENCE_STEP = 5e-12
 
 # replica and comparator runs: a word for the calibration to settle, then one
 # word on each branch, as the logic alternates them
@@ -85,9 +86,12 @@ def corner_settings(args):
         library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
         header.write_text(f".lib {library} {args.corner}\n.option seed=1\n.temp {args.temp}\n.param vdd={vdd}\n")
     if not netlist:
-        cells = sorted((ROOT / "build" / "cells").glob("*.spice"))
-        if not cells:
-            raise SystemExit("no leaf cell netlists in build/cells: run make cells")
+        # the drawn side from its extraction, every other leaf from its schematic
+        drawn = ROOT / "build" / "extracted" / "driver_side.spice"
+        cells = [cell for cell in sorted((ROOT / "build" / "cells").glob("*.spice")) if cell.name != drawn.name]
+        if not cells or not drawn.is_file():
+            raise SystemExit("leaf cell netlists missing in build/cells or build/extracted: run make all")
+        cells.append(drawn)
         netlist = folder / "cells.spice"
         netlist.write_text("".join(cell.read_text() for cell in cells))
     return folder, Path(header), Path(netlist), vdd, temp, corner
@@ -326,42 +330,34 @@ def calibration_energy(folder, header, netlist, codes, vdd):
     return {"replica": replica, "comparator": comparator}
 
 
-def settled_reference(folder, post_fraction):
-    """Far-end crossing offsets of the compared bits after two whole PRBS7 periods from an ideal driver.
+def settled_reference(folder, t, pad, pad_zero):
+    """Far-end crossing offsets of the compared bits, from the lane's own pad waveform played as a settled period.
 
-    Only the channel and far-end load are simulated, from a 50 ohm source
-    with the pads' 200 fF and the post tap's share, so the offsets carry the
-    channel's own pattern timing and no start-up.
+    One PRBS7 period of the differential pad waveform, from the first
+    compared bit, drives the channel from ideal sources for a whole period
+    before the compared bits, so the far end carries the driver's own edges,
+    levels and code step with none of the line's start-up.
     """
     folder.mkdir(parents=True, exist_ok=True)
-    period = lanemeas.prbs7(127)
-    lead = 2 * 127
-    indices = np.arange(-lead, SKIPPED + COMPARED + 4)
-    bits = period[np.mod(indices, 127)].astype(float)
-    sign = 2 * bits - 1
-    level = (1 - post_fraction) * sign - post_fraction * np.concatenate([[sign[0]], sign[:-1]])
-    origin = START + lead * UI
-    points = [(0.0, level[0])]
-    for index in range(1, level.size):
-        if level[index] != level[index - 1]:
-            boundary = START + index * UI
-            points += [(boundary, level[index - 1]), (boundary + REFERENCE_EDGE, level[index])]
-    stop = START + level.size * UI + PAD_AND_CHANNEL
-    sources = []
-    for side, polarity in (("p", 1), ("n", -1)):
-        pairs = " ".join(f"{time:.6e} {polarity * 0.5 * value:.6f}" for time, value in points)
-        sources += [f"vsource_{side} source_{side} 0 pwl({pairs})",
-                    f"rsource_{side} source_{side} pad_{side} 50",
-                    f"cpad_{side} pad_{side} 0 200f"]
+    period = 127 * UI
+    times, values = lanemeas.periodic_source(t, pad, pad_zero + (SKIPPED - 0.5) * UI, period,
+                                             REFERENCE_PERIODS, REFERENCE_STEP)
+    # An XSPICE file source plays the period, since a PWL source of this many
+    # points slows every time step of ngspice.
+    (folder / "pad.txt").write_text("".join(f"{time:.6e} {0.5 * value:.6f} {-0.5 * value:.6f}\n"
+                                            for time, value in zip(times, values)))
+    sources = ["apad %vd([pad_p 0 pad_n 0]) pad_period",
+               ".model pad_period filesource (file=\"pad.txt\" amploffset=[0 0] amplscale=[1 1]"
+               " timeoffset=0 timescale=1 timerelative=false amplstep=false)"]
     deck = folder / "reference.sp"
     deck.write_text("\n".join([
-        "Corsift settled reference: PRBS7 from an ideal driver through the channel",
+        "Corsift settled reference: the lane's pad period through the channel",
         f".include {ROOT / 'spice' / 'channel.spice'}",
         f".include {ROOT / 'benches' / 'common' / 'far_end.spice'}",
         *sources,
         "xchannel pad_p pad_n far_p far_n channel",
         "xfar far_p far_n 0 far_end",
-        f".tran 5p {stop:.6e} 0 10p",
+        f".tran 5p {times[-1]:.6e} 0 10p",
         ".control",
         "set num_threads=1",
         "run",
@@ -374,17 +370,11 @@ def settled_reference(folder, post_fraction):
         "",
     ]))
     _, cpu = run_deck(folder, deck, "reference.log")
-    t, wave = lanemeas.read_wrdata(folder / "reference.dat", ["far"])
-    far_zero = sequence_start(t, wave["far"], origin - UI)
+    t_far, wave = lanemeas.read_wrdata(folder / "reference.dat", ["far"])
+    far_zero = sequence_start(t_far, wave["far"], period)
     sent = lanemeas.prbs7(SKIPPED + COMPARED)[SKIPPED:]
-    return lanemeas.crossing_offsets(t, wave["far"], UI, far_zero + (SKIPPED - 0.5) * UI, sent), cpu
-
-
-def reference_offsets(folder, post_fraction):
-    offsets, cpu = settled_reference(folder / "reference", post_fraction)
-    print(f"reference_post_fraction = {post_fraction:.4f}")
     print(f"reference_cpu_s = {cpu:.0f}")
-    return offsets
+    return lanemeas.crossing_offsets(t_far, wave["far"], UI, far_zero + (SKIPPED - 0.5) * UI, sent)
 
 
 def simulate(folder):
@@ -451,12 +441,11 @@ def sequence_start(t, wave, t_from):
     return float(np.mean(found[found < found.min() + UI]))
 
 
-def measure(folder, vdd, corner, codes, rule, stepping, calibration, reference, plot=None):
+def measure(folder, vdd, corner, codes, rule, stepping, calibration, plot=None):
     """Far-end bits, eye, energy, scan decisions and code step of a run; returns the eye height in mVppd.
 
     calibration holds the replica's and the comparator's energy per bit (pJ)
-    from their own runs, which the energy row includes, and reference the
-    settled crossing offsets of the compared bits.
+    from their own runs, which the energy row includes.
     """
     names = ["far", "pad", "supply", "scan_p", "clk_s", "scan_word", "clk125", "ladder_mid",
              "sampler_clock", "phase_source", "step_enable"]
@@ -477,6 +466,7 @@ def measure(folder, vdd, corner, codes, rule, stepping, calibration, reference, 
         raise lanemeas.MeasurementError(f"only {received.size} far-end bits after the skipped ones, {compared} wanted")
     errors = int(np.count_nonzero(received != sent[SKIPPED:]))
     eye = lanemeas.eye_opening(t, wave["far"], UI, first - UI / 2, sent[SKIPPED:])
+    reference = settled_reference(folder / "reference", t, wave["pad"], pad_zero)
     settling = lanemeas.crossing_settling(t, wave["far"], UI, first - UI / 2, sent[SKIPPED:], reference)
     energy_lane = lanemeas.energy_per_bit(t, wave["supply"], vdd, first, first + compared * UI, compared, sign=-1)
     energy = energy_lane + calibration["replica"] + calibration["comparator"]
@@ -608,8 +598,7 @@ def main():
         codes = tuple(int(word) for word in args.codes.split(","))
         rule = rule_values((folder / "run.log").read_text(errors="replace"))
         calibration = calibration_energy(folder, header, netlist, codes, vdd)
-        reference = reference_offsets(folder, post_legs(*codes) / min(codes))
-        measure(folder, vdd, corner, codes, rule, stepping_of(folder), calibration, reference, args.plot)
+        measure(folder, vdd, corner, codes, rule, stepping_of(folder), calibration, args.plot)
         return
     if args.codes:
         up, down = (int(word) for word in args.codes.split(","))
@@ -624,10 +613,8 @@ def main():
     print(f"background step of the logic: {training['step_code'] or 'none'} {training['step_direction']:+d}")
     write_inputs(folder, header, netlist, training, corner)
     calibration = calibration_energy(folder, header, netlist, codes, vdd)
-    reference = reference_offsets(folder, training["post_legs"] / min(codes))
     cost = simulate(folder)
-    height = measure(folder, vdd, corner, codes, cost["rule"], step_node(training), calibration, reference,
-                     args.plot)
+    height = measure(folder, vdd, corner, codes, cost["rule"], step_node(training), calibration, args.plot)
     if not args.codes:
         print(f"eye_height_model_error_pct = {model.eye_height_model_error_pct(training['eye_height_mv'], height):.2f}")
     print(f"time_points = {cost['time_points']}")

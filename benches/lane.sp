@@ -6,7 +6,6 @@ Corsift lane: PRBS7 from the logic through serializers, drivers, pads and channe
 .include lane_settings.spice
 .include ../spice/clocking.spice
 .include ../spice/serializer.spice
-.include ../spice/driver_side.spice
 .include ../spice/channel.spice
 .include ../spice/scan_sampler.spice
 .include common/edges.spice

@@ -1,6 +1,5 @@
 Driver legs for 50 ohm, pull-up and pull-down
 .include $ROOT/benches/common/edges.spice
-.include $ROOT/spice/driver_side.spice
 
 * supplies and termination
 * The supply node is not called vdd because ngspice reads a node named like a

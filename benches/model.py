@@ -119,8 +119,11 @@ BER = 1e-12
 
 # leaf cells of the block runs, as the bench's entry in signoff/lane.toml lists them
 MODEL_CELLS = ("mux2_latch", "clock_buffer", "splitter", "cross_pair",
-               "driver_leg", "predriver", "esd_pad", "cal_trim", "strongarm", "strongarm_pmos", "sense_mux",
+               "driver_leg", "predriver", "driver_side", "cal_trim", "strongarm", "strongarm_pmos", "sense_mux",
                "ladder")
+
+# Drawn cells are simulated from their extraction, which make writes into build/extracted.
+DRAWN_CELLS = ("driver_side",)
 
 # ports of the ladder cell's output side in the offset deck
 LADDER_OUTPUT_PORTS = ("lower", "upper", "s_t[7]", "s_b[7]", "ref", "mid", "center", "vdd", "vss")
@@ -386,12 +389,12 @@ def corner_settings(args):
 
 
 def hand_inputs(folder, corner, temperature, supply):
-    """Header and cell netlist for runs outside the sign-off: the kit's corner and the cells in build/cells."""
+    """Header and cell netlist for runs outside the sign-off: the kit's corner, the leaf cells and the drawn side's extraction."""
     header = folder / "header.spice"
     header.write_text(kit_header(corner, temperature, supply))
-    cells = [ROOT / "build" / "cells" / f"{name}.spice" for name in MODEL_CELLS]
+    cells = [ROOT / "build" / ("extracted" if name in DRAWN_CELLS else "cells") / f"{name}.spice" for name in MODEL_CELLS]
     if not all(cell.is_file() for cell in cells):
-        raise MeasurementError("leaf cell netlists missing in build/cells: run make cells")
+        raise MeasurementError("leaf cell netlists missing in build/cells or build/extracted: run make all")
     netlist = folder / "cells.spice"
     netlist.write_text("".join(cell.read_text() for cell in cells))
     return header.resolve(), netlist.resolve()
@@ -716,8 +719,8 @@ def pulse_deck(header, netlist, cells, code_up, code_down, reference=False):
         f".include {header}",
         f".include {cells}",
         f".include {netlist}",
-        *(f".include {ROOT / path}" for path in ("spice/driver_side.spice", "spice/channel.spice",
-                                                 "benches/common/edges.spice", "benches/common/far_end.spice")),
+        *(f".include {ROOT / path}" for path in ("spice/channel.spice", "benches/common/edges.spice",
+                                                 "benches/common/far_end.spice")),
         "",
         "* supplies",
         "* Node names differ from the parameter vdd, which ngspice would substitute on",

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the specification, the locked limits and the plan. They worked concrete cases through it and reported faults that they could show. A second reading of the plan and the specification later added cases C1 and C2, which were found on paper and then checked by simulation here where a block exists. Every fix below is in the design or in the plan that the design follows, and no limit was eased.
+The plan was reviewed before design work by readers who had only the specification, the locked limits and the plan. They worked concrete cases through it and reported faults that they could show. A second reading of the plan and the specification later added cases C1 and C2, which were found on paper and then checked by simulation here where a block exists. Rows R37 and R38 are faults found while drawing the driver side and checking its extraction. Every fix below is in the design or in the plan that the design follows, and no limit was eased.
 
 Severity says what the fault would have done if left in: *blocks* means a row of the specification could not be met, *degrades* means the slice works but with less margin or a failure that nobody sees, *minor* means a budget error.
 
@@ -234,3 +234,13 @@ The trained slice was read again as a design review after the clean-clone run of
      - degrades the threshold
      - A standard-threshold NMOS in series on each idle path, with the ladder's ref path matched, stops the leak (0.37 half steps at ff and 125 C) but gave 1.42 GHz on the middle path at ss and -40 C and 84 fF on the selected pad, so it was not taken (open).
      - Crossed-corner threshold run at ff, 125 C and 1.71 V: 0.81 half steps against the ladder's ratio and 0.36 against the held taps.
+   * - R37
+     - The drawn leg put 5.7 and 3.1 fF of wire on the nodes between its output transistors and their resistors, where the schematic had none, and the pad 313 fF beside its 200 fF. On the first extraction the tap delay missed 1 UI by 4.8 ps at ss and the edge balance read 10.1 ps there. Removing the output nodes' capacitors alone from that extraction gave 2.8 ps, and halving the pad's wiring and removing its coupling to those nodes gave 3.7 ps (copies of the bench by hand).
+     - blocks ``tap_delay_map`` and ``edge_balance`` after extraction
+     - The leg's pull-up is one three-finger device and both drains stay on local interconnect with one contact and a short run to their resistors, with no supply or pad metal over them: 2.65 and 2.10 fF.
+     - Rows ``tap_delay_map`` and ``edge_balance`` on the extracted side at every corner (driver_edges bench). At ss by signoff sim: 2.94 and 8.00 ps with the redrawn leg, 4.81 and 10.13 ps with the first.
+   * - R38
+     - Each root pre-driver took VDD and VSS from two metal4 stubs at the middle of the cell, one over the other, which joined the supply rails.
+     - blocks the drawn side
+     - A root takes a supply from a column bus that crosses it, else from its own stub, VDD at its left and VSS at its right. The script saves no ``.mag`` cell, so a later run never draws over an earlier one.
+     - LVS of the drawn side in ``signoff/driver_side.toml``, and its planted faults ``leg_pad_stack`` (a leg's pull-down resistor left open at the pad) and ``leg_pull_down_resistor`` (the schematic's resistor of the wrong width), both caught by LVS.

@@ -334,6 +334,29 @@ def crossing_offsets(t, v, ui, t0, bits):
     return tuple(np.array(part) for rising in (True, False) for part in found[rising])
 
 
+def periodic_source(t, v, start, period, repeats, step):
+    """One period of a waveform from start, resampled every step and played repeats times (times, values).
+
+    The lane's own pad waveform, played as a settled periodic source, gives
+    the channel the driver's exact edges and levels with none of the
+    line's start-up.
+    """
+    t, v = _waveform(t, v)
+    period = _positive(period, "period")
+    step = _positive(step, "step")
+    repeats = _count(repeats, "repeats")
+    if not (t[0] <= start and start + period <= t[-1]):
+        raise MeasurementError(
+            f"period {start} to {start + period} s is not inside the waveform ({t[0]} to {t[-1]} s)")
+    points = int(round(period / step))
+    if points < 2 or abs(points * step - period) > 1e-3 * step:
+        raise MeasurementError(f"the period {period} s is not a whole number of {step} s steps")
+    one = np.interp(start + np.arange(points) * step, t, v)
+    times = np.arange(points * repeats + 1) * step
+    values = np.concatenate([np.tile(one, repeats), one[:1]])
+    return times, values
+
+
 class Settling(NamedTuple):
     rise_first_ps: float
     rise_last_ps: float

@@ -13,167 +13,94 @@
 
 * main stream tree
 * Both trees are the same two levels of predriver, so main and post see the
-* same delay up to the leg inputs. Each branch serves eight adjacent legs.
+* same delay up to the leg inputs. Each branch serves the eight legs of one
+* column, and the trunk reaches the eight branches over one matched H-tree.
 xmain_root d_main main_trunk vdd vss predriver
-* trunk wire estimate, one equal run to each branch
-rwire_main_trunk0 main_trunk main_feed0 40
-rwire_main_trunk1 main_trunk main_feed1 40
-rwire_main_trunk2 main_trunk main_feed2 40
-rwire_main_trunk3 main_trunk main_feed3 40
-rwire_main_trunk4 main_trunk main_feed4 40
-rwire_main_trunk5 main_trunk main_feed5 40
-rwire_main_trunk6 main_trunk main_feed6 40
-rwire_main_trunk7 main_trunk main_feed7 40
-* wire estimate
-cwire_main_feed0 main_feed0 vss 4f
-cwire_main_feed1 main_feed1 vss 4f
-cwire_main_feed2 main_feed2 vss 4f
-cwire_main_feed3 main_feed3 vss 4f
-cwire_main_feed4 main_feed4 vss 4f
-cwire_main_feed5 main_feed5 vss 4f
-cwire_main_feed6 main_feed6 vss 4f
-cwire_main_feed7 main_feed7 vss 4f
-xmain_branch0 main_feed0 main0 vdd vss predriver
-xmain_branch1 main_feed1 main1 vdd vss predriver
-xmain_branch2 main_feed2 main2 vdd vss predriver
-xmain_branch3 main_feed3 main3 vdd vss predriver
-xmain_branch4 main_feed4 main4 vdd vss predriver
-xmain_branch5 main_feed5 main5 vdd vss predriver
-xmain_branch6 main_feed6 main6 vdd vss predriver
-xmain_branch7 main_feed7 main7 vdd vss predriver
-* wire estimate
-cwire_main0 main0 vss 10f
-cwire_main1 main1 vss 10f
-cwire_main2 main2 vss 10f
-cwire_main3 main3 vss 10f
-cwire_main4 main4 vss 10f
-cwire_main5 main5 vss 10f
-cwire_main6 main6 vss 10f
-cwire_main7 main7 vss 10f
+xmain_branch0 main_trunk main0 vdd vss predriver
+xmain_branch1 main_trunk main1 vdd vss predriver
+xmain_branch2 main_trunk main2 vdd vss predriver
+xmain_branch3 main_trunk main3 vdd vss predriver
+xmain_branch4 main_trunk main4 vdd vss predriver
+xmain_branch5 main_trunk main5 vdd vss predriver
+xmain_branch6 main_trunk main6 vdd vss predriver
+xmain_branch7 main_trunk main7 vdd vss predriver
 
 * post stream tree
 xpost_root d_post post_trunk vdd vss predriver
-* trunk wire estimate, one equal run to each branch
-rwire_post_trunk0 post_trunk post_feed0 40
-rwire_post_trunk1 post_trunk post_feed1 40
-rwire_post_trunk2 post_trunk post_feed2 40
-rwire_post_trunk3 post_trunk post_feed3 40
-rwire_post_trunk4 post_trunk post_feed4 40
-rwire_post_trunk5 post_trunk post_feed5 40
-rwire_post_trunk6 post_trunk post_feed6 40
-rwire_post_trunk7 post_trunk post_feed7 40
-* wire estimate
-cwire_post_feed0 post_feed0 vss 4f
-cwire_post_feed1 post_feed1 vss 4f
-cwire_post_feed2 post_feed2 vss 4f
-cwire_post_feed3 post_feed3 vss 4f
-cwire_post_feed4 post_feed4 vss 4f
-cwire_post_feed5 post_feed5 vss 4f
-cwire_post_feed6 post_feed6 vss 4f
-cwire_post_feed7 post_feed7 vss 4f
-xpost_branch0 post_feed0 post0 vdd vss predriver
-xpost_branch1 post_feed1 post1 vdd vss predriver
-xpost_branch2 post_feed2 post2 vdd vss predriver
-xpost_branch3 post_feed3 post3 vdd vss predriver
-xpost_branch4 post_feed4 post4 vdd vss predriver
-xpost_branch5 post_feed5 post5 vdd vss predriver
-xpost_branch6 post_feed6 post6 vdd vss predriver
-xpost_branch7 post_feed7 post7 vdd vss predriver
-* wire estimate
-cwire_post0 post0 vss 10f
-cwire_post1 post1 vss 10f
-cwire_post2 post2 vss 10f
-cwire_post3 post3 vss 10f
-cwire_post4 post4 vss 10f
-cwire_post5 post5 vss 10f
-cwire_post6 post6 vss 10f
-cwire_post7 post7 vss 10f
+xpost_branch0 post_trunk post0 vdd vss predriver
+xpost_branch1 post_trunk post1 vdd vss predriver
+xpost_branch2 post_trunk post2 vdd vss predriver
+xpost_branch3 post_trunk post3 vdd vss predriver
+xpost_branch4 post_trunk post4 vdd vss predriver
+xpost_branch5 post_trunk post5 vdd vss predriver
+xpost_branch6 post_trunk post6 vdd vss predriver
+xpost_branch7 post_trunk post7 vdd vss predriver
 
-* legs, eight to a pad strap
-xleg0 main0 post0 tap[0] up[0] down[0] strap0 vdd vss driver_leg
-xleg1 main0 post0 tap[1] up[1] down[1] strap0 vdd vss driver_leg
-xleg2 main0 post0 tap[2] up[2] down[2] strap0 vdd vss driver_leg
-xleg3 main0 post0 tap[3] up[3] down[3] strap0 vdd vss driver_leg
-xleg4 main0 post0 tap[4] up[4] down[4] strap0 vdd vss driver_leg
-xleg5 main0 post0 tap[5] up[5] down[5] strap0 vdd vss driver_leg
-xleg6 main0 post0 tap[6] up[6] down[6] strap0 vdd vss driver_leg
-xleg7 main0 post0 tap[7] up[7] down[7] strap0 vdd vss driver_leg
-xleg8 main1 post1 tap[8] up[8] down[8] strap1 vdd vss driver_leg
-xleg9 main1 post1 tap[9] up[9] down[9] strap1 vdd vss driver_leg
-xleg10 main1 post1 tap[10] up[10] down[10] strap1 vdd vss driver_leg
-xleg11 main1 post1 tap[11] up[11] down[11] strap1 vdd vss driver_leg
-xleg12 main1 post1 tap[12] up[12] down[12] strap1 vdd vss driver_leg
-xleg13 main1 post1 tap[13] up[13] down[13] strap1 vdd vss driver_leg
-xleg14 main1 post1 tap[14] up[14] down[14] strap1 vdd vss driver_leg
-xleg15 main1 post1 tap[15] up[15] down[15] strap1 vdd vss driver_leg
-xleg16 main2 post2 tap[16] up[16] down[16] strap2 vdd vss driver_leg
-xleg17 main2 post2 tap[17] up[17] down[17] strap2 vdd vss driver_leg
-xleg18 main2 post2 tap[18] up[18] down[18] strap2 vdd vss driver_leg
-xleg19 main2 post2 tap[19] up[19] down[19] strap2 vdd vss driver_leg
-xleg20 main2 post2 tap[20] up[20] down[20] strap2 vdd vss driver_leg
-xleg21 main2 post2 tap[21] up[21] down[21] strap2 vdd vss driver_leg
-xleg22 main2 post2 tap[22] up[22] down[22] strap2 vdd vss driver_leg
-xleg23 main2 post2 tap[23] up[23] down[23] strap2 vdd vss driver_leg
-xleg24 main3 post3 tap[24] up[24] down[24] strap3 vdd vss driver_leg
-xleg25 main3 post3 tap[25] up[25] down[25] strap3 vdd vss driver_leg
-xleg26 main3 post3 tap[26] up[26] down[26] strap3 vdd vss driver_leg
-xleg27 main3 post3 tap[27] up[27] down[27] strap3 vdd vss driver_leg
-xleg28 main3 post3 tap[28] up[28] down[28] strap3 vdd vss driver_leg
-xleg29 main3 post3 tap[29] up[29] down[29] strap3 vdd vss driver_leg
-xleg30 main3 post3 tap[30] up[30] down[30] strap3 vdd vss driver_leg
-xleg31 main3 post3 tap[31] up[31] down[31] strap3 vdd vss driver_leg
-xleg32 main4 post4 tap[32] up[32] down[32] strap4 vdd vss driver_leg
-xleg33 main4 post4 tap[33] up[33] down[33] strap4 vdd vss driver_leg
-xleg34 main4 post4 tap[34] up[34] down[34] strap4 vdd vss driver_leg
-xleg35 main4 post4 tap[35] up[35] down[35] strap4 vdd vss driver_leg
-xleg36 main4 post4 tap[36] up[36] down[36] strap4 vdd vss driver_leg
-xleg37 main4 post4 tap[37] up[37] down[37] strap4 vdd vss driver_leg
-xleg38 main4 post4 tap[38] up[38] down[38] strap4 vdd vss driver_leg
-xleg39 main4 post4 tap[39] up[39] down[39] strap4 vdd vss driver_leg
-xleg40 main5 post5 tap[40] up[40] down[40] strap5 vdd vss driver_leg
-xleg41 main5 post5 tap[41] up[41] down[41] strap5 vdd vss driver_leg
-xleg42 main5 post5 tap[42] up[42] down[42] strap5 vdd vss driver_leg
-xleg43 main5 post5 tap[43] up[43] down[43] strap5 vdd vss driver_leg
-xleg44 main5 post5 tap[44] up[44] down[44] strap5 vdd vss driver_leg
-xleg45 main5 post5 tap[45] up[45] down[45] strap5 vdd vss driver_leg
-xleg46 main5 post5 tap[46] up[46] down[46] strap5 vdd vss driver_leg
-xleg47 main5 post5 tap[47] up[47] down[47] strap5 vdd vss driver_leg
-xleg48 main6 post6 tap[48] up[48] down[48] strap6 vdd vss driver_leg
-xleg49 main6 post6 tap[49] up[49] down[49] strap6 vdd vss driver_leg
-xleg50 main6 post6 tap[50] up[50] down[50] strap6 vdd vss driver_leg
-xleg51 main6 post6 tap[51] up[51] down[51] strap6 vdd vss driver_leg
-xleg52 main6 post6 tap[52] up[52] down[52] strap6 vdd vss driver_leg
-xleg53 main6 post6 tap[53] up[53] down[53] strap6 vdd vss driver_leg
-xleg54 main6 post6 tap[54] up[54] down[54] strap6 vdd vss driver_leg
-xleg55 main6 post6 tap[55] up[55] down[55] strap6 vdd vss driver_leg
-xleg56 main7 post7 tap[56] up[56] down[56] strap7 vdd vss driver_leg
-xleg57 main7 post7 tap[57] up[57] down[57] strap7 vdd vss driver_leg
-xleg58 main7 post7 tap[58] up[58] down[58] strap7 vdd vss driver_leg
-xleg59 main7 post7 tap[59] up[59] down[59] strap7 vdd vss driver_leg
-xleg60 main7 post7 tap[60] up[60] down[60] strap7 vdd vss driver_leg
-xleg61 main7 post7 tap[61] up[61] down[61] strap7 vdd vss driver_leg
-xleg62 main7 post7 tap[62] up[62] down[62] strap7 vdd vss driver_leg
-xleg63 main7 post7 tap[63] up[63] down[63] strap7 vdd vss driver_leg
-
-* pad wiring
-* Straps are wide top metal into the pad, so each is about 1.5 ohm and 12 fF
-* (wire estimate).
-rwire_strap0 strap0 pad 1.5
-rwire_strap1 strap1 pad 1.5
-rwire_strap2 strap2 pad 1.5
-rwire_strap3 strap3 pad 1.5
-rwire_strap4 strap4 pad 1.5
-rwire_strap5 strap5 pad 1.5
-rwire_strap6 strap6 pad 1.5
-rwire_strap7 strap7 pad 1.5
-cwire_strap0 strap0 vss 12f
-cwire_strap1 strap1 vss 12f
-cwire_strap2 strap2 vss 12f
-cwire_strap3 strap3 vss 12f
-cwire_strap4 strap4 vss 12f
-cwire_strap5 strap5 vss 12f
-cwire_strap6 strap6 vss 12f
-cwire_strap7 strap7 vss 12f
+* legs, eight to a column
+xleg0 main0 post0 tap[0] up[0] down[0] pad vdd vss driver_leg
+xleg1 main0 post0 tap[1] up[1] down[1] pad vdd vss driver_leg
+xleg2 main0 post0 tap[2] up[2] down[2] pad vdd vss driver_leg
+xleg3 main0 post0 tap[3] up[3] down[3] pad vdd vss driver_leg
+xleg4 main0 post0 tap[4] up[4] down[4] pad vdd vss driver_leg
+xleg5 main0 post0 tap[5] up[5] down[5] pad vdd vss driver_leg
+xleg6 main0 post0 tap[6] up[6] down[6] pad vdd vss driver_leg
+xleg7 main0 post0 tap[7] up[7] down[7] pad vdd vss driver_leg
+xleg8 main1 post1 tap[8] up[8] down[8] pad vdd vss driver_leg
+xleg9 main1 post1 tap[9] up[9] down[9] pad vdd vss driver_leg
+xleg10 main1 post1 tap[10] up[10] down[10] pad vdd vss driver_leg
+xleg11 main1 post1 tap[11] up[11] down[11] pad vdd vss driver_leg
+xleg12 main1 post1 tap[12] up[12] down[12] pad vdd vss driver_leg
+xleg13 main1 post1 tap[13] up[13] down[13] pad vdd vss driver_leg
+xleg14 main1 post1 tap[14] up[14] down[14] pad vdd vss driver_leg
+xleg15 main1 post1 tap[15] up[15] down[15] pad vdd vss driver_leg
+xleg16 main2 post2 tap[16] up[16] down[16] pad vdd vss driver_leg
+xleg17 main2 post2 tap[17] up[17] down[17] pad vdd vss driver_leg
+xleg18 main2 post2 tap[18] up[18] down[18] pad vdd vss driver_leg
+xleg19 main2 post2 tap[19] up[19] down[19] pad vdd vss driver_leg
+xleg20 main2 post2 tap[20] up[20] down[20] pad vdd vss driver_leg
+xleg21 main2 post2 tap[21] up[21] down[21] pad vdd vss driver_leg
+xleg22 main2 post2 tap[22] up[22] down[22] pad vdd vss driver_leg
+xleg23 main2 post2 tap[23] up[23] down[23] pad vdd vss driver_leg
+xleg24 main3 post3 tap[24] up[24] down[24] pad vdd vss driver_leg
+xleg25 main3 post3 tap[25] up[25] down[25] pad vdd vss driver_leg
+xleg26 main3 post3 tap[26] up[26] down[26] pad vdd vss driver_leg
+xleg27 main3 post3 tap[27] up[27] down[27] pad vdd vss driver_leg
+xleg28 main3 post3 tap[28] up[28] down[28] pad vdd vss driver_leg
+xleg29 main3 post3 tap[29] up[29] down[29] pad vdd vss driver_leg
+xleg30 main3 post3 tap[30] up[30] down[30] pad vdd vss driver_leg
+xleg31 main3 post3 tap[31] up[31] down[31] pad vdd vss driver_leg
+xleg32 main4 post4 tap[32] up[32] down[32] pad vdd vss driver_leg
+xleg33 main4 post4 tap[33] up[33] down[33] pad vdd vss driver_leg
+xleg34 main4 post4 tap[34] up[34] down[34] pad vdd vss driver_leg
+xleg35 main4 post4 tap[35] up[35] down[35] pad vdd vss driver_leg
+xleg36 main4 post4 tap[36] up[36] down[36] pad vdd vss driver_leg
+xleg37 main4 post4 tap[37] up[37] down[37] pad vdd vss driver_leg
+xleg38 main4 post4 tap[38] up[38] down[38] pad vdd vss driver_leg
+xleg39 main4 post4 tap[39] up[39] down[39] pad vdd vss driver_leg
+xleg40 main5 post5 tap[40] up[40] down[40] pad vdd vss driver_leg
+xleg41 main5 post5 tap[41] up[41] down[41] pad vdd vss driver_leg
+xleg42 main5 post5 tap[42] up[42] down[42] pad vdd vss driver_leg
+xleg43 main5 post5 tap[43] up[43] down[43] pad vdd vss driver_leg
+xleg44 main5 post5 tap[44] up[44] down[44] pad vdd vss driver_leg
+xleg45 main5 post5 tap[45] up[45] down[45] pad vdd vss driver_leg
+xleg46 main5 post5 tap[46] up[46] down[46] pad vdd vss driver_leg
+xleg47 main5 post5 tap[47] up[47] down[47] pad vdd vss driver_leg
+xleg48 main6 post6 tap[48] up[48] down[48] pad vdd vss driver_leg
+xleg49 main6 post6 tap[49] up[49] down[49] pad vdd vss driver_leg
+xleg50 main6 post6 tap[50] up[50] down[50] pad vdd vss driver_leg
+xleg51 main6 post6 tap[51] up[51] down[51] pad vdd vss driver_leg
+xleg52 main6 post6 tap[52] up[52] down[52] pad vdd vss driver_leg
+xleg53 main6 post6 tap[53] up[53] down[53] pad vdd vss driver_leg
+xleg54 main6 post6 tap[54] up[54] down[54] pad vdd vss driver_leg
+xleg55 main6 post6 tap[55] up[55] down[55] pad vdd vss driver_leg
+xleg56 main7 post7 tap[56] up[56] down[56] pad vdd vss driver_leg
+xleg57 main7 post7 tap[57] up[57] down[57] pad vdd vss driver_leg
+xleg58 main7 post7 tap[58] up[58] down[58] pad vdd vss driver_leg
+xleg59 main7 post7 tap[59] up[59] down[59] pad vdd vss driver_leg
+xleg60 main7 post7 tap[60] up[60] down[60] pad vdd vss driver_leg
+xleg61 main7 post7 tap[61] up[61] down[61] pad vdd vss driver_leg
+xleg62 main7 post7 tap[62] up[62] down[62] pad vdd vss driver_leg
+xleg63 main7 post7 tap[63] up[63] down[63] pad vdd vss driver_leg
 
 xpad pad vdd vss esd_pad
 .ends driver_side

@@ -8,8 +8,9 @@ import numpy as np
 import pytest
 
 from lanemeas import (MeasurementError, align_and_compare, centre_phase, count_decisions, crossing_offsets,
-                      crossing_settling, crossings, energy_per_bit, eye_opening, prbs7, prbs31, read_decisions,
-                      read_wrdata, rise_after_low, run_cost, sample_bits, slot_bits, step_place, string_levels)
+                      crossing_settling, crossings, energy_per_bit, eye_opening, periodic_source, prbs7, prbs31,
+                      read_decisions, read_wrdata, rise_after_low, run_cost, sample_bits, slot_bits, step_place,
+                      string_levels)
 
 UI = 500e-12
 CASES = Path(__file__).resolve().parent / "cases"
@@ -686,3 +687,32 @@ def test_replica_currents_from_the_log():
 def test_replica_currents_missing_or_garbled_raise(text):
     with pytest.raises(MeasurementError):
         lane.replica_currents(text)
+
+
+def test_periodic_source_repeats_one_period_from_its_start():
+    t = np.linspace(0, 10e-9, 10001)
+    v = t / 1e-9
+    times, values = periodic_source(t, v, 2e-9, 3e-9, 3, 10e-12)
+    assert times[-1] == pytest.approx(9e-9)
+    assert values.size == times.size == 901
+    assert values[0] == pytest.approx(2.0)
+    assert values[299] == pytest.approx(4.99)
+    assert values[300] == pytest.approx(2.0)
+    assert values[450] == pytest.approx(3.5)
+    assert values[-1] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("start, period, step", [(-1e-9, 3e-9, 10e-12), (8e-9, 3e-9, 10e-12),
+                                                 (2e-9, 3e-9, 7e-12), (2e-9, 0.0, 10e-12)])
+def test_periodic_source_bad_window_raises(start, period, step):
+    t = np.linspace(0, 10e-9, 1001)
+    with pytest.raises(MeasurementError):
+        periodic_source(t, np.sin(t / 1e-9), start, period, 2, step)
+
+
+def test_periodic_source_garbled_waveform_raises():
+    t = np.linspace(0, 10e-9, 1001)
+    v = np.sin(t / 1e-9)
+    v[500] = np.nan
+    with pytest.raises(MeasurementError):
+        periodic_source(t, v, 2e-9, 3e-9, 2, 10e-12)

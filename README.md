@@ -19,31 +19,31 @@ Corsift is a 2 Gb/s NRZ transmitter slice for SKY130 at 1.8 V, designed at trans
 
 ## Results
 
-Every figure below is from a schematic simulation (no block is drawn yet) in ngspice with the kit's models, or from the real-number model where the row says so. The sign-off is `signoff run signoff/lane.toml`, and only its verdict SIGNOFF PASS is signed off. Today the rows that are not met yet stand in `signoff/pending`, with their reasons and best figures.
+The driver side is drawn and every bench that holds it simulates its capacitance-only extraction: the lane, the driver, edge, legs and calibration benches and the model's block runs. Every other block is a schematic simulation with junction areas and estimated wire loads, in ngspice with the kit's models, and the model's figures are marked as such. The sign-off is `signoff run signoff/driver_side.toml` and `signoff run signoff/lane.toml`, and only the verdict SIGNOFF PASS is signed off. Today the rows that are not met stand in `signoff/pending`, with their reasons and best figures.
 
-The figures come from one run of `.ci/run` on a clean clone of this tree with HOME unset (commit e6474a8, started 2026-12-21 at 12:58 UTC), the first with the leg's static tap select. It ran at the three locked corners: tt (1.8 V, 25 C), ss (1.71 V, 125 C, high resistance and capacitance) and ff (1.89 V, -40 C, low resistance and capacitance). Every row of the specification and of the project was met but the three rows of the logic's flow, not built yet, and the sign-off stopped on its goals check, whose one goal named the edge balance's bench figure instead of its row (`spec.edge_balance`); the next commit names the row, and its own clean-clone run is given below the tables. The benches are deterministic, and the lane's and the driver benches' figures there matched those of hand runs of the same benches to the last digit printed. The lane runs on the codes that the logic found on the model at the same corner, and compares 128 PRBS7 bits at each corner. A short transient proves no low error rate, and ngspice adds no device noise in a transient.
+The figures come from a whole sign-off run of this tree by hand (`signoff run -j 6 signoff/lane.toml --only spec,goals`, started 2026-12-21 at 18:22 UTC) at the three locked corners: tt (1.8 V, 25 C), ss (1.71 V, 125 C, high resistance and capacitance) and ff (1.89 V, -40 C, low resistance and capacitance). Its ss and ff lanes were killed when a test run beside them took the machine out of memory, so those two lanes come from `signoff sim signoff/lane.toml lane` at each corner on the same tree, started at 18:49 UTC, and the tt lane's settled reference was run again on its waveforms with the reference of this tree (the whole run's lanes still had the ideal driver's reference, see `doc/failures.md`). The drawn side's own configuration passed DRC, LVS and extraction and met its de-emphasis row at every corner (`signoff run -j 1 signoff/driver_side.toml`, started at 18:23 UTC), and its two planted faults were caught by LVS. The benches are deterministic. The lane runs on the codes that the logic found on the model at the same corner, and compares 128 PRBS7 bits at each corner. A short transient proves no low error rate, and ngspice adds no device noise in a transient.
 
 | Figure | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
 | Far-end PRBS7 errors, lane | 0 in at least 127 bits | 0 in 128 | 0 in 128 | 0 in 128 | met |
-| Far-end eye height, lane (mVppd) | at least 150 | 326.0 | 334.8 | 343.8 | met |
-| Far-end eye width at 0 V, lane (UI) | at least 0.6 | 0.741 | 0.793 | 0.748 | met |
-| Energy of the slice supply, lane with the replica and comparator runs (pJ/bit) | at most 30 at tt | 25.80 | 24.87 | 27.37 | met |
-| Model eye height against the lane (%) | at most 20 | 2.23 | 1.39 | 3.08 | met |
-| Far-end crossing drift, first to last third of the compared bits, project row (ps) | at most 5 | 2.84 | 1.87 | 4.90 | met |
+| Far-end eye height, lane (mVppd) | at least 150 | 296.7 | 298.3 | 320.9 | met |
+| Far-end eye width at 0 V, lane (UI) | at least 0.6 | 0.695 | 0.733 | 0.710 | met |
+| Energy of the slice supply, lane with the replica and comparator runs (pJ/bit) | at most 30 at tt | 28.27 | 27.39 | 29.85 | met |
+| Model eye height against the lane (%) | at most 20 | 6.24 | 7.91 | 4.21 | met |
+| Far-end crossing drift, first to last third of the compared bits, project row (ps) | at most 5 | 4.02 | 3.64 | 3.90 | met |
 | Codes the logic found on the model, up and down | | 50, 47 | 60, 59 | 42, 38 | |
-| Scan sampler errors on pad_p, code 0, eye centre, lane | 0 | 0 of 79 | 0 of 79 | 0 of 78 | met |
-| De-emphasis reached over the tap map, N 40 to 60 (dB) | at least 6 | 6.67 | 6.67 | 6.67 | met |
-| Largest de-emphasis step (dB) | at most 1.1 | 0.918 | 0.918 | 0.919 | met |
-| Return loss at the pad to 1 GHz, at the corner's 50 ohm legs (dB), stretch | at least 16 | 19.4 (49 legs) | 19.0 (59) | 20.0 (41) | printed |
-| Impedance after calibration, -40 and 125 C (ohm) | 45 to 55 | 49.7 to 52.4 | 49.7 to 52.1 | 50.6 to 53.6 | met |
-| Same, 12 mismatch samples at tt, both temperatures (ohm) | 45 to 55 | 49.2 to 52.4 | | | met |
+| Scan sampler errors on pad_p, code 0, eye centre, lane | 0 | 0 of 79 | 0 of 79 | 0 of 79 | met |
+| De-emphasis reached over the tap map, N 40 to 60 (dB) | at least 6 | 6.67 | 6.67 | 6.66 | met |
+| Largest de-emphasis step (dB) | at most 1.1 | 0.926 | 0.926 | 0.920 | met |
+| Return loss at the pad to 1 GHz, at the corner's 50 ohm legs (dB), stretch | at least 16 | 15.70 (48 legs) | 15.70 (59) | 15.93 (40) | printed, missed |
+| Impedance after calibration, pull-up and pull-down, -40 and 125 C (ohm) | 45 to 55 | 48.9 to 50.8 | 48.4 to 50.8 | 49.9 to 52.7 | met |
+| Same, 12 mismatch samples at tt, both temperatures (ohm) | 45 to 55 | 48.3 to 51.6 | | | met |
 | Scan sampler offset after the trim, 24 mismatch samples (mV) | at most 12 | 6.29 | | | met |
 | Drift ramp impedance, model (ohm) | 45 to 55 | 47.8 to 51.4 | 47.7 to 51.3 | 48.0 to 52.8 | met |
 | Drift ramp PRBS31 errors, model | 0 in at least 10^6 bits | 0 in 1,056,784 | 0 in 1,056,784 | 0 in 1,056,784 | met |
 | Jitter generation, model estimate (UIpp) | at most 0.15 | 0.086 | 0.102 | 0.079 | met |
 | Same with the post tap on at k = 17/64, tap's own shift removed, project row (UIpp) | at most 0.15 | 0.089 | 0.104 | 0.082 | met |
-| Same with the shift left in, printed (UIpp) | | 0.133 | 0.145 | 0.119 | |
+| Same with the shift left in, printed (UIpp) | | 0.135 | 0.151 | 0.122 | |
 | Measured jitter terms: duty-cycle distortion, serializer jitter (ps), supply sensitivity (ps/mV) | | 0.17, 1.28, 0.65 | 1.68, 3.68, 0.85 | 0.42, 1.48, 0.46 | |
 | Logic bench failures and cases | 0, at least 6 | 0, 42 | | | met |
 | Logic outputs unknown after reset | 0 | 0 | | | met |
@@ -60,11 +60,11 @@ The project's own block rows, from the same run:
 | Last-stage clock duty cycle (%) | 49.5 to 50.5 | 50.01 | 50.01 | 50.02 | met |
 | q to q_b skew (ps) | at most 3 | 0.19 | 2.03 | 1.72 | met |
 | Serializer data-dependent jitter (ps) | at most 10 | 1.77 | 6.61 | 3.38 | met |
-| Post path against main path through a side, every leg on one tap (ps) | at most 3 | 0.17 | 0.19 | 0.16 | met |
-| Tap delay against 1 UI at eight tap-map states (ps) | at most 3 | 2.09 | 2.15 | 1.65 | met |
-| Mean rising against mean falling pad crossing at the same states (ps) | at most 10, goal 5 | 2.04 | 4.63 | 3.95 | met |
-| Pad common-mode swing at a transition, printed (mV) | | 139 | 62 | 150 | |
-| Legs for 50 ohm, up and down, -40 and 125 C | 40 to 60 | 46.8 to 52.3 | 52.7 to 59.2 | 40.5 to 45.4 | met |
+| Post path against main path through a side, every leg on one tap (ps) | at most 3 | 0.58 | 0.68 | 0.49 | met |
+| Tap delay against 1 UI at eight tap-map states (ps) | at most 3 | 2.69 | 2.94 | 2.86 | met |
+| Mean rising against mean falling pad crossing at the same states (ps) | at most 10, goal 5 | 7.38 | 8.00 | 5.61 | met, goal missed |
+| Pad common-mode swing at a transition, printed (mV) | | 135 | 87 | 81 | |
+| Legs for 50 ohm, up and down, -40 and 125 C | 40 to 60 | 45.5 to 51.6 | 51.1 to 60.7 | 39.6 to 44.7 | missed at ss (up, 125 C) and ff (down, -40 C) |
 | StrongARM errors at 125 MHz and 1 GHz (24 decisions each) | 0 | 0, 0 | 0, 0 | 0, 0 | met |
 | PMOS-input StrongARM errors at 1 GHz | 0 | 0 | 0 | 0 | met |
 | Ladder step of one scan code (mV) | at most 12.5 | 11.84 | 11.25 | 12.43 | met |
@@ -75,9 +75,11 @@ The project's own block rows, from the same run:
 | Phase mux runt pulses over 16 codes | 0 | 0 | 0 | 0 | met |
 | Decimator errors (24 words) | 0 | 0 | 0 | 0 | met |
 
-The lane's eye at typical, from the same run, is in `doc/eye_typical.png`, the channel's loss in `doc/channel_loss.png`, the model's training trace in `doc/training_trace.png` and its margin scan in `doc/margin_scan.png`, both made at typical by `make trace` and `make margin` on the tree of commit 53ae06c (427 and 478 CPU s), before the leg's static tap select. The eye width at ss, 0.793 UI on the settled bits, meets the 0.70 UI goal that the plan set before extraction. With the static tap select the eye grew by 5.2 to 21.8 mV at each corner, and the energy by 5.3 to 5.8 pJ/bit, since the select and its restore inverter toggle in all 64 legs of a side whatever their enables (20.37 pJ/bit at tt for the old leg in the clean-clone run of commit 3e34877). The planted faults (a pull-down resistor of the wrong width in a leg, a replica drawn at fifteen times the leg resistor, and leg enables clocked off the word boundary) are each caught by their row.
+The channel's loss is in `doc/channel_loss.png`, the model's training trace in `doc/training_trace.png` and its margin scan in `doc/margin_scan.png`, both made at typical by `make trace` and `make margin` on the tree of commit 53ae06c (427 and 478 CPU s), before the leg's static tap select, and the lane's eye at typical in `doc/eye_typical.png` from the schematic lane of commit e6474a8; none of the four is remade on the drawn side yet. The eye width at ss, 0.733 UI on the settled bits, meets the 0.65 UI goal for the drawn side. The drawn side took 23 to 37 mV and 0.04 to 0.06 UI off the eye at each corner against the schematic with its estimated wire loads (clean-clone run of commit e6474a8), and its wiring added 2.5 pJ/bit at tt. The planted faults (a replica drawn at fifteen times the leg resistor and leg enables clocked off the word boundary in the lane's configuration, and in the drawn side's a leg resistor of the wrong width in the schematic and a leg whose pull-down resistor is left open at the pad in the layout) are each caught: the first two by their rows, the last two by LVS.
 
-The lane's ngspice run took 2,002 CPU s at tt in that run (1,936 at ss, 2,050 at ff), with 11,541 time points and 45,426 iterations at tt in a 110 ns run, against 1,222 CPU s and 44,837 iterations with the old leg in the clean-clone run of commit 3e34877: the static tap select adds 768 transistors to the lane and about 60% to the time of an iteration. That `.ci/run` took 1 h 22 min 48 s on 8 cores and 354 CPU minutes (20,822 s user and 421 s system), against 48 min 10 s and 214 CPU minutes for commit 3e34877: its sign-off's spec checks took 3,151 s alone on the machine, and its planted faults 1,690 s, most of it beside the first half hour of the next commit's clean-clone run. A clean-clone run of the next commit, 5f5632e, which names the goal's row and adds one README paragraph, started at 13:58 UTC with HOME unset, beside the first run's planted faults for its first 22 minutes: its pytest passed (2,362), its lock check passed, its spec checks ended OPEN with 46 of 49 items passed in 3,184 s (only the three flow rows failed) and its goals check passed; its three planted faults were caught in 1,384 s, and it ended SIGNOFF OPEN with exit 0 in 1 h 18 min 18 s, 20,540 s user and 378 s system (349 CPU minutes). The plan's 200 CPU minutes is not met (listed). The runs of each bench took, in seconds of wall time from the first to the last file of each run folder, with six runs at once, in the run of commit e6474a8:
+The drawn side's lane took 2,611 CPU s of ngspice at tt in the whole run by hand (11,444 time points and 45,555 iterations), against 2,002 s for the schematic lane, since the extraction adds 9,138 capacitors a side. The times below are still those of the schematic side.
+
+In the clean-clone run of commit e6474a8, on the schematic side, the lane's ngspice run took 2,002 CPU s at tt (1,936 at ss, 2,050 at ff), with 11,541 time points and 45,426 iterations at tt in a 110 ns run, against 1,222 CPU s and 44,837 iterations with the old leg in the clean-clone run of commit 3e34877: the static tap select adds 768 transistors to the lane and about 60% to the time of an iteration. That `.ci/run` took 1 h 22 min 48 s on 8 cores and 354 CPU minutes (20,822 s user and 421 s system), against 48 min 10 s and 214 CPU minutes for commit 3e34877: its sign-off's spec checks took 3,151 s alone on the machine, and its planted faults 1,690 s, most of it beside the first half hour of the next commit's clean-clone run. A clean-clone run of the next commit, 5f5632e, which names the goal's row and adds one README paragraph, started at 13:58 UTC with HOME unset, beside the first run's planted faults for its first 22 minutes: its pytest passed (2,362), its lock check passed, its spec checks ended OPEN with 46 of 49 items passed in 3,184 s (only the three flow rows failed) and its goals check passed; its three planted faults were caught in 1,384 s, and it ended SIGNOFF OPEN with exit 0 in 1 h 18 min 18 s, 20,540 s user and 378 s system (349 CPU minutes). The plan's 200 CPU minutes is not met (listed). The runs of each bench took, in seconds of wall time from the first to the last file of each run folder, with six runs at once, in the run of commit e6474a8:
 
 | Bench | Runs | Time (s) |
 |---|---|---|
@@ -104,11 +106,23 @@ Benches that hold no leg took longer too than in the run of commit 3e34877 (the 
 
 Each run is one single-threaded ngspice or Verilator process, so these times are close to its CPU time on a loaded machine.
 
-The crossed corners (ss transistors cold, ff transistors hot at low supply, and passives against transistors) are run outside CI by `make crossed`, and `doc/crossed_corners.md` has the results. Since the last whole crossed run, the sense mux and threshold benches were run again at the crossings with their new pad levels, and the other benches were not. In the cold at ss the NMOS-input StrongARM still misses its 1 GHz row and the threshold bench gives no figure, and at ff, 125 C and 1.71 V the idle sense mux switches move the threshold by 0.81 half steps; each stands in `signoff/pending` with its cause and the attempts made.
+The crossed corners (ss transistors cold, ff transistors hot at low supply, and passives against transistors) are run outside CI by `make crossed`, and `doc/crossed_corners.md` has the results, all of them on the schematic side before it was drawn. Since the last whole crossed run, the sense mux and threshold benches were run again at the crossings with their new pad levels, and the other benches were not. In the cold at ss the NMOS-input StrongARM still misses its 1 GHz row and the threshold bench gives no figure, and at ff, 125 C and 1.71 V the idle sense mux switches move the threshold by 0.81 half steps; each stands in `signoff/pending` with its cause and the attempts made.
+
+## Drawn driver side
+
+One side of the driver is drawn in Magic by `layout/driver_side.tcl`, a single script that draws the leg, the pre-driver and the pad cell from the kit's own device generators and places every wire itself. `make layout` writes `build/layout/driver_side.gds` and the picture in `doc/driver_side_layout.png`. Both sides of the lane, and every bench that holds a side, simulate its capacitance-only extraction, and `signoff/driver_side.toml` (kind analog) holds the drawn side to DRC in Magic's full rules and the kit's KLayout deck, to LVS against its schematic and to the de-emphasis row on the extraction.
+
+![driver side](doc/driver_side_layout.png)
+
+The 64 legs stand in eight columns of eight, each leg 20.12 by 14.82 um and the whole side 183 by 199 um (36,397 um2). A leg carries its column's buses through it from bottom to top, so eight legs abut into a column with no wiring of their own: `d_main` and `d_post` on metal3, the pad strap on a 3 um metal4 bus, and VDD and VSS on metal4. Under each column sit its two branch pre-drivers, main and post, and below them the two fan-out trees run from their roots in three levels of halving spans, so every branch input lies at the same wire length from its root. Above the columns the pad straps meet in the same kind of tree on metal5, whose root drops onto the pad cell with its two ESD diodes and the MIM plate that stands for the pad. Metal5 rails along the bottom feed the column supplies, and each pre-driver's metal3 rails take a via from the column buses that cross them.
+
+Every leg sees the same wire to the pad and the same fan-out delay. In the extraction the eight main branch nets carry 36.4 to 36.5 fF each and the eight post branch nets 35.8 to 35.9 fF, and each inner net of the 64 legs agrees within 0.02 fF (`signoff extract signoff/driver_side.toml` of this tree). The extraction has no wire resistance, so the spread along a column is estimated by hand: about 9 ohm of metal3 bus (198 squares at the kit's 0.047 ohm per square) against about 120 fF of wire and gates gives an Elmore delay of about 0.5 ps to the farthest leg, inside the 2 ps the legs may differ by.
+
+The drawn wires are heavier than the schematic's estimates. Per leg the extraction gives 4.8 fF on `data_b` (1 fF estimated), 4.9 fF on `gate_up` (2 fF), 3.7 fF on `gate_down` (1 fF) and 3.0 fF on `data` (2 fF), and the pad carries 313 fF of wiring beside the pad cell's 200 fF, where the schematic had 96 fF of strap estimates. The first drawn leg had 5.7 and 3.1 fF on the two nodes between its output transistors and their resistors, which put the tap delay 4.8 ps off 1 UI at ss (driver_edges bench by signoff sim). Removing those two nodes' capacitors from that extraction brought it to 2.8 ps, so the leg was redrawn with the pull-up as one three-finger device and both drains on local interconnect with a short run to their resistors: 2.65 and 2.10 fF, and 2.94 ps at ss (driver_edges bench by signoff sim).
 
 ## Blocks
 
-Leaf cells are xschem schematics in `cells/`, drawn with wires and with the reason for each size beside the device, junction areas and estimated wire loads. The levels above them are hand-written SPICE in `spice/`.
+Leaf cells are xschem schematics in `cells/`, drawn with wires and with the reason for each size beside the device, junction areas and estimated wire loads. The levels above them are hand-written SPICE in `spice/`. The driver side's SPICE level has no wire loads, since it is drawn, and its schematic for LVS (`build/cells/driver_side.spice`) is that level over its leaves with their estimated wire loads left out.
 
 | Block | Form | Ports | Function |
 |---|---|---|---|
@@ -120,8 +134,8 @@ Leaf cells are xschem schematics in `cells/`, drawn with wires and with the reas
 | `serializer` | SPICE | d[7:0] clk250 clk500 clk1g clk1g_b q q_b vdd vss | 8:4 at 250 MHz, 4:2 at 500 MHz, two matched 2:1 muxes at 1 GHz for q and q_b |
 | `driver_leg` | xschem | d_main d_post tap up down pad vdd vss | one SST unit with its own pull-up and pull-down enables and a static tap select; d_post arrives inverted |
 | `predriver` | xschem | in out vdd vss | one node of the fan-out tree to the legs |
-| `driver_side` | SPICE | d_main d_post tap[63:0] up[63:0] down[63:0] pad vdd vss | 64 legs, fan-out, pad wiring, pad and ESD |
-| `esd_pad` | xschem | pad vdd vss | kit diodes and pad plate, 200 fF |
+| `driver_side` | SPICE, drawn | d_main d_post tap[63:0] up[63:0] down[63:0] pad vdd vss | 64 legs, fan-out, pad wiring, pad and ESD; drawn in `layout/driver_side.tcl` and simulated from its extraction |
+| `esd_pad` | xschem | pad vdd vss | kit diodes and pad plate, 200 fF; drawn inside the side |
 | `replica` | SPICE | up[63:0] down[63:0] rzq sel x half vdd vss | 1:16 pull-up and pull-down units, VDD/2 divider |
 | `cal_trim` | xschem | x half cal_null cal_trim[5:0] inp inn refp refn vdd vss | null switch and reference trim of the calibration comparator, about VDD/1000 a step |
 | `cal_comparator` | SPICE | x half cal_null cal_trim[5:0] clk outp outn vdd vss | trim, null switch and StrongARM on the replica's node |
@@ -181,7 +195,7 @@ The comparator's own offset is nulled at bring-up. `cal_null` puts both signal i
 
 ## Lane bench
 
-`benches/lane.sp` is the lane deck. `benches/lane.py` trains the logic on the model at the corner's own temperature and supply (`benches/model.py`), writes the corner, the codes that the logic found and the ladder's starting levels into the run folder, runs the deck and measures it. PRBS7 goes through serializers, drivers, pads and channel to the far end. The logic sends alternating ones and zeros from reset and PRBS7 from the start of its third word, so the line carries balanced data from its first byte. The channel's skin and dielectric branches still carry the start-up for some tens of nanoseconds, so the bench compares the 128 far-end bits after the first 40 of the sequence in a 110 ns run, and the model takes its eye on the same bits. Each far-end edge is also timed against the same edge of a settled reference (the same bits from an ideal 50 ohm driver through the channel after two PRBS7 periods), and the project row `far_end_settled` holds the change of the mean rising and falling offsets from the first to the last third of the compared bits within 5 ps. The bench steps the code that the logic's background loop would move next by one unit at a word boundary part-way through. The replica and the calibration comparator are not in the lane deck, because they drive nothing the lane measures and cost a quarter of its time. Their energy comes from an operating point of each replica branch at the found codes and a 26 ns comparator transient at 125 MHz on the replica's node, each in the bench's own run, and is added to the lane's. It prints the far-end eye, the energy per bit of the slice supply, the decisions of the scan sampler on `pad_p` at threshold code 0, and the model's eye error against the transistors. Bench clocks and data are shaped by kit inverters on a supply of their own, so the slice supply carries only the slice's current. The bench clocks are sine sources squared by a tanh before the shapers, which gives the same 30 ps edges with no simulator breakpoints.
+`benches/lane.sp` is the lane deck. `benches/lane.py` trains the logic on the model at the corner's own temperature and supply (`benches/model.py`), writes the corner, the codes that the logic found and the ladder's starting levels into the run folder, runs the deck and measures it. PRBS7 goes through serializers, drivers, pads and channel to the far end. The logic sends alternating ones and zeros from reset and PRBS7 from the start of its third word, so the line carries balanced data from its first byte. The channel's skin and dielectric branches still carry the start-up for some tens of nanoseconds, so the bench compares the 128 far-end bits after the first 40 of the sequence in a 110 ns run, and the model takes its eye on the same bits. Each far-end edge is also timed against the same edge of a settled reference, and the project row `far_end_settled` holds the change of the mean rising and falling offsets from the first to the last third of the compared bits within 5 ps. The reference is the lane's own differential pad waveform over one PRBS7 period from the first compared bit, played from an XSPICE file source into the channel for a whole period before the compared bits, so it carries the driver's own edges, levels and code step and none of the line's start-up. The bench steps the code that the logic's background loop would move next by one unit at a word boundary part-way through. The replica and the calibration comparator are not in the lane deck, because they drive nothing the lane measures and cost a quarter of its time. Their energy comes from an operating point of each replica branch at the found codes and a 26 ns comparator transient at 125 MHz on the replica's node, each in the bench's own run, and is added to the lane's. It prints the far-end eye, the energy per bit of the slice supply, the decisions of the scan sampler on `pad_p` at threshold code 0, and the model's eye error against the transistors. Bench clocks and data are shaped by kit inverters on a supply of their own, so the slice supply carries only the slice's current. The bench clocks are sine sources squared by a tanh before the shapers, which gives the same 30 ps edges with no simulator breakpoints.
 
 The run stops once, 26 ns in, to place the scan and the code step from its own waveforms. The scan runs at the phase code whose sampling instant, taken on the sampler's own clock behind its gating, falls nearest the middle of a pad bit, and each decision is compared with the pad bit that holds that instant. The code step is placed on the boundary of word 4 at the pad from the pad's first crossing, and the script checks that it landed there.
 
@@ -189,12 +203,14 @@ The lane starts from zero with its supplies ramping, since it finds no operating
 
 ## Building and testing
 
-Required tools, all on the machine image: ngspice 45 with the Icarus shim, xschem, Icarus Verilog 13, Verilator 5, Python 3 with venv, and `signoff`, the project's sign-off command. The kit is read from `$PDK_ROOT/sky130A`.
+Required tools, all on the machine image: ngspice 45 with the Icarus shim, xschem, Magic, Netgen, KLayout with its Python module, Icarus Verilog 13, Verilator 5, Python 3 with venv, and `signoff`, the project's sign-off command. The kit is read from `$PDK_ROOT/sky130A`.
 
 | Command | What it does |
 |---|---|
 | `make setup` | Python venv in `build/venv` with numpy, matplotlib and pytest |
-| `make cells` | xschem netlists of the leaf cells into `build/cells` |
+| `make cells` | xschem netlists of the leaf cells into `build/cells`, and the drawn side's schematic |
+| `make layout` | the drawn driver side into `build/layout/driver_side.gds`, and its picture in `doc/driver_side_layout.png` |
+| `make all` | cells, the side's layout and its extraction for runs by hand (`build/extracted`), logic and model |
 | `make rtl` | the logic, compiled for co-simulation and for the reset test |
 | `make model` | the real-number model in Verilator, on its own and with the logic |
 | `make lane` | the typical lane, and its far-end eye plot in `doc/eye_typical.png` |
@@ -203,7 +219,7 @@ Required tools, all on the machine image: ngspice 45 with the Icarus shim, xsche
 | `make budget` | the numpy de-emphasis and eye budget on the project channel |
 | `make crossed` | each block's bench at the crossed corners, outside CI, table in `build/crossed/table.md` |
 | `make deemphasis-map` | de-emphasis over the whole tap map at typical, outside CI, table in `doc/deemphasis_map.md` |
-| `make test` | the unit tests, then `signoff run -j 6 signoff/lane.toml` |
+| `make test` | the unit tests, then `signoff run -j 3 signoff/driver_side.toml` and `signoff run -j 6 signoff/lane.toml` |
 
 `make test` is the test command, and `.ci/run` installs what it needs and runs it on a clean clone. The sign-off runs six simulations at once, because a lane holds 4.8 GB and three of them beside three driver-sized runs fill the machine's 24 GB. `scripts/ngsim DECK` runs a block bench by hand at typical.
 

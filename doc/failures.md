@@ -255,3 +255,19 @@ The checker loads its register from the received decisions, and a register of ze
 ## The pad_n scan's height moved with the model's noise seed
 
 On the model's parameters from the typical block runs of this sign-off, the logic bench's `scan_pad_n` case read pad_n 3 codes below pad_p (35 against 38), over its tolerance of 2, while seeds 2 and 3 of the model's noise gave 35 and 36, and 37 and 37 (clean-clone run of commit 3e34877 and the bench's binary by hand). At 64 decisions a point the decimated stream does not take in every PRBS7 pattern, so the edge each scan finds depends on which patterns fall in its dwell. The two pad scans now run at 128 decisions a point, and the three seeds gave 36 and 35, 35 and 35, and 36 and 35 codes (the bench's binary by hand on the same parameters).
+
+## The root pre-drivers' supply stubs shorted VDD to VSS
+
+The first drawn side fed each root pre-driver from two metal4 stubs dropped from the supply rails at the middle of the cell, one for VDD and one for VSS, so both stubs lay on the same place and joined the two rails. DRC was clean in both decks, and LVS stopped on "the ports vdd and vss are shorted (that net is the substrate's)" (`signoff run signoff/driver_side.toml --only drc,lvs,pex` by hand). A root now takes a supply from a column bus that crosses it, and otherwise from its own stub, VDD at the cell's left and VSS at its right.
+
+## Magic drew over the cells of the previous run
+
+The layout script saved each cell as a `.mag` file in `build/layout`, and on the next run Magic's `load` read the saved cell back and the script painted over it. After the stub fix above the short stayed: Magic's `select short` between the two port labels of the flattened layout ran through a new VDD stub and the old middle stub beside it, and a dump of the GDS's metal4 showed both stubs of each root (by hand). The script now saves no `.mag` at all, only the GDS, and make removes any `.mag` there before Magic starts. The next run passed DRC, LVS and extraction.
+
+## The kit's device generators ignore the box
+
+The generators of this kit version always draw at the origin (they set the box themselves), not on the box they are called with, and one helper of the pre-driver drew devices into the last selected cell instead of the one it was given when a DRC ran between two draws. The leg's devices are drawn at the origin before anything else is near it and then moved into place, so the leg is drawn first in a fresh Magic session, and the pre-driver and the pad cell draw each device in a scratch cell that is placed, flattened and deleted.
+
+## The ideal driver's reference misread the drawn side's far end
+
+Each far-end edge of the lane was timed against the same edge from an ideal 50 ohm driver with the pads' 200 fF and a fixed 80 ps edge, after two PRBS7 periods. With the drawn side the edges are slower and the pad carries its extracted wiring, so the far end's pattern timing no longer matched that reference, and `far_end_settled` read 11.33, 12.96 and 11.69 ps at tt, ss and ff against 5 (lane by signoff sim at each corner, on the first drawn leg). In blocks of 16 compared bits the offsets against the reference swung from -4.6 to +21.5 ps, while the pad's own crossings stayed within a few ps of the bit grid in every block, and a reference with the extracted pad capacitance added read 11.26 ps at tt (by hand on the tt run's waveforms). The reference now replays the lane's own pad waveform over one period into the channel, which reads 4.04 ps on the same tt waveforms. A PWL source of that period's 50,800 points ran past the bench's 10-minute limit, since ngspice searches a PWL source's points at every step, so an XSPICE file source plays it (161 CPU s).

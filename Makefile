@@ -81,12 +81,13 @@ crossed: setup cells build/extracted/driver_side.spice rtl model
 deemphasis-map: setup cells build/extracted/driver_side.spice
 	$(PYTHON) scripts/deemphasis_map.py
 
-# A lane run holds 4.8 GB and a driver, model or calibration run up to 2.2 GB,
-# so six runs at once keep three lanes and three more inside 24 GB.
+# With the drawn side a lane run holds 5.1 GB and the model's pulse run 3.5 GB,
+# so four runs at once keep three lanes and one more inside 24 GB; at six the
+# machine ran out of memory and lost a lane.
 test: setup cells build/extracted/driver_side.spice rtl model
 	$(PYTHON) -m pytest -q tests
 	signoff run -j 3 signoff/driver_side.toml
-	signoff run -j 6 signoff/lane.toml
+	signoff run -j 4 signoff/lane.toml
 
 clean:
 	rm -rf build/cells build/layout build/extracted build/rtl build/model build/run build/signoff

@@ -219,9 +219,9 @@ Required tools, all on the machine image: ngspice 45 with the Icarus shim, xsche
 | `make budget` | the numpy de-emphasis and eye budget on the project channel |
 | `make crossed` | each block's bench at the crossed corners, outside CI, table in `build/crossed/table.md` |
 | `make deemphasis-map` | de-emphasis over the whole tap map at typical, outside CI, table in `doc/deemphasis_map.md` |
-| `make test` | the unit tests, then `signoff run -j 3 signoff/driver_side.toml` and `signoff run -j 6 signoff/lane.toml` |
+| `make test` | the unit tests, then `signoff run -j 3 signoff/driver_side.toml` and `signoff run -j 4 signoff/lane.toml` |
 
-`make test` is the test command, and `.ci/run` installs what it needs and runs it on a clean clone. The sign-off runs six simulations at once, because a lane holds 4.8 GB and three of them beside three driver-sized runs fill the machine's 24 GB. `scripts/ngsim DECK` runs a block bench by hand at typical.
+`make test` is the test command, and `.ci/run` installs what it needs and runs it on a clean clone. The lane's sign-off runs four simulations at once, because with the drawn side a lane holds 5.1 GB and the model's pulse run 3.5 GB: the clean-clone run of commit bad36f0 ran six at once and lost its ss lane when the machine ran out of memory. `scripts/ngsim DECK` runs a block bench by hand at typical.
 
 ## Documents
 

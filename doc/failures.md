@@ -271,3 +271,7 @@ The generators of this kit version always draw at the origin (they set the box t
 ## The ideal driver's reference misread the drawn side's far end
 
 Each far-end edge of the lane was timed against the same edge from an ideal 50 ohm driver with the pads' 200 fF and a fixed 80 ps edge, after two PRBS7 periods. With the drawn side the edges are slower and the pad carries its extracted wiring, so the far end's pattern timing no longer matched that reference, and `far_end_settled` read 11.33, 12.96 and 11.69 ps at tt, ss and ff against 5 (lane by signoff sim at each corner, on the first drawn leg). In blocks of 16 compared bits the offsets against the reference swung from -4.6 to +21.5 ps, while the pad's own crossings stayed within a few ps of the bit grid in every block, and a reference with the extracted pad capacitance added read 11.26 ps at tt (by hand on the tt run's waveforms). The reference now replays the lane's own pad waveform over one period into the channel, which reads 4.04 ps on the same tt waveforms. A PWL source of that period's 50,800 points ran past the bench's 10-minute limit, since ngspice searches a PWL source's points at every step, so an XSPICE file source plays it (161 CPU s).
+
+## Six runs at once no longer fit beside the drawn side's lanes
+
+With the drawn side a lane run holds 5.1 GB, against 4.8 GB on the schematic side, and the model bench's pulse run, which now holds two extracted sides, 3.5 GB. The clean-clone run of commit bad36f0 ran the lane configuration six runs at once, and the kernel killed its ss lane for memory while the three lanes ran beside the model's pulse and jitter runs (the machine's log); the whole run by hand before it had lost two lanes the same way beside a test run. The lane configuration now runs four at once, which keeps the three lanes and the largest other run inside 24 GB, and costs CI time.

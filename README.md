@@ -225,9 +225,10 @@ Required tools, all on the machine image: ngspice 45 with the Icarus shim, xsche
 
 ## Documents
 
-- `doc/design_review.rst`: findings of the plan's reviews, with the case, fix and covering test of each.
+- `doc/design_review.rst`: findings of the plan's reviews and of drawing the driver side, with the case, fix and covering test of each.
 - `doc/failures.md`: design failures met so far, with cause and fix.
 - `doc/crossed_corners.md`: each block's bench at the crossings of process, temperature, supply and passives that the locked corners leave out.
 - `doc/budget.md`: the de-emphasis choice and the eye budget on our channel.
 - `doc/deemphasis_map.md`: de-emphasis over the whole tap map on transistors at typical, which shows the states that the driver bench keeps are the ones that bind.
+- `doc/driver_side_layout.png`: the drawn driver side, made from its GDS by `make layout` (`scripts/layout_png.py`).
 - `model/README.md`: the model's equations, ports and figures.

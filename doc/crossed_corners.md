@@ -85,7 +85,7 @@ Every run below was read from its own log and folder under `build/crossed/`. In 
 
 ## The run
 
-The set was run by `scripts/crossed_corners.py` on the working tree that became the commit of this page, with the leg's static tap select, two simulations at a time in each of several invocations, beside hand runs of the lane and the driver benches:
+The set was run by `scripts/crossed_corners.py` on the working tree that became the commit of this page (e6474a8), on the schematic side before it was drawn, with the leg's static tap select, two simulations at a time in each of several invocations, beside hand runs of the lane and the driver benches:
 
 ```
 build/venv/bin/python scripts/crossed_corners.py --jobs 2 --crossing ss_cold --crossing ff_hot --bench ... (every bench but driver and driver_edges)

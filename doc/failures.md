@@ -256,6 +256,14 @@ The checker loads its register from the received decisions, and a register of ze
 
 On the model's parameters from the typical block runs of this sign-off, the logic bench's `scan_pad_n` case read pad_n 3 codes below pad_p (35 against 38), over its tolerance of 2, while seeds 2 and 3 of the model's noise gave 35 and 36, and 37 and 37 (clean-clone run of commit 3e34877 and the bench's binary by hand). At 64 decisions a point the decimated stream does not take in every PRBS7 pattern, so the edge each scan finds depends on which patterns fall in its dwell. The two pad scans now run at 128 decisions a point, and the three seeds gave 36 and 35, 35 and 35, and 36 and 35 codes (the bench's binary by hand on the same parameters).
 
+## The first drawn leg missed the tap delay at ss
+
+On the first extraction of the drawn side the tap delay missed 1 UI by 4.81 ps at ss against 3, and the edge balance read 10.13 ps against 10 (driver_edges bench at ss by signoff sim). The leg drew its pull-up as three separate devices, each drain beside a source stripe at VDD, and ran both drains to their resistors in metal2 under the supply buses, so the two nodes between the output transistors and their resistors carried 5.7 and 3.1 fF where the schematic had none. Copies of the same run with capacitors taken out of the extraction showed the cause: without those two nodes' capacitors the tap delay read 2.79 ps, without the leg's logic nets' capacitors 4.28 ps, and with the pad's wiring halved and its coupling to those two nodes removed 3.69 ps. The pull-up is now one three-finger device and both drains stay on local interconnect with a short run to their resistors (2.65 and 2.10 fF), and the tap delay reads 2.69, 2.94 and 2.86 ps at tt, ss and ff (whole sign-off run by hand before the commit that drew the side).
+
+## The drawn legs need more legs for 50 ohm at the corners (open)
+
+On the extracted side the pull-up needs 60.73 legs for 50 ohm at ss and 125 C and the pull-down 39.64 at ff and -40 C, against 40 to 60, where the schematic needed 40.5 to 59.2 (legs bench in the whole sign-off run by hand before the commit that drew the side). The drawn pull-up's fingers are 4 um where the schematic's are 6 um, and the kit's models are binned by width, and the extracted devices carry no source and drain squares; which of the two moves the count is not yet found by a run. Both rows are listed.
+
 ## The root pre-drivers' supply stubs shorted VDD to VSS
 
 The first drawn side fed each root pre-driver from two metal4 stubs dropped from the supply rails at the middle of the cell, one for VDD and one for VSS, so both stubs lay on the same place and joined the two rails. DRC was clean in both decks, and LVS stopped on "the ports vdd and vss are shorted (that net is the substrate's)" (`signoff run signoff/driver_side.toml --only drc,lvs,pex` by hand). A root now takes a supply from a column bus that crosses it, and otherwise from its own stub, VDD at the cell's left and VSS at its right.

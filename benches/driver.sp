@@ -60,9 +60,9 @@ end
 let finish = first + (count - 1)*hold
 set finish = "$&finish"
 alter vsweep dc=1
-save v(pad_p) v(pad_n) v(supply) v(code_n) v(code_d)
+save v(pad_p) v(pad_n) v(supply) v(code_up) v(code_down) v(code_d)
 tran 50p $finish 0 50p
-linearize v(pad_p) v(pad_n) v(supply) v(code_n) v(code_d)
+linearize v(pad_p) v(pad_n) v(supply) v(code_up) v(code_down) v(code_d)
 let level = v(pad_p) - v(pad_n)
 let supply_level = v(supply)[0]
 set supply_volts = "$&supply_level"
@@ -85,7 +85,8 @@ while state < count
   let sample = floor((first + state*hold)/grid + 0.5) - 1
   let legs = state_legs[state]
   let post = state_post[state]
-  if abs(v(code_n)[sample] - legs) + abs(v(code_d)[sample] - post) > 1e-6
+  let miss = abs(v(code_up)[sample] - legs) + abs(v(code_down)[sample] - legs)
+  if miss + abs(v(code_d)[sample] - post) > 1e-6
     echo driver bench: sweep code out of step at state $&state
     quit 1
   end

@@ -1,8 +1,8 @@
 * Driver bench circuit: two driver sides and the far-end load, with the sides
 * held in the de-emphasized state and their codes from a sweep or fixed. The
-* driver bench and the de-emphasis map run include it, with
-* benches/driver_codes.spice and their own sweep sources from
-* benches/driver_sweep.py.
+* driver bench, the de-emphasis map run and the model bench's run at the
+* trained codes include it, with benches/driver_codes.spice and their own
+* sweep sources from benches/driver_sweep.py.
 * supplies
 * The supply node is not called vdd because ngspice reads a node named like a
 * parameter as that parameter once an instance line is past about 100 nodes.
@@ -33,14 +33,15 @@ xedge_n_main source_n_main n_main vbench 0 bench_edge
 xedge_n_post source_n_post n_post vbench 0 bench_edge
 
 * codes
-* N legs enabled both ways and the d lowest of them on the post tap. They stand
-* for the calibration logic and the tap map. sweep = 0 holds N and d at the
-* fixed values and sweep = 1 plays the de-emphasis sweep from the sources that
+* Pull-up and pull-down codes and the d lowest legs on the post tap. They
+* stand for the calibration logic and the tap map. sweep = 0 holds N legs both
+* ways and d at the fixed values, and sweep = 1 plays the sweep sources that
 * the deck includes.
 vsweep sweep 0 0
 vlegs_fixed legs_fixed 0 48
 vpost_fixed post_fixed 0 0
-bcode_n code_n 0 v = v(sweep) > 0.5 ? v(legs_sweep) : v(legs_fixed)
+bcode_up code_up 0 v = v(sweep) > 0.5 ? v(up_sweep) : v(legs_fixed)
+bcode_down code_down 0 v = v(sweep) > 0.5 ? v(down_sweep) : v(legs_fixed)
 bcode_d code_d 0 v = v(sweep) > 0.5 ? v(post_sweep) : v(post_fixed)
 xside_p p_main p_post
 + tap[63] tap[62] tap[61] tap[60] tap[59] tap[58] tap[57] tap[56] tap[55] tap[54] tap[53] tap[52] tap[51] tap[50] tap[49] tap[48] tap[47] tap[46] tap[45] tap[44] tap[43] tap[42] tap[41] tap[40] tap[39] tap[38] tap[37] tap[36] tap[35] tap[34] tap[33] tap[32] tap[31] tap[30] tap[29] tap[28] tap[27] tap[26] tap[25] tap[24] tap[23] tap[22] tap[21] tap[20] tap[19] tap[18] tap[17] tap[16] tap[15] tap[14] tap[13] tap[12] tap[11] tap[10] tap[9] tap[8] tap[7] tap[6] tap[5] tap[4] tap[3] tap[2] tap[1] tap[0]

@@ -24,9 +24,9 @@ end
 let finish = first + (count - 1)*hold
 set finish = "$&finish"
 alter vsweep dc=1
-save v(pad_p) v(pad_n) v(code_n) v(code_d)
+save v(pad_p) v(pad_n) v(code_up) v(code_d)
 tran 50p $finish 0 50p
-linearize v(pad_p) v(pad_n) v(code_n) v(code_d)
+linearize v(pad_p) v(pad_n) v(code_up) v(code_d)
 let level = v(pad_p) - v(pad_n)
 
 * Each state is read 650 ps into its slot, as in the driver bench, and printed
@@ -34,7 +34,7 @@ let level = v(pad_p) - v(pad_n)
 let state = 0
 while state < count
   let sample = floor((first + state*hold)/grid + 0.5) - 1
-  let legs = v(code_n)[sample]
+  let legs = v(code_up)[sample]
   let post = v(code_d)[sample]
   let volts = level[sample]
   echo map_state $&legs $&post $&volts

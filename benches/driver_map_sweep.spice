@@ -1,11 +1,11 @@
 * The whole tap map, for the de-emphasis map run, written by benches/driver_sweep.py;
 * change the script and run it again rather than editing this file.
-* 352 states of (N, d), each held 700 ps from 1 ns, with a 100 ps ramp between them.
+* 352 states of (up, down, d), each held 700 ps from 1 ns, with a 100 ps ramp between them.
 * Each code is a sum of clipped ramps in time. Unlike a PWL source it sets no
 * breakpoints, so the time step follows the truncation error instead of
 * restarting small at every state, and unlike the B source's pwl() it has no
 * rounded corners, so every code is exact while it is held.
-blegs_sweep legs_sweep 0 v = 40
+bup_sweep up_sweep 0 v = 40
 + +1*min(max((time - 8.7e-09)/1e-10, 0), 1) +1*min(max((time - 1.71e-08)/1e-10, 0), 1) +1*min(max((time - 2.62e-08)/1e-10, 0), 1)
 + +1*min(max((time - 3.53e-08)/1e-10, 0), 1) +1*min(max((time - 4.51e-08)/1e-10, 0), 1) +1*min(max((time - 5.49e-08)/1e-10, 0), 1)
 + +1*min(max((time - 6.54e-08)/1e-10, 0), 1) +1*min(max((time - 7.59e-08)/1e-10, 0), 1) +1*min(max((time - 8.71e-08)/1e-10, 0), 1)
@@ -13,6 +13,7 @@ blegs_sweep legs_sweep 0 v = 40
 + +1*min(max((time - 1.347e-07)/1e-10, 0), 1) +1*min(max((time - 1.473e-07)/1e-10, 0), 1) +1*min(max((time - 1.606e-07)/1e-10, 0), 1)
 + +1*min(max((time - 1.739e-07)/1e-10, 0), 1) +1*min(max((time - 1.879e-07)/1e-10, 0), 1) +1*min(max((time - 2.019e-07)/1e-10, 0), 1)
 + +1*min(max((time - 2.166e-07)/1e-10, 0), 1) +1*min(max((time - 2.313e-07)/1e-10, 0), 1)
+bdown_sweep down_sweep 0 v = v(up_sweep)
 bpost_sweep post_sweep 0 v = 0
 + +1*min(max((time - 1e-09)/1e-10, 0), 1) +1*min(max((time - 1.7e-09)/1e-10, 0), 1) +1*min(max((time - 2.4e-09)/1e-10, 0), 1)
 + +1*min(max((time - 3.1e-09)/1e-10, 0), 1) +1*min(max((time - 3.8e-09)/1e-10, 0), 1) +1*min(max((time - 4.5e-09)/1e-10, 0), 1)

@@ -83,10 +83,11 @@ def steps(column, order=None):
     return changes([(FIRST + (index - 1) * HOLD, *state) for index, state in enumerate(order)], column)
 
 
-def tap_map(legs, fraction):
-    """Legs on the post tap for k = fraction/64 at N legs, as the logic's map sets them."""
-    post = int(legs * fraction / 64 + 0.5)
-    return min(post, (legs - 18) // 2)
+def tap_map(code_up, code_down, fraction):
+    """Legs on the post tap for k = fraction/64 at the two codes, as the logic's map sets them."""
+    legs = min(code_up, code_down)
+    post = (legs * fraction + 32) // 64
+    return min(post, max(legs - 18, 0) // 2)
 
 
 def tap_windows():
@@ -119,20 +120,30 @@ def source(name, node, column, first, changes):
     return lines
 
 
-def write(out, order, what):
+def write(out, order, what, writer="benches/driver_sweep.py"):
+    """Sweep sources of (up, down, d) states for benches/driver_bench.spice."""
     lines = [
-        f"* {what}, written by benches/driver_sweep.py;",
+        f"* {what}, written by {writer};",
         "* change the script and run it again rather than editing this file.",
-        f"* {len(order)} states of (N, d), each held {HOLD * 1e12:.0f} ps from {FIRST * 1e9:.0f} ns,"
+        f"* {len(order)} states of (up, down, d), each held {HOLD * 1e12:.0f} ps from {FIRST * 1e9:.0f} ns,"
         f" with a {RAMP * 1e12:.0f} ps ramp between them.",
         "* Each code is a sum of clipped ramps in time. Unlike a PWL source it sets no",
         "* breakpoints, so the time step follows the truncation error instead of",
         "* restarting small at every state, and unlike the B source's pwl() it has no",
         "* rounded corners, so every code is exact while it is held.",
     ]
-    lines += source("blegs_sweep", "legs_sweep", 0, order[0][0], steps(0, order))
-    lines += source("bpost_sweep", "post_sweep", 1, order[0][1], steps(1, order))
+    lines += source("bup_sweep", "up_sweep", 0, order[0][0], steps(0, order))
+    if all(up == down for up, down, _ in order):
+        lines.append("bdown_sweep down_sweep 0 v = v(up_sweep)")
+    else:
+        lines += source("bdown_sweep", "down_sweep", 1, order[0][1], steps(1, order))
+    lines += source("bpost_sweep", "post_sweep", 2, order[0][2], steps(2, order))
     out.write_text("\n".join(lines) + "\n")
+
+
+def both_ways(order):
+    """(N, d) states as (up, down, d), with N legs enabled both ways."""
+    return [(legs, legs, post) for legs, post in order]
 
 
 def write_program(out):
@@ -152,8 +163,8 @@ def write_program(out):
 
 def main():
     folder = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).parent
-    write(folder / "driver_sweep.spice", states(), "De-emphasis states that bind, for the driver bench")
-    write(folder / "driver_map_sweep.spice", map_states(), "The whole tap map, for the de-emphasis map run")
+    write(folder / "driver_sweep.spice", both_ways(states()), "De-emphasis states that bind, for the driver bench")
+    write(folder / "driver_map_sweep.spice", both_ways(map_states()), "The whole tap map, for the de-emphasis map run")
     write_program(folder / "driver_program.spice")
 
 

@@ -1,11 +1,11 @@
 * De-emphasis states that bind, for the driver bench, written by benches/driver_sweep.py;
 * change the script and run it again rather than editing this file.
-* 84 states of (N, d), each held 700 ps from 1 ns, with a 100 ps ramp between them.
+* 84 states of (up, down, d), each held 700 ps from 1 ns, with a 100 ps ramp between them.
 * Each code is a sum of clipped ramps in time. Unlike a PWL source it sets no
 * breakpoints, so the time step follows the truncation error instead of
 * restarting small at every state, and unlike the B source's pwl() it has no
 * rounded corners, so every code is exact while it is held.
-blegs_sweep legs_sweep 0 v = 40
+bup_sweep up_sweep 0 v = 40
 + +1*min(max((time - 3.1e-09)/1e-10, 0), 1) +1*min(max((time - 5.9e-09)/1e-10, 0), 1) +1*min(max((time - 8.7e-09)/1e-10, 0), 1)
 + +1*min(max((time - 1.15e-08)/1e-10, 0), 1) +1*min(max((time - 1.43e-08)/1e-10, 0), 1) +1*min(max((time - 1.71e-08)/1e-10, 0), 1)
 + +1*min(max((time - 1.99e-08)/1e-10, 0), 1) +1*min(max((time - 2.27e-08)/1e-10, 0), 1) +1*min(max((time - 2.55e-08)/1e-10, 0), 1)
@@ -13,6 +13,7 @@ blegs_sweep legs_sweep 0 v = 40
 + +1*min(max((time - 3.67e-08)/1e-10, 0), 1) +1*min(max((time - 3.95e-08)/1e-10, 0), 1) +1*min(max((time - 4.23e-08)/1e-10, 0), 1)
 + +1*min(max((time - 4.51e-08)/1e-10, 0), 1) +1*min(max((time - 4.79e-08)/1e-10, 0), 1) +1*min(max((time - 5.07e-08)/1e-10, 0), 1)
 + +1*min(max((time - 5.35e-08)/1e-10, 0), 1) +1*min(max((time - 5.63e-08)/1e-10, 0), 1)
+bdown_sweep down_sweep 0 v = v(up_sweep)
 bpost_sweep post_sweep 0 v = 0
 + +10*min(max((time - 1e-09)/1e-10, 0), 1) +1*min(max((time - 2.4e-09)/1e-10, 0), 1) -1*min(max((time - 3.8e-09)/1e-10, 0), 1)
 + -10*min(max((time - 4.5e-09)/1e-10, 0), 1) +11*min(max((time - 6.6e-09)/1e-10, 0), 1) +1*min(max((time - 8e-09)/1e-10, 0), 1)

@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import driver_sweep  # noqa: E402
 import lanemeas  # noqa: E402
 import model  # noqa: E402
 
@@ -117,12 +118,6 @@ def step_node(training):
     direction = training["step_direction"]
     index = code if direction > 0 else code - 1
     return f"{training['step_code']}{index}", direction > 0
-
-
-def post_legs(code_up, code_down):
-    """Legs on the post tap, as the logic's tap map sets them: d = round(kN/64) with N - 2d at least 18."""
-    legs = min(code_up, code_down)
-    return max(0, min(int(np.floor(DEEMPHASIS_K64 * legs / 64 + 0.5)), (legs - 18) // 2))
 
 
 def write_inputs(folder, header, netlist, training, corner):
@@ -603,7 +598,8 @@ def main():
     if args.codes:
         up, down = (int(word) for word in args.codes.split(","))
         training = {"code_up": up, "code_down": down, "step_code": "up", "step_direction": 1,
-                    "post_legs": post_legs(up, down), "post_legs_stepped": post_legs(up + 1, down)}
+                    "post_legs": driver_sweep.tap_map(up, down, DEEMPHASIS_K64),
+                    "post_legs_stepped": driver_sweep.tap_map(up + 1, down, DEEMPHASIS_K64)}
     else:
         training = model.train(folder / "model", header, netlist, corner, vdd, temp)
         print(f"model_eye_height_mv = {training['eye_height_mv']:.2f}")

@@ -19,6 +19,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import jitter_terms  # noqa: E402
 import ladder_settling  # noqa: E402
 import lanemeas  # noqa: E402
+import trained_deemphasis  # noqa: E402
 
 LEGS = 64
 UI = 500e-12
@@ -1704,6 +1705,15 @@ def main():
                      f"64 decisions a point")
             draw_margin(trained["scan"], args.margin, title)
 
+        # both driver sides at the found codes and one unit either side, over the tap map
+        deemphasis_kit = kit_cells(["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4"],
+                                   folder / "deemphasis_kit_cells.spice")
+        try:
+            deemphasis = trained_deemphasis.measure(folder / "deemphasis", header, deemphasis_kit, netlist,
+                                                    trained["code_up"], trained["code_down"], run_ngspice)
+        except trained_deemphasis.MeasurementError as problem:
+            raise MeasurementError(f"de-emphasis at the trained codes: {problem}") from None
+
         # drift ramp, and the pad crossings into the channel with the post tap on and off
         drift_figures = run_drift(folder, parameters, seed, DEEMPHASIS_K64, "drift")
         run_drift(folder, parameters, seed, 0, "plain")
@@ -1791,6 +1801,8 @@ def main():
     print(f"model_eye_width_ui = {trained['eye_width_ui']:.4f}")
     print(f"model_prbs7_errors = {trained['prbs7_errors']}")
     print(f"model_prbs7_bits = {trained['prbs7_bits']}")
+
+    print("\n".join(trained_deemphasis.report(deemphasis, trained["code_up"], trained["code_down"])))
 
     for name in DRIFT_FIGURES:
         value = drift_figures[name]

@@ -60,8 +60,8 @@ def rebuilt(order, changes, column, moment):
 
 
 def test_steps_rebuild_every_state_in_its_slot():
-    for order in (driver_sweep.states(), driver_sweep.map_states()):
-        for column in (0, 1):
+    for order in (driver_sweep.both_ways(driver_sweep.states()), driver_sweep.both_ways(driver_sweep.map_states())):
+        for column in (0, 1, 2):
             changes = driver_sweep.steps(column, order)
             for index, state in enumerate(order):
                 settled = driver_sweep.FIRST + index * driver_sweep.HOLD - 1e-12
@@ -85,17 +85,18 @@ def test_program_rebuilds_each_state_of_the_edge_run():
 def test_tap_states_are_the_maps_own():
     for legs, post in driver_sweep.TAP_STATES:
         assert 40 <= legs <= 60
-        assert any(driver_sweep.tap_map(legs, fraction) == post for fraction in range(64))
+        assert any(driver_sweep.tap_map(legs, legs, fraction) == post for fraction in range(64))
     posts = {post for _, post in driver_sweep.TAP_STATES}
     assert {8, 9, 16, 17} <= posts
     assert (60, 21) in driver_sweep.TAP_STATES
 
 
 def test_tap_map_caps_and_rounds():
-    assert driver_sweep.tap_map(48, 17) == 13
-    assert driver_sweep.tap_map(40, 63) == 11
-    assert driver_sweep.tap_map(60, 63) == 21
-    assert driver_sweep.tap_map(44, 0) == 0
+    assert driver_sweep.tap_map(48, 48, 17) == 13
+    assert driver_sweep.tap_map(40, 40, 63) == 11
+    assert driver_sweep.tap_map(60, 60, 63) == 21
+    assert driver_sweep.tap_map(44, 44, 0) == 0
+    assert driver_sweep.tap_map(50, 47, 17) == driver_sweep.tap_map(47, 50, 17) == 12
 
 
 def test_tap_windows_fit_their_slots_and_the_run():

@@ -87,7 +87,7 @@ def tap_map(code_up, code_down, fraction):
     """Legs on the post tap for k = fraction/64 at the two codes, as the logic's map sets them."""
     legs = min(code_up, code_down)
     post = (legs * fraction + 32) // 64
-    return min(post, max(legs - 18, 0) // 2)
+    return min(post, max(code_up + code_down - 36, 0) // 4, max(legs - 12, 0) // 2)
 
 
 def tap_windows():

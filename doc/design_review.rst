@@ -244,3 +244,8 @@ The trained slice was read again as a design review after the clean-clone run of
      - blocks the drawn side
      - A root takes a supply from a column bus that crosses it, else from its own stub, VDD at its left and VSS at its right. The script saves no ``.mag`` cell, so a later run never draws over an earlier one.
      - LVS of the drawn side in ``signoff/driver_side.toml``, and its planted faults ``leg_pad_stack`` (a leg's pull-down resistor left open at the pad) and ``leg_pull_down_resistor`` (the schematic's resistor of the wrong width), both caught by LVS.
+   * - R39
+     - At ff the logic finds codes 42 and 38. One unit away, at 42 and 39, the cap on the smaller code gave 5.91 dB.
+     - blocks de-emphasis
+     - Cap from the mean of both codes.
+     - Row ``deemphasis_trained``, model bench.

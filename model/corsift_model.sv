@@ -331,8 +331,9 @@ module corsift_model
       else violation("tap is not taken from the lowest legs");
     assert ((word_tap & ~(word_up & word_down)) == '0)
       else violation("tap selects a leg that is not enabled both ways");
-    assert (post_legs == 0 || ((code_up < code_down ? code_up : code_down) - 2 * post_legs) >= 18)
-      else violation("N - 2d is under 18");
+    assert (post_legs == 0 || (code_up + code_down - 4 * post_legs >= 36
+                               && (code_up < code_down ? code_up : code_down) - 2 * post_legs >= 12))
+      else violation("the mean code less 2d is under 18, or the smaller code less 2d under 12");
     assert (temperature >= temp_min - 1e-6 && temperature <= temp_max + 1e-6)
       else violation($sformatf("temperature %.2f C outside the measured range", temperature));
     assert (supply >= supply_min - 1e-6 && supply <= supply_max + 1e-6)

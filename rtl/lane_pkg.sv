@@ -90,6 +90,7 @@ package lane_pkg;
   localparam int          LEGS          = 64;
   localparam logic [6:0]  CODE_START    = 7'd32;
   localparam int          TAP_MIN_MAIN  = 18;
+  localparam int          TAP_MIN_SIDE  = 12;
   localparam logic [7:0]  LADDER_MIDDLE = 8'd78;
   localparam logic [7:0]  LADDER_TOP    = 8'd156;
 

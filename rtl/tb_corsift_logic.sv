@@ -202,10 +202,12 @@ module tb_corsift_logic;
   endfunction
 
   function automatic int post_legs(input int code_up, input int code_down, input int fraction);
-    int legs, rounded, ceiling;
+    int legs, rounded, ceiling, side;
     legs    = (code_up < code_down) ? code_up : code_down;
     rounded = (fraction * legs + 32) / 64;
-    ceiling = (legs >= 18) ? (legs - 18) / 2 : 0;
+    ceiling = (code_up + code_down >= 36) ? (code_up + code_down - 36) / 4 : 0;
+    side    = (legs >= 12) ? (legs - 12) / 2 : 0;
+    if (side < ceiling) ceiling = side;
     return (rounded < ceiling) ? rounded : ceiling;
   endfunction
 

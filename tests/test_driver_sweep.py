@@ -97,6 +97,7 @@ def test_tap_map_caps_and_rounds():
     assert driver_sweep.tap_map(60, 60, 63) == 21
     assert driver_sweep.tap_map(44, 44, 0) == 0
     assert driver_sweep.tap_map(50, 47, 17) == driver_sweep.tap_map(47, 50, 17) == 12
+    assert driver_sweep.tap_map(42, 39, 63) == driver_sweep.tap_map(39, 42, 63) == 11
 
 
 def test_tap_windows_fit_their_slots_and_the_run():

@@ -38,16 +38,26 @@ def simulate(tmp_path, top, sources, parameters=(), plusargs=()):
 # tap map
 
 def post_legs(code_up, code_down, fraction):
-    """d = round(k N / 64) with N the smaller code, capped so that N - 2d >= 18."""
+    """d = round(k N / 64) with N the smaller code, capped so that (up + down)/2 - 2d >= 18 and N - 2d >= 12."""
     legs = min(code_up, code_down)
     rounded = (fraction * legs + 32) // 64
-    ceiling = max(legs - 18, 0) // 2
+    ceiling = min(max(code_up + code_down - 36, 0) // 4, max(legs - 12, 0) // 2)
     return min(rounded, ceiling)
 
 
 def deemphasis_db(legs, post):
     from math import log10
     return 20 * log10(legs / (legs - 2 * post))
+
+
+def sides_level(code_up, code_down, post):
+    """Differential level of two ideal sides into 100 ohm, each enabled leg 50 ohm times its code."""
+    up, down = 1 / (50 * code_up), 1 / (50 * code_down)
+    high_up, high_down = (code_up - post) * up, post * down
+    low_up, low_down = post * up, (code_down - post) * down
+    p = high_up / (high_up + high_down)
+    n = low_up / (low_up + low_down)
+    return (p - n) * 100 / (100 + 1 / (high_up + high_down) + 1 / (low_up + low_down))
 
 
 def test_reference_tap_map():
@@ -65,6 +75,23 @@ def test_reference_tap_map():
         if legs != 37:
             assert levels[-1] >= 6.0
     assert 5.78 < deemphasis_db(37, post_legs(37, 37, 63)) < 5.80
+    # Unequal codes take the cap from their mean: 42 and 39 reach d = 11, not
+    # the 10 of the smaller code alone, and codes far apart keep the smaller
+    # code's main legs 12 above 2d.
+    assert post_legs(42, 39, 63) == post_legs(39, 42, 63) == 11
+    assert post_legs(43, 38, 63) == post_legs(38, 43, 63) == 11
+    assert post_legs(64, 38, 63) == 13 and post_legs(38, 64, 63) == 13
+
+
+def test_ideal_sides_keep_6_dB_and_fine_steps_at_unequal_codes():
+    from math import log10
+    for code_up in range(38, 65):
+        for code_down in range(38, 65):
+            steps = sorted({post_legs(code_up, code_down, k) for k in range(64)})
+            levels = [20 * log10(sides_level(code_up, code_down, 0) / sides_level(code_up, code_down, post))
+                      for post in steps]
+            assert levels[-1] >= 6.1, (code_up, code_down)
+            assert max(b - a for a, b in zip(levels, levels[1:])) < 0.96, (code_up, code_down)
 
 
 @pytest.fixture(scope="module")
@@ -86,7 +113,8 @@ def test_tap_map_against_reference(tap_map_lines):
     assert not misses, misses[:10]
     # below 36 too, and the smaller code in both orders
     assert all(value == post_legs(*key) for key, value in table.items())
-    assert table[56, 40, 32] == table[40, 56, 32] == 11
+    assert table[56, 40, 32] == table[40, 56, 32] == 14
+    assert table[42, 39, 63] == table[39, 42, 63] == 11
     assert table[48, 48, 16] == 12 and table[48, 48, 17] == 13
 
 

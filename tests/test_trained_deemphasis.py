@@ -69,12 +69,12 @@ def test_states_hold_each_landing_after_a_jump(table):
 
 
 def test_ideal_sides_read_known_deemphasis(table):
-    # Known answers of the ideal sides at 42 and 39 on the map's d = 10:
-    # 5.924 dB with a last step of 0.810 dB; equal codes of 40 reach 6.936 dB.
+    # Known answers of the ideal sides at 42 and 39 on the map's d = 11:
+    # 6.818 dB with a last step of 0.894 dB; equal codes of 40 reach 6.936 dB.
     rows = {(row["code_up"], row["code_down"]): row for row in run_rows(42, 38, table)}
-    assert rows[42, 39]["last"] == 10
-    assert rows[42, 39]["deemphasis_db"] == pytest.approx(5.924, abs=2e-3)
-    assert rows[42, 39]["step_db"] == pytest.approx(0.810, abs=2e-3)
+    assert rows[42, 39]["last"] == 11
+    assert rows[42, 39]["deemphasis_db"] == pytest.approx(6.818, abs=2e-3)
+    assert rows[42, 39]["step_db"] == pytest.approx(0.894, abs=2e-3)
     rows = {(row["code_up"], row["code_down"]): row for row in run_rows(41, 41, table)}
     assert rows[40, 40]["deemphasis_db"] == pytest.approx(6.936, abs=2e-3)
 

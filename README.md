@@ -35,6 +35,8 @@ The figures come from a whole sign-off run of this tree by hand (`signoff run -j
 | Scan sampler errors on pad_p, code 0, eye centre, lane | 0 | 0 of 79 | 0 of 79 | 0 of 79 | met |
 | De-emphasis reached over the tap map, N 40 to 60 (dB) | at least 6 | 6.67 | 6.67 | 6.66 | met |
 | Largest de-emphasis step (dB) | at most 1.1 | 0.926 | 0.926 | 0.920 | met |
+| De-emphasis over the tap map at the codes the logic found and one unit either side, worst of nine pairs (dB) | at least 6 | 7.722 | 9.654 | 6.141 | met |
+| Largest de-emphasis step at the same codes (dB) | at most 1.1 | 0.919 | 0.919 | 0.930 | met |
 | Return loss at the pad to 1 GHz, at the corner's 50 ohm legs (dB), stretch | at least 16 | 15.70 (48 legs) | 15.70 (59) | 15.93 (40) | printed, missed |
 | Impedance after calibration, pull-up and pull-down, -40 and 125 C (ohm) | 45 to 55 | 48.9 to 50.8 | 48.4 to 50.8 | 49.9 to 52.7 | met |
 | Same, 12 mismatch samples at tt, both temperatures (ohm) | 45 to 55 | 48.3 to 51.6 | | | met |
@@ -50,7 +52,7 @@ The figures come from a whole sign-off run of this tree by hand (`signoff run -j
 | Channel loss at 1 GHz (dB) | 14 to 14.5 | 14.25 | | | met |
 | Channel pulse against inverse FFT of S21 (%) | at most 5 | 0.16 | | | met |
 
-The jitter figure is the pads' jitter into the far-end load alone, with the post tap off, through the 1.2 MHz high-pass at 1e-12, assuming 2 ps rms of clock random jitter and 20 mVpp of supply ripple (see Model). The duty-cycle distortion, the serializer's data-dependent jitter and the supply sensitivity are measured at each corner. The scan in the lane runs at the phase code whose sampling instant falls nearest a pad bit's middle (codes 1, 2 and 0 at tt, ss and ff). The sampler offset deck trims each of the two samplers as the scan controller does, against a cut of the ladder near its middle built from the same kit parts, since the whole 157-tap ladder costs about 17 s a sample to read (sampler bench by hand); the threshold bench keeps the whole ladder.
+The de-emphasis at the codes the logic found comes from the model bench by `signoff sim signoff/lane.toml model` at each corner on this tree, started 2026-12-22 at 07:31 UTC (ff), 08:17 (tt) and 08:25 (ss), with the drawn sides extracted; its worst pairs are 49 and 46 at tt, 60 and 59 at ss and 41 and 38 at ff. The jitter figure is the pads' jitter into the far-end load alone, with the post tap off, through the 1.2 MHz high-pass at 1e-12, assuming 2 ps rms of clock random jitter and 20 mVpp of supply ripple (see Model). The duty-cycle distortion, the serializer's data-dependent jitter and the supply sensitivity are measured at each corner. The scan in the lane runs at the phase code whose sampling instant falls nearest a pad bit's middle (codes 1, 2 and 0 at tt, ss and ff). The sampler offset deck trims each of the two samplers as the scan controller does, against a cut of the ladder near its middle built from the same kit parts, since the whole 157-tap ladder costs about 17 s a sample to read (sampler bench by hand); the threshold bench keeps the whole ladder.
 
 The project's own block rows, from the same run:
 
@@ -150,7 +152,7 @@ Leaf cells are xschem schematics in `cells/`, drawn with wires and with the reas
 
 Each leg picks its tap with one tristate inverter a stream, so a pre-driver branch carries the same eight legs' gates whatever the tap map sets, and the tap delay is measured at eight states that the map makes, where d crosses a branch. The leg's NAND and NOR are sized so that the pad's mean rising and falling crossings lie within 5 ps at every corner, where the first leg rose 53 to 85 ps later than it fell and left both pads low for that long at every transition. Its stacks leave nodes that only off devices hold, on which ngspice's gmin stepping at ff ended in a false operating point, so the driver, edge and legs benches tie every node to ground through 1 Tohm (see `doc/failures.md`).
 
-Two benches measure the driver sides. `benches/driver.sp` holds both sides and the far end's centre-tapped load in the de-emphasized state and reads the de-emphasis from one transient through the states that bind, d = 0 and the two largest d at each N from 40 to 60 (`make deemphasis-map` reads the whole map of 352 states at typical and shows that the largest step and the largest de-emphasis of every N sit at its largest d, `doc/deemphasis_map.md`), then the return loss at the legs nearest 50 ohm. `benches/driver_edges.sp` runs side P alone into the far end's Thevenin load, whose side N would repeat it 2 UI later on its pattern, through every leg on the main tap, every leg on the post tap and eight states of the tap map, and `benches/driver_edges.py` times each data edge and post step at the pad.
+Two benches measure the driver sides. `benches/driver.sp` holds both sides and the far end's centre-tapped load in the de-emphasized state and reads the de-emphasis from one transient through the states that bind, d = 0 and the two largest d at each N from 40 to 60 (`make deemphasis-map` reads the whole map of 352 states at typical and shows that the largest step and the largest de-emphasis of every N sit at its largest d, `doc/deemphasis_map.md`), then the return loss at the legs nearest 50 ohm. The model bench reads the same de-emphasis at the codes that the logic found on the model at its corner and one unit either side of each, nine pairs with their own pull-up and pull-down codes and the d that the logic's tap map sets there (rows `deemphasis_trained` and `deemphasis_trained_step`), since the calibration finds unequal codes and moves each by a unit in the background. `benches/driver_edges.sp` runs side P alone into the far end's Thevenin load, whose side N would repeat it 2 UI later on its pattern, through every leg on the main tap, every leg on the post tap and eight states of the tap map, and `benches/driver_edges.py` times each data edge and post step at the pad.
 
 The post tap's inversion comes from the post serializer's complementary output, so main and post reach the pad through the same gates. Side P takes the main serializer's `q` and the post serializer's `q_b`, side N the main `q_b` and the post `q`. Each side's tap delay then carries the skew between `q` and `q_b`, which the matched last-stage pair and the cross-coupled tie hold under 3 ps.
 
@@ -175,7 +177,7 @@ The logic in `rtl/` is synthesisable SystemVerilog, one module a file, under the
 | SCAN_CENTRE | 12 | centre phase and the bit compared there |
 | SCAN_SETTLE | 13 | ladder settling before decisions count, in units of 4 words: after a move of one code or less, and after a larger one |
 
-In the background the calibration alternates the two replica branches every word and moves a code by one unit only when at least 12 of 16 decisions agree, and only at a word boundary. Moves stay within 16 units of the bring-up code, and reaching that window, code 0 or 64, or 16 steps one way freezes the codes and raises a STATUS flag. The tap map sets d = round(kN/64) legs on the post tap, capped so that N - 2d stays at least 18, again at every code step on the same word boundary. A second bring-up clears the background loop's run, direction and votes where it takes its new codes.
+In the background the calibration alternates the two replica branches every word and moves a code by one unit only when at least 12 of 16 decisions agree, and only at a word boundary. Moves stay within 16 units of the bring-up code, and reaching that window, code 0 or 64, or 16 steps one way freezes the codes and raises a STATUS flag. The tap map sets d = round(kN/64) legs on the post tap, with N the smaller code, again at every code step on the same word boundary. The differential de-emphasis follows the mean of the two codes, so d is capped where the mean less 2d would fall under 18, which keeps every step under 1 dB. The smaller code less 2d also stays at least 12, for codes written far apart. With equal codes the cap is N - 2d of at least 18. A second bring-up clears the background loop's run, direction and votes where it takes its new codes.
 
 The scan controller walks the ladder tap one code a word, up one phase column and back down through zero, and counts no decision until the tap has arrived and settled for SCAN_SETTLE's wait. The reset waits (1.28 us after one code, 2.88 us after a larger move) are the slowest settling to a tenth of a half step at ss plus about a fifth, and the sampler trim at bring-up waits in the same way. The PRBS checker counts on after it loses lock and holds a sticky lost-lock bit in STATUS until PRBS_ERRORS is written. While the scan holds the sampler away from the centre of `pad_p`, the checker's lock, search and count hold while its reference keeps stepping, and a scan that ends on another centre restarts it without setting the bit. The scan's latency search over 128 candidates is a tree of pairs, 33 gate levels deep from `scan_bit`.
 

@@ -283,3 +283,7 @@ Each far-end edge of the lane was timed against the same edge from an ideal 50 o
 ## Six runs at once no longer fit beside the drawn side's lanes
 
 With the drawn side a lane run holds 5.1 GB, against 4.8 GB on the schematic side, and the model bench's pulse run, which now holds two extracted sides, 3.5 GB. The clean-clone run of commit bad36f0 ran the lane configuration six runs at once, and the kernel killed its ss lane for memory while the three lanes ran beside the model's pulse and jitter runs (the machine's log); the whole run by hand before it had lost two lanes the same way beside a test run. The lane configuration now runs four at once, which keeps the three lanes and the largest other run inside 24 GB, and costs CI time.
+
+## De-emphasis fell under 6 dB one code from the trained codes at ff
+
+The driver bench read de-emphasis with equal pull-up and pull-down codes from 40 to 60 only, where the tap map's cap of N - 2d at least 18 gives 6.66 dB or more. At ff and -40 C the logic finds 42 and 38 on the model, since the drawn pull-down makes 50 ohm with fewer than 40 legs, and the map took both d and its cap from the smaller code, so 38 and 39 allowed only 10 post legs. The pull-up side at 42 legs then fell short, and the model bench's new reading at the found codes and one unit either side gave 5.919 dB at 42 and 39 and 5.222 dB at 43 and 37 (signoff sim of the model bench at ff, before the repair). The differential level falls with d over the mean of the two codes, so the cap now keeps the mean of the codes less 2d at least 18, and the smaller code less 2d at least 12 for codes written far apart. Equal codes keep their d. The same run after the repair reads 6.141 dB at worst (41 and 38) with steps up to 0.930 dB, and every other row of the model bench at ff read as before.

@@ -65,7 +65,7 @@ The module parameter `PARAMS` or the plusarg `+model_params=FILE` names the para
 
 ## Assertions
 
-A failed assertion prints a line (the first 20) and counts in `violations`. The assertions are that codes and tap selects change only at a word boundary, `up`, `down` and `tap` are thermometer codes from leg 0, a tap never selects a leg that is not enabled both ways, N - 2d is at least 18 whenever a leg is on the post tap, temperature and supply lie in the measured range, the sense mux select is not 3, the ladder tap is at most 156, the phase changes one code at a time and only with the gate closed on both sides of the change, and each side's impedance stays inside the model's range (35 to 75 ohm) while the far end is checked.
+A failed assertion prints a line (the first 20) and counts in `violations`. The assertions are that codes and tap selects change only at a word boundary, `up`, `down` and `tap` are thermometer codes from leg 0, a tap never selects a leg that is not enabled both ways, the mean of the two codes less 2d is at least 18 and the smaller code less 2d at least 12 whenever a leg is on the post tap, temperature and supply lie in the measured range, the sense mux select is not 3, the ladder tap is at most 156, the phase changes one code at a time and only with the gate closed on both sides of the change, and each side's impedance stays inside the model's range (35 to 75 ohm) while the far end is checked.
 
 ## Parameters
 
@@ -172,6 +172,8 @@ The transistor lane runs on the codes that the logic finds on the model at the s
 | `post_legs_stepped` | legs on the post tap after the step |
 | `eye_height_mv`, `eye_width_ui` | the model's far-end eye of the lane pattern (mVppd, UI at 0 V) |
 | `prbs7_errors`, `prbs7_bits` | far-end errors in those bits |
+
+The model bench also reads the de-emphasis that the tap map gives at the codes that training found (`benches/trained_deemphasis.py`). Both drawn sides from the bench's netlist drive the far end's centre-tapped load, at the found codes and one unit either side of each, nine pairs in all. At each pair the run holds d = 0 and the two largest d that `rtl/tap_map.sv` sets over every k, read from the map itself in Icarus, and it prints the smallest largest de-emphasis (`deemphasis_trained_db`) and the largest last step (`deemphasis_trained_step_db`) from the settled levels, as the driver bench reads them.
 
 The step must land at bit 0 of word 4 of the sequence, and `train` fails otherwise. `eye_height_model_error_pct(model_mv, lane_mv)` gives the disagreement in percent of the lane's eye height. In the lane bench the whole join is
 

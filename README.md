@@ -144,8 +144,8 @@ Leaf cells are xschem schematics in `cells/`, drawn with wires and with the reas
 | `strongarm` | xschem | inp inn refp refn clk outp outn vdd vss | four-input NMOS-input StrongARM with SR latch |
 | `strongarm_pmos` | xschem | inp inn refp refn clk_b outp outn vdd vss | four-input PMOS-input StrongARM (lvt inputs) with NAND latch |
 | `scan_sampler` | SPICE | sig mid ref clk lower out vdd vss | both samplers on one-sided references, only the selected one clocked |
-| `sense_mux` | xschem | pad_p pad_n mid sel[1:0] out vdd vss | one pad, or the ladder middle for the trim, onto the sampler through native NMOS switches |
-| `ladder` | xschem | tap[7:0] ref mid center vdd vss | ratio string of 304 res_high_po units, 157 taps in half steps, one 8-bit mux, held tap and middle |
+| `sense_mux` | xschem | pad_p pad_n mid sel[1:0] out vdd vss | one pad, or the ladder's `center` for the trim, onto the sampler through native NMOS switches |
+| `ladder` | xschem | tap[7:0] ref mid center vdd vss | ratio string of 304 res_high_po units, 157 taps in half steps, one 8-bit mux, held tap on `ref` and middle on `mid` for the scan sampler alone, and the string's middle on `center` for the sense mux |
 | `phase_mux` | xschem | ph[15:0] sel[3:0] gate clk_s vdd vss | glitch-free choice of one of sixteen phases |
 | `decimator` | xschem | d clk_s clk_word restart q vdd vss | keeps every eighth decision for the word clock |
 | `channel` | SPICE | in_p in_n out_p out_n | host trace and connector, our own RLGC model |
@@ -156,7 +156,7 @@ Two benches measure the driver sides. `benches/driver.sp` holds both sides and t
 
 The post tap's inversion comes from the post serializer's complementary output, so main and post reach the pad through the same gates. Side P takes the main serializer's `q` and the post serializer's `q_b`, side N the main `q_b` and the post `q`. Each side's tap delay then carries the skew between `q` and `q_b`, which the matched last-stage pair and the cross-coupled tie hold under 3 ps.
 
-The scan sampler compares the sensed pad with the ladder middle on its signal pair and one ladder tap with the same middle on its reference pair, so at the flip both pairs carry the same two voltages and the threshold is the tap's offset from the middle. Thresholds below the middle are taken by the PMOS-input sampler, which keeps its gain there. The sense mux and the ladder's output switches are single native NMOS devices, whose threshold near 0 V lets them conduct over the whole pad range at every corner and temperature. With its gate low a native switch is off only while both terminals stay above about 0.5 V. An idle pad reaches VDD/4 on every transition bit, where its switch leaks, so the threshold bench drives the pads at the driver's levels. At ff, 125 C and 1.71 V the idle middle path moves the held taps by up to 2.56 mV (crossed corners, listed). The ladder is a string from VDD to VSS, so every tap is a fixed fraction of the supply at every process corner (see `doc/design_review.rst`, cases C2 and R18).
+The scan sampler compares the sensed pad with the ladder middle on its signal pair and one ladder tap with the same middle on its reference pair, so at the flip both pairs carry the same two voltages and the threshold is the tap's offset from the middle. The sense mux's `mid` input takes the ladder's `center`, never its `mid` port, because on `mid` the sampler's own kickback moves the trim. Thresholds below the middle are taken by the PMOS-input sampler, which keeps its gain there. The sense mux and the ladder's output switches are single native NMOS devices, whose threshold near 0 V lets them conduct over the whole pad range at every corner and temperature. With its gate low a native switch is off only while both terminals stay above about 0.5 V. An idle pad reaches VDD/4 on every transition bit, where its switch leaks, so the threshold bench drives the pads at the driver's levels. At ff, 125 C and 1.71 V the idle middle path moves the held taps by up to 2.56 mV (crossed corners, listed). The ladder is a string from VDD to VSS, so every tap is a fixed fraction of the supply at every process corner (see `doc/design_review.rst`, cases C2 and R18).
 
 ## Logic
 

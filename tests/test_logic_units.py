@@ -8,6 +8,8 @@ from pathlib import Path
 
 import pytest
 
+import ideal_sides
+
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 
@@ -50,16 +52,6 @@ def deemphasis_db(legs, post):
     return 20 * log10(legs / (legs - 2 * post))
 
 
-def sides_level(code_up, code_down, post):
-    """Differential level of two ideal sides into 100 ohm, each enabled leg 50 ohm times its code."""
-    up, down = 1 / (50 * code_up), 1 / (50 * code_down)
-    high_up, high_down = (code_up - post) * up, post * down
-    low_up, low_down = post * up, (code_down - post) * down
-    p = high_up / (high_up + high_down)
-    n = low_up / (low_up + low_down)
-    return (p - n) * 100 / (100 + 1 / (high_up + high_down) + 1 / (low_up + low_down))
-
-
 def test_reference_tap_map():
     assert post_legs(48, 48, 16) == 12
     assert post_legs(56, 48, 16) == post_legs(48, 56, 16) == 12
@@ -88,7 +80,7 @@ def test_ideal_sides_keep_6_dB_and_fine_steps_at_unequal_codes():
     for code_up in range(38, 65):
         for code_down in range(38, 65):
             steps = sorted({post_legs(code_up, code_down, k) for k in range(64)})
-            levels = [20 * log10(sides_level(code_up, code_down, 0) / sides_level(code_up, code_down, post))
+            levels = [20 * log10(ideal_sides.level(code_up, code_down, 0) / ideal_sides.level(code_up, code_down, post))
                       for post in steps]
             assert levels[-1] >= 6.1, (code_up, code_down)
             assert max(b - a for a, b in zip(levels, levels[1:])) < 0.96, (code_up, code_down)

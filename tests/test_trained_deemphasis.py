@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import driver_sweep  # noqa: E402
 import trained_deemphasis as trained  # noqa: E402
+from ideal_sides import level as ideal_level  # noqa: E402
 
 FIRST, HOLD, GRID = driver_sweep.FIRST, driver_sweep.HOLD, trained.GRID
 
@@ -21,16 +22,6 @@ def python_map():
 @pytest.fixture(scope="module")
 def table():
     return python_map()
-
-
-def ideal_level(code_up, code_down, post):
-    """Differential level of two ideal sides into 100 ohm, each leg 50 ohm times its code."""
-    up, down = 1 / (50 * code_up), 1 / (50 * code_down)
-    high_up, high_down = (code_up - post) * up, post * down
-    low_up, low_down = post * up, (code_down - post) * down
-    p = high_up / (high_up + high_down)
-    n = low_up / (low_up + low_down)
-    return 1.8 * (p - n) * 100 / (100 + 1 / (high_up + high_down) + 1 / (low_up + low_down))
 
 
 def waves_for(order, level=ideal_level):
